@@ -1,0 +1,36 @@
+# Makefile of Dipsit. Every step is a target; nothing is run by hand.
+# Targets (architecture section 9):
+#   make            the main job: draws every cell and signs off
+#   make test       tool tests, the netlist-against-sizes check
+#   make test-tool  tcltest of tcl/dipsit only
+#   make views      build/layout/*.gds from the committed netlists and design/*.sizes.tcl
+#   make signoff    signoff run signoff/dipsit.toml
+# Not built yet (later issues): tables, check-generated, query, sndr-trnoise.
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+TCLSH    ?= tclsh
+
+.PHONY: all test test-tool check-sizes views signoff clean
+
+all: views signoff
+
+test: test-tool check-sizes
+
+test-tool:
+	$(TCLSH) tests/all.tcl
+
+check-sizes:
+	$(TCLSH) ./dipsit check-sizes --cell dipsit_ota --netlist cells/dipsit_ota.spice --sizes design/ota.sizes.tcl
+
+views: build/layout/dipsit_ota.gds
+
+build/layout/dipsit_ota.gds: layout/*.tcl design/ota.sizes.tcl cells/dipsit_ota.spice
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/views.tcl
+
+signoff:
+	signoff run signoff/dipsit.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,7 @@
+# pkgIndex.tcl: package dipsit, one file a concern (architecture section 4).
+package ifneeded dipsit 0.1 [list apply {{dir} {
+    foreach f {sizes.tcl} {
+        source [file join $dir $f]
+    }
+    package provide dipsit 0.1
+}} $dir]

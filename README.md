@@ -1,0 +1,37 @@
+# Dipsit
+
+Dipsit is a Tcl sizing tool for a 1.2 V SKY130 temperature-sensor readout: a PTAT
+front end and a second-order single-op-amp switched-capacitor delta-sigma modulator.
+It builds gm/ID tables with ngspice at five corners, sizes the cells, writes the
+reference paper's equations as code, and draws the layout in Magic.
+
+## What is built
+
+| Part | State |
+|---|---|
+| dipsit_ota: folded-cascode OTA with resistive-divider CMFB | netlist, benches of rows 1 and 3, layout |
+| device tables, modulator equations, closure, modulator, PTAT | not built yet: signoff/pending lists each |
+
+signoff/pending is the one list of what is unmet or not built.
+
+## Use
+
+1. `make test` runs the tests. Its last line is `N passed, N failed`.
+2. `make` runs the main job: it draws every cell (`make views`) and signs off
+   (`make signoff`).
+3. `./dipsit help` lists the steps of the command.
+
+## Needs
+
+- The sign-off command `signoff` (this machine's, in /opt/signoff). It is the project's
+  sign-off. Its last line is the verdict, and only a last line `SIGNOFF PASS` is signed
+  off. `SIGNOFF OPEN` means that all that failed is on signoff/pending.
+- The kit sky130A under $PDK_ROOT; ngspice, Magic and netgen on PATH; tclsh 8.6 with
+  tcllib (Debian packages tcl and tcllib).
+- .ci/run installs the Debian packages, runs `make test`, `make views`, `signoff run
+  signoff/dipsit.toml`, and prints signoff/pending with the verdict line.
+
+## Documents
+
+- docs/review.md: each design-review finding, the test or run that answers it, its status.
+- design/ota.report.md: the first-cut hand sizing of dipsit_ota, with its numbers.
