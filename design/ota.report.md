@@ -1,0 +1,145 @@
+# dipsit_ota: first-cut sizing by hand
+
+This report gives the hand calculation behind design/ota.sizes.tcl (issue 2). The
+tables-driven sizing (`dipsit ota`, later issues) replaces it. The cell is
+cells/dipsit_ota.spice; its benches are benches/ota_ac.sp (row 1), benches/ota_cm.sp
+(row 3) and benches/ota_noise.sp (second review, case 1).
+
+## 1. Targets
+
+| Row | Figure | Limit (signoff/dipsit.limits.toml) | Design aim of this cut |
+|---|---|---|---|
+| 1 | ota_ac.dc_gain_db | `min = 55`, unit "dB" | 60 dB or more at every corner point, on the schematic |
+| 3 | ota_cm.vocm_error_mv | `min = -30`, `max = 30`, unit "mV" | 5 mV or less systematic at every corner point |
+
+Supply 1.14 V to 1.26 V; temperature -40 C to 125 C (specification, section 3). The
+output CM target vcm is VDD/2 in the benches; the input CM vcmi is 0.75 V, the benches'
+own source.
+
+## 2. Structure
+
+1. NMOS lvt input pair xm1/xm2, tail xm0.
+2. PMOS lvt folding sources xmp1/xmp2, PMOS cascodes xmp3/xmp4.
+3. NMOS lvt cascodes xmn3/xmn4 and sinks xmn1/xmn2 (N1/N2) on node cmfb.
+4. Bias from one current, ibias = 1 uA, into the diode xmb0. Cascode gates from small
+   diodes: ncas from xmncb (0.42/4 um), pcas from xmpcb (0.42/2 um).
+5. CMFB: divider xr1/xr2 (xhigh_po, 0.35 um wide) from the outputs to tap, shunted by
+   MIM xc1/xc2. An NMOS pair xmca/xmcb compares tap with vcm. Design review R3: a PMOS
+   pair at vcm has no headroom at ss, -40 C, 1.14 V; the NMOS pair has.
+6. Node cmfb sums three currents. Its diode xmcn sets N1/N2 by the ratio K = 4:
+
+   | Current | Device | Nominal |
+   |---|---|---|
+   | replica of one folding source, I_P/4 | xmpr (3 of 12 fingers) | +3 uA |
+   | replica of half the tail, I_tail/8 | xmnr (2 of 16 fingers) | -2 uA |
+   | CMFB correction 2 (Ia - Ib) | xmcpc, xmcpd-xmcnd-xmcne | 0 uA |
+   | into the diode xmcn | | 1 uA, so N1 = N2 = 4 uA |
+
+   The replicas make N1's nominal current I_P - I_tail/2 at every corner, so the CMFB
+   only corrects the rest. The first try, a plain diode fed by one side of the pair,
+   left 17 mV to 36 mV of systematic CM error (probe runs of 2026-12-23, section 6).
+
+## 3. Currents
+
+| Branch | Current |
+|---|---|
+| tail xm0 (16 fingers of the bias diode's 1 uA) | 16 uA |
+| folding sources xmp1 + xmp2 (12 fingers each of xmpb's 1 uA) | 24 uA |
+| cascode branches (I_P - I_tail/2) | 2 x 4 uA |
+| bias branches pb, ncas, pcas | 3 x 1 uA |
+| CMFB: pair tail 2 uA, correction mirrors 3 uA, replica xmpr 3 uA | 8 uA (from vdd: 2 + 3 + 3) |
+| ibias, fed by the bench from vdd | 1 uA |
+| total from vdd, hand sum | 24 + 3 + 8 + 1 = 36 uA |
+
+The benches measured 33.1 uA to 38.4 uA (idd_ua, section 5).
+
+## 4. Gain by hand
+
+Gain = gm1 x (Rout || R_half), where R_half is one divider half (the tap is an AC
+ground for the differential signal).
+
+1. Rout_p = (gm3 / gds3) / (gds1 + gds_p1); Rout_n = (gm_n3 / gds_n3) / gds_n1.
+2. R_half = rs x (l - 0.0592 um) / W_eff, with W_eff = 0.35 - 0.056 - 0.0672 x 0.34
+   = 0.2712 um (the kit's model equation for w = 0.35 um), rs from the kit's
+   parameters_res_*.spice (2000 ohm/sq nominal, +-300 at res high/low) and its
+   temperature terms tc1 = -1.47e-3 - 5e-7 rs per K, tc2 = 2.7e-6 per K2 about 25 C.
+3. The divider is sized at its worst sheet resistance (design review R11): ff (res
+   low), 125 C: rs = 1700 x (1 - 0.232 + 0.027) = 1351.5 ohm/sq, so l = 3000 um gives
+   R_half = 1351.5 x 2999.94 / 0.2712 = 14.95 Mohm. At ss (res high), -40 C,
+   rs = 2300 x 1.181 = 2717 ohm/sq and R_half = 30.0 Mohm.
+
+Small-signal values from the operating point of the probe run (ngspice 45, 2026-12-23, kit
+library sections tt and ff with nominal resistors,
+cells/dipsit_ota.spice in the bench of benches/ota_ac.sp):
+
+| Point | gm1 | gds1 | gds_p1 | gm3/gds3 | gm_n3/gds_n3 | gds_n1 | Rout_p | Rout_n | R_half | Gain by hand | Gain simulated (section 7) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 27 C | 141 uS | 1.12 uS | 2.57 uS | 90.1 | 73.0 | 1.24 uS | 24.4 Mohm | 59.0 Mohm | 22.0 Mohm | 1366 V/V, 62.7 dB | 63.4 dB |
+| ff, 125 C | 121 uS | 0.91 uS | 2.25 uS | 65.0 | 73.4 | 1.35 uS | 20.5 Mohm | 54.5 Mohm | 14.95 Mohm | 899 V/V, 59.1 dB | 60.7 dB |
+
+The hand figure lies 0.7 dB and 1.6 dB under the simulation. Rout and the divider are
+of one size, so both set the gain (design review R11).
+
+## 5. Headroom
+
+Every device was checked at all fifteen corner points for VDS - VDSAT (probe runs of
+2026-12-23). The least margins of the first cut:
+
+| Device | Point | VDS - VDSAT |
+|---|---|---|
+| xmct (CMFB tail) | ss, -40 C, 1.14 V | 24 mV (weak inversion: 3.5 UT = 70 mV of VDS) |
+| xmct | fs, -40 C | 44 mV |
+| xmb3 (pcas bias) | ss, -40 C | 71 mV |
+| xmcpa, xmcpb (CMFB loads) | fs, 125 C | 77 mV |
+
+All others keep 80 mV or more.
+
+## 6. CM loop
+
+The divider's tap sees about 10 Mohm and the CMFB pair's gate. With 0.1 pF shunts a
+20 mV step on vcm overshot by 17 mV and crept back over microseconds; with 0.5 pF
+(MIM 16 x 16 um, 0.51 pF) the overshoot is 1.2 mV and the step settles in 0.25 us (probe
+runs at tt, 27 C, 2026-12-23). The shunts load each output with about 0.5 pF more: the
+unity-gain frequency falls from 9.9 MHz to 8.3 MHz at tt, 27 C.
+
+## 7. Results on the schematic
+
+Runs: `signoff sim signoff/dipsit.toml BENCH --schematic --corner C --samples 0 --at
+temp=-40,27,125` for each corner C, 2026-12-23. These are schematic figures; the signed
+figures are signoff's, after extraction.
+
+| Corner | Temp | dc_gain_db | ugf_hz | pm_deg | idd_ua | vocm_error_mv | vn_band_uv |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 63.87 | 9.28e6 | 82.6 | 34.31 | 2.73 | 2.88 |
+| tt | 27 | 63.40 | 8.30e6 | 81.7 | 35.88 | 2.07 | 3.30 |
+| tt | 125 | 61.22 | 7.12e6 | 81.2 | 37.39 | 1.29 | 3.87 |
+| ss | -40 | 64.94 | 9.05e6 | 83.0 | 33.11 | 2.99 | 2.81 |
+| ss | 27 | 64.09 | 8.08e6 | 82.1 | 34.98 | 2.22 | 3.24 |
+| ss | 125 | 60.65 | 6.93e6 | 81.5 | 36.65 | 1.41 | 3.81 |
+| ff | -40 | 62.59 | 9.50e6 | 82.2 | 35.39 | 2.73 | 2.97 |
+| ff | 27 | 62.33 | 8.50e6 | 81.3 | 36.76 | 2.07 | 3.37 |
+| ff | 125 | 60.73 | 7.31e6 | 80.8 | 38.28 | 1.32 | 3.96 |
+| sf | -40 | 63.85 | 9.25e6 | 83.2 | 33.60 | 2.01 | 2.84 |
+| sf | 27 | 63.52 | 8.28e6 | 82.3 | 35.31 | 1.44 | 3.26 |
+| sf | 125 | 61.75 | 7.10e6 | 81.7 | 36.89 | 0.68 | 3.83 |
+| fs | -40 | 63.92 | 9.32e6 | 81.8 | 35.02 | 3.57 | 2.94 |
+| fs | 27 | 63.15 | 8.32e6 | 81.0 | 36.51 | 2.78 | 3.35 |
+| fs | 125 | 60.03 | 7.13e6 | 80.7 | 38.43 | 2.00 | 3.98 |
+
+Mismatch at tt, 30 samples, three temperatures (`signoff sim signoff/dipsit.toml ota_ac
+--schematic` and `... ota_cm --schematic`, 2026-12-23): dc_gain_db 60.30 dB to 64.92 dB
+(sigma 0.41 dB to 0.60 dB); vocm_error_mv -9.35 mV to 12.27 mV (sigma 4.5 mV to 4.9 mV).
+
+## 8. What this cut does not meet, and what is not run here
+
+1. Second review, case 2: a 55 dB OTA moves the NTF zeros out of the band. This cut
+   gives 60.0 dB at its worst point; the case asks about 74 dB. The divider cannot give
+   that in a reasonable area: R_half would have to rise about fivefold. The choice
+   (a switched-capacitor CMFB or another CM sense) belongs to the closure table (issue
+   6) and stays open in signoff/pending.
+2. Second review, case 1: the OTA's flicker noise, 2.8 uV to 4.0 uV rms over 488 Hz to
+   1953 Hz at its input (vn_band_uv above). Referred to the modulator's input by the
+   case's ratio 19 and a 1 V full scale, that is about -81 dBFS. Chopping or correlated
+   double sampling belongs to the modulator (plan steps 5 and 9) and stays open.
+3. Settling (row 2) is not run: the settling bench comes with issue 6.
+4. The headroom check in code (ota.tcl, design review R3) is not written yet.
