@@ -31,8 +31,13 @@ probes are listed in section 3.
 | ID | Case (short) | Shortest run | Result | Status |
 |---|---|---|---|---|
 | S1 | The OTA's 1/f noise lies in the band and is never injected or budgeted | benches/ota_noise.sp: input-referred noise of dipsit_ota, 488 Hz to 1953 Hz (the noise bins 2 to 8) | 2.81 uV to 3.98 uV rms over the fifteen corner points (88 nV/rtHz at 1 kHz, tt, 27 C); times the case's ratio 19, about 63 uV rms at the modulator's input, -81 dBFS for a 1 V full scale (design/ota.report.md, section 7) | the case holds. Still open and listed: the closure budget and row 4's noise source must carry the OTA's in-band flicker noise, and the modulator needs chopping or correlated double sampling if the budget asks for it (plan steps 5 and 9). Stretch row case_s1_flicker in signoff/dipsit.toml prints the figure at every run |
-| S2 | An OTA of 55 dB moves the NTF zeros out of the band | analysis: with the integrator leak eps = sum(C)/(Ci A), the NTF numerator becomes (1 - z^-1)^2 + eps z^-1, zeros at about sqrt(eps) fs / (2 pi); ota_ac gives the OTA's gain | dipsit_ota gives 60.03 dB at its worst schematic point (fs, 125 C); the case asks about 74 dB. The behavioural loop that would show the SQNR loss (dsm.tcl) is not built | the case holds by analysis. Still open and listed: dsm.tcl and the closure table must carry finite OTA gain and derive the OTA's gain target from row 4 (issues 5, 6); the divider cannot give 74 dB in a reasonable area, so the CM sense is to be chosen there. Stretch row case_s2_gain prints the OTA's gain against 74 dB at every run |
+| S2 | An OTA of 55 dB moves the NTF zeros out of the band | (a) ota_ac gives the OTA's gain; (b) probe docs/probes/s2_leak.tcl: a behavioural n = 2 loop (own m, c = 0.5) with the integrator leak eps = sum(C)/(Ci A), sum(C)/Ci = 1, section-2 SNDR at -6 dBFS, 5 seeds | (a) dipsit_ota gives 60.03 dB at its worst schematic point (fs, 125 C). (b) `tclsh docs/probes/s2_leak.tcl`, 2026-12-23: median SNDR 94.1 dB with an ideal integrator, 92.6 dB at A = 74 dB, 68.3 dB at A = 60.03 dB, 67.3 dB at A = 55 dB | the case holds: with this OTA row 4 would read about 68 dB. Still open and listed: dsm.tcl and the closure table must carry finite OTA gain and derive the OTA's gain target from row 4 (issues 5, 6); the divider cannot give 74 dB in a reasonable area, so the CM sense is to be chosen there (a switched-capacitor CMFB is one way). Stretch row case_s2_gain prints the OTA's gain against 74 dB at every run |
 
 ## 3. Misses of the project's own tests and probes
 
-None yet: every test of tests/*.test passed in the run of `make test` of 2026-12-23.
+1. Every test of tests/*.test passed in the run of `make test` of 2026-12-23; no case is
+   listed as a miss yet.
+2. The probe docs/probes/s2_leak.tcl has no tests of its own: its SNDR arithmetic is not
+   compared with a hand calculation, and its ideal-loop median (94.1 dB) lies under the
+   plan's floor of 100 dB for the own m. Its figures show the trend of case S2 only;
+   spectrum.tcl and dsm.tcl (issue 5) replace it with tested code.
