@@ -134,7 +134,9 @@ Mismatch at tt, 30 samples, three temperatures (`signoff sim signoff/dipsit.toml
 
 1. Second review, case 2: a 55 dB OTA moves the NTF zeros out of the band. This cut
    gives 60.0 dB at its worst point; the case asks about 74 dB. The divider cannot give
-   that in a reasonable area: R_half would have to rise about fivefold. The choice
+   that in a reasonable area: R_half would have to rise about fivefold. The probe
+   docs/probes/s2_leak.tcl (2026-12-23) gives a median SNDR of 68.3 dB at 60.03 dB of
+   OTA gain and 92.6 dB at 74 dB (docs/review.md, S2). The choice
    (a switched-capacitor CMFB or another CM sense) belongs to the closure table (issue
    6) and stays open in signoff/pending.
 2. Second review, case 1: the OTA's flicker noise, 2.8 uV to 4.0 uV rms over 488 Hz to
