@@ -13,6 +13,9 @@ TCLSH    ?= tclsh
 
 .PHONY: all test test-tool check-sizes views signoff clean
 
+# A failed build leaves no stale view behind.
+.DELETE_ON_ERROR:
+
 all: views signoff
 
 test: test-tool check-sizes
@@ -27,6 +30,7 @@ views: build/layout/dipsit_ota.gds
 
 build/layout/dipsit_ota.gds: layout/*.tcl design/ota.sizes.tcl cells/dipsit_ota.spice
 	mkdir -p build/layout
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/views.tcl
 
 signoff:

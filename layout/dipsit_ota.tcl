@@ -6,10 +6,11 @@
 #   1. The CMFB divider and its MIMs (layout/divider.tcl).
 #   2. The NMOS region in ring GR_nmos (p+ to vss): the common-centroid input pair in
 #      its own ring GR_pair on the left (layout/centroid.tcl), three device rows on the
-#      right: sinks and cascodes (dummies at the sink row's ends), the CMFB amplifier,
-#      the bias devices and the tail.
-#   3. The PMOS region in n-well and ring GR_pmos (n+ to vdd): the cascodes, bias and
-#      CMFB loads; above them the folding sources xmp1/xmp2, each in 2 halves, in the
+#      right: sinks and cascodes (dummies at both ends of the sinks and of the
+#      cascodes), the CMFB amplifier (its pair between dummies), the bias devices and the
+#      tail.
+#   3. The PMOS region in n-well and ring GR_pmos (n+ to vdd): the cascodes between
+#      dummies, bias and CMFB loads (the load pair between dummies); above them the folding sources xmp1/xmp2, each in 2 halves, in the
 #      order dummy, xmp1, xmp2, xmp2, xmp1, dummy.
 #   4. The router joins every pin (layout/route.tcl); each port is labelled on its met4
 #      trunk in the netlist's port order.
@@ -104,8 +105,9 @@ proc ota::build {sizes netlist} {
     lassign [cc::pair $sizes [expr {$nx0 + $ring + $clr}] $in0] px0 py0 px1 py1
     set rows [list]
     set sink [concat [ota::dummy $sizes xmn1 dum_n1] [mos $sizes xmn1] [mos $sizes xmn2] dum_n1 \
-                  [mos $sizes xmn3] [mos $sizes xmn4]]
-    set cmfb [concat [mos $sizes xmct] [mos $sizes xmca] [mos $sizes xmcb] [mos $sizes xmcnd] \
+                  [ota::dummy $sizes xmn3 dum_n3] [mos $sizes xmn3] [mos $sizes xmn4] dum_n3]
+    set cmfb [concat [mos $sizes xmct] [ota::dummy $sizes xmca dum_ca] [mos $sizes xmca] \
+                  [mos $sizes xmcb] dum_ca [mos $sizes xmcnd] \
                   [mos $sizes xmcne] [mos $sizes xmnr] [mos $sizes xmcn]]
     set bias [concat [mos $sizes xmb0] [mos $sizes xmb1] [mos $sizes xmb3] [mos $sizes xmncb] \
                   [mos $sizes xm0 2]]
@@ -124,8 +126,8 @@ proc ota::build {sizes netlist} {
     # Step 3. PMOS region
     set py0r [expr {$ny1 + $reg + 0.5}]
     set ip0 [expr {$py0r + $ring + $clr}]
-    set pa [concat [mos $sizes xmp3] [mos $sizes xmp4] [mos $sizes xmpr] [mos $sizes xmpb] \
-                [mos $sizes xmpb2] [mos $sizes xmpcb] [mos $sizes xmcpa] [mos $sizes xmcpb] \
+    set pa [concat [ota::dummy $sizes xmp3 dum_p3] [mos $sizes xmp3] [mos $sizes xmp4] dum_p3 [mos $sizes xmpr] [mos $sizes xmpb] \
+                [mos $sizes xmpb2] [mos $sizes xmpcb] [ota::dummy $sizes xmcpa dum_cpa] [mos $sizes xmcpa] [mos $sizes xmcpb] dum_cpa \
                 [mos $sizes xmcpc] [mos $sizes xmcpd]]
     lassign [mos $sizes xmp1 2] p1a p1b
     lassign [mos $sizes xmp2 2] p2a p2b

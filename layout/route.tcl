@@ -77,14 +77,16 @@ proc lay::obstacle {layer net x0 y0 x1 y1} {
 }
 
 # A rectangle is free when it keeps the spacing from every rect of another net.
-#   DRC is geometric: a rect of the same net must keep the spacing too, unless it has
-#   the same x range (one vertical shared by two pins, or a trunk's own via).
+#   DRC is geometric: a rect of the same net must keep the spacing too, unless the two
+#   merge: x ranges within 0.30 um of each other (their via3s at the trunk then overlap
+#   into one) and y ranges that overlap.
 proc lay::free {obsvar net x0 y0 x1 y1} {
     variable sp
     upvar $obsvar obs
     foreach o $obs {
         lassign $o n a0 b0 a1 b1
-        if {$n eq $net && abs($a0 - $x0) < 1e-6 && abs($a1 - $x1) < 1e-6} continue
+        if {$n eq $net && abs($a0 - $x0) <= 0.3 && abs($a1 - $x1) <= 0.3
+                && $y0 < $b1 && $b0 < $y1} continue
         if {$x0 - $sp < $a1 && $a0 < $x1 + $sp && $y0 - $sp < $b1 && $b0 < $y1 + $sp} {
             return 0
         }

@@ -130,7 +130,78 @@ Mismatch at tt, 30 samples, three temperatures (`signoff sim signoff/dipsit.toml
 --schematic` and `... ota_cm --schematic`, 2026-12-23): dc_gain_db 60.30 dB to 64.92 dB
 (sigma 0.41 dB to 0.60 dB); vocm_error_mv -9.35 mV to 12.27 mV (sigma 4.5 mV to 4.9 mV).
 
-## 8. What this cut does not meet, and what is not run here
+## 8. Layout
+
+`make views` runs the Magic builders of layout/ (entry layout/views.tcl) and writes
+build/layout/dipsit_ota.gds. Floorplan, bottom to top:
+
+1. The CMFB divider: 2 x 30 segments of sky130_fd_pr__res_xhigh_po_0p35, each 100 um
+   long, stacked; the two 16 um x 16 um MIM shunts over the field, right of the heads.
+2. The NMOS region in ring GR_nmos (p+ to vss): the input pair in its own ring GR_pair,
+   4 units a device in rows A B B A and B A A B with a dummy at each row's end; three
+   rows of bias, CMFB and sink devices; the sinks xmn1/xmn2 between end dummies.
+3. The PMOS region in n-well and ring GR_pmos (n+ to vdd): cascodes, bias and CMFB loads;
+   above them the folding sources xmp1/xmp2 in 2 halves each, dummy xmp1 xmp2 xmp2 xmp1
+   dummy.
+4. Routing: one met4 trunk a net, one met3 vertical a pin. Every port is labelled on its
+   met4 trunk in the netlist's port order.
+
+| Row | Figure | Value | Run |
+|---|---|---|---|
+| 1 | Bounding box | 108.96 um x 108.75 um | `make views`, 2026-12-23 |
+| 2 | Area | 11885 um2 | signoff figure dipsit_ota.area_um2, run A |
+| 3 | Wiring capacitance | 982.7 fF | signoff pex, run A |
+| 4 | DRC | no violation | signoff drc, run A |
+| 5 | LVS | 34 devices and 8 ports match; dummies drop out | signoff lvs, run A |
+
+Run A: `signoff run signoff/dipsit.toml -v` on commit 2791d80 plus the rows
+ota_gain_points and ota_cm_points, 2026-12-23; verdict SIGNOFF OPEN.
+
+## 9. Results after extraction
+
+The extracted netlist carries wiring capacitance only (parasitics "c").
+
+Rows 1 and 3 at the fifteen corner points, no mismatch (run A, rows ota_gain_points and
+ota_cm_points; idd_ua, ugf_hz and pm_deg from run B below):
+
+| Corner | Temp | dc_gain_db | vocm_error_mv | ugf_hz | pm_deg | idd_ua |
+|---|---|---|---|---|---|---|
+| tt | -40 | 63.87 | 2.73 | 9.12e6 | 79.6 | 34.31 |
+| tt | 27 | 63.40 | 2.07 | 8.15e6 | 78.7 | 35.88 |
+| tt | 125 | 61.22 | 1.29 | 6.99e6 | 78.3 | 37.40 |
+| ss | -40 | 64.83 | 3.65 | 8.82e6 | 79.9 | 32.89 |
+| ss | 27 | 64.00 | 2.86 | 7.88e6 | 79.0 | 34.79 |
+| ss | 125 | 60.58 | 2.08 | 6.77e6 | 78.6 | 36.48 |
+| ff | -40 | 62.72 | 2.09 | 9.42e6 | 79.2 | 35.60 |
+| ff | 27 | 62.44 | 1.43 | 8.41e6 | 78.3 | 36.95 |
+| ff | 125 | 60.81 | 0.64 | 7.20e6 | 78.0 | 38.44 |
+| sf | -40 | 64.23 | 1.66 | 9.23e6 | 79.7 | 33.36 |
+| sf | 27 | 63.81 | 1.10 | 8.23e6 | 78.8 | 35.10 |
+| sf | 125 | 62.00 | 0.34 | 7.05e6 | 78.4 | 36.70 |
+| fs | -40 | 63.53 | 4.00 | 9.01e6 | 79.1 | 35.25 |
+| fs | 27 | 62.84 | 3.17 | 8.06e6 | 78.3 | 36.71 |
+| fs | 125 | 59.74 | 2.36 | 6.92e6 | 78.2 | 38.62 |
+
+idd_ua is the supply current of the OTA with its 1 uA bias input, at the bench's
+operating point.
+
+Mismatch, 30 samples at each of the fifteen corner points (run B), least and greatest:
+
+| Corner | dc_gain_db, least | Where | vocm_error_mv, least to greatest | Where greatest |
+|---|---|---|---|---|
+| tt | 60.24 | 125 C, sample 8 | -5.01 to 9.40 | -40 C, sample 29 |
+| ss | 59.19 | 125 C, sample 16 | -4.26 to 10.70 | -40 C, sample 29 |
+| ff | 59.72 | 125 C, sample 8 | -5.64 to 8.56 | -40 C, sample 29 |
+| sf | 61.12 | 125 C, sample 8 | -6.02 to 8.21 | -40 C, sample 29 |
+| fs | 58.51 | 125 C, sample 16 | -3.94 to 10.86 | -40 C, sample 29 |
+
+Run B: `signoff sim signoff/dipsit.toml ota_ac ota_cm --corner C --at temp=-40,27,125
+--out build/points/C -j 1` for each corner C, on commit 2791d80, 2026-12-23 (extracted
+netlists, 30 samples at each point: 450 a bench). signoff's row ota_gain judges the
+samples at tt only (pending row tool:spec_samples_at_tt); run B is the full sweep, made
+once and not part of CI.
+
+## 10. What this cut does not meet, and what is not run here
 
 1. Second review, case 2: a 55 dB OTA moves the NTF zeros out of the band. This cut
    gives 60.0 dB at its worst point; the case asks about 74 dB. The divider cannot give
