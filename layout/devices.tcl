@@ -111,39 +111,39 @@ proc dev::mos {cell model w l nf} {
     return $cell
 }
 
-# One divider segment: the kit's xhigh_po generator, one body of length l (um), no guard.
-# Returns the cell name; its bbox and the met1 of its two heads are kept in dev::cells.
-proc dev::res {cell model w l} {
-    variable cells
+# Run a kit generator into a new cell; returns a dict: bbox (whole cell, um) and the
+# bbox of each layer named in layers. Used for single devices other than MOS.
+proc dev::generate {cell model params layers} {
     set gen sky130::sky130_fd_pr__${model}
-    set p [dict merge [${gen}_defaults] [dict create w $w l $l nx 1 m 1 guard 0]]
+    set p [dict merge [${gen}_defaults] $params]
     cellname create $cell
     pushstack $cell
     gen_draw $gen $p
-    set bb [bbox]
-    lassign [bbox metal1] mx0 my0 mx1 my1
-    # head met1 length: the met1 of the top head starts where the body ends
-    lassign [bbox xpolycontact] cx0 cy0 cx1 cy1
+    set r [dict create bbox [bbox]]
+    foreach layer $layers {dict set r $layer [bbox $layer]}
     popstack
-    set cells($cell) [dict create bbox $bb m1 [list $mx0 $my0 $mx1 $my1] \
-            head [expr {$cy1 - $cy0}]]
+    return $r
+}
+
+# One divider segment: the kit's xhigh_po generator, one body of length l (um), no guard.
+# Returns the cell name; dev::cells keeps its bbox, the met1 of its two heads and the
+# body's poly resistor (xpolyres).
+proc dev::res {cell model w l} {
+    variable cells
+    set r [generate $cell $model [dict create w $w l $l nx 1 m 1 guard 0] {metal1 xpolyres}]
+    set cells($cell) [dict create bbox [dict get $r bbox] m1 [dict get $r metal1] \
+            body [dict get $r xpolyres]]
     return $cell
 }
 
-# One MIM capacitor: the kit's cap_mim_m3_1 generator, w x l (um).
+# One MIM capacitor: the kit's cap_mim_m3_1 generator, w x l (um). dev::cells keeps its
+# bbox, the capacitor, the top-plate contact and the met4 of its bottom-plate strip.
 proc dev::mim {cell model w l} {
     variable cells
-    set gen sky130::sky130_fd_pr__${model}
-    set p [dict merge [${gen}_defaults] [dict create w $w l $l nx 1 ny 1 guard 0]]
-    cellname create $cell
-    pushstack $cell
-    gen_draw $gen $p
-    set bb [bbox]
-    set cap [bbox mimcap]
-    set top [bbox mimcapcontact]
-    set m3 [bbox metal3]
-    popstack
-    set cells($cell) [dict create bbox $bb cap $cap top $top m3 $m3]
+    set r [generate $cell $model [dict create w $w l $l nx 1 ny 1 guard 0] \
+            {mimcap mimcapcontact metal4}]
+    set cells($cell) [dict create bbox [dict get $r bbox] cap [dict get $r mimcap] \
+            top [dict get $r mimcapcontact] m4 [dict get $r metal4]]
     return $cell
 }
 

@@ -48,9 +48,7 @@ proc div::build {sizes x y} {
     lassign [dict get $cell bbox] bx0 by0 bx1 by1
     lassign [dict get $cell m1] mx0 my0 mx1 my1
     # body end (unturned y) from the poly resistor layer
-    pushstack rseg
-    lassign [dev::bbox xpolyres] rx0 ry0 rx1 ry1
-    popstack
+    lassign [dict get $cell body] rx0 ry0 rx1 ry1
     set hb [expr {$ry1 + 0.03}]
     set wc [expr {$bx1 - $bx0}]
     set hc [expr {$by1 - $by0}]
@@ -110,9 +108,7 @@ proc div::build {sizes x y} {
     set mc $dev::cells(cmim)
     lassign [dict get $mc bbox] cx0 cy0 cx1 cy1
     lassign [dict get $mc top] tx0 ty0 tx1 ty1
-    pushstack cmim
-    lassign [dev::bbox metal4] qx0 qy0 qx1 qy1
-    popstack
+    lassign [dict get $mc m4] qx0 qy0 qx1 qy1
     set mw [expr {$cx1 - $cx0}]
     set mh [expr {$cy1 - $cy0}]
     set ym [dict get $ys tap]

@@ -9,7 +9,7 @@ reference paper's equations as code, and draws the layout in Magic.
 
 | Part | State |
 |---|---|
-| dipsit_ota: folded-cascode OTA with resistive-divider CMFB | netlist, benches of rows 1 and 3, layout |
+| dipsit_ota: folded-cascode OTA with resistive-divider CMFB | hand netlist and sizes, benches of rows 1 and 3 and of input noise, Magic layout; DRC, LVS and extraction pass in signoff; rows 1 and 3 met after extraction (design/ota.report.md, section 9) |
 | device tables, modulator equations, closure, modulator, PTAT | not built yet: signoff/pending lists each |
 
 signoff/pending is the one list of what is unmet or not built.
@@ -34,4 +34,13 @@ signoff/pending is the one list of what is unmet or not built.
 ## Documents
 
 - docs/review.md: each design-review finding, the test or run that answers it, its status.
-- design/ota.report.md: the first-cut hand sizing of dipsit_ota, with its numbers.
+- design/ota.report.md: the first-cut hand sizing of dipsit_ota, with its numbers, its
+  layout and its figures after extraction.
+
+## Layout
+
+layout/ holds the Magic Tcl builders, one proc an arrangement: devices.tcl (single
+devices by the kit's generators), centroid.tcl (the common-centroid input pair),
+dummies.tcl, guard.tcl (rings GR_<name>), divider.tcl (the CMFB divider and its MIMs),
+route.tcl (met3/met4 trunk router, port labels) and dipsit_ota.tcl (the floorplan).
+layout/views.tcl is the entry that `make views` runs in Magic.

@@ -150,69 +150,80 @@ build/layout/dipsit_ota.gds. Floorplan, bottom to top:
 |---|---|---|---|
 | 1 | Bounding box | 108.96 um x 108.75 um | `make views`, 2026-12-23 |
 | 2 | Area | 11885 um2 | signoff figure dipsit_ota.area_um2, run A |
-| 3 | Wiring capacitance | 982.7 fF | signoff pex, run A |
+| 3 | Wiring capacitance | 981.2 fF | signoff pex, run A |
 | 4 | DRC | no violation | signoff drc, run A |
 | 5 | LVS | 34 devices and 8 ports match; dummies drop out | signoff lvs, run A |
 
-Run A: `signoff run signoff/dipsit.toml -v` on commit 2791d80 plus the rows
-ota_gain_points and ota_cm_points, 2026-12-23; verdict SIGNOFF OPEN.
+Run A: `signoff run signoff/dipsit.toml -v` on commit 7438e69, 2026-12-23, 2 min 56 s on
+8 cores; verdict SIGNOFF OPEN.
 
 ## 9. Results after extraction
 
 The extracted netlist carries wiring capacitance only (parasitics "c").
 
 Rows 1 and 3 at the fifteen corner points, no mismatch (run A, rows ota_gain_points and
-ota_cm_points; idd_ua, ugf_hz and pm_deg from run B below):
+ota_cm_points; ugf_hz, pm_deg and idd_ua from run B below):
 
 | Corner | Temp | dc_gain_db | vocm_error_mv | ugf_hz | pm_deg | idd_ua |
 |---|---|---|---|---|---|---|
 | tt | -40 | 63.87 | 2.73 | 9.12e6 | 79.6 | 34.31 |
 | tt | 27 | 63.40 | 2.07 | 8.15e6 | 78.7 | 35.88 |
 | tt | 125 | 61.22 | 1.29 | 6.99e6 | 78.3 | 37.40 |
-| ss | -40 | 64.83 | 3.65 | 8.82e6 | 79.9 | 32.89 |
+| ss | -40 | 64.83 | 3.65 | 8.82e6 | 79.8 | 32.89 |
 | ss | 27 | 64.00 | 2.86 | 7.88e6 | 79.0 | 34.79 |
 | ss | 125 | 60.58 | 2.08 | 6.77e6 | 78.6 | 36.48 |
 | ff | -40 | 62.72 | 2.09 | 9.42e6 | 79.2 | 35.60 |
-| ff | 27 | 62.44 | 1.43 | 8.41e6 | 78.3 | 36.95 |
-| ff | 125 | 60.81 | 0.64 | 7.20e6 | 78.0 | 38.44 |
-| sf | -40 | 64.23 | 1.66 | 9.23e6 | 79.7 | 33.36 |
+| ff | 27 | 62.44 | 1.43 | 8.41e6 | 78.2 | 36.95 |
+| ff | 125 | 60.81 | 0.64 | 7.20e6 | 77.9 | 38.44 |
+| sf | -40 | 64.23 | 1.66 | 9.23e6 | 79.6 | 33.36 |
 | sf | 27 | 63.81 | 1.10 | 8.23e6 | 78.8 | 35.10 |
 | sf | 125 | 62.00 | 0.34 | 7.05e6 | 78.4 | 36.70 |
 | fs | -40 | 63.53 | 4.00 | 9.01e6 | 79.1 | 35.25 |
-| fs | 27 | 62.84 | 3.17 | 8.06e6 | 78.3 | 36.71 |
-| fs | 125 | 59.74 | 2.36 | 6.92e6 | 78.2 | 38.62 |
+| fs | 27 | 62.84 | 3.17 | 8.06e6 | 78.2 | 36.71 |
+| fs | 125 | 59.74 | 2.36 | 6.92e6 | 78.1 | 38.62 |
 
 idd_ua is the supply current of the OTA with its 1 uA bias input, at the bench's
 operating point.
 
 Mismatch, 30 samples at each of the fifteen corner points (run B), least and greatest:
 
-| Corner | dc_gain_db, least | Where | vocm_error_mv, least to greatest | Where greatest |
-|---|---|---|---|---|
-| tt | 60.24 | 125 C, sample 8 | -5.01 to 9.40 | -40 C, sample 29 |
-| ss | 59.19 | 125 C, sample 16 | -4.26 to 10.70 | -40 C, sample 29 |
-| ff | 59.72 | 125 C, sample 8 | -5.64 to 8.56 | -40 C, sample 29 |
-| sf | 61.12 | 125 C, sample 8 | -6.02 to 8.21 | -40 C, sample 29 |
-| fs | 58.51 | 125 C, sample 16 | -3.94 to 10.86 | -40 C, sample 29 |
+| Corner | dc_gain_db, least | Where | vocm_error_mv, least | Where | vocm_error_mv, greatest | Where |
+|---|---|---|---|---|---|---|
+| tt | 60.24 | 125 C, sample 20 | -9.09 | 125 C, sample 5 | 13.73 | -40 C, sample 30 |
+| ss | 59.12 | 125 C, sample 20 | -8.51 | 125 C, sample 5 | 14.90 | -40 C, sample 30 |
+| ff | 60.05 | 125 C, sample 20 | -9.52 | 125 C, sample 5 | 12.88 | -40 C, sample 30 |
+| sf | 61.18 | 125 C, sample 20 | -10.45 | 125 C, sample 5 | 12.82 | -40 C, sample 30 |
+| fs | 58.46 | 125 C, sample 20 | -7.52 | 125 C, sample 5 | 14.85 | -40 C, sample 30 |
 
 Run B: `signoff sim signoff/dipsit.toml ota_ac ota_cm --corner C --at temp=-40,27,125
---out build/points/C -j 1` for each corner C, on commit 2791d80, 2026-12-23 (extracted
-netlists, 30 samples at each point: 450 a bench). signoff's row ota_gain judges the
-samples at tt only (pending row tool:spec_samples_at_tt); run B is the full sweep, made
-once and not part of CI.
+--out build/points/C -j 1` for each corner C, on commit 7438e69, 2026-12-23 (extracted
+netlists, 30 samples at each point: 450 a bench). Its tt samples equal run A's. signoff's
+rows ota_gain and ota_cm judge the samples at tt only (pending row
+tool:spec_samples_at_tt); run B is the full sweep, made once and not part of CI.
+
+The samples draw mismatch per device of the extracted netlist: adding the end dummies
+of the cascode and CMFB rows (between commits 2791d80 and 7438e69) changed the draw.
+At tt the CM error's spread went from -5.01 mV to 9.40 mV to -9.09 mV to 13.73 mV over
+the same 90 runs, while the nominal figures moved by less than 0.05 dB and 0.01 mV.
 
 ## 10. What this cut does not meet, and what is not run here
 
 1. Second review, case 2: a 55 dB OTA moves the NTF zeros out of the band. This cut
-   gives 60.0 dB at its worst point; the case asks about 74 dB. The divider cannot give
-   that in a reasonable area: R_half would have to rise about fivefold. The probe
-   docs/probes/s2_leak.tcl (2026-12-23) gives a median SNDR of 68.3 dB at 60.03 dB of
-   OTA gain and 92.6 dB at 74 dB (docs/review.md, S2). The choice
-   (a switched-capacitor CMFB or another CM sense) belongs to the closure table (issue
-   6) and stays open in signoff/pending.
+   gives 59.7 dB at its worst corner point after extraction (fs, 125 C); the case asks
+   about 74 dB. The divider cannot give that in a reasonable area: R_half would have to
+   rise about fivefold. The probe docs/probes/s2_leak.tcl (2026-12-23) gives a median
+   SNDR of 68.3 dB at 60.03 dB of OTA gain and 92.6 dB at 74 dB (docs/review.md, S2).
+   The choice (a switched-capacitor CMFB or another CM sense) belongs to the closure
+   table (issue 6) and stays open in signoff/pending.
 2. Second review, case 1: the OTA's flicker noise, 2.8 uV to 4.0 uV rms over 488 Hz to
-   1953 Hz at its input (vn_band_uv above). Referred to the modulator's input by the
-   case's ratio 19 and a 1 V full scale, that is about -81 dBFS. Chopping or correlated
+   1953 Hz at its input on the schematic (vn_band_uv above), 2.75 uV to 4.08 uV after
+   extraction at the five corners (stretch row case_s1_flicker, run A). Referred to the
+   modulator's input by the case's ratio 19 and a 1 V full scale, that is about -81 dBFS
+   to -79 dBFS. Chopping or correlated
    double sampling belongs to the modulator (plan steps 5 and 9) and stays open.
 3. Settling (row 2) is not run: the settling bench comes with issue 6.
 4. The headroom check in code (ota.tcl, design review R3) is not written yet.
+5. The planted fault pair_w_quartered_gain (xm1 and xm2 at 5 um) is not caught: row 1
+   reads 56.215 dB at worst (tt, 125 C, sample 7) in run A's faults check. The divider
+   sets the gain, so the pair's width moves it by about 4 dB only (design review R12).
+   The design is not weakened to catch it; the fault stays in signoff/pending.

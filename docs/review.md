@@ -21,7 +21,7 @@ probes are listed in section 3.
 | R9 | trnoise cannot be seeded in ngspice 45 | plan step 9: trrandom in the gate bench, `make sndr-trnoise` score | open: not built |
 | R10 | lvt transmission gates nearly off near vcm at the cold corners | plan step 2 (issue 3): switch table against a direct run; row 4 at sf, -40 C | open: not built |
 | R11 | The CMFB divider sets the gain; xhigh_po spans 1326 to 2696 ohm/sq | dipsit_ota's divider is sized at its worst sheet resistance (ff, 125 C: 1351.5 ohm/sq by the kit's equations, R_half = 14.95 Mohm), shunted by 0.51 pF MIMs counted in the load; row 1 at ff, 125 C | answered in the circuit: 60.81 dB at ff, 125 C after extraction (run A, design/ota.report.md, section 9); the least of the fifteen points is 59.74 dB at fs, 125 C. Open part: sheet resistance per corner in the tables (issue 3), the prediction with the divider (issue 6) |
-| R12 | Quartering the pair's W may not fail rows 1 and 2 | the locked faults pair_w_quartered_gain and pair_w_quartered_settling with tests/faults/pair_w_quartered.patch | the finding holds for row 1: the design survives pair_w_quartered_gain. With xm1 and xm2 at 5 um, row 1 reads 55.999 dB at worst (tt, 125 C, sample 5; signoff run A, faults check), 4.2 dB under the unfaulted 60.24 dB, and still meets the limit. Listed as a miss (section 3) and as pending row dipsit:faults:pair_w_quartered_gain; the design is not weakened. Row 2's fault waits for the settling bench (issue 6) |
+| R12 | Quartering the pair's W may not fail rows 1 and 2 | the locked faults pair_w_quartered_gain and pair_w_quartered_settling with tests/faults/pair_w_quartered.patch | the finding holds for row 1: the design survives pair_w_quartered_gain. With xm1 and xm2 at 5 um, row 1 reads 56.215 dB at worst (tt, 125 C, sample 7; signoff run A of design/ota.report.md, section 8, faults check), 4.0 dB under the unfaulted 60.24 dB, and still meets the limit. Listed as a miss (section 3) and as pending row dipsit:faults:pair_w_quartered_gain; the design is not weakened. Row 2's fault waits for the settling bench (issue 6) |
 | R13 | CI time | .ci/run prints its time | answered in part: .ci/run prints "CI time" (the closing note of issue 2 gives the clean-clone figure); the SNDR record time comes with plan step 9 |
 | R14 | A float refusal in metres refuses the kit's own minimum; no upper bound | the netlist check compares sizes as integers on the 5 nm grid (tests/sizes.test, sizes-1.4: 0.42 um and 20.25 um read exactly; sizes-1.5: 0.352 um refused as off the grid) | answered in part: the kit-bin refusal (L 0.345 um, 20.25 um) comes with issue 3 |
 | R15 | The kit's sf is fast N, slow P for lvt; worst corners by name go wrong | plan step 5 (issue 6): worst.tcl tests | open: not built |
@@ -42,7 +42,7 @@ probes are listed in section 3.
    plan's floor of 100 dB for the own m. Its figures show the trend of case S2 only;
    spectrum.tcl and dsm.tcl (issue 5) replace it with tested code.
 3. Planted fault pair_w_quartered_gain survives (design review R12): the faulted design
-   reads 55.999 dB at worst on row 1 (signoff run A of design/ota.report.md, section 9).
+   reads 56.215 dB at worst on row 1 (signoff run A of design/ota.report.md, section 8).
    It stays in signoff/pending with that figure. The design is not weakened to catch it.
 4. signoff 1.6c judges rows 1 and 3, which have samples = 30, at tt only (90 values);
    it does not run the other fourteen corner points for them. The project's rows
