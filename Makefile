@@ -18,7 +18,7 @@ TCLSH    ?= tclsh
 
 all: views signoff
 
-test: test-tool check-sizes
+test: check-sizes test-tool
 
 test-tool:
 	$(TCLSH) tests/all.tcl
