@@ -9,8 +9,10 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set net0 [file join $root cells dipsit_ota.spice]
 set siz0 [file join $root design ota.sizes.tcl]
 
+set fixtures {}
 proc fixture {name text} {
     set f [file join [configure -tmpdir] $name]
+    lappend ::fixtures $f
     set fh [open $f w]
     puts -nonewline $fh $text
     close $fh
@@ -119,4 +121,6 @@ test sizes-3.0 {the command exits 1 on a finding and 2 on an error, 0 when clean
     lappend r [catch {exec tclsh $cmd check-sizes --netlist none.spice --sizes $siz0} out] [lindex $::errorCode 2]
 } -result {0 1 1 1 2}
 
+# The fixtures are written again by the next run; none is left in build/tests.
+foreach f [lsort -unique $fixtures] {file delete $f}
 cleanupTests
