@@ -6,7 +6,10 @@
 #   1. Every device terminal ends in a pin: a met2 strap (table lay::pins, um, top cell).
 #   2. Every net gets one horizontal met4 trunk.
 #   3. Every pin gets one met3 vertical from its strap (via2) to its net's trunk (via3).
-#   4. met3 verticals and met4 trunks of different nets keep the spacing of table Limit.
+#   4. met3 verticals and met4 trunks keep the spacing of the table from every other
+#      shape, of their own net too unless the two merge (proc lay::free).
+#   5. A plan that leaves nets without a trunk starts again with those nets first, at
+#      most 40 plans; only a complete plan is drawn.
 #
 # | Row | Limit                                  | Value   |
 # | --- | -------------------------------------- | ------- |
@@ -14,6 +17,7 @@
 # | 2   | met4 trunk width                       | 0.40 um |
 # | 3   | met3 and met4 spacing kept by router   | 0.34 um |
 # | 4   | trunk pitch tried                      | 0.10 um |
+# | 5   | plans tried, at most                   | 40      |
 
 namespace eval lay {
     variable pins {}   ;# {net x0 y0 x1 y1 fixed} met2 straps, um, top cell
@@ -142,8 +146,6 @@ proc lay::try_trunk {net plist yt} {
             }
         }
         if {$found eq ""} {
-            variable lastfail
-            set lastfail [list pin $p yt $yt]
             return {}
         }
         lappend xs $found
@@ -153,8 +155,6 @@ proc lay::try_trunk {net plist yt} {
     set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
     set h4 [expr {$w4 / 2.0}]
     if {![free obs4 $net $xa [expr {$yt-$h4}] $xb [expr {$yt+$h4}]]} {
-        variable lastfail
-        set lastfail [list trunk $xa $xb yt $yt]
         return {}
     }
     return $xs
