@@ -13,9 +13,6 @@ TCLSH    ?= tclsh
 
 .PHONY: all test test-tool check-sizes views signoff clean
 
-# A failed build leaves no stale view behind.
-.DELETE_ON_ERROR:
-
 all: views signoff
 
 test: check-sizes test-tool
@@ -30,6 +27,7 @@ views: build/layout/dipsit_ota.gds
 
 build/layout/dipsit_ota.gds: layout/*.tcl design/ota.sizes.tcl cells/dipsit_ota.spice
 	mkdir -p build/layout
+	# a failed build leaves no stale view behind
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/views.tcl
 

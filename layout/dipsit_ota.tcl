@@ -10,8 +10,9 @@
 #      cascodes), the CMFB amplifier (its pair between dummies), the bias devices and the
 #      tail.
 #   3. The PMOS region in n-well and ring GR_pmos (n+ to vdd): the cascodes between
-#      dummies, bias and CMFB loads (the load pair between dummies); above them the folding sources xmp1/xmp2, each in 2 halves, in the
-#      order dummy, xmp1, xmp2, xmp2, xmp1, dummy.
+#      dummies, bias and CMFB loads (the load pair between dummies); above them the
+#      folding sources xmp1/xmp2, each in 2 halves, in the order dummy, xmp1, xmp2,
+#      xmp2, xmp1, dummy.
 #   4. The router joins every pin (layout/route.tcl); each port is labelled on its met4
 #      trunk in the netlist's port order.
 #   5. The hierarchy is flattened into cell dipsit_ota.

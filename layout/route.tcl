@@ -80,7 +80,7 @@ proc lay::obstacle {layer net x0 y0 x1 y1} {
     if {$layer eq "m4"} {lappend obs4 [list $net $x0 $y0 $x1 $y1]}
 }
 
-# A rectangle is free when it keeps the spacing from every rect of another net.
+# A rectangle is free when it keeps the spacing from every rect already planned.
 #   DRC is geometric: a rect of the same net must keep the spacing too, unless the two
 #   merge: x ranges within 0.30 um of each other (their via3s at the trunk then overlap
 #   into one) and y ranges that overlap.
