@@ -1,11 +1,4 @@
-# Makefile of Dipsit. Every step is a target; nothing is run by hand.
-# Targets (architecture section 9):
-#   make            the main job: draws every cell and signs off
-#   make test       tool tests, the netlist-against-sizes check
-#   make test-tool  tcltest of tcl/dipsit only
-#   make views      build/layout/*.gds from the committed netlists and design/*.sizes.tcl
-#   make signoff    signoff run signoff/dipsit.toml
-# Not built yet (later issues): tables, check-generated, query, sndr-trnoise.
+# Dipsit: every step of the flow is a target (README, section Use)
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

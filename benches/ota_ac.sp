@@ -1,15 +1,9 @@
-ota_ac: open-loop differential DC gain of dipsit_ota (row 1, ota_gain)
-* Bench of row 1 by the specification's section 2 (Gain): differential DC gain, open
-* loop, operating point set by a DC-only feedback path (1 TOhm with 1 F), CMFB active,
-* outputs at their CM target. signoff supplies models, corner, temperature and {vdd}.
-* Input common mode: the bench's own source vcmi, apart from the output CM target vcm.
-* Bias: 1 uA into ibias, drawn from vdd, so idd_ua counts it.
-* Loads: 2 pF on each output (row 2's load).
-* Prints: dc_gain_db (dB, at 1 Hz), ugf_hz (Hz), pm_deg (degrees), idd_ua (uA).
+ota_ac: open-loop differential DC gain of dipsit_ota (row 1)
 .param vcmi=0.75
 vdd vdd 0 {vdd}
 vss vss 0 0
 vcm vcm 0 {vdd/2}
+* bias drawn from vdd, so idd_ua counts it
 ib vdd ibias 1u
 * differential DC feedback: fbl follows -(outp - outn) below 1.6e-13 Hz only
 efb fb 0 outn outp 1

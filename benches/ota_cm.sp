@@ -1,14 +1,10 @@
-ota_cm: static output common mode of dipsit_ota against its target (row 3, ota_cm)
-* Bench of row 3 by the specification's section 2 (CM): static output CM minus the CM
-* target (the vcm pin), both outputs loaded with 2 pF. The operating point is set as in
-* benches/ota_ac.sp: a DC-only differential feedback path (1 TOhm with 1 F).
-* Input common mode: the bench's own source vcmi. Bias: 1 uA into ibias from vdd.
-* Prints: vocm_error_mv (mV), vocm_v (V), vcm_v (V).
+ota_cm: static output common mode of dipsit_ota against its target (row 3)
 .param vcmi=0.75
 vdd vdd 0 {vdd}
 vss vss 0 0
 vcm vcm 0 {vdd/2}
 ib vdd ibias 1u
+* differential DC feedback, as in ota_ac
 efb fb 0 outn outp 1
 rfb fb fbl 1e12
 cfb fbl 0 1

@@ -1,20 +1,4 @@
-* Cell: dipsit_ota, fully differential folded-cascode OTA with resistive-divider CMFB.
-* Ports: inp inn outp outn vcm ibias vdd vss
-*   inp inn    differential input (common mode set outside, the modulator's vcmi)
-*   outp outn  differential output
-*   vcm        output common-mode target
-*   ibias      bias current in, 1 uA nominal, into the diode xmb0
-*   vdd vss    supply
-* Sizes: design/ota.sizes.tcl (first cut by hand, design/ota.report.md). Units: um.
-* Structure:
-*   xm1/xm2 NMOS lvt input pair, tail xm0. xmp1/xmp2 PMOS folding sources, xmp3/xmp4
-*   PMOS cascodes, xmn3/xmn4 NMOS cascodes, xmn1/xmn2 NMOS sinks (N1/N2) on node cmfb.
-*   CMFB: xr1/xr2 xhigh_po divider from outp/outn to tap, shunted by MIM xc1/xc2.
-*   An NMOS pair xmca/xmcb compares tap with vcm (design review R3: an NMOS pair
-*   works at ss, -40 C, 1.14 V, where a PMOS pair at vcm does not). Node cmfb sums
-*   a replica of the folding current (xmpr, +I_P/4), a replica of the half tail
-*   (xmnr, -I_tail/8) and the pair's difference 2(Ia - Ib) (xmcpc, xmcne); the diode
-*   xmcn mirrors it to xmn1/xmn2 (ratio 4).
+* Folded-cascode OTA with resistive-divider CMFB
 .subckt dipsit_ota inp inn outp outn vcm ibias vdd vss
 * input pair and tail
 xm1   fn    inp   tail  vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=4

@@ -1,9 +1,4 @@
-# design/ota.sizes.tcl: sizes of cell dipsit_ota. Written by hand as the first cut of
-# issue 2 (the hand calculation is design/ota.report.md); `dipsit ota` replaces it once
-# the tables-driven sizing exists. cells/dipsit_ota.spice follows this file and
-# layout/dipsit_ota.tcl reads it. Units: um; capacitors by their MIM w and l in um.
-# Each entry: device {model MODEL w W l L nf NF role ROLE}; for the divider resistors
-# l is the total body length of one half, drawn as nseg equal segments in series.
+# Sizes of dipsit_ota in um, the first cut by hand (design/ota.report.md)
 set sizes {
     xm1   {model nfet_01v8_lvt w 20   l 2   nf 4  role pair}
     xm2   {model nfet_01v8_lvt w 20   l 2   nf 4  role pair}

@@ -1,22 +1,4 @@
-# layout/centroid.tcl: draws the input pair xm1/xm2 of cell dipsit_ota as a common
-# centroid, with its dummies and its own guard ring. Sizes (model, w, l) of xm1 and xm2
-# come from design/ota.sizes.tcl.
-#
-# Arrangement (proc cc::pair):
-#   1. Each device is 4 units of width w/4, one finger each, same l.
-#   2. Two rows: row 0 reads A B B A, row 1 reads B A A B (A = xm1, B = xm2); a dummy
-#      (all terminals on vss) stands at both ends of each row.
-#   3. The sources of a row's 4 units are one met2 strap: one tail pin per row.
-#   4. Drains and gates are pins of their own; the trunks of fn, fp, inp, inn and tail
-#      are hinted into the channel between the rows.
-#   5. Ring GR_pair (p+ to vss) round the block.
-#
-# | Row | Limit                       | Value   |
-# | --- | --------------------------- | ------- |
-# | 1   | units per device            | 4       |
-# | 2   | gap between units           | 1.2 um  |
-# | 3   | channel between the rows    | 3.0 um  |
-# | 4   | ring clearance to the units | 1.0 um  |
+# Common-centroid input pair xm1/xm2 in its own ring GR_pair
 
 namespace eval cc {}
 

@@ -1,21 +1,4 @@
-# layout/devices.tcl: draws single devices of cell dipsit_ota with the kit's generators
-# (sky130::sky130_fd_pr__*_draw, guard ring option off) and adds their straps and pins.
-# Sizes come from design/ota.sizes.tcl: the caller passes w, l, nf of one entry.
-#
-# One MOS cell (proc dev::mos):
-#   1. The generator draws nf fingers of width w/nf, gate contacts on top only.
-#   2. A met1 bar joins the gate contacts; a met2 strap over it is pin G.
-#   3. Even diffusion stripes are terminal S, odd stripes terminal D.
-#   4. Pin S is a met2 strap across the top of the diffusion, pin D across the
-#      bottom, each the device's full width; each joins its own stripes through via1.
-#      A single finger narrower than 1.1 um has met2 pads on its stripes instead.
-#   5. The cell's pins are returned in um, cell coordinates, with the cell's bbox.
-#
-# | Row | Limit                                 | Value   |
-# | --- | ------------------------------------- | ------- |
-# | 1   | gate bar and strap height             | 0.40 um |
-# | 2   | source and drain strap height         | 0.40 um |
-# | 3   | stripe pitch (kit generator)          | l + 0.29 um |
+# Single devices from the kit generators, with their straps and pins
 
 namespace eval dev {
     variable cells
@@ -46,7 +29,7 @@ proc dev::bbox {{layer ""}} {
     return $b
 }
 
-# Step 1-5. A MOS device cell; returns its name. model: nfet_01v8_lvt or pfet_01v8_lvt.
+# A MOS device cell of model nfet_01v8_lvt or pfet_01v8_lvt; returns its name.
 proc dev::mos {cell model w l nf} {
     variable cells
     set wf [expr {double($w) / $nf}]
@@ -59,6 +42,7 @@ proc dev::mos {cell model w l nf} {
     if {[string match n* $model]} {set dl ndiff} else {set dl pdiff}
     lassign [bbox $dl] dx0 dy0 dx1 dy1
     lassign [bbox metal1] mx0 my0 mx1 my1
+    # stripe pitch of the kit generator
     set pitch [expr {$l + 0.29}]
     # stripe centres
     set xs {}

@@ -1,28 +1,4 @@
-# layout/dipsit_ota.tcl: builds cell dipsit_ota (fully differential folded-cascode OTA
-# with resistive-divider CMFB). Sizes come from design/ota.sizes.tcl (dict sizes);
-# connections come from cells/dipsit_ota.spice. No number of the sizes file is retyped.
-#
-# Floorplan (proc ota::build), bottom to top:
-#   1. The CMFB divider and its MIMs (layout/divider.tcl).
-#   2. The NMOS region in ring GR_nmos (p+ to vss): the common-centroid input pair in
-#      its own ring GR_pair on the left (layout/centroid.tcl), three device rows on the
-#      right: sinks and cascodes (dummies at both ends of the sinks and of the
-#      cascodes), the CMFB amplifier (its pair between dummies), the bias devices and the
-#      tail.
-#   3. The PMOS region in n-well and ring GR_pmos (n+ to vdd): the cascodes between
-#      dummies, bias and CMFB loads (the load pair between dummies); above them the
-#      folding sources xmp1/xmp2, each in 2 halves, in the order dummy, xmp1, xmp2,
-#      xmp2, xmp1, dummy.
-#   4. The router joins every pin (layout/route.tcl); each port is labelled on its met4
-#      trunk in the netlist's port order.
-#   5. The hierarchy is flattened into cell dipsit_ota.
-#
-# | Row | Limit                                  | Value   |
-# | --- | -------------------------------------- | ------- |
-# | 1   | gap between devices in a row           | 1.5 um  |
-# | 2   | gap between rows                       | 2.5 um  |
-# | 3   | ring clearance to devices              | 1.0 um  |
-# | 4   | gap between regions                    | 2.5 um  |
+# Floorplan, rings and routing of the OTA cell
 
 namespace eval ota {
     variable term   ;# device -> {D net G net S net}

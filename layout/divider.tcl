@@ -1,27 +1,4 @@
-# layout/divider.tcl: draws the CMFB divider of cell dipsit_ota: resistors xr1 (outp to
-# tap) and xr2 (outn to tap), each nseg segments of l/nseg in series, and the MIM shunts
-# xc1 (tap to outp) and xc2 (tap to outn) over the resistor field. Sizes (model, w, l,
-# nseg of xr1/xr2; w, l of xc1/xc2) come from design/ota.sizes.tcl.
-#
-# Arrangement (proc div::build):
-#   1. 2 nseg segments lie horizontally (the generator's cell turned 90 deg), stacked
-#      upwards at the generator's spacing: xr1 takes segments 0 .. nseg-1, xr2 the rest.
-#   2. met1 jumpers join each chain's segments end to end; both chains start and end on
-#      the left: outp at segment 0, tap at segments nseg-1 and nseg (joined), outn at the
-#      top segment.
-#   3. Each of outp, tap and outn has a via stack (via1 to via3) on its head and a met2
-#      pin strap across the left margin, where the router takes it up.
-#   4. xc1 sits below the tap row, xc2 above it, both right of the heads. met4 paths
-#      join: outp to xc1's bottom plate strip (under xc1), outn to xc2's (over xc2), tap
-#      to both top plates (between them).
-#
-# | Row | Limit                              | Value   |
-# | --- | ---------------------------------- | ------- |
-# | 1   | segment spacing (kit generator)    | 0.48 um |
-# | 2   | left margin for the router         | 4.0 um  |
-# | 3   | MIM gap to the tap row             | 1.5 um  |
-# | 4   | met4 path width                    | 0.50 um |
-# | 5   | router keep-out round a MIM        | 1.5 um  |
+# CMFB divider xr1/xr2 with its MIM shunts xc1/xc2
 
 namespace eval div {}
 
@@ -52,6 +29,7 @@ proc div::build {sizes x y} {
     set hb [expr {$ry1 + 0.03}]
     set wc [expr {$bx1 - $bx0}]
     set hc [expr {$by1 - $by0}]
+    # segment spacing of the kit generator
     set pitch [expr {$wc + 0.48}]
     set margin 4.0
     set X [expr {$x + $margin}]
@@ -120,6 +98,7 @@ proc div::build {sizes x y} {
     }
     set o1 [dev::place cmim $mxl $y1]
     set o2 [dev::place cmim $mxl $y2]
+    # router keep-out round each MIM
     foreach o [list $o1 $o2] {
         lassign $o dx dy
         foreach layer {m3 m4} {

@@ -1,24 +1,8 @@
-# layout/guard.tcl: draws the guard rings of cell dipsit_ota (own proc; the kit's
-# generators draw their devices with guard 0). It reads no size from
-# design/ota.sizes.tcl: a ring follows the region that the builder gives it.
-#
-# One ring (proc gr::ring), round the box x0 y0 x1 y1 (um, the ring's outer edge):
-#   1. Tap diffusion, 0.50 um wide: p+ (psubstratepdiff) for kind p, n+
-#      (nsubstratendiff) for kind n.
-#   2. One licon strip (0.17 um) along its middle, local interconnect 0.33 um wide.
-#   3. One mcon strip (0.17 um) on it, met1 0.33 um wide.
-#   4. The label GR_<name> on the ring's met1.
-#   5. Pins (met2 pads through via1) at the middle of its top and bottom sides, on net.
-# A kind n ring sits in n-well that the builder paints round the PMOS region.
-#
-# | Row | Limit               | Value   |
-# | --- | ------------------- | ------- |
-# | 1   | tap diffusion width | 0.50 um |
-# | 2   | licon and mcon strip| 0.17 um |
-# | 3   | li and met1 width   | 0.33 um |
+# Guard rings GR_<name> round a device region
 
 namespace eval gr {}
 
+# A kind n ring needs the n-well that the builder paints round its region.
 proc gr::ring {name kind net x0 y0 x1 y1 {pinx {}}} {
     if {$kind eq "p"} {
         set diff psubstratepdiff

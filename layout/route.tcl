@@ -1,23 +1,4 @@
-# layout/route.tcl: draws the routing of cell dipsit_ota: rectangles, via stacks, pins,
-# the m3/m4 trunk router and the port labels. It reads no size itself: the devices that
-# give it pins take theirs from design/ota.sizes.tcl (through layout/devices.tcl).
-#
-# Routing style (one arrangement, proc lay::route):
-#   1. Every device terminal ends in a pin: a met2 strap (table lay::pins, um, top cell).
-#   2. Every net gets one horizontal met4 trunk.
-#   3. Every pin gets one met3 vertical from its strap (via2) to its net's trunk (via3).
-#   4. met3 verticals and met4 trunks keep the spacing of the table from every other
-#      shape, of their own net too unless the two merge (proc lay::free).
-#   5. A plan that leaves nets without a trunk starts again with those nets first, at
-#      most 40 plans; only a complete plan is drawn.
-#
-# | Row | Limit                                  | Value   |
-# | --- | -------------------------------------- | ------- |
-# | 1   | met3 vertical width                    | 0.42 um |
-# | 2   | met4 trunk width                       | 0.40 um |
-# | 3   | met3 and met4 spacing kept by router   | 0.34 um |
-# | 4   | trunk pitch tried                      | 0.10 um |
-# | 5   | plans tried, at most                   | 40      |
+# Pins, via stacks, trunk router and port labels
 
 namespace eval lay {
     variable pins {}   ;# {net x0 y0 x1 y1 fixed} met2 straps, um, top cell

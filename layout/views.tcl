@@ -1,14 +1,4 @@
-# layout/views.tcl: entry script; builds cell dipsit_ota and writes
-# build/layout/dipsit_ota.gds. Sizes come from design/ota.sizes.tcl.
-#
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/views.tcl
-#
-# Steps:
-#   1. Source the layout procs and the sizes file.
-#   2. Build the cell (layout/dipsit_ota.tcl), flattened.
-#   3. Write the GDS; print the bounding box in um and um2.
-#   4. Exit 1 on any error, 0 otherwise; quit by itself.
+# Build the OTA cell and write its GDS
 
 if {[catch {
     drc off

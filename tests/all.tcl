@@ -1,5 +1,4 @@
-# tests/all.tcl: runs every tests/*.test with tcltest in one interpreter.
-# Last line: "N passed, N failed". Exit status 1 when a test failed or a file crashed.
+# Every tests/*.test in one interpreter; the last line is "N passed, N failed"
 package require tcltest 2.5
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] tcl]

@@ -1,6 +1,4 @@
-# tests/sizes.test: the check that a hand netlist follows its sizes file
-# (tcl/dipsit/sizes.tcl, `dipsit check-sizes`). Fixtures are written from the text below
-# into build/tests; the committed cell and sizes file are the reference case.
+# The check that a hand netlist follows its sizes file
 package require tcltest 2.5
 namespace import ::tcltest::*
 package require dipsit
@@ -70,7 +68,7 @@ test sizes-1.7 {another model (regular instead of lvt) is a finding} -body {
 test sizes-1.8 {a device missing from the netlist and one extra in it: both findings} -body {
     set n [edited $net0 missing.spice "xmcn  cmfb  cmfb  vss   vss" "xmcx  cmfb  cmfb  vss   vss"]
     lsort [dipsit::sizes::check $n $siz0 dipsit_ota]
-} -result {{xmcn: in the sizes file, not in the netlist} {xmcx: in the netlist (line 54), not in the sizes file}}
+} -result {{xmcn: in the sizes file, not in the netlist} {xmcx: in the netlist (line 38), not in the sizes file}}
 
 test sizes-1.9 {a divider length that differs is a finding} -body {
     set n [edited $net0 r.spice "sky130_fd_pr__res_xhigh_po_0p35 l=3000\nxr2" "sky130_fd_pr__res_xhigh_po_0p35 l=2000\nxr2"]
@@ -88,12 +86,12 @@ test sizes-2.1 {a missing sizes file fails} -body {
 test sizes-2.2 {a garbled parameter fails and names the line} -body {
     set n [edited $net0 garbled.spice "w=8 l=1 nf=2\nxmn4" "w= l=1 nf=2\nxmn4"]
     dipsit::sizes::check $n $siz0 dipsit_ota
-} -returnCodes error -match glob -result {netlist */garbled.spice line 29: garbled parameter 'w='}
+} -returnCodes error -match glob -result {netlist */garbled.spice line 13: garbled parameter 'w='}
 
 test sizes-2.3 {a value with a unit suffix is refused, not guessed} -body {
     set n [edited $net0 suffix.spice "w=8 l=1 nf=2\nxmn4" "w=8u l=1 nf=2\nxmn4"]
     dipsit::sizes::check $n $siz0 dipsit_ota
-} -returnCodes error -match glob -result {netlist */suffix.spice line 29, xmn3 w: size '8u' is not a plain number in um}
+} -returnCodes error -match glob -result {netlist */suffix.spice line 13, xmn3 w: size '8u' is not a plain number in um}
 
 test sizes-2.4 {a netlist without the cell fails} -body {
     dipsit::sizes::check $net0 $siz0 nocell
@@ -110,7 +108,7 @@ test sizes-2.6 {a sizes file cannot run commands outside its safe interpreter} -
 test sizes-2.7 {a MOS line with a missing node fails} -body {
     set n [edited $net0 nodes.spice "xmcn  cmfb  cmfb  vss   vss" "xmcn  cmfb  cmfb  vss"]
     dipsit::sizes::check $n $siz0 dipsit_ota
-} -returnCodes error -match glob -result {netlist */nodes.spice line 54: xmcn has 3 nodes, a mos device has 4}
+} -returnCodes error -match glob -result {netlist */nodes.spice line 38: xmcn has 3 nodes, a mos device has 4}
 
 test sizes-3.0 {the command exits 1 on a finding and 2 on an error, 0 when clean} -body {
     set cmd [file join $root dipsit]

@@ -1,25 +1,14 @@
-# sizes.tcl: the sizes file of a cell and the check that a hand netlist follows it.
-#
-# 1. A sizes file (design/CELL.sizes.tcl) sets a dict `sizes`: device -> {model M w W l L
-#    nf NF ...}, in um. It is read in a safe interpreter, so it can only set variables.
-# 2. A hand netlist (cells/CELL.spice) holds one .subckt CELL. Its instance lines give
-#    the model (sky130_fd_pr__ prefix) and w, l, nf as plain numbers in um.
-# 3. `check` compares every device both ways: a device missing on either side, another
-#    model, or a size that differs on the kit's 5 nm grid is a finding. Sizes are
-#    compared as integers on that grid, never as floats in metres (design review R14).
-# 4. A missing file, a garbled line, a value off the 5 nm grid: each is an error that
-#    names the file and line; nothing is ever a silent pass.
+# Sizes files and the check that a hand netlist follows them
 
 namespace eval dipsit::sizes {
     namespace export load netlist check grid
-    # the kit's grid: 5 nm, so 200 grid steps per um
-    variable steps_per_um 200
     # which keys are compared for each kind of device
     variable keys {mos {w l nf} res {l} cap {w l}}
 }
 
 # grid VALUE WHERE: VALUE in um as an integer count of 5 nm steps; an error if VALUE is
-# not a plain number or not on the grid.
+# not a plain number or not on the grid. Sizes are compared as these integers, never as
+# floats in metres: 0.42e-6 < 4.2e-7 is true in double precision (design review R14).
 proc dipsit::sizes::grid {value where} {
     if {![regexp {^[0-9]+(\.[0-9]+)?$} $value]} {
         error "$where: size '$value' is not a plain number in um"
@@ -43,6 +32,7 @@ proc dipsit::sizes::load {file} {
     if {![file readable $file]} {
         error "sizes file $file: missing or unreadable"
     }
+    # a safe interpreter, so a sizes file can only set variables
     set interp [interp create -safe]
     try {
         set fh [open $file r]

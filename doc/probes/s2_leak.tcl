@@ -1,14 +1,4 @@
-# docs/probes/s2_leak.tcl: probe of the second review's case 2 (docs/review.md, S2).
-# A behavioural second-order loop of the paper's structure (n = 2) with a leaky
-# integrator, pole p = 1 - eps, eps = sum(C)/(Ci A): the OTA's finite DC gain A.
-#   v[n] = p v[n-1] + b u[n-2] + m1 y[n-1] + m2 y[n-2] + a3 (v[n-1] - v[n-2]),  y = sgn(v)
-# Own m by the plan's rule: sum(m) = -1, c = 2 + m1 = 0.5. Input -6 dBFS at bin 5 of 4096.
-# SNDR by the specification's section-2 method: 96 warm-up clocks, 4096 clocks, periodic
-# Hann window, signal bins 4..6, noise bins 2..8 less the signal bins scaled by 7/4.
-# A small seeded dither (1e-6 rms at the input) varies the records; 5 seeds each.
-# Usage: tclsh docs/probes/s2_leak.tcl   (prints one line "name = value" per case)
-# This is a probe, not the tool's dsm.tcl (issue 5), which replaces it. It has no tests
-# of its own (docs/review.md, section 3).
+# Probe of second-review case S2: the own-m loop with a leaky integrator
 
 proc sndr {eps seed} {
     set N 4096; set warm 96; set k 5
@@ -19,8 +9,10 @@ proc sndr {eps seed} {
     set pi [expr {acos(-1)}]
     set ys {}
     for {set n 0} {$n < $N + $warm} {incr n} {
+        # dither of 1e-6 rms, so the seeds give different records
         set d [expr {1e-6 * sqrt(-2.0*log(rand())) * cos(2*$pi*rand())}]
         set u [expr {0.5 * sin(2*$pi*$k*($n - $warm)/double($N)) + $d}]
+        # integrator pole p = 1 - eps, eps = sum(C)/(Ci A)
         set v [expr {$p*$v1 + $u2 + $m1*$y1 + $m2*$y2 + $a3*($v1 - $v2)}]
         set y [expr {$v >= 0 ? 1.0 : -1.0}]
         if {$n >= $warm} { lappend ys $y }

@@ -1,0 +1,288 @@
+Design review
+=============
+
+This is the project's table of design-review findings. Each row gives the failing
+case, how serious it is, the fix or the reason for none, the test or run that answers
+it, and where it stands today. The findings come from the design review of the plan
+(R1 to R15 and three minor notes N1 to N3), the second review of the plan (S1, S2) and
+the review of the integrator change (C1 to C5). The plan's own findings are summed up in
+the design review document; this table tracks what the project has done about them.
+
+Severity follows the reviews' own words. A finding is *blocking* when it alone keeps a
+specification row from being met, *serious* when it makes a row or a tool figure wrong
+unless the plan changes, and *minor* when the review noted it without counting it among
+the serious ones.
+
+Runs
+----
+
+Each figure below names one of these runs.
+
+Run A
+   ``signoff run signoff/dipsit.toml -v`` on commit 7438e69. DRC, LVS and extraction of
+   dipsit_ota, the tt samples of rows 1 and 3 and the faults check.
+
+Run B
+   ``signoff sim signoff/dipsit.toml ota_ac ota_cm --corner C --at temp=-40,27,125
+   --out build/points/C -j 1`` for each corner C on commit 7438e69: 30 mismatch samples
+   at every one of the fifteen corner points, extracted netlists. Run once, not in CI.
+
+Run C
+   ``signoff run signoff/dipsit.toml -v`` on commit 6d6b542 (the locked limits file
+   with the corner rows ota_gain_corners and ota_cm_corners), with the project's own
+   corner rows removed from signoff/dipsit.toml. The cell and its layout are those of
+   run A. Its values for rows 1 and 3 equal run A's to the last printed digit.
+
+Probe S2
+   ``tclsh doc/probes/s2_leak.tcl``: a behavioural n = 2 loop of the own m (c = 0.5)
+   with a leaky integrator, the section-2 SNDR at -6 dBFS, median of 5 seeds. It has no
+   tests of its own (see the misses below).
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 8 24 20 19
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - R1
+     - The own-m rule of radius 0.9 and NTF peak 1.5 gives STF(1) of 4.08 or more, so
+       -6 dBFS overloads the loop (SQNR -11.8 dB at m = (-0.765, 0.52)).
+     - serious
+     - n = 2 keeps sum(m) = -1 and places the poles by c = 2 + m1 in (0, 1); n = 3
+       gets its own input ratio.
+     - Test that sum(m) other than -1 without an input ratio is refused; SQNR of the
+       chosen m at -6 dBFS, median of 20 seeds.
+     - Open: ntf.tcl is not built (issue 4).
+   * - R2
+     - a0 on the B3 ratio moves an NTF zero to z = a3. At a0 = 0.5 on every branch the
+       loop shapes to first order only (SQNR 65.1 dB).
+     - serious
+     - Separate symbols b and a3, a3 built as 1 with B3 common-centroid against Ci;
+       ntf.tcl says the paper's form holds at a3 = 1 only.
+     - Test of the derived numerator (1 - z^-1)(1 - a3 z^-1); a3 sweep 0.98 to 1.02.
+     - Open: not built (issues 4 and 5).
+   * - R3
+     - One vcm cannot bias the NMOS input pair and a PMOS CMFB pair at ss, -40 C,
+       1.14 V (pair needs 0.59 V or more, P5/P6 0.41 V or less).
+     - serious
+     - Separate input CM (vcmi) and output CM target (vcm); dipsit_ota compares its
+       divider tap with vcm in an NMOS pair.
+     - Rows 1 and 3 at ss, -40 C in benches/ota_ac.sp and benches/ota_cm.sp; headroom
+       check of ota.tcl at all fifteen points.
+     - Answered in the circuit: 64.83 dB and +3.65 mV at ss, -40 C after extraction
+       (run C, rows ota_gain_corners and ota_cm_corners). Open: the headroom check in
+       ota.tcl (issue 13).
+   * - R4
+     - Row 2 judged at the largest feedback factor passes at about 23 uA while the
+       modulator needs about 52 uA.
+     - serious
+     - The settling bench loads the summing node with every capacitor that sits on it
+       while integrating, from the sizes file, plus parasitics.
+     - Row 2 bench prints its feedback factor; a test holds its capacitors equal to the
+       sizes file's.
+     - Open: the settling bench is not written (issue 13).
+   * - R5
+     - B3's kT/C referred through a branch with a zero at DC drops out of the budget,
+       though it costs 11.6 pF per Ci for 80 dB at FS 0.6 V.
+     - serious
+     - noise.tcl refers each capacitor's kT/C along its own charge path; B3 reuses one
+       sample of v for both taps, so its noise is first-order shaped.
+     - Test of B3's share against a hand calculation; closure table.
+     - Open: not built (issue 12).
+   * - R6
+     - Rows 2, 4, 5 and 6 may not close together: Ci of 5 pF asks a 70 uA tail against
+       row 5's 60 uA.
+     - serious
+     - A closure table at every corner point before the OTA is resized and before the
+       modulator is drawn; if nothing closes, the out-of-reach route.
+     - ``dipsit closure`` in design/dsm.report.md.
+     - Open: not built (issue 12).
+   * - R7
+     - Alternating capacitor sets with 0.1 % mismatch fold fs/2 noise into the band
+       (SNR 74.4 dB from this alone).
+     - serious
+     - Bit delays in the block's own flip-flops, one capacitor per B2 tap; B3's sets
+       interleaved; dsm.tcl gives each set its own error.
+     - Behavioural fold at 0.1 % against the hand figure, within 3 dB.
+     - Open: not built (issue 5).
+   * - R8
+     - The SNDR budget summed to 83.0 dB, and one record scatters by 2.7 dB; one of five
+       corners reads under 80 dB in 24 % of cases.
+     - serious
+     - Budget written as a sum, a design mean of 88 dB or more, the floor judged by the
+       median of 20 seeds.
+     - spectrum.tcl on shaped noise of known power; ``dipsit dsm --seeds 20``.
+     - Open: not built (issue 5).
+   * - R9
+     - trnoise cannot be seeded in ngspice 45, so a gate record would change at every
+       CI run.
+     - serious
+     - The gate bench injects kT/C with seeded trrandom; the trnoise bench is a score.
+     - ``make sndr-trnoise`` spread against the gate figure, means within 1 dB.
+     - Open: not built (plan step 9).
+   * - R10
+     - lvt transmission gates near vcm at the cold corners: 172 kohm at sf, -40 C, so
+       0.86 us into 5 pF against a 0.5 us phase.
+     - serious
+     - A switch table per corner and temperature; switch type per node; the worst
+       on-resistance into settling and the behavioural loop.
+     - Switch-table point against a direct ngspice run; row 4 at sf, -40 C.
+     - Open: not built (issue 3).
+   * - R11
+     - The CMFB divider sets the gain; xhigh_po spans 1326 to 2696 ohm/sq, so a
+       divider sized at 2000 ohm/sq gives 51.5 dB at ff, 125 C.
+     - serious
+     - The divider is sized at its worst sheet resistance (ff, 125 C, 1351.5 ohm/sq,
+       R_half 14.95 Mohm) and shunted by 0.51 pF MIMs counted in the load.
+     - Row 1 at ff, 125 C (ota_gain_corners); the prediction with the divider (row 7).
+     - Answered in the circuit: 60.81 dB at ff, 125 C after extraction (run C). Open:
+       sheet resistance in the tables (issue 3) and the prediction (issue 13).
+   * - R12
+     - With the pair in weak inversion and the divider setting the gain, quartering the
+       pair's W moves the gain by about 1 dB and settling by about 4 %.
+     - serious
+     - None in the design: it is not weakened so that a fault is caught. The faults run
+       as locked, and a fault the design survives stays listed.
+     - Faults pair_w_quartered_gain, pair_w_quartered_gain_corners and
+       pair_w_quartered_settling.
+     - Holds for row 1. pair_w_quartered_gain: 56.215 dB at worst (tt, 125 C, sample 7,
+       run C). pair_w_quartered_gain_corners: 55.466 dB at worst (fs, 125 C, run C). Both
+       survive and are pending. The settling fault waits for row 2's bench.
+   * - R13
+     - CI time: ten SNDR records at 12 min each and 365 short runs give about 88 min on
+       2 cores.
+     - serious
+     - One SNDR record of 6 min or less on one core, its accepted time points as the
+       count budget; CI within 45 min on 8 cores.
+     - .ci/run prints its time; the record time is measured with the SNDR bench.
+     - Answered in part: CI_TIME on a clean clone with an empty HOME (this change).
+       Open: the record time (plan step 9).
+   * - R14
+     - A float refusal in metres refuses the kit's own minimum (0.42e-6 < 4.2e-7 is
+       true in double precision), and nothing refuses L above 20.2 um.
+     - serious
+     - Sizes compared as integers on the kit's 5 nm grid; refuse above the largest bin
+       too.
+     - tests/sizes.test: sizes-1.4 reads 0.42 um and 20.25 um exactly, sizes-1.5
+       refuses 0.352 um as off the grid.
+     - Answered in part (``make test``). Open: the refusal by the kit's bins, 0.345 um
+       and 20.25 um (issue 3).
+   * - R15
+     - The kit's sf is fast N and slow P for the lvt devices, so a worst case picked by
+       the corner's name is the wrong one.
+     - serious
+     - worst.tcl picks worst and best by the measured figure and its sense.
+     - Tests with unequal values in both orders for both senses; fault corner_swap.
+     - Open: not built (issue 11).
+   * - N1
+     - The settling model was to be checked at every corner in one place and at tt in
+       another.
+     - minor
+     - The plan checks it at every corner.
+     - Settling model against an ngspice step at every corner.
+     - Open: not built (issue 11).
+   * - N2
+     - The SNDR record with k = 5 has no harmonic in the band, so row 4 sees noise
+       only.
+     - minor
+     - A longer score run with k = 3 looks for distortion.
+     - Score run at k = 3.
+     - Open: the modulator is not built.
+   * - N3
+     - lvt switch leakage at 125 C over a held phase.
+     - minor
+     - Checked in the hold bench.
+     - Hold bench of plan step 7.
+     - Open: not built.
+   * - S1
+     - The OTA's 1/f noise lies in the band and is never budgeted. dipsit_ota gives
+       2.75 to 4.08 uV rms over 488 to 1953 Hz after extraction (run C, stretch row
+       case_s1_flicker), about -79 dBFS at the modulator's input after the ratio 19.
+     - blocking
+     - The closure budget carries the OTA's in-band flicker noise; the integrator is
+       correlated-double-sampled or the OTA chopped if the budget asks.
+     - Stretch row case_s1_flicker at every sign-off run; closure table; SNDR bench
+       with the OTA's own noise.
+     - The case holds. Open and listed under row 4 and brief:ota_from_tables.
+   * - S2
+     - An OTA of 55 dB moves the NTF zeros out of the band. dipsit_ota gives 59.74 dB
+       at worst (fs, 125 C, run C); probe S2 reads a median SNDR of 68.3 dB at
+       60.03 dB of gain and 92.6 dB at 74 dB.
+     - blocking
+     - dsm.tcl and the closure carry finite OTA gain and derive the gain target from
+       row 4; the plan makes the integrator correlated-double-sampled.
+     - Stretch row case_s2_gain at every sign-off run; closure table.
+     - The case holds. Open and listed under row 4 and brief:ota_from_tables.
+   * - C1
+     - The OTA's white noise takes the same gain sum(C_s)/Cu of about 19 as its
+       flicker: -78 dBFS in band at ss, -75 dBFS under CDS, so row 4 would read 69 to
+       74 dB.
+     - blocking
+     - All OTA noise referred by sum(C_s)/Cu, white noise sampled at the phase bandwidth
+       and doubled under CDS; the closure tries a smaller noise gain, larger capacitors,
+       lower excess noise and chopping, then the out-of-reach route.
+     - Closure table with the OTA's white noise per point; noise.tcl against a hand
+       calculation; the transistor-level SNDR bench.
+     - Open: not built (issue 12).
+   * - C2
+     - The CDS residue was taken with sum(C_s) = Ci, but the network has 19 Cu, 2.4 Ci:
+       59.7 dB puts a zero at 391 Hz. Two loops from the same equations disagree by
+       12 dB on the ideal floor.
+     - serious
+     - d from the full summing-node capacitance, CDS capacitor and parasitics; the loops
+       reconciled on one seeded record before the closure uses them.
+     - Test that two loops (or a loop and a transient) agree within 3 dB on one seeded
+       record; zero positions against the hand formula.
+     - Open: not built (issue 12).
+   * - C3
+     - The fallback with native followers leaves the cascodes at 65 to 68 dB
+       (A = 1803 at ff, 125 C), about 74 dB of SNDR from quantisation alone.
+     - serious
+     - The fallback adds gain boosting to about 87 dB at the worst point, its current
+       and area in the closure.
+     - Closure table prints the fallback's gain, current and area at fifteen points.
+     - Open: not built (issue 12).
+   * - C4
+     - Chopping only the pair leaves about half the flicker noise: the sinks give 34 to
+       43 % of it, so 2.1 to 3.0 uV remain.
+     - serious
+     - Chop the whole OTA, or give the sinks and sources the area for 20 dB less
+       flicker; the closure carries each device's share.
+     - noise.tcl per-device flicker against .noise at one point.
+     - Open: not built (issue 12).
+   * - C5
+     - The budget lines summed to -92.1 dBFS, a mean of 86.1 dB, under the 88 dB aim.
+     - serious
+     - Thermal -97 dBFS and the other three -103 dBFS each, summing to -94.6 dBFS.
+     - Test of the closure's budget sum against the hand figure.
+     - Open: not built (issue 12).
+
+Misses
+------
+
+These are cases of the project's own tests, probes and faults that fail or that the
+design survives. They are listed here and do not fail CI.
+
+1. Every test of tests/\*.test passes in ``make test`` (this change); no test case is a
+   miss yet.
+2. Probe S2 has no tests of its own. Its SNDR arithmetic is not compared with a hand
+   calculation, and its ideal-loop median of 94.1 dB lies under the plan's floor of
+   100 dB for the own m. Its figures show the trend of case S2 only; spectrum.tcl and
+   dsm.tcl (issue 5) replace it with tested code.
+3. Fault pair_w_quartered_gain survives (R12). With xm1 and xm2 at 5 um, row 1 reads
+   56.215 dB at worst (tt, 125 C, sample 7, run C), 4.0 dB under the unfaulted
+   60.24 dB. It stays in signoff/pending with that figure.
+4. Fault pair_w_quartered_gain_corners survives (R12). With the same patch, row 1 at the
+   fifteen corner points reads 55.466 dB at worst (fs, 125 C, run C; 15 values from 55.466 to 60.418 dB),
+   4.3 dB under the unfaulted 59.74 dB. It stays in
+   signoff/pending with that figure.
+5. Mismatch at the fourteen corner points other than tt was run once (run B), not in
+   CI; the specification asks it at tt only. The faulted pair was not run under those
+   samples.

@@ -9,7 +9,7 @@ reference paper's equations as code, and draws the layout in Magic.
 
 | Part | State |
 |---|---|
-| dipsit_ota: folded-cascode OTA with resistive-divider CMFB | hand netlist and sizes, benches of rows 1 and 3 and of input noise, Magic layout; DRC, LVS and extraction pass in signoff; rows 1 and 3 met after extraction (design/ota.report.md, section 9) |
+| dipsit_ota: folded-cascode OTA with resistive-divider CMFB | hand netlist and sizes, benches of rows 1 and 3 and of input noise, Magic layout; DRC, LVS and extraction pass in signoff; rows 1 and 3 met after extraction at every corner point and over mismatch at tt (doc/datasheet.md) |
 | device tables, modulator equations, closure, modulator, PTAT | not built yet: signoff/pending lists each |
 
 signoff/pending is the one list of what is unmet or not built.
@@ -20,6 +20,20 @@ signoff/pending is the one list of what is unmet or not built.
 2. `make` runs the main job: it draws every cell (`make views`) and signs off
    (`make signoff`).
 3. `./dipsit help` lists the steps of the command.
+
+| Target | Does |
+|---|---|
+| `make` | draws every cell and signs off |
+| `make test` | the netlist-against-sizes check, then the tool's tests |
+| `make test-tool` | tcltest of tcl/dipsit only |
+| `make check-sizes` | compares cells/dipsit_ota.spice with design/ota.sizes.tcl |
+| `make views` | build/layout/*.gds from the committed netlists and sizes files |
+| `make signoff` | `signoff run signoff/dipsit.toml` |
+| `make clean` | removes build/ |
+
+The tables, the guard-ring query and the trnoise score run are not built yet, so
+`make tables`, `make check-generated`, `make query` and `make sndr-trnoise` do not
+exist yet.
 
 ## Needs
 
@@ -33,7 +47,9 @@ signoff/pending is the one list of what is unmet or not built.
 
 ## Documents
 
-- docs/review.md: each design-review finding, the test or run that answers it, its status.
+- doc/datasheet.md: ports and figures of each signed-off cell, with the runs that made them.
+- doc/design_review.rst: each design-review finding with its failing case, severity, fix,
+  the test or run that answers it and its status, and the list of misses.
 - design/ota.report.md: the first-cut hand sizing of dipsit_ota, with its numbers, its
   layout and its figures after extraction.
 

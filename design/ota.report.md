@@ -5,12 +5,17 @@ tables-driven sizing (`dipsit ota`, later issues) replaces it. The cell is
 cells/dipsit_ota.spice; its benches are benches/ota_ac.sp (row 1), benches/ota_cm.sp
 (row 3) and benches/ota_noise.sp (second review, case 1).
 
+The sizes file gives each device its model, w, l and nf in um, and a role. A divider
+resistor's l is the body length of one whole half, which the layout draws as nseg equal
+segments in series. A MIM is given by its w and l. The hand netlist follows the sizes
+file (`make check-sizes`) and the layout reads it.
+
 ## 1. Targets
 
-| Row | Figure | Limit (signoff/dipsit.limits.toml) | Design aim of this cut |
+| Row | Figure | Limit (the specification) | Design aim of this cut |
 |---|---|---|---|
-| 1 | ota_ac.dc_gain_db | `min = 55`, unit "dB" | 60 dB or more at every corner point, on the schematic |
-| 3 | ota_cm.vocm_error_mv | `min = -30`, `max = 30`, unit "mV" | 5 mV or less systematic at every corner point |
+| 1 | ota_ac.dc_gain_db | at least 55 dB | 60 dB or more at every corner point, on the schematic |
+| 3 | ota_cm.vocm_error_mv | -30 mV to +30 mV | 5 mV or less systematic at every corner point |
 
 Supply 1.14 V to 1.26 V; temperature -40 C to 125 C (specification, section 3). The
 output CM target vcm is VDD/2 in the benches; the input CM vcmi is 0.75 V, the benches'
@@ -157,12 +162,131 @@ build/layout/dipsit_ota.gds. Floorplan, bottom to top:
 Run A: `signoff run signoff/dipsit.toml -v` on commit 7438e69, 2026-12-23, 2 min 56 s on
 8 cores; verdict SIGNOFF OPEN.
 
+### Layout procs
+
+The builders take every size from design/ota.sizes.tcl and the MOS connections and port
+order from cells/dipsit_ota.spice, and no number of the sizes file is retyped in
+layout/. The kit's generators draw single devices only, always with their own guard ring
+off. The arrangement, the rings and the routing are our procs. From the project root,
+`make views` runs
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/views.tcl
+```
+
+which sources the procs and the sizes file, builds the cell, writes the GDS and prints
+the bounding box in um and um2. Magic quits by itself and exits 1 on any error.
+
+ota::build reads the ports and the terminals of every MOS from the netlist, then draws the
+divider, the NMOS region, the PMOS region and the routing, labels the ports and flattens
+the hierarchy into cell dipsit_ota. In the NMOS region the input pair sits on the left and
+the three rows on its right. The bottom row holds the bias devices and the tail xm0 in 2
+halves. In the CMFB row the pair xmca/xmcb stands between dummies, and in the top row the
+cascodes xmn3/xmn4 have end dummies of their own next to the sinks'. In the lower PMOS
+row the cascodes xmp3/xmp4 and the load pair xmcpa/xmcpb each stand between dummies. Rings
+GR_nmos and GR_pmos both take the width of the widest of the two regions and the divider.
+
+| Limit (ota::build) | Value |
+|---|---|
+| gap between devices in a row | 1.5 um |
+| gap between rows | 2.5 um |
+| ring clearance to devices | 1.0 um |
+| gap from the divider to ring GR_nmos | 2.5 um |
+| gap from ring GR_nmos to ring GR_pmos | 3.0 um |
+
+cc::pair draws each of xm1 and xm2 as 4 units of one finger, w/4 wide and of the device's
+length, and its dummies (all terminals on vss) with the same finger. In each row the
+sources of the 4 units share one met2 strap, which gives one tail pin a row, while drains
+and gates keep pins of their own. The router is asked to put the trunks of tail, fn, fp,
+inp and inn in the channel between the two rows. Ring GR_pair is p+ to vss, as GR_nmos.
+
+| Limit (cc::pair) | Value |
+|---|---|
+| units per device | 4 |
+| gap between units | 1.2 um |
+| channel between the rows | 3.0 um |
+| ring clearance to the units | 1.0 um |
+
+dev::mos has the kit generator draw nf fingers of width w/nf with gate contacts on top
+only. A met1 bar joins the gate contacts and a met2 strap over it is pin G. Even diffusion
+stripes are the source and odd stripes the drain. Pin S is a met2 strap across the top of
+the diffusion and pin D one across the bottom, each the device's full width and joined to
+its own stripes through via1. A single finger narrower than 1.1 um, such as xmncb and
+xmpcb at 0.42 um, gets a met2 pad on each stripe instead. The proc returns the cell name
+and keeps the cell's bounding box and pins, in um and cell coordinates, in dev::cells for
+placing. dev::res and dev::mim keep a like record for a divider segment and a MIM, with
+the boxes of the layers that div::build joins instead of pins.
+
+| Limit (dev::mos) | Value |
+|---|---|
+| gate bar and strap height | 0.40 um |
+| source and drain strap height | 0.40 um |
+| stripe pitch (kit generator) | l + 0.29 um |
+
+A dummy (dum::mos) is one finger with its row's finger width and length. One met2 plate
+joins its source, drain and gate, so it has a single pin T. The builder puts T on vss in
+NMOS rows and on vdd in PMOS rows, the bulk's net, and LVS then drops it as a shorted
+dummy.
+
+gr::ring draws a ring round a box given by its outer edge. It is a tap diffusion strip,
+p+ (psubstratepdiff) for kind p and n+ (nsubstratendiff) for kind n, with one licon
+strip along its middle under local interconnect and one mcon strip on that under met1.
+The label GR_<name> sits on the ring's met1 at the middle of its left side. met2 pads
+through via1 at the middle of the top and bottom sides are the ring's pins on its net. The
+proc reads no size. The builder gives each ring its region and paints the n-well round a
+kind n ring.
+
+| Limit (gr::ring) | Value |
+|---|---|
+| tap diffusion width | 0.50 um |
+| licon and mcon strip | 0.17 um |
+| li and met1 width | 0.33 um |
+
+div::build draws xr1 (outp to tap) and xr2 (outn to tap) as nseg segments of length
+l/nseg each, in series. It stops with an error unless the two halves and the two MIMs are
+equal and nseg is even. The 2 nseg segments lie horizontally, the generator's cell turned
+by 90 degrees, and are stacked upwards. xr1 takes segments 0 to nseg-1 and xr2 the rest.
+met1 jumpers join each chain end to end, alternating between right and left heads, so
+that both chains start and end on the left. outp is at segment 0, tap at segments nseg-1
+and nseg, which one jumper joins, and outn at the top segment. Each of these three nets
+has a via stack from via1 to via3 on its head and a met2 pin strap across the left margin,
+where the router takes it up. xc1 sits below the tap row and xc2 above it, both right of
+the heads. met4 paths join outp to the bottom-plate strip of xc1 from below, outn to that
+of xc2 from above, and tap to both top plates between them. The router keeps its met3 and
+met4 out of a margin round each MIM.
+
+| Limit (div::build) | Value |
+|---|---|
+| segment spacing (kit generator) | 0.48 um |
+| left margin for the router | 4.0 um |
+| MIM gap to the tap row | 1.5 um |
+| met4 path width | 0.50 um |
+| met4 path width, outp and outn into the bottom-plate strips | 0.48 um |
+| router keep-out round a MIM | 1.5 um |
+
+The router (lay::route) starts from the pins, one met2 strap for every device terminal,
+placed in um of the top cell. A pin's met3 vertical lands on its strap with via2 and on
+its net's trunk with via3. A net's trunk heights are tried nearest the median of its pins
+first, or nearest its hinted height. Verticals and trunks keep the router's spacing from
+every other shape. That holds for shapes of their own net too, unless the two merge. A
+plan that leaves nets without a trunk starts again with those nets first, and only a
+complete plan is drawn.
+
+| Limit (lay::route) | Value |
+|---|---|
+| met3 vertical width | 0.42 um |
+| met4 trunk width | 0.40 um |
+| met3 and met4 spacing kept by the router | 0.34 um |
+| trunk pitch tried | 0.10 um |
+| plans tried, at most | 40 |
+
 ## 9. Results after extraction
 
 The extracted netlist carries wiring capacitance only (parasitics "c").
 
-Rows 1 and 3 at the fifteen corner points, no mismatch (run A, rows ota_gain_points and
-ota_cm_points; ugf_hz, pm_deg and idd_ua from run B below):
+Rows 1 and 3 at the fifteen corner points, no mismatch (run C, the specification's rows
+ota_gain_corners and ota_cm_corners; ugf_hz, pm_deg and idd_ua from run B below). Run A
+gave the same values in the project's own corner rows, which run C replaced.
 
 | Corner | Temp | dc_gain_db | vocm_error_mv | ugf_hz | pm_deg | idd_ua |
 |---|---|---|---|---|---|---|
@@ -197,9 +321,13 @@ Mismatch, 30 samples at each of the fifteen corner points (run B), least and gre
 
 Run B: `signoff sim signoff/dipsit.toml ota_ac ota_cm --corner C --at temp=-40,27,125
 --out build/points/C -j 1` for each corner C, on commit 7438e69, 2026-12-23 (extracted
-netlists, 30 samples at each point: 450 a bench). Its tt samples equal run A's. signoff's
-rows ota_gain and ota_cm judge the samples at tt only (pending row
-tool:spec_samples_at_tt); run B is the full sweep, made once and not part of CI.
+netlists, 30 samples at each point: 450 a bench). Its tt samples equal run A's. The
+specification runs the samples at tt only (rows ota_gain and ota_cm) and the other
+corner points without mismatch; run B is the full sweep, made once and not part of CI.
+
+Run C: `signoff run signoff/dipsit.toml -v` on commit 6d6b542 (the locked limits file
+with the corner rows), with the project's own corner rows removed, 2026-12-23. The cell
+and layout are those of run A.
 
 The samples draw mismatch per device of the extracted netlist: adding the end dummies
 of the cascode and CMFB rows (between commits 2791d80 and 7438e69) changed the draw.
@@ -211,19 +339,22 @@ the same 90 runs, while the nominal figures moved by less than 0.05 dB and 0.01 
 1. Second review, case 2: a 55 dB OTA moves the NTF zeros out of the band. This cut
    gives 59.7 dB at its worst corner point after extraction (fs, 125 C); the case asks
    about 74 dB. The divider cannot give that in a reasonable area: R_half would have to
-   rise about fivefold. The probe docs/probes/s2_leak.tcl (2026-12-23) gives a median
-   SNDR of 68.3 dB at 60.03 dB of OTA gain and 92.6 dB at 74 dB (docs/review.md, S2).
+   rise about fivefold. The probe doc/probes/s2_leak.tcl (2026-12-23) gives a median
+   SNDR of 68.3 dB at 60.03 dB of OTA gain and 92.6 dB at 74 dB (doc/design_review.rst, S2).
    The choice (a switched-capacitor CMFB or another CM sense) belongs to the closure
-   table (issue 6) and stays open in signoff/pending.
+   table (issue 12) and stays open in signoff/pending.
 2. Second review, case 1: the OTA's flicker noise, 2.8 uV to 4.0 uV rms over 488 Hz to
    1953 Hz at its input on the schematic (vn_band_uv above), 2.75 uV to 4.08 uV after
    extraction at the five corners (stretch row case_s1_flicker, run A). Referred to the
    modulator's input by the case's ratio 19 and a 1 V full scale, that is about -81 dBFS
    to -79 dBFS. Chopping or correlated
    double sampling belongs to the modulator (plan steps 5 and 9) and stays open.
-3. Settling (row 2) is not run: the settling bench comes with issue 6.
-4. The headroom check in code (ota.tcl, design review R3) is not written yet.
+3. Settling (row 2) is not run: the settling bench comes with issue 13.
+4. The headroom check in code (ota.tcl, design review R3, issue 13) is not written yet.
 5. The planted fault pair_w_quartered_gain (xm1 and xm2 at 5 um) is not caught: row 1
    reads 56.215 dB at worst (tt, 125 C, sample 7) in run A's faults check. The divider
    sets the gain, so the pair's width moves it by about 4 dB only (design review R12).
-   The design is not weakened to catch it; the fault stays in signoff/pending.
+   The fault pair_w_quartered_gain_corners, the same patch judged at the fifteen corner
+   points without mismatch, is not caught either: 55.466 dB at worst (fs, 125 C) in
+   run C's faults check. The design is not weakened to catch them; both faults stay in
+   signoff/pending.
