@@ -6,7 +6,7 @@ namespace eval ota {
     variable ports {}
 }
 
-# Step 0. Read the connections of every MOS from the hand netlist.
+# Read the connections of every MOS from the hand netlist.
 proc ota::read_netlist {path} {
     variable term
     variable ports
@@ -73,9 +73,9 @@ proc ota::build {sizes netlist} {
     set reg 2.5
     cellname create dipsit_ota_h
     load dipsit_ota_h
-    # Step 1. divider
+    # divider
     lassign [div::build $sizes 0.0 0.0] dx0 dy0 dx1 dy1
-    # Step 2. NMOS region
+    # NMOS region
     set ny0 [expr {$dy1 + $reg}]
     set in0 [expr {$ny0 + $ring + $clr}]
     set nx0 0.0
@@ -100,7 +100,7 @@ proc ota::build {sizes netlist} {
     }
     set nx1 [expr {$nx1 + $clr + $ring}]
     set ny1 [expr {$ntop + $clr + $ring}]
-    # Step 3. PMOS region
+    # PMOS region
     set py0r [expr {$ny1 + $reg + 0.5}]
     set ip0 [expr {$py0r + $ring + $clr}]
     set pa [concat [ota::dummy $sizes xmp3 dum_p3] [mos $sizes xmp3] [mos $sizes xmp4] dum_p3 [mos $sizes xmpr] [mos $sizes xmpb] \
@@ -118,14 +118,14 @@ proc ota::build {sizes netlist} {
     gr::ring nmos p vss 0.0 $ny0 $xr $ny1
     gr::ring pmos n vdd 0.0 $py0r $xr $py1r
     lay::rect nwell -0.4 [expr {$py0r - 0.4}] [expr {$xr + 0.4}] [expr {$py1r + 0.4}]
-    # Step 4. route and label
+    # route and label
     lay::route [expr {$dy1 + 0.5}] $py1r {ncas}
     set i 1
     foreach p $ports {
         lay::port $p $i
         incr i
     }
-    # Step 5. flatten
+    # flatten
     select clear
     flatten dipsit_ota
     load dipsit_ota

@@ -41,11 +41,11 @@ proc div::build {sizes x y} {
     set rh1 [expr {$X + $my1 - $by0}]
     set hy0 [expr {$mx0 - $bx0}]
     set hy1 [expr {$mx1 - $bx0}]
-    # Step 1. segments
+    # segments
     for {set k 0} {$k < $n2} {incr k} {
         dev::place rseg $X [expr {$y + $k * $pitch}] 90
     }
-    # Step 2. jumpers
+    # jumpers
     for {set k 0} {$k < $n2 - 1} {incr k} {
         if {$k == $nseg - 1} {
             set side left
@@ -61,7 +61,7 @@ proc div::build {sizes x y} {
             lay::rect m1 $rh0 $ya $rh1 $yb
         }
     }
-    # Step 3. stacks and pins
+    # stacks and pins
     set xs [expr {($lh0 + $lh1) / 2.0}]
     set term [dict create outp 0 tap $nseg outn [expr {$n2 - 1}]]
     set ys [dict create]
@@ -78,7 +78,7 @@ proc div::build {sizes x y} {
         lay::rect m2 $x [expr {$yc-0.2}] $xs [expr {$yc+0.2}]
         lay::pin $net $x [expr {$yc-0.2}] [expr {$xs-0.6}] [expr {$yc+0.2}]
     }
-    # Step 4. MIMs
+    # MIMs
     dev::mim cmim [dict get $c1 model] [dict get $c1 w] [dict get $c1 l]
     if {[dict get $c2 w] != [dict get $c1 w] || [dict get $c2 l] != [dict get $c1 l]} {
         error "div::build: xc1 and xc2 differ; the divider draws equal shunts"

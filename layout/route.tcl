@@ -13,12 +13,12 @@ namespace eval lay {
     variable sp 0.34
 }
 
-# Step 1. A coordinate in um, on the 0.005 um grid, for the box command.
+# A coordinate in um, on the 0.005 um grid, for the box command.
 proc lay::um {v} {
     return [format %.3fum [expr {round($v * 200.0) / 200.0}]]
 }
 
-# Step 2. Paint one rectangle (um).
+# Paint one rectangle (um).
 proc lay::rect {layer x0 y0 x1 y1} {
     if {$x1 < $x0} {set t $x0; set x0 $x1; set x1 $t}
     if {$y1 < $y0} {set t $y0; set y0 $y1; set y1 $t}
@@ -26,7 +26,7 @@ proc lay::rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Step 3. Vias centred on (cx, cy), um; enclosures as the kit's sky130::viaN_draw.
+# Vias centred on (cx, cy), um; enclosures as the kit's sky130::viaN_draw.
 proc lay::via1 {cx cy} {
     rect via1 [expr {$cx-0.13}] [expr {$cy-0.13}] [expr {$cx+0.13}] [expr {$cy+0.13}]
     rect m2   [expr {$cx-0.13}] [expr {$cy-0.18}] [expr {$cx+0.13}] [expr {$cy+0.18}]
@@ -43,7 +43,7 @@ proc lay::via3 {cx cy} {
     rect m3   [expr {$cx-0.21}] [expr {$cy-0.16}] [expr {$cx+0.21}] [expr {$cy+0.16}]
 }
 
-# Step 4. Register a pin (met2 strap, um, top cell) of a net.
+# Register a pin (met2 strap, um, top cell) of a net.
 #   fixed 1: the strap is too narrow to choose the vertical's x (routed first).
 #   prefs: x positions (um) where the vertical is best put (its own stripes or gates).
 proc lay::pin {net x0 y0 x1 y1 {prefs {}}} {
@@ -53,7 +53,7 @@ proc lay::pin {net x0 y0 x1 y1 {prefs {}}} {
     lappend pins [list $net $x0 $y0 $x1 $y1 $fixed $prefs]
 }
 
-# Step 5. Register metal drawn outside the router (divider, MIMs) as obstacles.
+# Register metal drawn outside the router (divider, MIMs) as obstacles.
 proc lay::obstacle {layer net x0 y0 x1 y1} {
     variable obs3
     variable obs4
@@ -92,7 +92,7 @@ proc lay::vspan {yc yt} {
     return [list $ya $yb]
 }
 
-# Step 6. Try one trunk height for a net: choose each vertical's x; return the plan
+# Try one trunk height for a net: choose each vertical's x; return the plan
 # {x ...} or {} when a vertical or the trunk does not fit.
 proc lay::try_trunk {net plist yt} {
     variable obs3
@@ -141,13 +141,13 @@ proc lay::try_trunk {net plist yt} {
     return $xs
 }
 
-# Step 6b. Prefer a trunk height for a net (um), instead of its pins' median.
+# Prefer a trunk height for a net (um), instead of its pins' median.
 proc lay::hint {net y} {
     variable hints
     set hints($net) $y
 }
 
-# Step 7. Route every net: trunk heights tried nearest the pins' median first.
+# Route every net: trunk heights tried nearest the pins' median first.
 #   The plan is made without drawing. When nets fail, they go to the front of the order
 #   and the plan starts again from the obstacles drawn outside the router; at most
 #   `tries` plans are made (a count, not a time). Only a complete plan is drawn.
@@ -174,7 +174,7 @@ proc lay::route {ylo yhi {order {}} {tries 40}} {
     error "lay::route: no trunk found for nets: $failed"
 }
 
-# Step 7a. One plan: returns {failed-nets drawing-commands}.
+# One plan: returns {failed-nets drawing-commands}.
 proc lay::plan {ylo yhi order} {
     variable pins
     variable obs3
@@ -250,7 +250,7 @@ proc lay::plan {ylo yhi order} {
     return [list $failed $rects]
 }
 
-# Step 8. Label a net as a port on its met4 trunk (in port order, index from 1).
+# Label a net as a port on its met4 trunk (in port order, index from 1).
 proc lay::port {net idx} {
     variable trunks
     if {![info exists trunks($net)]} {error "lay::port: net $net has no trunk"}
