@@ -162,7 +162,8 @@ Findings
      - One SNDR record of 6 min or less on one core, its accepted time points as the
        count budget; CI within 45 min on 8 cores.
      - .ci/run prints its time; the record time is measured with the SNDR bench.
-     - Answered in part: CI_TIME on a clean clone with an empty HOME (this change).
+     - Answered in part: .ci/run took 221 s on a clean clone with an empty HOME (commit
+       21c94de, 8 cores).
        Open: the record time (plan step 9).
    * - R14
      - A float refusal in metres refuses the kit's own minimum (0.42e-6 < 4.2e-7 is
