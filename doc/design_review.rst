@@ -31,7 +31,8 @@ Run C
    ``signoff run signoff/dipsit.toml -v`` on commit 6d6b542 (the locked limits file
    with the corner rows ota_gain_corners and ota_cm_corners), with the project's own
    corner rows removed from signoff/dipsit.toml. The cell and its layout are those of
-   run A. Its values for rows 1 and 3 equal run A's to the last printed digit.
+   run A. Its values for rows 1 and 3 equal run A's at the two decimals that
+   design/ota.report.md, section 9, records.
 
 Probe S2
    ``tclsh doc/probes/s2_leak.tcl``: a behavioural n = 2 loop of the own m (c = 0.5)
