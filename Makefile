@@ -4,17 +4,29 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH    ?= tclsh
 
-.PHONY: all test test-tool check-sizes views signoff clean
+.PHONY: all test test-tool check-sizes check-netlists check-generated tables views signoff clean
 
 all: views signoff
 
-test: check-sizes test-tool
+test: check-sizes check-netlists check-generated test-tool
 
 test-tool:
 	$(TCLSH) tests/all.tcl
 
 check-sizes:
 	$(TCLSH) ./dipsit check-sizes --cell dipsit_ota --netlist cells/dipsit_ota.spice --sizes design/ota.sizes.tcl
+
+check-netlists:
+	$(TCLSH) ./dipsit check-netlists
+
+# five ngspice runs side by side, one thread each
+tables:
+	$(TCLSH) ./dipsit tables
+
+check-generated:
+	rm -rf build/check
+	$(TCLSH) ./dipsit tables --out build/check/tables --run build/check/runs
+	diff -r -q tables build/check/tables
 
 views: build/layout/dipsit_ota.gds
 

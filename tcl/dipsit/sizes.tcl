@@ -169,9 +169,10 @@ proc dipsit::sizes::netlist {file cell} {
     return $devices
 }
 
-# check NETLIST SIZESFILE CELL: a list of findings (empty when the netlist follows the
-# sizes file). Errors (missing file, garbled line) are raised, never returned as findings.
-proc dipsit::sizes::check {netfile sizesfile cell} {
+# check NETLIST SIZESFILE CELL ?KIT?: a list of findings (empty when the netlist follows
+# the sizes file and the kit takes every size). Errors (missing file, garbled line) are
+# raised, never returned as findings.
+proc dipsit::sizes::check {netfile sizesfile cell {kit ""}} {
     variable keys
     set net [netlist $netfile $cell]
     set siz [load $sizesfile]
@@ -210,6 +211,25 @@ proc dipsit::sizes::check {netfile sizesfile cell} {
             }
         }
     }
+
+    # the kit's bins
+    dict for {dev entry} $siz {
+        if {[kind [dict get $entry model]] ne "mos"} continue
+        set dev [string tolower $dev]
+        foreach k {w l nf} {
+            if {![dict exists $entry $k]} {
+                error "sizes file $sizesfile: device $dev has no $k"
+            }
+        }
+        try {
+            dipsit::kit::refuse [dict get $entry model] [dict get $entry l] [dict get $entry w] [dict get $entry nf] $kit
+        } trap {DIPSIT KIT REFUSED} msg {
+            lappend findings "$dev: $msg"
+        } trap {DIPSIT KIT DEVICE} msg {
+            lappend findings "$dev: $msg"
+        }
+    }
+
     dict for {dev n} $net {
         set known 0
         foreach d [dict keys $siz] {

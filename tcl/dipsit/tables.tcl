@@ -1,0 +1,832 @@
+# Device tables: the ngspice sweep of one corner, its table file and the lookups
+
+namespace eval dipsit::tables {
+    namespace export build load lookup at_vgs ron rsh
+
+    # axes of the sweep in spice/fets.sp and of the table file
+    variable temps {-40 27 125}
+    variable vsbs {0 0.2 0.4}
+    variable sweep_vgs {0 1.2 0.01}
+    variable sweep_vds {0.05 1.2 0.05}
+
+    # The file keeps a subgrid of the sweep: the plan's grid takes 3 MB a corner even at
+    # four digits. VDS stays dense where gds/ID moves fast, VGS is cubic-interpolated.
+    variable vgs_axis {0 0.08 0.16 0.24 0.32 0.4 0.48 0.56 0.64 0.72 0.8 0.88 0.96 1.04 1.12 1.2}
+    variable vds_axis {0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.6 0.8 1 1.2}
+    variable quantities {idw gmid gdsid ft}
+    variable vth_at_vgs 0.6
+
+    # the held-out error counts points in saturation with this margin over 2/(gm/ID)
+    variable margin 0.1
+    variable gmid_band {3 25}
+}
+
+# Sweep deck
+
+# deck_devices DECK: one dict per transistor instance of the deck
+proc dipsit::tables::deck_devices {deck} {
+    if {![file readable $deck]} {
+        error "sweep deck $deck: missing or unreadable"
+    }
+    set fh [open $deck r]
+    set text [read $fh]
+    close $fh
+    set devices {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^x(\S+)\s+(?:\S+\s+){4}sky130_fd_pr__(\S+fet\S*)\s+(.*)$} $line -> name device rest]} {
+            continue
+        }
+        set entry [dict create instance x$name device $device]
+        foreach key {w l nf} {
+            if {![regexp "(?:^|\\s)$key=(\\S+)" $rest -> value]} {
+                error "sweep deck $deck: x$name has no $key="
+            }
+            dict set entry $key $value
+        }
+        lappend devices $entry
+    }
+    if {![llength $devices]} {
+        error "sweep deck $deck: no transistor"
+    }
+    return $devices
+}
+
+# Build
+
+# build CORNER ?-root DIR? ?-out DIR? ?-run DIR? ?-kit KIT? ?-spec FILE?
+# Runs the sweep of one corner in its own folder and writes CORNER.tcl into -out.
+proc dipsit::tables::build {corner args} {
+    set opts [dict merge {-root . -out tables -run build/tables -kit sky130A -spec signoff/dipsit.limits.toml} $args]
+    set root [file normalize [dict get $opts -root]]
+    set kit [dict get $opts -kit]
+    set spec [dipsit::spec::corner [file join $root [dict get $opts -spec]] $corner]
+
+    # kit and corner
+    set kitroot [dipsit::kit::root $kit]
+    set combined [file join $kitroot libs.tech combined]
+    set lib [file join $combined sky130.lib.spice]
+    set process [dict get $spec process]
+    if {![lib_has_section $lib $process]} {
+        error "kit $kit: $lib has no section '$process' for corner $corner"
+    }
+
+    # every size of the deck inside the kit's bins
+    set deck [file join $root spice fets.sp]
+    set devices [deck_devices $deck]
+    foreach d $devices {
+        dipsit::kit::refuse [dict get $d device] [dict get $d l] [dict get $d w] [dict get $d nf] $kit
+    }
+
+    # run folder
+    set run [file normalize [file join $root [dict get $opts -run] $corner]]
+    file delete -force $run
+    file mkdir $run
+    write_file [file join $run .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    write_file [file join $run run.sp] [run_deck $corner $lib $process [dict get $spec vdd] $deck]
+    write_file [file join $run xhigh_po.sp] \
+        [resistor_deck $corner $combined $process [dict get $spec res] [dict get $spec cap] \
+             [file join $root spice xhigh_po.sp]]
+    run_ngspice $run
+
+    # table
+    set table [dict create corner $corner process $process vdd [dict get $spec vdd] \
+                   res [dict get $spec res] cap [dict get $spec cap] kit $kit]
+    set fets [read_fets $run $devices]
+    dict set table axes [axes]
+    dict set table heldout [heldout [dict get $fets full]]
+    dict set table devices [dict get $fets stored]
+    dict set table switch [read_switch $run $devices [dict get $spec vdd]]
+    dict set table xhigh_po [read_xhigh_po $run]
+
+    set out [file normalize [file join $root [dict get $opts -out]]]
+    file mkdir $out
+    set file [file join $out $corner.tcl]
+    write_file $file [format_table $corner $table]
+    return $file
+}
+
+proc dipsit::tables::lib_has_section {lib section} {
+    if {![file readable $lib]} {
+        return 0
+    }
+    set fh [open $lib r]
+    set text [read $fh]
+    close $fh
+    return [regexp -line "^\\.lib\\s+[string map {. \\.} $section]\\s*\$" $text]
+}
+
+proc dipsit::tables::write_file {file text} {
+    set fh [open $file w]
+    puts -nonewline $fh $text
+    close $fh
+}
+
+proc dipsit::tables::run_deck {corner lib process vdd deck} {
+    variable temps
+    variable vsbs
+    return [join [list \
+        "* dipsit tables, corner $corner" \
+        ".lib $lib $process" \
+        ".param vdd_corner=$vdd" \
+        ".control" \
+        "set temps = ( $temps )" \
+        "set vsbs = ( $vsbs )" \
+        ".endc" \
+        ".include $deck" \
+        ".end" ""] \n]
+}
+
+# The kit's library sections always load nominal resistors, so the resistor deck takes
+# the parameter files of the corner's res and cap as signoff does.
+proc dipsit::tables::resistor_deck {corner combined process res cap deck} {
+    set level [dict get {nominal nom high high low low} $res]
+    set clevel [dict get {nominal nom high high low low} $cap]
+    set rescap [dict get {nom typical high high low low} $level]__cap_[dict get {nom typical high high low low} $clevel]
+    set lines [list "* dipsit tables, xhigh_po at corner $corner"]
+    foreach p {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1} {
+        lappend lines ".param $p"
+    }
+    foreach f [list continuous/parameters_fet_$process.spice continuous/parameters_res_$level.spice \
+                   continuous/parameters_cap_$clevel.spice continuous/models_global.spice \
+                   continuous/models_resistors.spice continuous/models_capacitors.spice \
+                   rescap/res_$rescap.spice] {
+        set path [file join $combined $f]
+        if {![file readable $path]} {
+            error "kit: $path missing for the resistor deck of corner $corner"
+        }
+        lappend lines ".include $path"
+    }
+    lappend lines ".include $deck" ".end" ""
+    return [join $lines \n]
+}
+
+# run_ngspice RUN: ngspice in batch in the run folder; its log is RUN/run.log
+proc dipsit::tables::run_ngspice {run} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    set here [pwd]
+    cd $run
+    try {
+        set status [catch {exec ngspice -b run.sp > run.log 2>@1} msg]
+    } finally {
+        cd $here
+    }
+    set fh [open [file join $run run.log] r]
+    set log [read $fh]
+    close $fh
+    if {$status} {
+        error "ngspice failed in $run: $msg"
+    }
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*error|\serror:} $line]} {
+            error "ngspice in $run: $line"
+        }
+    }
+}
+
+# read_columns FILE: {names rows}, the rows as lists of numbers
+proc dipsit::tables::read_columns {file} {
+    if {![file readable $file]} {
+        error "sweep output $file is missing"
+    }
+    set fh [open $file r]
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set row [regexp -all -inline {\S+} $line]
+        if {[llength $row] != [llength $names]} {
+            error "sweep output $file: a row of [llength $row] values under [llength $names] names"
+        }
+        lappend rows $row
+    }
+    return [list $names $rows]
+}
+
+proc dipsit::tables::column {names name file} {
+    set i [lsearch -exact $names $name]
+    if {$i < 0} {
+        error "sweep output $file has no column $name"
+    }
+    return $i
+}
+
+proc dipsit::tables::steps {from to step} {
+    set n [expr {int(round(($to - $from) / $step))}]
+    set values {}
+    for {set i 0} {$i <= $n} {incr i} {
+        lappend values [expr {$from + $i * $step}]
+    }
+    return $values
+}
+
+proc dipsit::tables::axes {} {
+    variable vgs_axis
+    variable vds_axis
+    variable temps
+    variable vsbs
+    variable vth_at_vgs
+    return [dict create vgs $vgs_axis vds $vds_axis temp $temps vsb $vsbs \
+                units {idw A/um gmid 1/V gdsid 1/V ft Hz vth V} vth_at_vgs $vth_at_vgs]
+}
+
+# read_fets RUN DEVICES: the full sweep in ln form (for the held-out error) and the
+# stored subgrid, both as device -> temp -> vsb -> l -> ...
+proc dipsit::tables::read_fets {run devices} {
+    variable temps
+    variable vsbs
+    variable sweep_vgs
+    variable sweep_vds
+    variable vgs_axis
+    variable vds_axis
+    variable vth_at_vgs
+    set vgs_full [steps {*}$sweep_vgs]
+    set vds_full [steps {*}$sweep_vds]
+    set nvgs [llength $vgs_full]
+    set nvds [llength $vds_full]
+    set gi [lmap v $vgs_axis {expr {int(round($v / [lindex $sweep_vgs 2]))}}]
+    set di [lmap v $vds_axis {expr {int(round(($v - [lindex $sweep_vds 0]) / [lindex $sweep_vds 2]))}}]
+    set vth_index [expr {int(round($vth_at_vgs / [lindex $sweep_vgs 2]))}]
+
+    set full [dict create]
+    set stored [dict create]
+    foreach temp $temps {
+        foreach vsb $vsbs {
+            set file [file join $run fet_${temp}_$vsb]
+            lassign [read_columns $file] names rows
+            if {[llength $rows] != $nvgs * $nvds} {
+                error "sweep output $file: [llength $rows] rows, expected [expr {$nvgs * $nvds}]"
+            }
+
+            # the inner sweep is VGS: check it before trusting the order
+            set scale [column $names v-sweep $file]
+            foreach row [lrange $rows 0 [expr {$nvgs - 1}]] v $vgs_full {
+                if {abs([lindex $row $scale] - $v) > 1e-9} {
+                    error "sweep output $file: VGS [lindex $row $scale] where $v was expected"
+                }
+            }
+
+            foreach d $devices {
+                set inst [dict get $d instance]
+                if {[string match xsw* $inst]} {
+                    continue
+                }
+                set dev [dict get $d device]
+                set l [dict get $d l]
+                set w [dict get $d w]
+                set sense v[string range $inst 1 end]#branch
+                set model "@m.$inst.msky130_fd_pr__$dev"
+                set ci [column $names $sense $file]
+                set cgm [column $names "$model\[gm\]" $file]
+                set cgds [column $names "$model\[gds\]" $file]
+                set ccgg [column $names "$model\[cgg\]" $file]
+                set cvth [column $names "$model\[vth\]" $file]
+                set ccgso [column $names "$model\[cgso\]" $file]
+                set ccgdo [column $names "$model\[cgdo\]" $file]
+
+                # ln of each quantity over the full grid, VDS outer
+                set ln [dict create idw {} gmid {} gdsid {} ft {}]
+                set gmid_full {}
+                foreach row $rows {
+                    set id [expr {abs([lindex $row $ci])}]
+                    set gm [expr {abs([lindex $row $cgm])}]
+                    set gds [expr {abs([lindex $row $cgds])}]
+                    set cgg [expr {abs([lindex $row $ccgg]) + abs([lindex $row $ccgso]) + abs([lindex $row $ccgdo])}]
+                    if {$id <= 0 || $gm <= 0 || $gds <= 0 || $cgg <= 0} {
+                        error "sweep output $file: $inst has a zero current or capacitance"
+                    }
+                    dict lappend ln idw [expr {log($id / $w)}]
+                    dict lappend ln gmid [expr {log($gm / $id)}]
+                    dict lappend ln gdsid [expr {log($gds / $id)}]
+                    dict lappend ln ft [expr {log($gm / (2 * acos(-1) * $cgg))}]
+                }
+                dict set full $dev $temp $vsb $l $ln
+
+                # stored subgrid, four digits
+                set entries [dict create]
+                foreach j $di vds $vds_axis {
+                    set entry [dict create vth [num [expr {abs([lindex $rows [expr {$j * $nvgs + $vth_index}] $cvth])}]]]
+                    foreach q {idw gmid gdsid ft} {
+                        set values [dict get $ln $q]
+                        dict set entry $q [lmap g $gi {num [expr {exp([lindex $values [expr {$j * $nvgs + $g}]])}]}]
+                    }
+                    dict set entries [num $vds] $entry
+                }
+                dict set stored $dev $temp $vsb $l $entries
+            }
+        }
+    }
+    return [dict create full $full stored $stored]
+}
+
+# num X: four significant digits; a small number takes the exponent form when that is
+# shorter
+proc dipsit::tables::num {x} {
+    set plain [format %.4g $x]
+    regsub {e\+?(-?)0*([0-9])} $plain {e\1\2} plain
+    if {abs($x) >= 1e-3 && ![string match *e* $plain]} {
+        return $plain
+    }
+    set exponent [format %.3e $x]
+    regsub {\.?0*e} $exponent e exponent
+    regsub {e\+?(-?)0*([0-9])} $exponent {e\1\2} exponent
+    if {[string length $exponent] < [string length $plain]} {
+        return $exponent
+    }
+    return $plain
+}
+
+# Held-out error
+
+# heldout FULL: the worst error of the stored subgrid's interpolation at the sweep points
+# it does not keep, for each quantity, with the point where it occurs. It counts the
+# points that a lookup uses: above the peak of gm/ID, gm/ID in the band, and in
+# saturation (VDS >= 2/(gm/ID) + margin).
+proc dipsit::tables::heldout {full} {
+    variable sweep_vgs
+    variable sweep_vds
+    variable vgs_axis
+    variable vds_axis
+    variable margin
+    variable gmid_band
+    set vgs_full [steps {*}$sweep_vgs]
+    set vds_full [steps {*}$sweep_vds]
+    set nvgs [llength $vgs_full]
+    set gi [lmap v $vgs_axis {expr {int(round($v / [lindex $sweep_vgs 2]))}}]
+    set di [lmap v $vds_axis {expr {int(round(($v - [lindex $sweep_vds 0]) / [lindex $sweep_vds 2]))}}]
+    set vds_weights [lmap v $vds_full {weights $vds_axis $v}]
+    set vgs_weights [lmap v $vgs_full {weights $vgs_axis $v}]
+    lassign $gmid_band low high
+
+    set worst [dict create]
+    foreach q {idw gmid gdsid ft} {
+        dict set worst $q [dict create pct 0.0 at {}]
+    }
+    dict for {dev temps} $full {
+        dict for {temp vsbs} $temps {
+            dict for {vsb ls} $vsbs {
+                dict for {l ln} $ls {
+                    set gmid [dict get $ln gmid]
+                    foreach q {idw gmid gdsid ft} {
+                        set values [dict get $ln $q]
+
+                        # VDS first: each stored VGS column at every swept VDS
+                        set columns {}
+                        foreach wv $vds_weights {
+                            lassign $wv k w0 w1 w2 w3
+                            set col {}
+                            foreach g $gi {
+                                lappend col [expr {$w0 * [lindex $values [expr {[lindex $di $k] * $nvgs + $g}]]
+                                                   + $w1 * [lindex $values [expr {[lindex $di [expr {$k + 1}]] * $nvgs + $g}]]
+                                                   + $w2 * [lindex $values [expr {[lindex $di [expr {$k + 2}]] * $nvgs + $g}]]
+                                                   + $w3 * [lindex $values [expr {[lindex $di [expr {$k + 3}]] * $nvgs + $g}]]}]
+                            }
+                            lappend columns $col
+                        }
+
+                        set best [dict get $worst $q pct]
+                        foreach vds $vds_full col $columns j [range [llength $vds_full]] {
+                            set row [lrange $gmid [expr {$j * $nvgs}] [expr {$j * $nvgs + $nvgs - 1}]]
+                            set peak [lsearch -exact $row [tcl::mathfunc::max {*}$row]]
+                            foreach vgs $vgs_full wg $vgs_weights g [range $nvgs] {
+                                set p [expr {$j * $nvgs + $g}]
+                                set m [expr {exp([lindex $gmid $p])}]
+                                if {$g < $peak || $m < $low || $m > $high || $vds < 2.0 / $m + $margin} {
+                                    continue
+                                }
+                                lassign $wg k w0 w1 w2 w3
+                                set est [expr {$w0 * [lindex $col $k] + $w1 * [lindex $col [expr {$k + 1}]]
+                                               + $w2 * [lindex $col [expr {$k + 2}]] + $w3 * [lindex $col [expr {$k + 3}]]}]
+                                set pct [expr {100.0 * abs(exp($est - [lindex $values $p]) - 1)}]
+                                if {$pct > $best} {
+                                    set best $pct
+                                    dict set worst $q [dict create pct $pct at [list $dev temp $temp vsb $vsb l $l vds [num $vds] vgs [num $vgs]]]
+                                }
+                            }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    dict for {q entry} $worst {
+        dict set worst $q pct [format %.2f [dict get $entry pct]]
+    }
+    return $worst
+}
+
+proc dipsit::tables::range {n} {
+    set values {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend values $i
+    }
+    return $values
+}
+
+# weights XS X: {k w0 w1 w2 w3}, the four-point Lagrange stencil XS(k..k+3) at X
+proc dipsit::tables::weights {xs x} {
+    set n [llength $xs]
+    set k 0
+    while {$k < $n - 2 && [lindex $xs [expr {$k + 1}]] < $x} {
+        incr k
+    }
+    set k [expr {min(max($k - 1, 0), $n - 4)}]
+    set ws [list $k]
+    for {set m 0} {$m < 4} {incr m} {
+        set w 1.0
+        set xm [lindex $xs [expr {$k + $m}]]
+        for {set i 0} {$i < 4} {incr i} {
+            if {$i != $m} {
+                set xi [lindex $xs [expr {$k + $i}]]
+                set w [expr {$w * ($x - $xi) / ($xm - $xi)}]
+            }
+        }
+        lappend ws $w
+    }
+    return $ws
+}
+
+# Switch table and sheet resistance
+
+proc dipsit::tables::read_switch {run devices vdd} {
+    variable temps
+    set table [dict create vds 0.01]
+    foreach d $devices {
+        switch -- [dict get $d instance] {
+            xswn {dict set table nfet [dict create device [dict get $d device] l [dict get $d l] w [dict get $d w]]}
+            xswp {dict set table pfet [dict create device [dict get $d device] l [dict get $d l] w [dict get $d w]]}
+        }
+    }
+    foreach kind {nfet pfet} {
+        if {![dict exists $table $kind]} {
+            error "sweep deck: no $kind switch (xsw[string index $kind 0])"
+        }
+    }
+    dict set table pass [lmap v [steps 0 $vdd [expr {$vdd / 24.0}]] {num $v}]
+    foreach temp $temps {
+        set file [file join $run switch_$temp]
+        lassign [read_columns $file] names rows
+        if {[llength $rows] != 25} {
+            error "sweep output $file: [llength $rows] rows, expected 25"
+        }
+        foreach kind {nfet pfet} sense {i(vswn) i(vswp)} {
+            set c [column $names $sense $file]
+            set w [dict get $table $kind w]
+            dict set table $temp $kind [lmap row $rows {
+                set i [expr {abs([lindex $row $c])}]
+                if {$i <= 0} {
+                    error "sweep output $file: no current in the $kind switch"
+                }
+                num [expr {0.01 / $i * $w}]
+            }]
+        }
+    }
+    return $table
+}
+
+proc dipsit::tables::read_xhigh_po {run} {
+    variable temps
+    set table [dict create units {r0p35 ohm/um rsh ohm/sq dw um}]
+    foreach temp $temps {
+        set file [file join $run xhigh_po_$temp]
+        lassign [read_columns $file] names rows
+        if {[llength $rows] != 1} {
+            error "sweep output $file: [llength $rows] rows, expected 1"
+        }
+        set row [lindex $rows 0]
+        foreach q {r0p35 rsh dw} {
+            dict set table $temp $q [num [lindex $row [column $names $q $file]]]
+        }
+    }
+    return $table
+}
+
+# Table file
+
+proc dipsit::tables::format_table {corner table} {
+    set out "# Written by `dipsit tables --corner $corner` (tcl/dipsit/tables.tcl) from spice/fets.sp and spice/xhigh_po.sp\n"
+    append out "set table \{\n"
+    foreach key {corner process vdd res cap kit} {
+        append out "$key [list [dict get $table $key]]\n"
+    }
+    foreach key {axes heldout switch xhigh_po} {
+        append out "$key \{\n"
+        dict for {k v} [dict get $table $key] {
+            append out "  $k [list $v]\n"
+        }
+        append out "\}\n"
+    }
+
+    # one line for each VDS, the lists running over the VGS axis; no indent, to keep
+    # the file small
+    append out "devices \{\n"
+    dict for {dev temps} [dict get $table devices] {
+        append out "$dev \{\n"
+        dict for {temp vsbs} $temps {
+            append out "$temp \{\n"
+            dict for {vsb ls} $vsbs {
+                append out "$vsb \{\n"
+                dict for {l vdss} $ls {
+                    append out "$l \{\n"
+                    dict for {vds entry} $vdss {
+                        append out "$vds [list $entry]\n"
+                    }
+                    append out "\}\n"
+                }
+                append out "\}\n"
+            }
+            append out "\}\n"
+        }
+        append out "\}\n"
+    }
+    append out "\}\n\}\n"
+    return $out
+}
+
+# load FILE: the table dict, every list checked against the axes
+proc dipsit::tables::load {file} {
+    if {![file readable $file]} {
+        error "table $file: missing or unreadable"
+    }
+    set fh [open $file r]
+    set text [read $fh]
+    close $fh
+
+    # a safe interpreter: a table file may only set variables
+    set interp [interp create -safe]
+    try {
+        if {[catch {$interp eval $text} msg]} {
+            error "table $file: $msg"
+        }
+        if {![$interp eval {info exists table}]} {
+            error "table $file: it sets no dict `table`"
+        }
+        set table [$interp eval {set table}]
+    } finally {
+        interp delete $interp
+    }
+    check $file $table
+    return $table
+}
+
+proc dipsit::tables::check {file table} {
+    foreach key {corner vdd axes devices switch xhigh_po} {
+        if {[catch {dict exists $table $key} has] || !$has} {
+            error "table $file: no entry '$key'"
+        }
+    }
+    set axes [dict get $table axes]
+    set nvgs [llength [dict get $axes vgs]]
+    foreach axis {vgs vds temp vsb} {
+        foreach v [dict get $axes $axis] {
+            if {![string is double -strict $v]} {
+                error "table $file: axis $axis holds '$v'"
+            }
+        }
+    }
+    dict for {dev temps} [dict get $table devices] {
+        foreach temp [dict get $axes temp] {
+            foreach vsb [dict get $axes vsb] {
+                if {![dict exists $temps $temp $vsb]} {
+                    error "table $file: $dev has no entry for temp $temp, vsb $vsb"
+                }
+                dict for {l vdss} [dict get $temps $temp $vsb] {
+                    if {[dict keys $vdss] ne [dict get $axes vds]} {
+                        error "table $file: $dev temp $temp vsb $vsb l $l: VDS points [dict keys $vdss], expected [dict get $axes vds]"
+                    }
+                    dict for {vds entry} $vdss {
+                        set where "$dev temp $temp vsb $vsb l $l vds $vds"
+                        foreach q {idw gmid gdsid ft} {
+                            if {![dict exists $entry $q]} {
+                                error "table $file: $where has no $q"
+                            }
+                            set values [dict get $entry $q]
+                            if {[llength $values] != $nvgs} {
+                                error "table $file: $where: $q has [llength $values] values, expected $nvgs"
+                            }
+                            foreach v $values {
+                                if {![string is double -strict $v] || $v <= 0} {
+                                    error "table $file: $where: $q holds '$v'"
+                                }
+                            }
+                        }
+                    }
+                }
+            }
+        }
+    }
+}
+
+# Lookups
+
+# device_entry TABLE DEVICE: the device's entries, with an error naming the devices there are
+proc dipsit::tables::device_entry {table device} {
+    set device [regsub {^sky130_fd_pr__} $device {}]
+    set devices [dict get $table devices]
+    if {![dict exists $devices $device]} {
+        error "table of corner [dict get $table corner]: no device $device (it has [join [dict keys $devices] {, }])"
+    }
+    return [list $device [dict get $devices $device]]
+}
+
+# bracket AXIS X NAME UNIT: {{index weight} ...} of the grid values around X, in
+# ln X for L; an error when X lies outside the axis
+proc dipsit::tables::bracket {axis x name unit {log 0}} {
+    set low [lindex $axis 0]
+    set high [lindex $axis end]
+    if {$x < $low - 1e-12 || $x > $high + 1e-12} {
+        error "$name $x $unit is outside the table ($low to $high $unit)"
+    }
+    for {set i 0} {$i < [llength $axis]} {incr i} {
+        if {abs([lindex $axis $i] - $x) < 1e-12} {
+            return [list [list $i 1.0]]
+        }
+    }
+    set i 0
+    while {[lindex $axis [expr {$i + 1}]] < $x} {
+        incr i
+    }
+    set a [lindex $axis $i]
+    set b [lindex $axis [expr {$i + 1}]]
+    if {$log} {
+        set t [expr {log($x / $a) / log($b / $a)}]
+    } else {
+        set t [expr {($x - $a) / ($b - $a)}]
+    }
+    return [list [list $i [expr {1 - $t}]] [list [expr {$i + 1}] $t]]
+}
+
+# curves ENTRIES VDS: ln of each quantity at every stored VGS, interpolated in VDS
+proc dipsit::tables::curves {entries vds_axis vds} {
+    lassign [weights $vds_axis $vds] k w0 w1 w2 w3
+    set rows [lmap j {0 1 2 3} {dict get $entries [lindex [dict keys $entries] [expr {$k + $j}]]}]
+    set result [dict create]
+    foreach q {idw gmid gdsid ft} {
+        set lists [lmap r $rows {dict get $r $q}]
+        dict set result $q [lmap a [lindex $lists 0] b [lindex $lists 1] c [lindex $lists 2] d [lindex $lists 3] {
+            expr {$w0 * log($a) + $w1 * log($b) + $w2 * log($c) + $w3 * log($d)}
+        }]
+    }
+    return $result
+}
+
+proc dipsit::tables::at {vgs_axis values vgs} {
+    lassign [weights $vgs_axis $vgs] k w0 w1 w2 w3
+    return [expr {$w0 * [lindex $values $k] + $w1 * [lindex $values [expr {$k + 1}]]
+                  + $w2 * [lindex $values [expr {$k + 2}]] + $w3 * [lindex $values [expr {$k + 3}]]}]
+}
+
+# node_vgs TABLE VDS VGS ENTRIES WHERE: ln of the quantities at one grid node of L, VSB
+# and temperature, at VGS
+proc dipsit::tables::node_vgs {table vds vgs entries where} {
+    set axes [dict get $table axes]
+    set c [curves $entries [dict get $axes vds] $vds]
+    set result [dict create vgs $vgs]
+    foreach q {idw gmid gdsid ft} {
+        dict set result $q [at [dict get $axes vgs] [dict get $c $q] $vgs]
+    }
+    return $result
+}
+
+# node_gmid TABLE VDS GMID ENTRIES WHERE: the same at the VGS where gm/ID equals GMID, on
+# the branch above the peak of gm/ID (below it the curve flattens and turns in deep weak
+# inversion)
+proc dipsit::tables::node_gmid {table vds gmid entries where} {
+    set axes [dict get $table axes]
+    set vgs_axis [dict get $axes vgs]
+    set c [curves $entries [dict get $axes vds] $vds]
+    set g [dict get $c gmid]
+    set target [expr {log($gmid)}]
+
+    set peak 0
+    for {set i 1} {$i < [llength $g]} {incr i} {
+        if {[lindex $g $i] > [lindex $g $peak]} {
+            set peak $i
+        }
+    }
+    if {$target > [lindex $g $peak]} {
+        error "gm/ID $gmid is above the table's largest, [num [expr {exp([lindex $g $peak])}]] 1/V, at $where"
+    }
+    if {$target < [lindex $g end]} {
+        error "gm/ID $gmid is below the table's least, [num [expr {exp([lindex $g end])}]] 1/V at VGS [lindex $vgs_axis end] V, at $where"
+    }
+    set i $peak
+    while {[lindex $g [expr {$i + 1}]] > $target} {
+        incr i
+    }
+
+    # bisection on the cubic between two stored VGS
+    set a [lindex $vgs_axis $i]
+    set b [lindex $vgs_axis [expr {$i + 1}]]
+    for {set n 0} {$n < 50} {incr n} {
+        set m [expr {0.5 * ($a + $b)}]
+        if {[at $vgs_axis $g $m] > $target} {
+            set a $m
+        } else {
+            set b $m
+        }
+    }
+    set vgs [expr {0.5 * ($a + $b)}]
+    set result [dict create vgs $vgs]
+    foreach q {idw gmid gdsid ft} {
+        dict set result $q [at $vgs_axis [dict get $c $q] $vgs]
+    }
+    return $result
+}
+
+# blend TABLE DEVICE L VDS VSB TEMP COMMAND: COMMAND run at each grid node around
+# (L, VSB, temp) with the node's entries, its results mixed linearly (L in ln L)
+proc dipsit::tables::blend {table device l vds vsb temp command} {
+    lassign [device_entry $table $device] device entry
+    dipsit::kit::refuse_l $device $l [dict get $table kit]
+    bracket [dict get $table axes vds] $vds VDS V
+
+    # axes from the keys themselves, so a key is found as it is written
+    set temp_axis [lsort -real [dict keys $entry]]
+    set first [dict get $entry [lindex $temp_axis 0]]
+    set vsb_axis [lsort -real [dict keys $first]]
+    set l_axis [lsort -real [dict keys [dict get $first [lindex $vsb_axis 0]]]]
+
+    set sum [dict create vgs 0.0 idw 0.0 gmid 0.0 gdsid 0.0 ft 0.0]
+    foreach ti [bracket $temp_axis $temp temperature C] {
+        foreach si [bracket $vsb_axis $vsb VSB V] {
+            foreach li [bracket $l_axis $l L um 1] {
+                lassign $ti t wt
+                lassign $si s ws
+                lassign $li k wl
+                set tk [lindex $temp_axis $t]
+                set sk [lindex $vsb_axis $s]
+                set lk [lindex $l_axis $k]
+                set where "$device L $lk um, VDS $vds V, VSB $sk V, $tk C"
+                set node [{*}$command [dict get $entry $tk $sk $lk] $where]
+                set w [expr {$wt * $ws * $wl}]
+                dict for {q v} $node {
+                    dict set sum $q [expr {[dict get $sum $q] + $w * $v}]
+                }
+            }
+        }
+    }
+    set result [dict create vgs [num [dict get $sum vgs]]]
+    foreach q {idw gmid gdsid ft} {
+        dict set result $q [num [expr {exp([dict get $sum $q])}]]
+    }
+    return $result
+}
+
+proc dipsit::tables::numbers {pairs} {
+    foreach {name value} $pairs {
+        if {![string is double -strict $value]} {
+            error "$name '$value' is not a number"
+        }
+    }
+}
+
+# lookup TABLE DEVICE L VDS VSB TEMP GMID: {vgs idw gmid gdsid ft} at that gm/ID
+proc dipsit::tables::lookup {table device l vds vsb temp gmid} {
+    numbers [list L $l VDS $vds VSB $vsb temperature $temp gm/ID $gmid]
+    if {$gmid <= 0} {
+        error "gm/ID $gmid must be positive"
+    }
+    return [blend $table $device $l $vds $vsb $temp [list dipsit::tables::node_gmid $table $vds $gmid]]
+}
+
+# at_vgs TABLE DEVICE L VDS VSB TEMP VGS: {vgs idw gmid gdsid ft} at that VGS
+proc dipsit::tables::at_vgs {table device l vds vsb temp vgs} {
+    numbers [list L $l VDS $vds VSB $vsb temperature $temp VGS $vgs]
+    bracket [dict get $table axes vgs] $vgs VGS V
+    return [blend $table $device $l $vds $vsb $temp [list dipsit::tables::node_vgs $table $vds $vgs]]
+}
+
+# ron TABLE KIND PASS TEMP: on-resistance times W (ohm um) of the nfet or pfet switch
+proc dipsit::tables::ron {table kind pass temp} {
+    set sw [dict get $table switch]
+    if {![dict exists $sw $kind]} {
+        error "switch table of corner [dict get $table corner]: no kind '$kind' (nfet or pfet)"
+    }
+    set pass_axis [dict get $sw pass]
+    set temp_axis [dict get $table axes temp]
+    set sum 0.0
+    foreach ti [bracket $temp_axis $temp temperature C] {
+        foreach pi [bracket $pass_axis $pass "pass voltage" V] {
+            lassign $ti t wt
+            lassign $pi p wp
+            set r [lindex [dict get $sw [lindex $temp_axis $t] $kind] $p]
+            set sum [expr {$sum + $wt * $wp * log($r)}]
+        }
+    }
+    return [num [expr {exp($sum)}]]
+}
+
+# rsh TABLE TEMP: sheet resistance of xhigh_po (ohm/sq), linear in temperature
+proc dipsit::tables::rsh {table temp {quantity rsh}} {
+    set x [dict get $table xhigh_po]
+    set sum 0.0
+    set temp_axis [dict get $table axes temp]
+    foreach ti [bracket $temp_axis $temp temperature C] {
+        lassign $ti t wt
+        set sum [expr {$sum + $wt * [dict get $x [lindex $temp_axis $t] $quantity]}]
+    }
+    return [num $sum]
+}
