@@ -1,6 +1,7 @@
 # Dipsit: every step of the flow is a target (README, section Use)
 
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH    ?= tclsh
 

@@ -4,8 +4,9 @@ Design review
 This is the project's table of design-review findings. Each row gives the failing
 case, how serious it is, the fix or the reason for none, the test or run that answers
 it, and where it stands today. The findings come from the design review of the plan
-(R1 to R15 and three minor notes N1 to N3), the second review of the plan (S1, S2) and
-the review of the integrator change (C1 to C5). The plan's own findings are summed up in
+(R1 to R15 and three minor notes N1 to N3), the second review of the plan (S1, S2), the
+review of the integrator change (C1 to C5), and what the work itself turned up (T1 to
+T3, from the device tables). The plan's own findings are summed up in
 the design review document; this table tracks what the project has done about them.
 
 Severity follows the reviews' own words. A finding is *blocking* when it alone keeps a
@@ -33,6 +34,14 @@ Run C
    corner rows removed from signoff/dipsit.toml. The cell and its layout are those of
    run A. Its values for rows 1 and 3 equal run A's at the two decimals that
    design/ota.report.md, section 9, records.
+
+Run D
+   ``make tables`` on commit e9250ea: the five table files with their held-out errors
+   (doc/tables.md).
+
+Run E
+   ``make test`` on commit e9250ea: 59 tests, of which tests/tables.test holds the
+   tables against lone-transistor, switch and resistor runs in ngspice.
 
 Probe S2
    ``tclsh doc/probes/s2_leak.tcl``: a behavioural n = 2 loop of the own m (c = 0.5)
@@ -135,7 +144,10 @@ Findings
      - A switch table per corner and temperature; switch type per node; the worst
        on-resistance into settling and the behavioural loop.
      - Switch-table point against a direct ngspice run; row 4 at sf, -40 C.
-     - Open: not built (issue 3).
+     - Answered in the tables: at 0.6 V and -40 C the nfet gives 2.82e7 ohm um at ss
+       and the pfet 3.75e6 ohm um at sf (run D); test tables-4.2 holds the table to a
+       direct run at every corner (run E). Open: the switch per node and row 4 (plan
+       step 8).
    * - R11
      - The CMFB divider sets the gain; xhigh_po spans 1326 to 2696 ohm/sq, so a
        divider sized at 2000 ohm/sq gives 51.5 dB at ff, 125 C.
@@ -143,8 +155,10 @@ Findings
      - The divider is sized at its worst sheet resistance (ff, 125 C, 1351.5 ohm/sq,
        R_half 14.95 Mohm) and shunted by 0.51 pF MIMs counted in the load.
      - Row 1 at ff, 125 C (ota_gain_corners); the prediction with the divider (row 7).
-     - Answered in the circuit: 60.81 dB at ff, 125 C after extraction (run C). Open:
-       sheet resistance in the tables (issue 3) and the prediction (issue 13).
+     - Answered in the circuit: 60.81 dB at ff, 125 C after extraction (run C). The
+       tables give xhigh_po at each corner and temperature, 1700 to 2300 ohm/sq
+       (run D, tests tables-4.3 and tables-4.4), but ngspice holds it constant in
+       temperature (T1). Open: the prediction (issue 13).
    * - R12
      - With the pair in weak inversion and the divider setting the gain, quartering the
        pair's W moves the gain by about 1 dB and settling by about 4 %.
@@ -172,17 +186,20 @@ Findings
      - serious
      - Sizes compared as integers on the kit's 5 nm grid; refuse above the largest bin
        too.
-     - tests/sizes.test: sizes-1.4 reads 0.42 um and 20.25 um exactly, sizes-1.5
-       refuses 0.352 um as off the grid.
-     - Answered in part (``make test``). Open: the refusal by the kit's bins, 0.345 um
-       and 20.25 um (issue 3).
+     - tests/kit.test: kit-1.1 to kit-1.6 accept 0.35 um and refuse 0.345 um for
+       pfet_01v8_lvt, accept 0.15 um and refuse 0.145 um for nfet_01v8_lvt, accept W
+       0.42 um and refuse 0.415 um, accept L 20.2 um and refuse 20.25 um; tests of the
+       tables, the sizes check and the netlist check.
+     - Answered: tcl/dipsit/kit.tcl reads the bins of the kit's model file and compares
+       integers (run E). The gaps it leaves are misses 6 to 9.
    * - R15
      - The kit's sf is fast N and slow P for the lvt devices, so a worst case picked by
        the corner's name is the wrong one.
      - serious
      - worst.tcl picks worst and best by the measured figure and its sense.
      - Tests with unequal values in both orders for both senses; fault corner_swap.
-     - Open: not built (issue 11).
+     - Seen in the tables: at gm/ID 12 the pfet needs 0.92 V at sf and 0.23 V at fs
+       (run E). Open: worst.tcl (issue 11).
    * - N1
      - The settling model was to be checked at every corner in one place and at tt in
        another.
@@ -265,6 +282,37 @@ Findings
      - Thermal -97 dBFS and the other three -103 dBFS each, summing to -94.6 dBFS.
      - Test of the closure's budget sum against the hand figure.
      - Open: not built (issue 12).
+   * - T1
+     - ngspice 45 gives xhigh_po one sheet resistance at -40, 27 and 125 C. The kit's
+       card puts tc1 and tc2 on a body resistor whose value depends on its own voltage,
+       and ngspice does not apply them there. On silicon the divider of dipsit_ota is
+       about 20 % lower at 125 C than any sign-off run shows.
+     - serious
+     - None in the simulator. The tables record what ngspice simulates, for the
+       predictions that rows 7 to 9 compare with ngspice. The divider was sized by hand
+       with the card's coefficients (1351.5 ohm/sq at ff, 125 C), so its gain holds
+       either way.
+     - The xhigh_po entries of the tables (run D); tests tables-4.3 and tables-4.4.
+     - Holds. The prediction of issue 13 must use the table, and design/ota.report.md
+       keeps the hand figure for silicon.
+   * - T2
+     - The BSIM4 op parameter cgg leaves out the overlap capacitances, so fT by
+       gm/(2 pi cgg) read 20 to 22 % over an AC run for nfet_01v8_lvt at every corner.
+     - serious
+     - Cgg adds the model's cgso and cgdo.
+     - tables-4.1: fT against the AC run of a lone transistor, within 2 %.
+     - Answered: 0.74 % at worst (pfet, ff, run E).
+   * - T3
+     - The plan's grid does not fit the table file: about 16 MB a corner at four digits
+       against the 1 MB that the file may take.
+     - minor
+     - The sweep runs the plan's grid, the file keeps VGS by 80 mV and eleven VDS
+       points, and the generator writes the worst interpolation error over the points
+       it leaves out.
+     - The held-out figures in each file (run D); tables-3.0 checks the figure on
+       made-up families in both orders.
+     - Answered: 1.64 % on ID/W, 1.58 % on gm/ID, 2.69 % on fT and 7.17 % on gds/ID at
+       worst (run D). The gds/ID error enters the gain prediction of row 7.
 
 Misses
 ------
@@ -272,8 +320,7 @@ Misses
 These are cases of the project's own tests, probes and faults that fail or that the
 design survives. They are listed here and do not fail CI.
 
-1. Every test of tests/\*.test passes in ``make test`` (this change); no test case is a
-   miss yet.
+1. Every test of tests/\*.test passes (run E); no test case is a miss yet.
 2. Probe S2 has no tests of its own. Its SNDR arithmetic is not compared with a hand
    calculation, and its ideal-loop median of 94.1 dB lies under the plan's floor of
    100 dB for the own m. Its figures show the trend of case S2 only; spectrum.tcl and
@@ -288,3 +335,13 @@ design survives. They are listed here and do not fail CI.
 5. Mismatch at the fourteen corner points other than tt was run once (run B), not in
    CI; the specification asks it at tt only. The faulted pair was not run under those
    samples.
+6. kit.tcl compares W per finger only as W >= wmin x nf. A width whose share per finger
+   is off the 5 nm grid (w 20.005 with nf 4) is not refused.
+7. kit.tcl checks the outer limits of a device's bins only, not gaps between bins. The
+   bins of nlowvt_model and plowvt_model were read and tile the whole L and W range, so
+   nothing falls into a gap for the two lvt devices; other devices were not read.
+8. The netlist check finds FET instances by their kit subckt names. An M line that
+   names a kit model such as nlowvt_model directly is not checked.
+9. The kit gives nfet_03v3_nvt a largest L of 9.08e-7 m, off the 5 nm grid. kit.tcl
+   rounds a limit inward, so it quotes 0.905 um. Only the fallback of plan section
+   6.3a would use the device.

@@ -10,7 +10,9 @@ reference paper's equations as code, and draws the layout in Magic.
 | Part | State |
 |---|---|
 | dipsit_ota: folded-cascode OTA with resistive-divider CMFB | hand netlist and sizes, benches of rows 1 and 3 and of input noise, Magic layout; DRC, LVS and extraction pass in signoff; rows 1 and 3 met after extraction at every corner point and over mismatch at tt (doc/datasheet.md) |
-| device tables, modulator equations, closure, modulator, PTAT | not built yet: signoff/pending lists each |
+| device tables at tt, ss, ff, sf and fs | nfet_01v8_lvt and pfet_01v8_lvt at three temperatures and three VSB, a switch table and the xhigh_po sheet resistance, in tables/; `dipsit lookup` reads them (doc/tables.md) |
+| kit limits | every size is refused outside the kit's model bins, in the tables, the sizes check and the netlist check |
+| modulator equations, closure, modulator, PTAT | not built yet: signoff/pending lists each |
 
 signoff/pending is the one list of what is unmet or not built.
 
@@ -24,16 +26,18 @@ signoff/pending is the one list of what is unmet or not built.
 | Target | Does |
 |---|---|
 | `make` | draws every cell and signs off |
-| `make test` | the netlist-against-sizes check, then the tool's tests |
+| `make test` | the netlist checks, the rebuild of the tables, then the tool's tests |
 | `make test-tool` | tcltest of tcl/dipsit only |
-| `make check-sizes` | compares cells/dipsit_ota.spice with design/ota.sizes.tcl |
+| `make check-sizes` | compares cells/dipsit_ota.spice with design/ota.sizes.tcl and refuses sizes the kit does not take |
+| `make check-netlists` | refuses every FET of cells/*.spice whose size lies outside the kit's bins |
+| `make tables` | sweeps the five corners side by side in ngspice and writes tables/CORNER.tcl |
+| `make check-generated` | rebuilds the tables in build/check and compares them with tables/ |
 | `make views` | build/layout/*.gds from the committed netlists and sizes files |
 | `make signoff` | `signoff run signoff/dipsit.toml` |
 | `make clean` | removes build/ |
 
-The tables, the guard-ring query and the trnoise score run are not built yet, so
-`make tables`, `make check-generated`, `make query` and `make sndr-trnoise` do not
-exist yet.
+The guard-ring query and the trnoise score run are not built yet, so `make query` and
+`make sndr-trnoise` do not exist yet.
 
 ## Needs
 
@@ -48,6 +52,7 @@ exist yet.
 ## Documents
 
 - doc/datasheet.md: ports and figures of each signed-off cell, with the runs that made them.
+- doc/tables.md: the device tables, how to look them up, their grid and accuracy.
 - doc/design_review.rst: each design-review finding with its failing case, severity, fix,
   the test or run that answers it and its status, and the list of misses.
 - design/ota.report.md: the first-cut hand sizing of dipsit_ota, with its numbers, its
