@@ -112,6 +112,10 @@ test tables-2.4 {a table without a VDS point fails naming the point} -body {
     dipsit::tables::load [tabletest::edited vds.tcl "\n0.1 \{vth 0.6757 " "\n0.11 \{vth 0.6757 "]
 } -returnCodes error -match glob -result {table */vds.tcl: nfet_01v8_lvt temp -40 vsb 0 l 0.15: VDS points 0.05 0.11 *, expected 0.05 0.1 *}
 
+test tables-2.10 {a garbled switch entry fails naming it} -body {
+    dipsit::tables::load [tabletest::edited switch.tcl "  -40 \{nfet \{904.1 " "  -40 \{nfet \{9o4.1 "]
+} -returnCodes error -match glob -result {table */switch.tcl: switch nfet at -40 C holds '9o4.1'}
+
 test tables-2.5 {lookups outside the table fail naming the quantity and the range} -body {
     set t [tabletest::table tt]
     set result {}

@@ -586,6 +586,28 @@ proc dipsit::tables::check {file table} {
             }
         }
     }
+    set npass [llength [dict get $table switch pass]]
+    foreach temp [dict get $axes temp] {
+        foreach kind {nfet pfet} {
+            if {![dict exists $table switch $temp $kind]} {
+                error "table $file: switch table has no $kind at $temp C"
+            }
+            set values [dict get $table switch $temp $kind]
+            if {[llength $values] != $npass} {
+                error "table $file: switch $kind at $temp C has [llength $values] values, expected $npass"
+            }
+            foreach v $values {
+                if {![string is double -strict $v] || $v <= 0} {
+                    error "table $file: switch $kind at $temp C holds '$v'"
+                }
+            }
+        }
+        foreach q {r0p35 rsh} {
+            if {![dict exists $table xhigh_po $temp $q] || ![string is double -strict [dict get $table xhigh_po $temp $q]]} {
+                error "table $file: xhigh_po has no number $q at $temp C"
+            }
+        }
+    }
     dict for {dev temps} [dict get $table devices] {
         foreach temp [dict get $axes temp] {
             foreach vsb [dict get $axes vsb] {
