@@ -9,11 +9,10 @@ namespace eval dipsit::tables {
     variable sweep_vgs {0 1.2 0.01}
     variable sweep_vds {0.05 1.2 0.05}
 
-    # The file keeps a subgrid of the sweep: the plan's grid takes 3 MB a corner even at
-    # four digits. VDS stays dense where gds/ID moves fast, VGS is cubic-interpolated.
+    # The file keeps a subgrid of the sweep: the plan's grid takes about 16 MB a corner
+    # even at four digits. VDS stays dense where gds/ID moves fast, VGS is cubic-interpolated.
     variable vgs_axis {0 0.08 0.16 0.24 0.32 0.4 0.48 0.56 0.64 0.72 0.8 0.88 0.96 1.04 1.12 1.2}
     variable vds_axis {0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.6 0.8 1 1.2}
-    variable quantities {idw gmid gdsid ft}
     variable vth_at_vgs 0.6
 
     # the held-out error counts points in saturation with this margin over 2/(gm/ID)
