@@ -103,7 +103,8 @@ the imaginary part of the gate current. Both must agree with the table within 2 
 | sf | -40 C | 0.7099 V | 11.99 | 5.648 / 5.626 GHz | 0.9198 V | 11.97 | 508.9 / 505.3 MHz |
 | fs | 125 C | 0.6511 V | 11.99 | 2.612 / 2.610 GHz | 0.2317 V | 12.01 | 117.3 / 117.3 MHz |
 
-Run: `make test-tool` on commit e9250ea (tests tables-4.0 and tables-4.1). The worst
+Run: tests tables-4.0 and tables-4.1 of `make test-tool` on commit e9250ea, with the
+values printed from the same decks by calling the test's `tabletest::direct`. The worst
 difference is 0.74 % (pfet fT at ff). The pfet needs 0.92 V at sf but 0.23 V at fs,
 which shows that the kit's sf is slow for the pfet here (design review R15).
 
