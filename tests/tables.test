@@ -417,4 +417,53 @@ test tables-4.4 {sheet resistance against the kit's parameter files by hand: 230
         [dipsit::tables::rsh [tabletest::table tt] 27]
 } -result {2300 1700 2000}
 
+namespace eval tabletest {
+    # points between grid values of L, VSB and temperature, at tt
+    variable between {nfet_01v8_lvt 0.6 nfet_01v8_lvt 2.5 pfet_01v8_lvt 0.6 pfet_01v8_lvt 2.5}
+
+    proc between_deck {} {
+        variable between
+        set t [table tt]
+        set lib [file join [dipsit::kit::root sky130A] libs.tech combined sky130.lib.spice]
+        set lines [list "* between grid points, tt" ".lib $lib tt" ".temp 60" "vbn bn 0 -0.1" "vbp bp 0 0.1"]
+        set control [list ".control" "op"]
+        set analysis [list "ac lin 1 1e5 1e5"]
+        set looked {}
+        set i 0
+        foreach {device l} $between {
+            set r [dipsit::tables::lookup $t $device $l 0.55 0.1 60 12]
+            lappend looked $r
+            set sign [expr {$device eq "nfet_01v8_lvt" ? "" : "-"}]
+            set bulk [expr {$device eq "nfet_01v8_lvt" ? "bn" : "bp"}]
+            lappend lines "vg$i g$i 0 dc $sign[dict get $r vgs] ac 1" "vd$i d$i 0 ${sign}0.55" \
+                "x$i d$i g$i 0 $bulk sky130_fd_pr__$device w=10 l=$l nf=2"
+            lappend control "let gmid$i = @m.x$i.msky130_fd_pr__$device\[gm\]/abs(i(vd$i))" "print gmid$i"
+            lappend analysis "let ft$i = abs(real(i(vd$i)))/abs(imag(i(vg$i)))*1e5" "print ft$i"
+            incr i
+        }
+        return [list [join [concat $lines $control $analysis [list ".endc" ".end" ""]] \n] $looked]
+    }
+}
+
+test tables-4.5 {between grid values of L and temperature the lookup holds 2 % but for the listed miss} -body {
+    lassign [tabletest::between_deck] text looked
+    set runs [tabletest::runs [list between $text]]
+    set result {}
+    set i 0
+    foreach {device l} $tabletest::between r $looked {
+        if {![tabletest::within [dict get $runs between gmid$i] 12 2]} {
+            lappend result "$device L $l gm/ID"
+        }
+        if {![tabletest::within [dict get $r ft] [dict get $runs between ft$i] 2]} {
+            lappend result "$device L $l fT"
+        }
+        incr i
+    }
+    set result
+} -result {{pfet_01v8_lvt L 0.6 fT}}
+
+test tables-3.4 {a temperature between two integer grid values is mixed by its distance} -body {
+    list [dipsit::tables::bracket {-40 27 125} 76 temperature C] [dipsit::tables::bracket {1 2 3 4} 2.5 L um 1]
+} -result {{{1 0.5} {2 0.5}} {{1 0.4496602867867915} {2 0.5503397132132085}}}
+
 cleanupTests

@@ -439,7 +439,7 @@ proc dipsit::tables::weights {xs x} {
         for {set i 0} {$i < 4} {incr i} {
             if {$i != $m} {
                 set xi [lindex $xs [expr {$k + $i}]]
-                set w [expr {$w * ($x - $xi) / ($xm - $xi)}]
+                set w [expr {$w * double($x - $xi) / ($xm - $xi)}]
             }
         }
         lappend ws $w
@@ -672,9 +672,9 @@ proc dipsit::tables::bracket {axis x name unit {log 0}} {
     set a [lindex $axis $i]
     set b [lindex $axis [expr {$i + 1}]]
     if {$log} {
-        set t [expr {log($x / $a) / log($b / $a)}]
+        set t [expr {log(double($x) / $a) / log(double($b) / $a)}]
     } else {
-        set t [expr {($x - $a) / ($b - $a)}]
+        set t [expr {double($x - $a) / ($b - $a)}]
     }
     return [list [list $i [expr {1 - $t}]] [list [expr {$i + 1}] $t]]
 }
