@@ -43,6 +43,9 @@ Run E
    ``make test`` on commit e9250ea: 59 tests, of which tests/tables.test holds the
    tables against lone-transistor, switch and resistor runs in ngspice.
 
+Run F
+   ``make test`` on commit 7ce4ff9, with the fix of T4: 62 tests.
+
 Probe S2
    ``tclsh doc/probes/s2_leak.tcl``: a behavioural n = 2 loop of the own m (c = 0.5)
    with a leaky integrator, the section-2 SNDR at -6 dBFS, median of 5 seeds. It has no
@@ -313,6 +316,15 @@ Findings
        made-up families in both orders.
      - Answered: 1.64 % on ID/W, 1.58 % on gm/ID, 2.69 % on fT and 7.17 % on gds/ID at
        worst (run D). The gds/ID error enters the gain prediction of row 7.
+   * - T4
+     - A lookup between two grid values given as integers divided in integers: at
+       60 C all weight fell on 27 C, and an L between 2 and 3 um failed with a domain
+       error. The tests at grid points did not see it.
+     - serious
+     - The mixing weights are computed in floating point.
+     - tables-3.4 (weights on integer axes); tables-4.5 (lookups at L 0.6 and 2.5 um,
+       VSB 0.1 V and 60 C against a lone transistor).
+     - Answered (run F), but for miss 10.
 
 Misses
 ------
@@ -345,3 +357,9 @@ design survives. They are listed here and do not fail CI.
 9. The kit gives nfet_03v3_nvt a largest L of 9.08e-7 m, off the 5 nm grid. kit.tcl
    rounds a limit inward, so it quotes 0.905 um. Only the fallback of plan section
    6.3a would use the device.
+10. Test tables-4.5 holds the lookup between grid values at tt, 60 C, VSB 0.1 V and
+    VDS 0.55 V against a lone transistor. Seven of its eight figures lie within 2 %, but
+    the pfet at L = 0.6 um, between the grid's 0.5 and 0.75 um, reads fT 521.1 MHz
+    against 504.1 MHz in the AC run, 3.4 % high (run F). The kit changes the pfet's
+    bin at 0.5 um, so the curve in ln L is not smooth there. The test expects this one
+    miss and fails on any other.

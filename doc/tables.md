@@ -108,6 +108,14 @@ values printed from the same decks by calling the test's `tabletest::direct`. Th
 difference is 0.74 % (pfet fT at ff). The pfet needs 0.92 V at sf but 0.23 V at fs,
 which shows that the kit's sf is slow for the pfet here (design review R15).
 
+Between grid values the lookup mixes neighbours, and test tables-4.5 checks that too:
+at tt, 60 C, VSB 0.1 V and VDS 0.55 V, gm/ID 12 at L = 0.6 and 2.5 um. The .op gives
+gm/ID 11.93 to 12.13 and the fT agree within 0.9 %, except the pfet at L = 0.6 um, whose
+fT reads 521.1 MHz against 504.1 MHz, 3.4 % high. The kit changes the pfet's bin at
+0.5 um, so a lookup between 0.5 and 0.75 um is less exact; the test lists it as a miss.
+Run: test tables-4.5 of `make test-tool` on commit 7ce4ff9, with the values printed from
+the same deck.
+
 The same tests hold a switch point and a resistor against direct runs. The nfet switch
 at half VDD agrees to the table's four digits at every corner (tables-4.2). A 3000 um
 xhigh_po_0p35 read in the kit's own library sections hh and ll gives 25.45 Mohm at ss
