@@ -64,8 +64,9 @@ fT 20 to 22 % over the AC run at every corner (finding T2 in doc/design_review.r
 The file keeps a subgrid because the swept grid does not fit the repository. At four
 digits, the 2904 swept points of four quantities for each of 171 families of device,
 L, VSB and temperature would take about 16 MB a corner, and the file is held under 1 MB.
-The sweep showed that VDS needs the dense points, since gds/ID changes fast just above
-saturation, while a cubic through VGS points 80 mV apart loses little. The generator
+Trials on the tt sweep, while the format was chosen, showed that VDS needs the dense
+points, since gds/ID changes fast just above saturation, while a cubic through VGS
+points 80 mV apart loses little. The generator
 measures that loss on every swept point the file leaves out and writes the worst
 figure into the file's `heldout` entry. It counts the points a lookup uses, above the
 gm/ID peak, with gm/ID between 3 and 25 and VDS at least 2/(gm/ID) + 0.1 V.
