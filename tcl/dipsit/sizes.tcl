@@ -1,7 +1,7 @@
 # Sizes files and the check that a hand netlist follows them
 
 namespace eval dipsit::sizes {
-    namespace export load netlist check grid
+    namespace export load netlist check grid read_variable
     # which keys are compared for each kind of device
     variable keys {mos {w l nf} res {l} cap {w l}}
 }
@@ -27,36 +27,42 @@ proc dipsit::sizes::grid {value where} {
     return [expr {$milli / 5}]
 }
 
-# load FILE: the dict `sizes` set by a sizes file.
-proc dipsit::sizes::load {file} {
+# read_variable FILE VARIABLE LABEL: the value that a Tcl data file gives VARIABLE. It is
+# read in a safe interpreter, so the file can only set variables; errors start with
+# "LABEL FILE:".
+proc dipsit::sizes::read_variable {file variable label} {
     if {![file readable $file]} {
-        error "sizes file $file: missing or unreadable"
+        error "$label $file: missing or unreadable"
     }
-    # a safe interpreter, so a sizes file can only set variables
+    set fh [open $file r]
+    set text [read $fh]
+    close $fh
     set interp [interp create -safe]
     try {
-        set fh [open $file r]
-        set text [read $fh]
-        close $fh
         if {[catch {$interp eval $text} msg]} {
-            error "sizes file $file: $msg"
+            error "$label $file: $msg"
         }
-        if {![$interp eval {info exists sizes}]} {
-            error "sizes file $file: it sets no dict `sizes`"
+        if {![$interp eval [list info exists $variable]]} {
+            error "$label $file: it sets no dict `$variable`"
         }
-        set sizes [$interp eval {set sizes}]
-        if {[catch {dict size $sizes}] || [dict size $sizes] == 0} {
-            error "sizes file $file: `sizes` is not a dict of devices"
-        }
-        dict for {dev entry} $sizes {
-            if {[catch {dict size $entry}] || ![dict exists $entry model]} {
-                error "sizes file $file: device $dev has no model"
-            }
-        }
-        return $sizes
+        return [$interp eval [list set $variable]]
     } finally {
         interp delete $interp
     }
+}
+
+# load FILE: the dict `sizes` set by a sizes file.
+proc dipsit::sizes::load {file} {
+    set sizes [read_variable $file sizes "sizes file"]
+    if {[catch {dict size $sizes}] || [dict size $sizes] == 0} {
+        error "sizes file $file: `sizes` is not a dict of devices"
+    }
+    dict for {dev entry} $sizes {
+        if {[catch {dict size $entry}] || ![dict exists $entry model]} {
+            error "sizes file $file: device $dev has no model"
+        }
+    }
+    return $sizes
 }
 
 # kind MODEL: mos, res or cap.

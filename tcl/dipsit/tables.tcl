@@ -546,26 +546,7 @@ proc dipsit::tables::format_table {corner table} {
 
 # load FILE: the table dict, every list checked against the axes
 proc dipsit::tables::load {file} {
-    if {![file readable $file]} {
-        error "table $file: missing or unreadable"
-    }
-    set fh [open $file r]
-    set text [read $fh]
-    close $fh
-
-    # a safe interpreter: a table file may only set variables
-    set interp [interp create -safe]
-    try {
-        if {[catch {$interp eval $text} msg]} {
-            error "table $file: $msg"
-        }
-        if {![$interp eval {info exists table}]} {
-            error "table $file: it sets no dict `table`"
-        }
-        set table [$interp eval {set table}]
-    } finally {
-        interp delete $interp
-    }
+    set table [dipsit::sizes::read_variable $file table table]
     check $file $table
     return $table
 }
