@@ -1,6 +1,6 @@
 # pkgIndex.tcl: package dipsit, one file a concern (architecture section 4).
 package ifneeded dipsit 0.1 [list apply {{dir} {
-    foreach f {sizes.tcl kit.tcl spec.tcl tables.tcl} {
+    foreach f {sizes.tcl kit.tcl spec.tcl tables.tcl poly.tcl ntf.tcl} {
         source [file join $dir $f]
     }
     package provide dipsit 0.1

@@ -1,0 +1,841 @@
+# The single-op-amp loop of the reference paper: D, NTF, STF, poles and the choice of m
+
+namespace eval dipsit::ntf {
+    namespace export derive paper differences roots companion durand_kerner study check own report
+
+    # sampling rate and oversampling ratio of the specification, section 2
+    variable fs 1e6
+    variable osr 256
+
+    # Roots come out to about 1e-12, so a pole on the unit circle may read just under 1.
+    # Inside means a radius under 1 - inside_margin.
+    variable inside_margin 1e-9
+
+    # a sum of m counts as -1 within this
+    variable sum_margin 1e-9
+
+    # peak search: a grid over 0 to pi, then golden-section steps round its best point
+    variable peak_points 2049
+    variable peak_steps 60
+
+    # in-band noise: Simpson intervals over 0 to pi/osr
+    variable band_intervals 256
+
+    # root finders: iteration limits, and how far apart the two methods may put a root
+    variable qr_steps 60
+    variable dk_steps 500
+    variable root_agreement 1e-6
+
+    # bisection steps for the third-order poles
+    variable pole_steps 100
+
+    # the paper's m and its B3 as printed in eqs. (4) and (5) (section II)
+    variable paper_m {2 {-1 0} 3 {-2 2 -1}}
+    variable paper_b3 {2 {0 1 -1} 3 {0 2 -3 1}}
+    variable paper_eqs {2 {D 8 NTF 6 STF 7} 3 {D 14 NTF 12 STF 13}}
+}
+
+# Complex numbers as {re im}
+
+proc dipsit::ntf::c_add {a b} {
+    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
+}
+
+proc dipsit::ntf::c_sub {a b} {
+    list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]
+}
+
+proc dipsit::ntf::c_mul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+proc dipsit::ntf::c_div {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]
+}
+
+proc dipsit::ntf::c_abs {a} {
+    expr {hypot([lindex $a 0], [lindex $a 1])}
+}
+
+proc dipsit::ntf::c_conj {a} {
+    list [lindex $a 0] [expr {-[lindex $a 1]}]
+}
+
+proc dipsit::ntf::c_scale {a x} {
+    list [expr {[lindex $a 0] * $x}] [expr {[lindex $a 1] * $x}]
+}
+
+proc dipsit::ntf::c_sqrt {a} {
+    lassign $a re im
+    set r [expr {hypot($re, $im)}]
+    set x [expr {sqrt(($r + $re) / 2.0)}]
+    set y [expr {sqrt(($r - $re) / 2.0)}]
+    list $x [expr {$im < 0 ? -$y : $y}]
+}
+
+# evaluate COEFFICIENTS Z: the sum of c_k z^-k at a complex z
+proc dipsit::ntf::evaluate {coefficients z} {
+    set w [c_div {1.0 0.0} $z]
+    set value {0.0 0.0}
+    foreach c [lreverse $coefficients] {
+        set value [c_add [c_mul $value $w] [list $c 0.0]]
+    }
+    return $value
+}
+
+# Symbolic loop
+
+proc dipsit::ntf::order {n} {
+    if {$n ni {2 3}} {
+        error "order '$n': the loop is derived for order 2 or 3"
+    }
+}
+
+# derive N: the loop v (1 - z^-1) = B1 + B2 + B3 (eqs. 1 to 3, with the input ratio b1,
+# the DAC scale b and the B3 ratio a3) closed with y = v + q, as
+# D y = STF-numerator u + NTF-numerator q
+proc dipsit::ntf::derive {n} {
+    order $n
+    set step [dipsit::poly::polynomial {1 -1}]
+    set b3 [dipsit::poly::sub $step [dipsit::poly::power $step $n]]
+    set weights {}
+    for {set i 1} {$i <= $n} {incr i} {
+        set weights [dipsit::poly::add $weights [dipsit::poly::zpow $i m$i]]
+    }
+
+    # each branch as its polynomials on u, y and q
+    set branches [dict create \
+        u [dipsit::poly::zpow $n b1] \
+        y [dipsit::poly::add [dipsit::poly::scale $weights b] [dipsit::poly::scale $b3 a3]] \
+        q [dipsit::poly::scale $b3 {a3 -1}]]
+    set integrator [dict create y $step q [dipsit::poly::scale $step -1]]
+
+    # y terms to the left, u and q terms to the right
+    return [dict create order $n b3 $b3 weights $weights \
+        D [dipsit::poly::sub [dict get $integrator y] [dict get $branches y]] \
+        NTF [dipsit::poly::sub [dict get $branches q] [dict get $integrator q]] \
+        STF [dict get $branches u]]
+}
+
+# paper N: eqs. (6) to (8) or (12) to (14) as printed, a0 on every term
+proc dipsit::ntf::paper {n} {
+    variable paper_b3
+    order $n
+    set step [dipsit::poly::polynomial {1 -1}]
+    set weights {}
+    for {set i 1} {$i <= $n} {incr i} {
+        set weights [dipsit::poly::add $weights [dipsit::poly::zpow $i m$i]]
+    }
+    set b3 [dipsit::poly::polynomial [dict get $paper_b3 $n]]
+    return [dict create order $n b3 $b3 weights $weights \
+        D [dipsit::poly::scale [dipsit::poly::sub [dipsit::poly::sub $step $weights] $b3] a0] \
+        NTF [dipsit::poly::scale [dipsit::poly::power $step $n] a0] \
+        STF [dipsit::poly::zpow $n a0]]
+}
+
+# differences N: each coefficient where the derived form and the paper's (a0 divided
+# out, since it stands on every term of both numerator and D) differ
+proc dipsit::ntf::differences {n} {
+    set derived [derive $n]
+    set printed [paper $n]
+    set result {}
+    foreach part {D NTF STF} {
+        set d [dict get $derived $part]
+        set p [dipsit::poly::substitute [dict get $printed $part] {a0 1}]
+        set difference [dipsit::poly::sub $d $p]
+        for {set k 0} {$k < [llength $difference]} {incr k} {
+            set delta [lindex $difference $k]
+            if {![dict size $delta]} {
+                continue
+            }
+            set ones {}
+            foreach name {a3 b b1} {
+                if {$name in [dipsit::poly::symbols [list $delta]]} {
+                    dict set ones $name 1
+                }
+            }
+            set vanishes [expr {![dict size [lindex [dipsit::poly::substitute [list $delta] $ones] 0]]}]
+            lappend result [dict create part $part power $k derived [dipsit::poly::coefficient $d $k] \
+                paper [dipsit::poly::coefficient $p $k] difference $delta at_one $ones vanishes $vanishes]
+        }
+    }
+    return $result
+}
+
+# Roots
+
+proc dipsit::ntf::monic {coefficients} {
+    foreach c $coefficients {
+        if {![string is double -strict $c]} {
+            error "roots: coefficient '$c' is not a number"
+        }
+    }
+    set lead [lindex $coefficients 0]
+    if {[llength $coefficients] < 2 || $lead == 0} {
+        error "roots: '$coefficients' has no z^0 term or no higher term"
+    }
+    return [lmap c [lrange $coefficients 1 end] {expr {double($c) / $lead}}]
+}
+
+# companion COEFFICIENTS: roots in z of c0 + c1 z^-1 + ... + cn z^-n as the eigenvalues
+# of the companion matrix, by shifted QR steps on the complex Hessenberg matrix
+proc dipsit::ntf::companion {coefficients {limit ""}} {
+    variable qr_steps
+    if {$limit eq ""} {
+        set limit $qr_steps
+    }
+    set a [monic $coefficients]
+    set n [llength $a]
+    set eps 2.220446049250313e-16
+
+    # first row -a1 .. -an, ones below the diagonal
+    set norm 0.0
+    for {set i 1} {$i <= $n} {incr i} {
+        for {set j 1} {$j <= $n} {incr j} {
+            set H($i,$j) {0.0 0.0}
+        }
+        set H(1,$i) [list [expr {-[lindex $a [expr {$i - 1}]]}] 0.0]
+        set norm [expr {$norm + abs([lindex $a [expr {$i - 1}]]) + 1}]
+        if {$i > 1} {
+            set H($i,[expr {$i - 1}]) {1.0 0.0}
+        }
+    }
+
+    set roots {}
+    set hi $n
+    set steps 0
+    while {$hi > 1} {
+        # the active block lo..hi ends at a negligible subdiagonal entry
+        set lo $hi
+        while {$lo > 1} {
+            set below [expr {$lo - 1}]
+            set s [expr {[c_abs $H($below,$below)] + [c_abs $H($lo,$lo)]}]
+            if {$s == 0} {
+                set s $norm
+            }
+            if {[c_abs $H($lo,$below)] <= $eps * $s} {
+                set H($lo,$below) {0.0 0.0}
+                break
+            }
+            incr lo -1
+        }
+        if {$lo == $hi} {
+            lappend roots $H($hi,$hi)
+            incr hi -1
+            set steps 0
+            continue
+        }
+        if {$steps >= $limit} {
+            error "roots: the QR steps did not converge in $limit steps on '$coefficients'"
+        }
+        incr steps
+
+        # Wilkinson shift, the eigenvalue of the last 2 x 2 block nearer its corner;
+        # an ad hoc shift at steps 10 and 20 breaks a cycle
+        set k [expr {$hi - 1}]
+        set d $H($hi,$hi)
+        if {$steps % 10 == 0} {
+            set mu [c_add $d [list [expr {0.75 * [c_abs $H($hi,$k)]}] 0.0]]
+        } else {
+            set half [c_scale [c_sub $H($k,$k) $d] 0.5]
+            set bc [c_mul $H($k,$hi) $H($hi,$k)]
+            set root [c_sqrt [c_add [c_mul $half $half] $bc]]
+            set plus [c_add $half $root]
+            set minus [c_sub $half $root]
+            set big [expr {[c_abs $plus] >= [c_abs $minus] ? $plus : $minus}]
+            set mu [expr {[c_abs $big] == 0 ? $d : [c_sub $d [c_div $bc $big]]}]
+        }
+
+        # H - mu I = QR by Givens rotations, then RQ + mu I
+        for {set i $lo} {$i <= $hi} {incr i} {
+            set H($i,$i) [c_sub $H($i,$i) $mu]
+        }
+        set rotations {}
+        for {set k $lo} {$k < $hi} {incr k} {
+            set k1 [expr {$k + 1}]
+            set x $H($k,$k)
+            set y $H($k1,$k)
+            set r [expr {hypot([c_abs $x], [c_abs $y])}]
+            if {$r == 0} {
+                set c {1.0 0.0}
+                set s {0.0 0.0}
+            } else {
+                set c [c_scale $x [expr {1.0 / $r}]]
+                set s [c_scale $y [expr {1.0 / $r}]]
+            }
+            for {set j $k} {$j <= $hi} {incr j} {
+                set top $H($k,$j)
+                set bottom $H($k1,$j)
+                set H($k,$j) [c_add [c_mul [c_conj $c] $top] [c_mul [c_conj $s] $bottom]]
+                set H($k1,$j) [c_sub [c_mul $c $bottom] [c_mul $s $top]]
+            }
+            lappend rotations $c $s
+        }
+        set k $lo
+        foreach {c s} $rotations {
+            set k1 [expr {$k + 1}]
+            for {set i $lo} {$i <= $k1} {incr i} {
+                set left $H($i,$k)
+                set right $H($i,$k1)
+                set H($i,$k) [c_add [c_mul $left $c] [c_mul $right $s]]
+                set H($i,$k1) [c_sub [c_mul $right [c_conj $c]] [c_mul $left [c_conj $s]]]
+            }
+            incr k
+        }
+        for {set i $lo} {$i <= $hi} {incr i} {
+            set H($i,$i) [c_add $H($i,$i) $mu]
+        }
+    }
+    lappend roots $H(1,1)
+    return $roots
+}
+
+# durand_kerner COEFFICIENTS: the same roots by the Durand-Kerner iteration
+proc dipsit::ntf::durand_kerner {coefficients {limit ""}} {
+    variable dk_steps
+    if {$limit eq ""} {
+        set limit $dk_steps
+    }
+    set a [concat 1.0 [monic $coefficients]]
+    set n [expr {[llength $a] - 1}]
+    set eps 2.220446049250313e-16
+
+    set z {}
+    set seed {0.4 0.9}
+    set power {1.0 0.0}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend z $power
+        set power [c_mul $power $seed]
+    }
+
+    for {set step 0} {$step <= $limit} {incr step} {
+        # converged when every residual lies at the rounding level of its sum
+        set done 1
+        set values {}
+        foreach zi $z {
+            set value {0.0 0.0}
+            set scale 0.0
+            set r [c_abs $zi]
+            foreach c $a {
+                set value [c_add [c_mul $value $zi] [list $c 0.0]]
+                set scale [expr {$scale * $r + abs($c)}]
+            }
+            if {[c_abs $value] > 64 * $eps * $scale} {
+                set done 0
+            }
+            lappend values $value
+        }
+        if {$done} {
+            return $z
+        }
+        if {$step == $limit} {
+            break
+        }
+        for {set i 0} {$i < $n} {incr i} {
+            set zi [lindex $z $i]
+            set denominator {1.0 0.0}
+            for {set j 0} {$j < $n} {incr j} {
+                if {$j != $i} {
+                    set denominator [c_mul $denominator [c_sub $zi [lindex $z $j]]]
+                }
+            }
+            if {[c_abs $denominator] == 0} {
+                error "roots: Durand-Kerner met two equal estimates on '$coefficients'"
+            }
+            lset z $i [c_sub $zi [c_div [lindex $values $i] $denominator]]
+        }
+    }
+    error "roots: Durand-Kerner did not converge in $limit steps on '$coefficients'"
+}
+
+# roots COEFFICIENTS: the companion-matrix roots, each matched to a Durand-Kerner root
+# within root_agreement, largest radius first
+proc dipsit::ntf::roots {coefficients} {
+    variable root_agreement
+    set first [companion $coefficients]
+    set second [durand_kerner $coefficients]
+    foreach r $first {
+        set best -1
+        set distance Inf
+        set i 0
+        foreach s $second {
+            set d [c_abs [c_sub $r $s]]
+            if {$d < $distance} {
+                set distance $d
+                set best $i
+            }
+            incr i
+        }
+        if {$distance > $root_agreement * max(1.0, [c_abs $r])} {
+            error "roots: the companion matrix and Durand-Kerner disagree on '$coefficients'\
+                   ([format_complex $r] has no match within $root_agreement)"
+        }
+        set second [lreplace $second $best $best]
+    }
+    return [lsort -command [list apply {{a b} {
+        set d [expr {hypot([lindex $b 0], [lindex $b 1]) - hypot([lindex $a 0], [lindex $a 1])}]
+        if {abs($d) > 1e-12} {
+            return [expr {$d > 0 ? 1 : -1}]
+        }
+        return [expr {[lindex $a 1] < [lindex $b 1] ? 1 : ([lindex $a 1] > [lindex $b 1] ? -1 : 0)}]
+    }}] $first]
+}
+
+# zeros N: the NTF's zeros. Every numerator of this loop vanishes at z = 1, and a3 = 1
+# makes that root double or triple, which the two root finders place only to about
+# 1e-5. The zero at 1 is divided out first.
+proc dipsit::ntf::zeros {numerator} {
+    set rest {}
+    set carry 0.0
+    foreach c [lrange $numerator 0 end-1] {
+        set carry [expr {$carry + $c}]
+        lappend rest $carry
+    }
+    set remainder [expr {$carry + [lindex $numerator end]}]
+    set scale [tcl::mathop::+ {*}[lmap c $numerator {expr {abs($c)}}]]
+    if {abs($remainder) > 1e-12 * $scale} {
+        error "zeros: the NTF numerator '$numerator' does not vanish at z = 1"
+    }
+    if {[llength $rest] < 2} {
+        return [list {1.0 0.0}]
+    }
+    return [concat [list {1.0 0.0}] [roots $rest]]
+}
+
+# largest RADII: the greatest of a list of numbers
+proc dipsit::ntf::largest {values} {
+    if {![llength $values]} {
+        error "largest: no value"
+    }
+    set best [lindex $values 0]
+    foreach v $values {
+        if {$v > $best} {
+            set best $v
+        }
+    }
+    return $best
+}
+
+# Response on the unit circle
+
+proc dipsit::ntf::gain {numerator denominator w} {
+    set z [list [expr {cos($w)}] [expr {sin($w)}]]
+    set den [c_abs [evaluate $denominator $z]]
+    if {$den == 0} {
+        error "response: the denominator vanishes at w = $w"
+    }
+    expr {[c_abs [evaluate $numerator $z]] / $den}
+}
+
+# peak N D: {gain w}, the greatest |N/D| over 0 to pi
+proc dipsit::ntf::peak {numerator denominator} {
+    variable peak_points
+    variable peak_steps
+    set pi [expr {acos(-1)}]
+    set step [expr {$pi / ($peak_points - 1)}]
+    set best -1.0
+    set at 0
+    for {set i 0} {$i < $peak_points} {incr i} {
+        set g [gain $numerator $denominator [expr {$i * $step}]]
+        if {$g > $best} {
+            set best $g
+            set at $i
+        }
+    }
+    set w [expr {$at * $step}]
+
+    # golden section between the grid neighbours of the best point
+    set lo [expr {max(0.0, $w - $step)}]
+    set hi [expr {min($pi, $w + $step)}]
+    set ratio [expr {(sqrt(5.0) - 1) / 2}]
+    for {set i 0} {$i < $peak_steps} {incr i} {
+        set x1 [expr {$hi - $ratio * ($hi - $lo)}]
+        set x2 [expr {$lo + $ratio * ($hi - $lo)}]
+        if {[gain $numerator $denominator $x1] >= [gain $numerator $denominator $x2]} {
+            set hi $x2
+        } else {
+            set lo $x1
+        }
+    }
+    set middle [expr {($lo + $hi) / 2}]
+    set g [gain $numerator $denominator $middle]
+    if {$g > $best} {
+        return [list $g $middle]
+    }
+    return [list $best $w]
+}
+
+# inband N D: |NTF| at the band edge and the in-band share of white quantisation noise,
+# (1/pi) times the integral of |NTF|^2 over 0 to pi/osr, both in dB
+proc dipsit::ntf::inband {numerator denominator} {
+    variable osr
+    variable band_intervals
+    set pi [expr {acos(-1)}]
+    set edge [expr {$pi / $osr}]
+    set h [expr {$edge / $band_intervals}]
+    set sum 0.0
+    for {set i 0} {$i <= $band_intervals} {incr i} {
+        set weight [expr {$i == 0 || $i == $band_intervals ? 1 : ($i % 2 ? 4 : 2)}]
+        set g [gain $numerator $denominator [expr {$i * $h}]]
+        set sum [expr {$sum + $weight * $g * $g}]
+    }
+    set power [expr {$sum * $h / 3.0 / $pi}]
+    return [dict create edge_db [expr {20 * log10([gain $numerator $denominator $edge])}] \
+                power_db [expr {10 * log10($power)}]]
+}
+
+# A chosen m
+
+# weights N M: M as a list of N numbers, or an error naming what is wrong
+proc dipsit::ntf::weights {n m} {
+    if {[catch {llength $m} count]} {
+        error "m '$m' is not a list of $n numbers"
+    }
+    if {$count != $n} {
+        error "m '$m' is not a list of $n numbers"
+    }
+    foreach value $m {
+        if {![string is double -strict $value]} {
+            error "m '$m' is not a list of $n numbers ('$value')"
+        }
+    }
+    return [lmap value $m {expr {double($value)}}]
+}
+
+proc dipsit::ntf::positive {name value} {
+    if {![string is double -strict $value] || $value <= 0} {
+        error "$name '$value' is not a positive number"
+    }
+    return [expr {double($value)}]
+}
+
+# study N M ?-b1 X? ?-a3 X?: D, the poles, STF(1), the NTF's peak and in-band figures.
+# Order 2 without an input ratio keeps sum(m) = -1 (design review R1); order 3 without
+# one takes b1 = D(1).
+proc dipsit::ntf::study {n m args} {
+    variable sum_margin
+    variable inside_margin
+    order $n
+    set m [weights $n $m]
+    set opts [dict merge {-b1 "" -a3 1} $args]
+    if {[dict size $opts] != 2} {
+        error "study: options are -b1 and -a3, not '$args'"
+    }
+    set a3 [positive "B3 ratio a3" [dict get $opts -a3]]
+
+    set loop [derive $n]
+    set bindings [dict create b 1 a3 $a3]
+    set i 0
+    foreach value $m {
+        dict set bindings m[incr i] $value
+    }
+    set D [dipsit::poly::numbers [dipsit::poly::substitute [dict get $loop D] $bindings]]
+    set N [dipsit::poly::numbers [dipsit::poly::substitute [dict get $loop NTF] $bindings]]
+    set d1 [tcl::mathop::+ {*}$D]
+    set total [tcl::mathop::+ {*}$m]
+
+    # input ratio
+    set b1 [dict get $opts -b1]
+    if {$b1 ne ""} {
+        set b1 [positive "input ratio b1" $b1]
+    } elseif {$n == 2} {
+        if {abs($total + 1) > $sum_margin} {
+            error "order 2: sum(m) = [format %.6g $total], not -1, and no input ratio is given;\
+                   STF(1) would be -1/sum(m) = [format %.4g [expr {$total == 0 ? Inf : -1.0 / $total}]] (design review R1)"
+        }
+        set b1 1.0
+    } else {
+        if {$d1 <= 0} {
+            error "order 3: D(1) = [format %.6g $d1], so no positive input ratio b1 = D(1) exists"
+        }
+        set b1 $d1
+    }
+    dict set bindings b1 $b1
+    set S [dipsit::poly::numbers [dipsit::poly::substitute [dict get $loop STF] $bindings]]
+
+    set poles [roots $D]
+    set radii [lmap p $poles {c_abs $p}]
+    set radius [largest $radii]
+    set result [dict create order $n m $m b1 $b1 a3 $a3 D $D NTF $N STF $S \
+        poles $poles radii $radii radius $radius zeros [zeros $N] \
+        inside [expr {$radius < 1 - $inside_margin}] \
+        stf1 [expr {$d1 == 0 ? Inf : [tcl::mathop::+ {*}$S] / $d1}]]
+    if {[dict get $result inside]} {
+        lassign [peak $N $D] g w
+        dict set result peak $g
+        dict set result peak_w $w
+        set result [dict merge $result [inband $N $D]]
+    }
+    return $result
+}
+
+# check STUDY: findings, empty when every pole lies inside the unit circle
+proc dipsit::ntf::check {study} {
+    if {[dict get $study inside]} {
+        return {}
+    }
+    return [list "poles not inside the unit circle: largest radius [format %.9f [dict get $study radius]]"]
+}
+
+# Own m
+
+# own 2 ?-step X?: sum(m) = -1 (unity STF(1), design review R1) leaves one free number,
+# c = 2 + m1, with D = 1 - c z^-1 + c z^-2 and pole radius sqrt(c). The NTF's zeros stay
+# at z = 1 and D(1) = 1 for every c, so the in-band noise does not move with c; c is
+# stepped over (0, 1) and the one of least NTF peak kept, the smaller c on a tie.
+# own 3 ?-bound X?: maximally flat poles with the NTF's peak at the bound, b1 = D(1).
+proc dipsit::ntf::own {n args} {
+    order $n
+    set defaults [expr {$n == 2 ? {-step 0.125} : {-bound 1.5}}]
+    set opts [dict merge $defaults $args]
+    if {[dict size $opts] != 1} {
+        error "own: order $n takes [lindex $defaults 0] only, not '$args'"
+    }
+    if {$n == 2} {
+        return [own_second [positive "step of c" [dict get $opts -step]]]
+    }
+    set bound [positive "peak bound" [dict get $opts -bound]]
+    if {$bound <= 1} {
+        error "peak bound $bound: an NTF with its zeros at z = 1 peaks above 1"
+    }
+    if {$bound >= 8} {
+        error "peak bound $bound: (1 - z^-1)^3 with every pole at z = 0 peaks at 8, no higher"
+    }
+    return [own_third $bound]
+}
+
+proc dipsit::ntf::own_second {step} {
+    if {$step >= 1} {
+        error "step of c $step leaves no c in (0, 1)"
+    }
+    set candidates {}
+    for {set k 1} {$k * $step < 1 - 1e-12} {incr k} {
+        set c [expr {$k * $step}]
+        set s [study 2 [list [expr {$c - 2}] [expr {1 - $c}]]]
+        dict set s c $c
+        lappend candidates $s
+    }
+    return [dict create order 2 step $step candidates $candidates chosen [least_peak $candidates]]
+}
+
+# least_peak STUDIES: the study of least NTF peak, the first of equal ones
+proc dipsit::ntf::least_peak {studies} {
+    set chosen {}
+    foreach s $studies {
+        if {![dict get $s inside]} {
+            continue
+        }
+        if {$chosen eq "" || [dict get $s peak] < [dict get $chosen peak]} {
+            set chosen $s
+        }
+    }
+    if {$chosen eq ""} {
+        error "own m: no candidate has its poles inside the unit circle"
+    }
+    return $chosen
+}
+
+# the poles for a size x: Butterworth poles of radius x^(1/n) in sT, mapped through
+# (z + 1/z)/2 = 1 + (sT)^2/2, each taken inside the unit circle
+proc dipsit::ntf::flat_poles {x n} {
+    set pi [expr {acos(-1)}]
+    set poles {}
+    for {set k 1} {$k <= $n} {incr k} {
+        set w [expr {(2 * $k - 1) * $pi / $n}]
+        set size [expr {-0.5 * pow($x, 2.0 / $n)}]
+        set mb [list [expr {1 + $size * cos($w)}] [expr {$size * sin($w)}]]
+        set root [c_sqrt [c_sub [c_mul $mb $mb] {1.0 0.0}]]
+        set p [c_sub $mb $root]
+        if {[c_abs $p] > 1} {
+            set p [c_add $mb $root]
+        }
+        lappend poles $p
+    }
+    return $poles
+}
+
+# the real coefficients in z^-1 of the product of (1 - p z^-1)
+proc dipsit::ntf::from_poles {poles} {
+    set product [list {1.0 0.0}]
+    foreach p $poles {
+        set next [concat $product [list {0.0 0.0}]]
+        for {set k 1} {$k < [llength $next]} {incr k} {
+            lset next $k [c_sub [lindex $next $k] [c_mul $p [lindex $product [expr {$k - 1}]]]]
+        }
+        set product $next
+    }
+    return [lmap c $product {lindex $c 0}]
+}
+
+proc dipsit::ntf::own_third {bound} {
+    variable pole_steps
+    set pi [expr {acos(-1)}]
+    set numerator [dipsit::poly::numbers [dipsit::poly::power [dipsit::poly::polynomial {1 -1}] 3]]
+    set at_pi [list apply {{numerator x} {
+        dipsit::ntf::gain $numerator [dipsit::ntf::from_poles [dipsit::ntf::flat_poles $x 3]] [expr {acos(-1)}]
+    }} $numerator]
+
+    # |NTF(-1)| grows from 1 at x = 0 towards 8
+    set lo 0.0
+    set hi 1.0
+    set doublings 0
+    while {[{*}$at_pi $hi] < $bound} {
+        set hi [expr {$hi * 2}]
+        if {[incr doublings] > 60} {
+            error "order 3: no pole size gives an NTF peak of $bound"
+        }
+    }
+    for {set i 0} {$i < $pole_steps} {incr i} {
+        set x [expr {($lo + $hi) / 2}]
+        if {[{*}$at_pi $x] < $bound} {
+            set lo $x
+        } else {
+            set hi $x
+        }
+    }
+    set D [from_poles [flat_poles $lo 3]]
+
+    # m from D: each coefficient of D is its value at m = 0 less m_k
+    set zero [dipsit::poly::numbers [dipsit::poly::substitute [dict get [derive 3] D] {b 1 a3 1 m1 0 m2 0 m3 0}]]
+    set m [lmap t [lrange $zero 1 end] d [lrange $D 1 end] {expr {$t - $d}}]
+    set chosen [study 3 $m]
+    if {![dict get $chosen inside] || [dict get $chosen peak] > $bound * (1 + 1e-6)} {
+        error "order 3: the flat poles peak at [format %.4f [dict get $chosen peak]], over $bound"
+    }
+    return [dict create order 3 bound $bound size $lo chosen $chosen]
+}
+
+# Report
+
+proc dipsit::ntf::format_complex {z} {
+    lassign [lmap part $z {expr {abs($part) < 5e-7 ? 0.0 : $part}}] re im
+    if {abs($im) < 1e-12} {
+        return [format %.6f $re]
+    }
+    return [format "%.6f %s %.6fj" $re [expr {$im < 0 ? "-" : "+"}] [expr {abs($im)}]]
+}
+
+proc dipsit::ntf::format_list {values {format %.6g}} {
+    return "([join [lmap v $values {format $format $v}] {, }])"
+}
+
+# figures STUDY: the lines that describe one m
+proc dipsit::ntf::figures {study} {
+    variable fs
+    variable osr
+    set lines {}
+    lappend lines "m = [format_list [dict get $study m]], b1 = [format %.6g [dict get $study b1]], a3 = [format %.6g [dict get $study a3]], b = 1"
+    lappend lines "  D          [dipsit::poly::print [dipsit::poly::polynomial [dict get $study D]]]"
+    lappend lines "  NTF        ([dipsit::poly::print [dipsit::poly::polynomial [dict get $study NTF]]]) / D"
+    lappend lines "  poles      [join [lmap p [dict get $study poles] {format_complex $p}] {, }]"
+    lappend lines "  radii      [join [lmap r [dict get $study radii] {format %.9f $r}] {, }]"
+    lappend lines "  zeros      [join [lmap p [dict get $study zeros] {format_complex $p}] {, }]"
+    set stf1 [dict get $study stf1]
+    lappend lines "  STF(1)     [expr {$stf1 == Inf ? {unbounded} : [format %.6g $stf1]}]"
+    if {[dict get $study inside]} {
+        set pi [expr {acos(-1)}]
+        lappend lines [format "  NTF peak   %.4f at %.1f kHz" [dict get $study peak] \
+            [expr {[dict get $study peak_w] / (2 * $pi) * $fs / 1e3}]]
+        lappend lines [format "  in band    %.2f dB at the band edge (%.0f Hz), %.2f dB of white noise power in band" \
+            [dict get $study edge_db] [expr {$fs / (2.0 * $osr)}] [dict get $study power_db]]
+    } else {
+        lappend lines "  NTF peak   unbounded, poles not inside the unit circle"
+    }
+    return $lines
+}
+
+proc dipsit::ntf::symbolic_lines {n} {
+    variable paper_eqs
+    set loop [derive $n]
+    set printed [paper $n]
+    set weights [dipsit::poly::print [dict get $loop weights]]
+    set lines [list "Loop of order $n: v (1 - z^-1) = B1 + B2 + B3, closed with y = v + q" \
+        "  B1 = b1 z^-$n u" \
+        "  B2 = b ($weights) y" \
+        "  B3 = a3 ([dipsit::poly::print [dict get $loop b3]]) (y - q)" \
+        "  symbols: b1 input ratio, b DAC scale, a3 B3 ratio, m1 to m$n B2 weights" \
+        ""]
+    foreach {part label} {D "D" NTF "NTF numerator" STF "STF numerator"} {
+        lappend lines [format "  %-14s derived %s" $label [dipsit::poly::print [dict get $loop $part]]]
+        lappend lines [format "  %-14s paper   %s   eq. (%s)" "" [dipsit::poly::print [dict get $printed $part]] \
+            [dict get $paper_eqs $n $part]]
+    }
+    lappend lines "" "Terms that differ, the paper's a0 divided out (derived less paper):"
+    foreach d [differences $n] {
+        set ones [join [lmap {name value} [dict get $d at_one] {string cat "$name = 1"}] ", "]
+        set where [expr {[dict get $d vanishes] ? "zero at $ones" : "not zero at $ones"}]
+        lappend lines [format "  %-4s z^-%d  derived %s, paper %s, difference %s, %s" \
+            [dict get $d part] [dict get $d power] [dipsit::poly::print_sum [dict get $d derived]] \
+            [dipsit::poly::print_sum [dict get $d paper]] [dipsit::poly::print_sum [dict get $d difference]] $where]
+    }
+
+    # eq. (9) read as the circuit: a0 on each branch ratio, none on the integrator's memory
+    set all [dipsit::poly::substitute [dict get $loop NTF] {b1 a0 b a0 a3 a0}]
+    set first [dipsit::poly::substitute $all {a0 {a0s 1 {a0s p1} 1 {a0s p2} -1}}]
+    set rest [expr {$n == 2 ? {1 {a0 -1}} : {1 {a0 -2} a0}}]
+    set factored [dipsit::poly::mul [dipsit::poly::polynomial {1 -1}] [dipsit::poly::polynomial $rest]]
+    if {![dipsit::poly::equal $all $factored]} {
+        error "ntf: the NTF numerator with a0 on every branch does not factor as expected"
+    }
+    lappend lines "" \
+        "Eq. (9) in the circuit: every branch ratio is a0 = a0s (1 + p1)/(1 + p2), the integrator's" \
+        "memory stays 1, so a0 does not cancel:" \
+        "  NTF numerator  [dipsit::poly::print $all]" \
+        "               = (1 - z^-1) ([dipsit::poly::print [dipsit::poly::polynomial $rest]])" \
+        "  to first order in p1, p2:  [dipsit::poly::print $first]" \
+        "The paper's form holds only at a3 = 1 (and b = b1 = 1): then NTF = (1 - z^-1)^$n / D."
+    return $lines
+}
+
+# report N ?OPTIONS?: the whole study of one order, OPTIONS those of own
+proc dipsit::ntf::report {n args} {
+    variable paper_m
+    order $n
+    set lines [symbolic_lines $n]
+
+    set paper [study $n [dict get $paper_m $n]]
+    lappend lines "" "The paper's m (section II), for which it says \"the poles of NTF\[z\] all lies inside the unit circle\":"
+    lappend lines {*}[figures $paper]
+    set verdict [expr {[dict get $paper inside] ? "holds" : "false, the largest radius is [format %.9f [dict get $paper radius]]"}]
+    lappend lines "  claim      inside; verdict: $verdict"
+
+    set own [own $n {*}$args]
+    set chosen [dict get $own chosen]
+    if {$n == 2} {
+        lappend lines "" "Own m: sum(m) = -1, c = 2 + m1 on steps of [dict get $own step], D = 1 - c z^-1 + c z^-2, radius sqrt(c);" \
+            "the c of least NTF peak:" \
+            [format "  %-6s %-9s %-9s %-9s %-7s %-8s %-9s %s" c m1 m2 radius STF(1) peak "edge dB" "band dB"]
+        foreach s [dict get $own candidates] {
+            set mark [expr {[dict get $s c] == [dict get $chosen c] ? "  chosen" : ""}]
+            lappend lines [format "  %-6.4g %-9.4g %-9.4g %-9.6f %-7.4g %-8.4f %-9.2f %.2f%s" [dict get $s c] \
+                {*}[dict get $s m] [dict get $s radius] [dict get $s stf1] [dict get $s peak] \
+                [dict get $s edge_db] [dict get $s power_db] $mark]
+        }
+    } else {
+        lappend lines "" "Own m: maximally flat poles with the NTF peak at [dict get $own bound], input ratio b1 = D(1):"
+    }
+    lappend lines {*}[figures $chosen]
+
+    lappend lines "" "B3 ratio a3 from 0.98 to 1.02 at the own m:" \
+        [format "  %-6s %-11s %-42s %s" a3 radius "zeros other than z = 1" "band dB"]
+    foreach a3 {0.98 0.99 1 1.01 1.02} {
+        set s [study $n [dict get $chosen m] -b1 [dict get $chosen b1] -a3 $a3]
+        set others {}
+        set skipped 0
+        foreach z [dict get $s zeros] {
+            if {!$skipped && [c_abs [c_sub $z {1.0 0.0}]] < 1e-6} {
+                set skipped 1
+                continue
+            }
+            lappend others [format_complex $z]
+        }
+        set band [expr {[dict get $s inside] ? [format %.2f [dict get $s power_db]] : "unstable"}]
+        lappend lines [format "  %-6s %-11.6f %-42s %s" $a3 [dict get $s radius] [join $others ", "] $band]
+    }
+    return $lines
+}
