@@ -216,6 +216,24 @@ test ntf-4.3 {hand calculation: in-band figures of order 2 and 3} -body {
         [ntftest::near [dict get $three power_db] $power3 0.1]
 } -result {1 1 1}
 
+test ntf-4.4 {hand calculation: the B3 ratio that doubles the in-band noise, order 2 and 3} -body {
+    set wb [expr {$ntftest::pi / $dipsit::ntf::osr}]
+    set double [expr {10 * log10(2)}]
+    set two [dipsit::ntf::a3_tolerance [dipsit::ntf::study 2 {-1.625 0.625}] $double]
+    set three [dipsit::ntf::a3_tolerance [dict get [dipsit::ntf::own 3] chosen] $double]
+
+    # order 2: w^2 (d^2 + w^2) integrated; order 3: w^2 (d -+ w^2)^2, d = k wb^2
+    set root [expr {sqrt(36 / 25.0 + 12 / 7.0)}]
+    set hand [list [expr {$wb * sqrt(0.6)}] [expr {$wb * sqrt(0.6)}] \
+        [expr {(1.2 + $root) / 2 * $wb * $wb}] [expr {(-1.2 + $root) / 2 * $wb * $wb}]]
+    set tool [list [dict get $two below] [dict get $two above] [dict get $three below] [dict get $three above]]
+    lmap t $tool h $hand {expr {abs($t / $h - 1) < 0.03}}
+} -result {1 1 1 1}
+
+test ntf-4.5 {an a3 tolerance out of reach within 0.5 fails} -body {
+    dipsit::ntf::a3_tolerance [dipsit::ntf::study 2 {-1.625 0.625}] 200
+} -returnCodes error -result {a3 tolerance: the in-band noise stays within 200 dB for a3 below 1 up to 0.5}
+
 # Own m
 
 test ntf-5.0 {order 2: c on eighths, the least NTF peak is at c = 0.375} -body {

@@ -26,8 +26,9 @@ namespace eval dipsit::ntf {
     variable dk_steps 500
     variable root_agreement 1e-6
 
-    # bisection steps for the third-order poles
+    # bisection steps for the third-order poles and for the a3 tolerance
     variable pole_steps 100
+    variable tolerance_steps 40
 
     # the paper's m and its B3 as printed in eqs. (4) and (5) (section II)
     variable paper_m {2 {-1 0} 3 {-2 2 -1}}
@@ -710,6 +711,38 @@ proc dipsit::ntf::own_third {bound} {
     return [dict create order 3 bound $bound size $lo chosen $chosen]
 }
 
+# a3_tolerance STUDY ?DB?: how far a3 may lie below and above 1 before the in-band noise
+# of the m of STUDY rises by DB, by bisection on |1 - a3| up to 0.5
+proc dipsit::ntf::a3_tolerance {study {db 3}} {
+    variable tolerance_steps
+    set n [dict get $study order]
+    set m [dict get $study m]
+    set b1 [dict get $study b1]
+    set ideal [dict get [dipsit::ntf::study $n $m -b1 $b1 -a3 1] power_db]
+    set result {}
+    foreach {side sign} {below -1 above 1} {
+        set excess [list apply {{n m b1 ideal sign d} {
+            set s [dipsit::ntf::study $n $m -b1 $b1 -a3 [expr {1 + $sign * $d}]]
+            expr {[dict get $s inside] ? [dict get $s power_db] - $ideal : Inf}
+        }} $n $m $b1 $ideal $sign]
+        set lo 0.0
+        set hi 0.5
+        if {[{*}$excess $hi] <= $db} {
+            error "a3 tolerance: the in-band noise stays within $db dB for a3 $side 1 up to 0.5"
+        }
+        for {set i 0} {$i < $tolerance_steps} {incr i} {
+            set d [expr {($lo + $hi) / 2}]
+            if {[{*}$excess $d] <= $db} {
+                set lo $d
+            } else {
+                set hi $d
+            }
+        }
+        dict set result $side $lo
+    }
+    return $result
+}
+
 # Report
 
 proc dipsit::ntf::format_complex {z} {
@@ -834,8 +867,15 @@ proc dipsit::ntf::report {n args} {
             }
             lappend others [format_complex $z]
         }
-        set band [expr {[dict get $s inside] ? [format %.2f [dict get $s power_db]] : "unstable"}]
+        if {[dict get $s inside]} {
+            set band [format %.2f [dict get $s power_db]]
+        } else {
+            set band unstable
+        }
         lappend lines [format "  %-6s %-11.6f %-42s %s" $a3 [dict get $s radius] [join $others ", "] $band]
     }
+    set tolerance [a3_tolerance $chosen]
+    lappend lines [format "  3 dB more in-band noise at a3 = 1 - %.3g and a3 = 1 + %.3g" \
+        [dict get $tolerance below] [dict get $tolerance above]]
     return $lines
 }
