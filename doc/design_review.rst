@@ -6,7 +6,8 @@ case, how serious it is, the fix or the reason for none, the test or run that an
 it, and where it stands today. The findings come from the design review of the plan
 (R1 to R15 and three minor notes N1 to N3), the second review of the plan (S1, S2), the
 review of the integrator change (C1 to C5), and what the work itself turned up (T1 to
-T3, from the device tables). The plan's own findings are summed up in
+T4 from the device tables, T5 and T6 from the modulator equations). The plan's own
+findings are summed up in
 the design review document; this table tracks what the project has done about them.
 
 Severity follows the reviews' own words. A finding is *blocking* when it alone keeps a
@@ -46,9 +47,18 @@ Run E
 Run F
    ``make test`` on commit 7ce4ff9, with the fix of T4: 62 tests.
 
+Run G
+   ``./dipsit ntf --order 2``, ``./dipsit ntf --order 2 --step 0.002`` and
+   ``./dipsit ntf --order 3`` on commit 82eb8d9: the derivation, the poles of the paper's m, the own m and the B3 ratio sweep
+   (doc/study.md).
+
+Run H
+   ``make test-tool`` on commit 82eb8d9: 104 tests, 33 of them in tests/ntf.test and 9
+   in tests/poly.test.
+
 Probe S2
-   ``tclsh doc/probes/s2_leak.tcl``: a behavioural n = 2 loop of the own m (c = 0.5)
-   with a leaky integrator, the section-2 SNDR at -6 dBFS, median of 5 seeds. It has no
+   ``tclsh doc/probes/s2_leak.tcl``: a behavioural n = 2 loop at c = 0.5 (the plan's
+   example; the own m of doc/study.md has c = 0.375) with a leaky integrator, the section-2 SNDR at -6 dBFS, median of 5 seeds. It has no
    tests of its own (see the misses below).
 
 Findings
@@ -72,7 +82,10 @@ Findings
        gets its own input ratio.
      - Test that sum(m) other than -1 without an input ratio is refused; SQNR of the
        chosen m at -6 dBFS, median of 20 seeds.
-     - Open: ntf.tcl is not built (issue 4).
+     - Answered in the equations: ntf-3.1 refuses sum(m) = -0.8 without an input
+       ratio, and the own m (-1.625, 0.625) has STF(1) = 1 with its poles at radius
+       0.612372 (run G). Open: its SQNR at -6 dBFS needs the behavioural loop
+       (issue 5).
    * - R2
      - a0 on the B3 ratio moves an NTF zero to z = a3. At a0 = 0.5 on every branch the
        loop shapes to first order only (SQNR 65.1 dB).
@@ -80,7 +93,11 @@ Findings
      - Separate symbols b and a3, a3 built as 1 with B3 common-centroid against Ci;
        ntf.tcl says the paper's form holds at a3 = 1 only.
      - Test of the derived numerator (1 - z^-1)(1 - a3 z^-1); a3 sweep 0.98 to 1.02.
-     - Open: not built (issues 4 and 5).
+     - Answered in the equations: ntf-1.1 holds the numerator, ``dipsit ntf`` prints
+       that the paper's form holds only at a3 = 1, and the sweep puts the second zero
+       at z = a3 with 3 dB more in-band noise at a3 = 1 - 0.00953 and 1 + 0.00944
+       (run G). Open: the SQNR of the sweep and a0 per capacitor in the behavioural
+       loop (issue 5).
    * - R3
      - One vcm cannot bias the NMOS input pair and a PMOS CMFB pair at ss, -40 C,
        1.14 V (pair needs 0.59 V or more, P5/P6 0.41 V or less).
@@ -325,6 +342,22 @@ Findings
      - tables-3.4 (weights on integer axes); tables-4.5 (lookups at L 0.6 and 2.5 um,
        VSB 0.1 V and 60 C against a lone transistor).
      - Answered (run F), but for miss 10.
+   * - T5
+     - The third-order loop needs its B3 ratio within 1 - 0.000224 and 1 + 4.32e-05 to
+       keep its in-band noise within 3 dB; at a3 = 0.99 it loses 40 dB.
+     - serious
+     - None in the equations. The project builds order 2, whose B3 ratio may be off by
+       about 1 %; order 3 stays a study (plan step 12).
+     - ntf-4.4 holds both tolerances to the hand integrals; the sweep of run G.
+     - Holds (run G).
+   * - T6
+     - With unity signal gain the second-order NTF peaks at 2.7100 or more (least at
+       c = 0.314), so the usual single-bit bound of 1.5 cannot be met.
+     - minor
+     - The own m takes the least peak, c = 0.375 (2.7446); the behavioural loop judges
+       stability at -6 dBFS.
+     - ntf-4.0 and ntf-4.1 hold the peak to a hand figure and a dense grid; ntf-5.0.
+     - Open: the SQNR at -6 dBFS (issue 5).
 
 Misses
 ------
@@ -332,7 +365,7 @@ Misses
 These are cases of the project's own tests, probes and faults that fail or that the
 design survives. They are listed here and do not fail CI.
 
-1. Every test of tests/\*.test passes (run E); no test case is a miss yet.
+1. Every test of tests/\*.test passes (run H); no test case is a miss yet.
 2. Probe S2 has no tests of its own. Its SNDR arithmetic is not compared with a hand
    calculation, and its ideal-loop median of 94.1 dB lies under the plan's floor of
    100 dB for the own m. Its figures show the trend of case S2 only; spectrum.tcl and

@@ -12,7 +12,8 @@ reference paper's equations as code, and draws the layout in Magic.
 | dipsit_ota: folded-cascode OTA with resistive-divider CMFB | hand netlist and sizes, benches of rows 1 and 3 and of input noise, Magic layout; DRC, LVS and extraction pass in signoff; rows 1 and 3 met after extraction at every corner point and over mismatch at tt (doc/datasheet.md) |
 | device tables at tt, ss, ff, sf and fs | nfet_01v8_lvt and pfet_01v8_lvt at three temperatures and three VSB, a switch table and the xhigh_po sheet resistance, in tables/; `dipsit lookup` reads them (doc/tables.md) |
 | kit limits | every size is refused outside the kit's model bins, in the tables, the sizes check and the netlist check |
-| modulator equations, closure, modulator, PTAT | not built yet: signoff/pending lists each |
+| modulator equations | `dipsit ntf` derives D, NTF and STF of the paper's loop for orders 2 and 3 beside the paper's equations, finds the poles and picks the own m (doc/study.md) |
+| behavioural loop, closure, modulator, PTAT | not built yet: signoff/pending lists each |
 
 signoff/pending is the one list of what is unmet or not built.
 
@@ -53,6 +54,8 @@ The guard-ring query and the trnoise score run are not built yet, so `make query
 
 - doc/datasheet.md: ports and figures of each signed-off cell, with the runs that made them.
 - doc/tables.md: the device tables, how to look them up, their grid and accuracy.
+- doc/study.md: the reference paper's loop as derived here, the poles of its m, the own m
+  and the B3 ratio.
 - doc/design_review.rst: each design-review finding with its failing case, severity, fix,
   the test or run that answers it and its status, and the list of misses.
 - design/ota.report.md: the first-cut hand sizing of dipsit_ota, with its numbers, its
