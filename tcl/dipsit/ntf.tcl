@@ -3,7 +3,7 @@
 namespace eval dipsit::ntf {
     namespace export derive paper differences roots companion durand_kerner study check own report
 
-    # sampling rate and oversampling ratio of the specification, section 2
+    # specification, section 2
     variable fs 1e6
     variable osr 256
 
@@ -11,26 +11,26 @@ namespace eval dipsit::ntf {
     # Inside means a radius under 1 - inside_margin.
     variable inside_margin 1e-9
 
-    # a sum of m counts as -1 within this
+    # tolerance on sum(m) = -1
     variable sum_margin 1e-9
 
-    # peak search: a grid over 0 to pi, then golden-section steps round its best point
+    # peak search
     variable peak_points 2049
     variable peak_steps 60
 
-    # in-band noise: Simpson intervals over 0 to pi/osr
+    # in-band Simpson intervals
     variable band_intervals 256
 
-    # root finders: iteration limits, and how far apart the two methods may put a root
+    # root finders
     variable qr_steps 60
     variable dk_steps 500
     variable root_agreement 1e-6
 
-    # bisection steps for the third-order poles and for the a3 tolerance
+    # bisection steps
     variable pole_steps 100
     variable tolerance_steps 40
 
-    # the paper's m and its B3 as printed in eqs. (4) and (5) (section II)
+    # the paper's m and B3, section II
     variable paper_m {2 {-1 0} 3 {-2 2 -1}}
     variable paper_b3 {2 {0 1 -1} 3 {0 2 -3 1}}
     variable paper_eqs {2 {D 8 NTF 6 STF 7} 3 {D 14 NTF 12 STF 13}}
@@ -79,7 +79,7 @@ proc dipsit::ntf::c_sqrt {a} {
     list $x [expr {$im < 0 ? -$y : $y}]
 }
 
-# evaluate COEFFICIENTS Z: the sum of c_k z^-k at a complex z
+# sum of c_k z^-k at a complex z
 proc dipsit::ntf::evaluate {coefficients z} {
     set w [c_div {1.0 0.0} $z]
     set value {0.0 0.0}
@@ -97,9 +97,7 @@ proc dipsit::ntf::order {n} {
     }
 }
 
-# derive N: the loop v (1 - z^-1) = B1 + B2 + B3 (eqs. 1 to 3, with the input ratio b1,
-# the DAC scale b and the B3 ratio a3) closed with y = v + q, as
-# D y = STF-numerator u + NTF-numerator q
+# loop of eqs. (1) to (3) closed with y = v + q
 proc dipsit::ntf::derive {n} {
     order $n
     set step [dipsit::poly::polynomial {1 -1}]
@@ -109,21 +107,21 @@ proc dipsit::ntf::derive {n} {
         set weights [dipsit::poly::add $weights [dipsit::poly::zpow $i m$i]]
     }
 
-    # each branch as its polynomials on u, y and q
+    # branches on u, y and q
     set branches [dict create \
         u [dipsit::poly::zpow $n b1] \
         y [dipsit::poly::add [dipsit::poly::scale $weights b] [dipsit::poly::scale $b3 a3]] \
         q [dipsit::poly::scale $b3 {a3 -1}]]
     set integrator [dict create y $step q [dipsit::poly::scale $step -1]]
 
-    # y terms to the left, u and q terms to the right
+    # y terms left, u and q right
     return [dict create order $n b3 $b3 weights $weights \
         D [dipsit::poly::sub [dict get $integrator y] [dict get $branches y]] \
         NTF [dipsit::poly::sub [dict get $branches q] [dict get $integrator q]] \
         STF [dict get $branches u]]
 }
 
-# paper N: eqs. (6) to (8) or (12) to (14) as printed, a0 on every term
+# the paper's equations as printed
 proc dipsit::ntf::paper {n} {
     variable paper_b3
     order $n
@@ -139,8 +137,7 @@ proc dipsit::ntf::paper {n} {
         STF [dipsit::poly::zpow $n a0]]
 }
 
-# differences N: each coefficient where the derived form and the paper's (a0 divided
-# out, since it stands on every term of both numerator and D) differ
+# coefficients that differ, a0 divided out
 proc dipsit::ntf::differences {n} {
     set derived [derive $n]
     set printed [paper $n]
@@ -183,8 +180,7 @@ proc dipsit::ntf::monic {coefficients} {
     return [lmap c [lrange $coefficients 1 end] {expr {double($c) / $lead}}]
 }
 
-# companion COEFFICIENTS: roots in z of c0 + c1 z^-1 + ... + cn z^-n as the eigenvalues
-# of the companion matrix, by shifted QR steps on the complex Hessenberg matrix
+# roots as companion-matrix eigenvalues, complex shifted QR
 proc dipsit::ntf::companion {coefficients {limit ""}} {
     variable qr_steps
     if {$limit eq ""} {
@@ -211,7 +207,7 @@ proc dipsit::ntf::companion {coefficients {limit ""}} {
     set hi $n
     set steps 0
     while {$hi > 1} {
-        # the active block lo..hi ends at a negligible subdiagonal entry
+        # active block
         set lo $hi
         while {$lo > 1} {
             set below [expr {$lo - 1}]
@@ -236,8 +232,7 @@ proc dipsit::ntf::companion {coefficients {limit ""}} {
         }
         incr steps
 
-        # Wilkinson shift, the eigenvalue of the last 2 x 2 block nearer its corner;
-        # an ad hoc shift at steps 10 and 20 breaks a cycle
+        # Wilkinson shift, ad hoc at steps 10 and 20
         set k [expr {$hi - 1}]
         set d $H($hi,$hi)
         if {$steps % 10 == 0} {
@@ -252,7 +247,7 @@ proc dipsit::ntf::companion {coefficients {limit ""}} {
             set mu [expr {[c_abs $big] == 0 ? $d : [c_sub $d [c_div $bc $big]]}]
         }
 
-        # H - mu I = QR by Givens rotations, then RQ + mu I
+        # QR step by Givens rotations
         for {set i $lo} {$i <= $hi} {incr i} {
             set H($i,$i) [c_sub $H($i,$i) $mu]
         }
@@ -296,7 +291,7 @@ proc dipsit::ntf::companion {coefficients {limit ""}} {
     return $roots
 }
 
-# durand_kerner COEFFICIENTS: the same roots by the Durand-Kerner iteration
+# roots by Durand-Kerner
 proc dipsit::ntf::durand_kerner {coefficients {limit ""}} {
     variable dk_steps
     if {$limit eq ""} {
@@ -315,7 +310,7 @@ proc dipsit::ntf::durand_kerner {coefficients {limit ""}} {
     }
 
     for {set step 0} {$step <= $limit} {incr step} {
-        # converged when every residual lies at the rounding level of its sum
+        # residuals at rounding level
         set done 1
         set values {}
         foreach zi $z {
@@ -354,8 +349,7 @@ proc dipsit::ntf::durand_kerner {coefficients {limit ""}} {
     error "roots: Durand-Kerner did not converge in $limit steps on '$coefficients'"
 }
 
-# roots COEFFICIENTS: the companion-matrix roots, each matched to a Durand-Kerner root
-# within root_agreement, largest radius first
+# roots by both methods, largest radius first
 proc dipsit::ntf::roots {coefficients} {
     variable root_agreement
     set first [companion $coefficients]
@@ -387,9 +381,8 @@ proc dipsit::ntf::roots {coefficients} {
     }}] $first]
 }
 
-# zeros N: the NTF's zeros. Every numerator of this loop vanishes at z = 1, and a3 = 1
-# makes that root double or triple, which the two root finders place only to about
-# 1e-5. The zero at 1 is divided out first.
+# The zero at z = 1 is divided out first. At a3 = 1 it is double or triple, and the
+# root finders place such a root only to about 1e-5.
 proc dipsit::ntf::zeros {numerator} {
     set rest {}
     set carry 0.0
@@ -408,7 +401,7 @@ proc dipsit::ntf::zeros {numerator} {
     return [concat [list {1.0 0.0}] [roots $rest]]
 }
 
-# largest RADII: the greatest of a list of numbers
+# greatest value
 proc dipsit::ntf::largest {values} {
     if {![llength $values]} {
         error "largest: no value"
@@ -433,7 +426,7 @@ proc dipsit::ntf::gain {numerator denominator w} {
     expr {[c_abs [evaluate $numerator $z]] / $den}
 }
 
-# peak N D: {gain w}, the greatest |N/D| over 0 to pi
+# greatest |N/D| over 0 to pi, as {gain w}
 proc dipsit::ntf::peak {numerator denominator} {
     variable peak_points
     variable peak_steps
@@ -450,7 +443,7 @@ proc dipsit::ntf::peak {numerator denominator} {
     }
     set w [expr {$at * $step}]
 
-    # golden section between the grid neighbours of the best point
+    # golden section round the best
     set lo [expr {max(0.0, $w - $step)}]
     set hi [expr {min($pi, $w + $step)}]
     set ratio [expr {(sqrt(5.0) - 1) / 2}]
@@ -471,8 +464,7 @@ proc dipsit::ntf::peak {numerator denominator} {
     return [list $best $w]
 }
 
-# inband N D: |NTF| at the band edge and the in-band share of white quantisation noise,
-# (1/pi) times the integral of |NTF|^2 over 0 to pi/osr, both in dB
+# band-edge gain and in-band share of white noise, in dB
 proc dipsit::ntf::inband {numerator denominator} {
     variable osr
     variable band_intervals
@@ -492,7 +484,7 @@ proc dipsit::ntf::inband {numerator denominator} {
 
 # A chosen m
 
-# weights N M: M as a list of N numbers, or an error naming what is wrong
+# m as N numbers
 proc dipsit::ntf::weights {n m} {
     if {[catch {llength $m} count]} {
         error "m '$m' is not a list of $n numbers"
@@ -515,9 +507,8 @@ proc dipsit::ntf::positive {name value} {
     return [expr {double($value)}]
 }
 
-# study N M ?-b1 X? ?-a3 X?: D, the poles, STF(1), the NTF's peak and in-band figures.
-# Order 2 without an input ratio keeps sum(m) = -1 (design review R1); order 3 without
-# one takes b1 = D(1).
+# Without an input ratio, order 2 must keep sum(m) = -1 (design review R1) and order 3
+# takes b1 = D(1).
 proc dipsit::ntf::study {n m args} {
     variable sum_margin
     variable inside_margin
@@ -575,7 +566,7 @@ proc dipsit::ntf::study {n m args} {
     return $result
 }
 
-# check STUDY: findings, empty when every pole lies inside the unit circle
+# findings of one m
 proc dipsit::ntf::check {study} {
     if {[dict get $study inside]} {
         return {}
@@ -585,11 +576,8 @@ proc dipsit::ntf::check {study} {
 
 # Own m
 
-# own 2 ?-step X?: sum(m) = -1 (unity STF(1), design review R1) leaves one free number,
-# c = 2 + m1, with D = 1 - c z^-1 + c z^-2 and pole radius sqrt(c). The NTF's zeros stay
-# at z = 1 and D(1) = 1 for every c, so the in-band noise does not move with c; c is
-# stepped over (0, 1) and the one of least NTF peak kept, the smaller c on a tie.
-# own 3 ?-bound X?: maximally flat poles with the NTF's peak at the bound, b1 = D(1).
+# Order 2 keeps sum(m) = -1 and steps c = 2 + m1, which leaves the in-band noise as it
+# is; order 3 places flat poles at the peak bound
 proc dipsit::ntf::own {n args} {
     order $n
     set defaults [expr {$n == 2 ? {-step 0.125} : {-bound 1.5}}]
@@ -624,7 +612,7 @@ proc dipsit::ntf::own_second {step} {
     return [dict create order 2 step $step candidates $candidates chosen [least_peak $candidates]]
 }
 
-# least_peak STUDIES: the study of least NTF peak, the first of equal ones
+# least NTF peak, first of equals
 proc dipsit::ntf::least_peak {studies} {
     set chosen {}
     foreach s $studies {
@@ -660,7 +648,7 @@ proc dipsit::ntf::flat_poles {x n} {
     return $poles
 }
 
-# the real coefficients in z^-1 of the product of (1 - p z^-1)
+# product of (1 - p z^-1)
 proc dipsit::ntf::from_poles {poles} {
     set product [list {1.0 0.0}]
     foreach p $poles {
@@ -701,7 +689,7 @@ proc dipsit::ntf::own_third {bound} {
     }
     set D [from_poles [flat_poles $lo 3]]
 
-    # m from D: each coefficient of D is its value at m = 0 less m_k
+    # m from D
     set zero [dipsit::poly::numbers [dipsit::poly::substitute [dict get [derive 3] D] {b 1 a3 1 m1 0 m2 0 m3 0}]]
     set m [lmap t [lrange $zero 1 end] d [lrange $D 1 end] {expr {$t - $d}}]
     set chosen [study 3 $m]
@@ -711,8 +699,7 @@ proc dipsit::ntf::own_third {bound} {
     return [dict create order 3 bound $bound size $lo chosen $chosen]
 }
 
-# a3_tolerance STUDY ?DB?: how far a3 may lie below and above 1 before the in-band noise
-# of the m of STUDY rises by DB, by bisection on |1 - a3| up to 0.5
+# a3 offsets that add DB of in-band noise
 proc dipsit::ntf::a3_tolerance {study {db 3}} {
     variable tolerance_steps
     set n [dict get $study order]
@@ -757,7 +744,7 @@ proc dipsit::ntf::format_list {values {format %.6g}} {
     return "([join [lmap v $values {format $format $v}] {, }])"
 }
 
-# figures STUDY: the lines that describe one m
+# lines of one m
 proc dipsit::ntf::figures {study} {
     variable fs
     variable osr
@@ -807,7 +794,7 @@ proc dipsit::ntf::symbolic_lines {n} {
             [dipsit::poly::print_sum [dict get $d paper]] [dipsit::poly::print_sum [dict get $d difference]] $where]
     }
 
-    # eq. (9) read as the circuit: a0 on each branch ratio, none on the integrator's memory
+    # eq. (9) with a0 on every branch
     set all [dipsit::poly::substitute [dict get $loop NTF] {b1 a0 b a0 a3 a0}]
     set first [dipsit::poly::substitute $all {a0 {a0s 1 {a0s p1} 1 {a0s p2} -1}}]
     set rest [expr {$n == 2 ? {1 {a0 -1}} : {1 {a0 -2} a0}}]
@@ -825,7 +812,7 @@ proc dipsit::ntf::symbolic_lines {n} {
     return $lines
 }
 
-# report N ?OPTIONS?: the whole study of one order, OPTIONS those of own
+# the whole study of one order
 proc dipsit::ntf::report {n args} {
     variable paper_m
     order $n

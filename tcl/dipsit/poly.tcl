@@ -4,7 +4,7 @@ namespace eval dipsit::poly {
     namespace export number symbol lift polynomial zpow collect add sub mul scale power \
         substitute equal numbers symbols degree coefficient print print_sum
 
-    # a term smaller than this after arithmetic is dropped as zero
+    # zero threshold
     variable zero 1e-12
 }
 
@@ -31,7 +31,7 @@ proc dipsit::poly::symbol {name} {
     return [dict create $name 1.0]
 }
 
-# lift X: a number, a symbol or a sum, as a sum
+# number, symbol or sum as a sum
 proc dipsit::poly::lift {x} {
     if {[catch {llength $x} count]} {
         error "poly: '$x' is neither a number, a symbol nor a sum"
@@ -87,7 +87,7 @@ proc dipsit::poly::sum_mul {a b} {
 
 # Polynomials
 
-# polynomial {C0 C1 ...}: Ck (number, symbol or sum) at z^-k
+# Ck at z^-k
 proc dipsit::poly::polynomial {coefficients} {
     return [lmap c $coefficients {lift $c}]
 }
@@ -99,7 +99,7 @@ proc dipsit::poly::zpow {k {coefficient 1}} {
     return [concat [lrepeat $k {}] [list [lift $coefficient]]]
 }
 
-# collect TERMS: the polynomial of a list of {power coefficient} pairs, like powers added
+# polynomial of {power coefficient} pairs
 proc dipsit::poly::collect {terms} {
     set p {}
     foreach term $terms {
@@ -163,7 +163,7 @@ proc dipsit::poly::power {p n} {
     return $result
 }
 
-# substitute P {NAME VALUE ...}: each symbol NAME replaced by a number, symbol or sum
+# symbols replaced by numbers, symbols or sums
 proc dipsit::poly::substitute {p bindings} {
     if {[catch {dict size $bindings}]} {
         error "poly: bindings '$bindings' are not name and value pairs"
@@ -198,7 +198,7 @@ proc dipsit::poly::equal {p q} {
     return 1
 }
 
-# numbers P: the coefficients as numbers, or an error naming the symbols left
+# coefficients as numbers
 proc dipsit::poly::numbers {p} {
     set left [symbols $p]
     if {[llength $left]} {
@@ -236,7 +236,7 @@ proc dipsit::poly::format_number {x} {
     return [format %.6g $x]
 }
 
-# the symbols of a monomial with repeats as powers: "a3 a3 b" is "a3^2 b"
+# repeats as powers
 proc dipsit::poly::format_monomial {monomial} {
     set words {}
     set last ""
@@ -275,7 +275,7 @@ proc dipsit::poly::format_term {monomial magnitude} {
     return "[format_number $magnitude] [format_monomial $monomial]"
 }
 
-# print_sum S: "1 + a3 + b m1", numbers first, then by the count of symbols
+# numbers first, then by symbol count
 proc dipsit::poly::print_sum {sum} {
     set sum [lift $sum]
     if {![dict size $sum]} {
@@ -294,9 +294,7 @@ proc dipsit::poly::print_sum {sum} {
     return $text
 }
 
-# print P: "1 - (1 + a3 + b m1) z^-1 + (a3 - b m2) z^-2", a sum's sign taken from its
-# first term. A zero at the highest power
-# is printed as "0 z^-k", since it marks a root that has moved to z = 0.
+# A zero at the highest power prints as "0 z^-k": it marks a root moved to z = 0.
 proc dipsit::poly::print {p} {
     if {[equal $p {}]} {
         return 0
