@@ -97,15 +97,21 @@ proc dipsit::ntf::order {n} {
     }
 }
 
+# m1 z^-1 + ... + mn z^-n
+proc dipsit::ntf::bit_weights {n} {
+    set terms {}
+    for {set i 1} {$i <= $n} {incr i} {
+        lappend terms [list $i m$i]
+    }
+    return [dipsit::poly::collect $terms]
+}
+
 # loop of eqs. (1) to (3) closed with y = v + q
 proc dipsit::ntf::derive {n} {
     order $n
     set step [dipsit::poly::polynomial {1 -1}]
     set b3 [dipsit::poly::sub $step [dipsit::poly::power $step $n]]
-    set weights {}
-    for {set i 1} {$i <= $n} {incr i} {
-        set weights [dipsit::poly::add $weights [dipsit::poly::zpow $i m$i]]
-    }
+    set weights [bit_weights $n]
 
     # branches on u, y and q
     set branches [dict create \
@@ -126,10 +132,7 @@ proc dipsit::ntf::paper {n} {
     variable paper_b3
     order $n
     set step [dipsit::poly::polynomial {1 -1}]
-    set weights {}
-    for {set i 1} {$i <= $n} {incr i} {
-        set weights [dipsit::poly::add $weights [dipsit::poly::zpow $i m$i]]
-    }
+    set weights [bit_weights $n]
     set b3 [dipsit::poly::polynomial [dict get $paper_b3 $n]]
     return [dict create order $n b3 $b3 weights $weights \
         D [dipsit::poly::scale [dipsit::poly::sub [dipsit::poly::sub $step $weights] $b3] a0] \
