@@ -235,7 +235,7 @@ proc dipsit::ntf::companion {coefficients {limit ""}} {
         }
         incr steps
 
-        # Wilkinson shift, ad hoc at steps 10 and 20
+        # Wilkinson shift, ad hoc every tenth step
         set k [expr {$hi - 1}]
         set d $H($hi,$hi)
         if {$steps % 10 == 0} {
@@ -384,8 +384,8 @@ proc dipsit::ntf::roots {coefficients} {
     }}] $first]
 }
 
-# The zero at z = 1 is divided out first. At a3 = 1 it is double or triple, and the
-# root finders place such a root only to about 1e-5.
+# The zero at z = 1 is divided out first and listed first. At a3 = 1 it is double or
+# triple, and the root finders place such a root only to about 1e-5.
 proc dipsit::ntf::zeros {numerator} {
     set rest {}
     set carry 0.0
@@ -409,13 +409,20 @@ proc dipsit::ntf::largest {values} {
     if {![llength $values]} {
         error "largest: no value"
     }
-    set best [lindex $values 0]
-    foreach v $values {
-        if {$v > $best} {
-            set best $v
+    return [tcl::mathfunc::max {*}$values]
+}
+
+# largest x in LO..HI with COMMAND x <= LIMIT, for COMMAND rising through LIMIT
+proc dipsit::ntf::bisect {command lo hi limit steps} {
+    for {set i 0} {$i < $steps} {incr i} {
+        set x [expr {($lo + $hi) / 2}]
+        if {[{*}$command $x] <= $limit} {
+            set lo $x
+        } else {
+            set hi $x
         }
     }
-    return $best
+    return $lo
 }
 
 # Response on the unit circle
@@ -666,7 +673,6 @@ proc dipsit::ntf::from_poles {poles} {
 
 proc dipsit::ntf::own_third {bound} {
     variable pole_steps
-    set pi [expr {acos(-1)}]
     set numerator [dipsit::poly::numbers [dipsit::poly::power [dipsit::poly::polynomial {1 -1}] 3]]
     set at_pi [list apply {{numerator x} {
         dipsit::ntf::gain $numerator [dipsit::ntf::from_poles [dipsit::ntf::flat_poles $x 3]] [expr {acos(-1)}]
@@ -676,21 +682,14 @@ proc dipsit::ntf::own_third {bound} {
     set lo 0.0
     set hi 1.0
     set doublings 0
-    while {[{*}$at_pi $hi] < $bound} {
+    while {[{*}$at_pi $hi] <= $bound} {
         set hi [expr {$hi * 2}]
         if {[incr doublings] > 60} {
             error "order 3: no pole size gives an NTF peak of $bound"
         }
     }
-    for {set i 0} {$i < $pole_steps} {incr i} {
-        set x [expr {($lo + $hi) / 2}]
-        if {[{*}$at_pi $x] < $bound} {
-            set lo $x
-        } else {
-            set hi $x
-        }
-    }
-    set D [from_poles [flat_poles $lo 3]]
+    set size [bisect $at_pi $lo $hi $bound $pole_steps]
+    set D [from_poles [flat_poles $size 3]]
 
     # m from D
     set zero [dipsit::poly::numbers [dipsit::poly::substitute [dict get [derive 3] D] {b 1 a3 1 m1 0 m2 0 m3 0}]]
@@ -699,7 +698,7 @@ proc dipsit::ntf::own_third {bound} {
     if {![dict get $chosen inside] || [dict get $chosen peak] > $bound * (1 + 1e-6)} {
         error "order 3: the flat poles peak at [format %.4f [dict get $chosen peak]], over $bound"
     }
-    return [dict create order 3 bound $bound size $lo chosen $chosen]
+    return [dict create order 3 bound $bound size $size chosen $chosen]
 }
 
 # a3 offsets that add DB of in-band noise
@@ -715,20 +714,10 @@ proc dipsit::ntf::a3_tolerance {study {db 3}} {
             set s [dipsit::ntf::study $n $m -b1 $b1 -a3 [expr {1 + $sign * $d}]]
             expr {[dict get $s inside] ? [dict get $s power_db] - $ideal : Inf}
         }} $n $m $b1 $ideal $sign]
-        set lo 0.0
-        set hi 0.5
-        if {[{*}$excess $hi] <= $db} {
+        if {[{*}$excess 0.5] <= $db} {
             error "a3 tolerance: the in-band noise stays within $db dB for a3 $side 1 up to 0.5"
         }
-        for {set i 0} {$i < $tolerance_steps} {incr i} {
-            set d [expr {($lo + $hi) / 2}]
-            if {[{*}$excess $d] <= $db} {
-                set lo $d
-            } else {
-                set hi $d
-            }
-        }
-        dict set result $side $lo
+        dict set result $side [bisect $excess 0.0 0.5 $db $tolerance_steps]
     }
     return $result
 }
@@ -848,15 +837,7 @@ proc dipsit::ntf::report {n args} {
         [format "  %-6s %-11s %-42s %s" a3 radius "zeros other than z = 1" "band dB"]
     foreach a3 {0.98 0.99 1 1.01 1.02} {
         set s [study $n [dict get $chosen m] -b1 [dict get $chosen b1] -a3 $a3]
-        set others {}
-        set skipped 0
-        foreach z [dict get $s zeros] {
-            if {!$skipped && [c_abs [c_sub $z {1.0 0.0}]] < 1e-6} {
-                set skipped 1
-                continue
-            }
-            lappend others [format_complex $z]
-        }
+        set others [lmap z [lrange [dict get $s zeros] 1 end] {format_complex $z}]
         if {[dict get $s inside]} {
             set band [format %.2f [dict get $s power_db]]
         } else {
