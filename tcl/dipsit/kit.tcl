@@ -277,29 +277,7 @@ proc dipsit::kit::refuse {device l w nf {kit ""}} {
 proc dipsit::kit::check_netlist {file {kit ""}} {
     # a missing kit fails even when the netlist holds no FET
     root $kit
-    if {![file readable $file]} {
-        error "netlist $file: missing or unreadable"
-    }
-    set fh [open $file r]
-    set raw [split [read $fh] \n]
-    close $fh
-
-    # join continuation lines, keep the number of each logical line's first line
-    set lines {}
-    set n 0
-    foreach line $raw {
-        incr n
-        set t [string trim $line]
-        if {$t eq "" || [string index $t 0] eq "*"} continue
-        if {[string index $t 0] eq "+"} {
-            if {[llength $lines] == 0} {
-                error "netlist $file line $n: continuation with no line before it"
-            }
-            lset lines end 1 "[lindex $lines end 1] [string range $t 1 end]"
-            continue
-        }
-        lappend lines [list $n $t]
-    }
+    set lines [dipsit::sizes::logical_lines $file]
 
     set findings {}
     foreach pair $lines {

@@ -75,15 +75,15 @@ proc dipsit::sizes::kind {model} {
     }
 }
 
-# netlist FILE CELL: dict device -> {model M w W l L nf NF line N} from the .subckt CELL.
-proc dipsit::sizes::netlist {file cell} {
+# logical_lines FILE: {number text} of each SPICE line, continuations joined, the number
+# that of its first line; comments and blank lines left out
+proc dipsit::sizes::logical_lines {file} {
     if {![file readable $file]} {
         error "netlist $file: missing or unreadable"
     }
     set fh [open $file r]
     set raw [split [read $fh] \n]
     close $fh
-    # join continuation lines, keep the number of each logical line's first line
     set lines {}
     set n 0
     foreach l $raw {
@@ -99,6 +99,12 @@ proc dipsit::sizes::netlist {file cell} {
         }
         lappend lines [list $n $t]
     }
+    return $lines
+}
+
+# netlist FILE CELL: dict device -> {model M w W l L nf NF line N} from the .subckt CELL.
+proc dipsit::sizes::netlist {file cell} {
+    set lines [logical_lines $file]
     set inside 0
     set found 0
     set devices {}

@@ -231,22 +231,28 @@ proc dipsit::tables::axes {} {
                 units {idw A/um gmid 1/V gdsid 1/V ft Hz vth V} vth_at_vgs $vth_at_vgs]
 }
 
+# the sweep's full axes and the indices of the stored subgrid in them
+proc dipsit::tables::subgrid {} {
+    variable sweep_vgs
+    variable sweep_vds
+    variable vgs_axis
+    variable vds_axis
+    set gi [lmap v $vgs_axis {expr {int(round($v / [lindex $sweep_vgs 2]))}}]
+    set di [lmap v $vds_axis {expr {int(round(($v - [lindex $sweep_vds 0]) / [lindex $sweep_vds 2]))}}]
+    return [list [steps {*}$sweep_vgs] [steps {*}$sweep_vds] $gi $di]
+}
+
 # read_fets RUN DEVICES: the full sweep in ln form (for the held-out error) and the
 # stored subgrid, both as device -> temp -> vsb -> l -> ...
 proc dipsit::tables::read_fets {run devices} {
     variable temps
     variable vsbs
     variable sweep_vgs
-    variable sweep_vds
-    variable vgs_axis
     variable vds_axis
     variable vth_at_vgs
-    set vgs_full [steps {*}$sweep_vgs]
-    set vds_full [steps {*}$sweep_vds]
+    lassign [subgrid] vgs_full vds_full gi di
     set nvgs [llength $vgs_full]
     set nvds [llength $vds_full]
-    set gi [lmap v $vgs_axis {expr {int(round($v / [lindex $sweep_vgs 2]))}}]
-    set di [lmap v $vds_axis {expr {int(round(($v - [lindex $sweep_vds 0]) / [lindex $sweep_vds 2]))}}]
     set vth_index [expr {int(round($vth_at_vgs / [lindex $sweep_vgs 2]))}]
 
     set full [dict create]
@@ -344,17 +350,12 @@ proc dipsit::tables::num {x} {
 # points that a lookup uses: above the peak of gm/ID, gm/ID in the band, and in
 # saturation (VDS >= 2/(gm/ID) + margin).
 proc dipsit::tables::heldout {full} {
-    variable sweep_vgs
-    variable sweep_vds
     variable vgs_axis
     variable vds_axis
     variable margin
     variable gmid_band
-    set vgs_full [steps {*}$sweep_vgs]
-    set vds_full [steps {*}$sweep_vds]
+    lassign [subgrid] vgs_full vds_full gi di
     set nvgs [llength $vgs_full]
-    set gi [lmap v $vgs_axis {expr {int(round($v / [lindex $sweep_vgs 2]))}}]
-    set di [lmap v $vds_axis {expr {int(round(($v - [lindex $sweep_vds 0]) / [lindex $sweep_vds 2]))}}]
     set vds_weights [lmap v $vds_full {weights $vds_axis $v}]
     set vgs_weights [lmap v $vgs_full {weights $vgs_axis $v}]
     lassign $gmid_band low high
