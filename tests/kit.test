@@ -2,34 +2,12 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 package require dipsit
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 namespace eval kittest {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable net0 [file join $root cells dipsit_ota.spice]
     variable siz0 [file join $root design ota.sizes.tcl]
-    variable written {}
-}
-
-proc kittest::write {name text} {
-    variable written
-    set f [file join [configure -tmpdir] $name]
-    file mkdir [file dirname $f]
-    lappend written $f
-    set fh [open $f w]
-    puts -nonewline $fh $text
-    close $fh
-    return $f
-}
-
-# a copy of a committed file with one edit
-proc kittest::edited {src name from to} {
-    set fh [open $src]
-    set text [read $fh]
-    close $fh
-    if {[string first $from $text] < 0} {
-        error "fixture edit: '$from' not in $src"
-    }
-    write $name [string map [list $from $to] $text]
 }
 
 test kit-1.0 {the bins of nfet_01v8_lvt, with or without the prefix} -body {
@@ -72,24 +50,13 @@ test kit-2.1 {a device the kit lacks fails and names it} -body {
 
 test kit-2.2 {a garbled bin line fails and names the file and line} -setup {
     set saved [array get ::env PDK_ROOT]
-    set models [kittest::write garbled/sky130A/libs.tech/combined/continuous/models_fet.spice [join {
-        ".subckt  sky130_fd_pr__nfet_01v8_lvt  d g s b  mult=1"
-        "Msky130_fd_pr__nfet_01v8_lvt  d g s b nlowvt_model l = {l} w = {w} nf = {nf}"
-        ".ends"
-        ".model nlowvt_model.1 nmos"
-        "+ level = 54 lmin = 1.5E-7 lmax = 2.02E-5 wmin = 4.2E-7"
-        "+ wmax = 1.01E-3 rdswmin = 0"
-        ".model nlowvt_model.2 nmos"
-        "+ level = 54 lmin = 1.5E-7 lmax = 2.02E-5 wmin = 4.2E-7x"
-        "+ wmax = 1.01E-3 rdswmin = 0"
-        ""} \n]]
-    set ::env(PDK_ROOT) [file join [configure -tmpdir] garbled]
+    set ::env(PDK_ROOT) [cases::path kit_wmin_garbled]
 } -body {
     dipsit::kit::refuse nfet_01v8_lvt 1 1 1
 } -cleanup {
     unset ::env(PDK_ROOT)
     array set ::env $saved
-} -returnCodes error -match glob -result {kit sky130A: */garbled/sky130A/*/models_fet.spice line 8: .model nlowvt_model.2 wmin '4.2E-7x' is not a number in metres}
+} -returnCodes error -match glob -result {kit sky130A: */kit_wmin_garbled/sky130A/*/models_fet.spice line 9: .model nlowvt_model.2 wmin '4.2E-7x' is not a number in metres}
 
 test kit-3.0 {the committed cells pass the netlist check} -body {
     set findings {}
@@ -100,48 +67,44 @@ test kit-3.0 {the committed cells pass the netlist check} -body {
 } -result {}
 
 test kit-3.1 {a pfet at L 0.345 um is one finding naming the instance} -body {
-    set n [kittest::edited $kittest::net0 l345.spice "sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 nf=1" \
-                                                     "sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.345 nf=1"]
-    dipsit::kit::check_netlist $n
-} -match glob -result {{*/l345.spice line 24: xmpcb: pfet_01v8_lvt: L 0.345 um is below the kit's least L 0.35 um}}
+    dipsit::kit::check_netlist [cases::path ota_xmpcb_l0p345.spice]
+} -match glob -result {{*/ota_xmpcb_l0p345.spice line 24: xmpcb: pfet_01v8_lvt: L 0.345 um is below the kit's least L 0.35 um}}
 
 test kit-3.2 {the size on a continuation line is read} -body {
-    set n [kittest::edited $kittest::net0 joined.spice "sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 nf=1" \
-                                                       "sky130_fd_pr__pfet_01v8_lvt w=0.42\n+ l=0.345 nf=1"]
-    dipsit::kit::check_netlist $n
-} -match glob -result {{*/joined.spice line 24: xmpcb: pfet_01v8_lvt: L 0.345 um is below the kit's least L 0.35 um}}
+    dipsit::kit::check_netlist [cases::path ota_xmpcb_l0p345_continued.spice]
+} -match glob -result {{*/ota_xmpcb_l0p345_continued.spice line 24: xmpcb: pfet_01v8_lvt: L 0.345 um is below the kit's least L 0.35 um}}
 
 test kit-3.3 {a FET line with no l= is a finding} -body {
-    set n [kittest::edited $kittest::net0 nol.spice "sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 nf=1" \
-                                                    "sky130_fd_pr__pfet_01v8_lvt w=0.42 nf=1"]
-    dipsit::kit::check_netlist $n
-} -match glob -result {{*/nol.spice line 24: xmpcb: cannot be read, no l=}}
+    dipsit::kit::check_netlist [cases::path ota_xmpcb_no_l.spice]
+} -match glob -result {{*/ota_xmpcb_no_l.spice line 24: xmpcb: cannot be read, no l=}}
 
 test kit-3.4 {a missing netlist fails} -body {
     dipsit::kit::check_netlist [file join [configure -tmpdir] none.spice]
 } -returnCodes error -match glob -result {netlist */none.spice: missing or unreadable}
 
+test kit-3.5 {each case is the committed netlist or sizes file with its one edit} -body {
+    set result {}
+    foreach {base name} [list $kittest::net0 ota_xmpcb_l0p345.spice $kittest::net0 ota_xmpcb_l0p345_continued.spice \
+                             $kittest::net0 ota_xmpcb_no_l.spice $kittest::siz0 ota_sizes_xmpcb_l0p345.tcl] {
+        lappend result [list $name {*}[cases::edit $base [cases::path $name]]]
+    }
+    join $result \n
+} -result {ota_xmpcb_l0p345.spice 24 1 {xmpcb pcas  pcas  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.345 nf=1}
+ota_xmpcb_l0p345_continued.spice 24 1 {xmpcb pcas  pcas  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42} {+ l=0.345 nf=1}
+ota_xmpcb_no_l.spice 24 1 {xmpcb pcas  pcas  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 nf=1}
+ota_sizes_xmpcb_l0p345.tcl 20 1 {    xmpcb {model pfet_01v8_lvt w 0.42 l 0.345 nf 1  role cascode_bias}}}
+
 test kit-4.0 {the sizes check refuses a pfet at L 0.345 um} -body {
-    set n [kittest::edited $kittest::net0 sizes345.spice "sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 nf=1" \
-                                                         "sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.345 nf=1"]
-    set s [kittest::edited $kittest::siz0 sizes345.tcl "xmpcb \{model pfet_01v8_lvt w 0.42 l 2 " \
-                                                       "xmpcb \{model pfet_01v8_lvt w 0.42 l 0.345 "]
-    dipsit::sizes::check $n $s dipsit_ota
+    dipsit::sizes::check [cases::path ota_xmpcb_l0p345.spice] [cases::path ota_sizes_xmpcb_l0p345.tcl] dipsit_ota
 } -result {{xmpcb: pfet_01v8_lvt: L 0.345 um is below the kit's least L 0.35 um}}
 
 test kit-5.0 {the command exits 0 when clean, 1 on a finding, 2 on an error} -body {
     set cmd [file join $kittest::root dipsit]
-    set n [kittest::edited $kittest::net0 command.spice "sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 nf=1" \
-                                                        "sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.345 nf=1"]
+    set n [cases::path ota_xmpcb_l0p345.spice]
     set r {}
     lappend r [catch {exec tclsh $cmd check-netlists} out] {*}[regexp -inline -line {^check-netlists = .*} $out]
     lappend r [catch {exec tclsh $cmd check-netlists $n} out] [lindex $::errorCode 2] {*}[regexp -inline -line {^check-netlists = .*} $out]
     lappend r [catch {exec tclsh $cmd check-netlists none.spice} out] [lindex $::errorCode 2]
 } -match glob -result {0 {check-netlists = PASS (* files)} 1 1 {check-netlists = FAIL (1 findings)} 1 2}
 
-# The fixtures are written again by the next run; none is left in build/tests.
-foreach f [lsort -unique $kittest::written] {
-    file delete $f
-}
-file delete -force [file join [configure -tmpdir] garbled]
 cleanupTests

@@ -2,6 +2,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 package require dipsit
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 namespace eval tabletest {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -20,28 +21,23 @@ namespace eval tabletest {
         return [dict get $cache $corner]
     }
 
-    proc readfile {path} {
-        set fh [open $path]
-        set t [read $fh]
-        close $fh
-        return $t
-    }
-
-    # a copy of tt.tcl with one edit
-    proc edited {name from to} {
-        variable root
-        variable tmp
-        set text [readfile [file join $root tables tt.tcl]]
-        set at [string first $from $text]
-        if {$at < 0} {
-            error "fixture edit: '$from' not in tables/tt.tcl"
+    # fill NAME VALUES: the deck template NAME of tests/cases with each @KEY@ of VALUES
+    # replaced; a placeholder left over or a value without one is an error
+    proc fill {name values} {
+        set template [cases::path $name]
+        set text [cases::text $template]
+        set map {}
+        foreach {key value} $values {
+            if {[string first @$key@ $text] < 0} {
+                error "deck template $template: no placeholder @$key@"
+            }
+            lappend map @$key@ $value
         }
-        set text [string replace $text $at [expr {$at + [string length $from] - 1}] $to]
-        set f [file join $tmp $name]
-        set fh [open $f w]
-        puts -nonewline $fh $text
-        close $fh
-        return $f
+        set text [string map $map $text]
+        if {[regexp {@[A-Z][A-Z0-9_]*@} $text left]} {
+            error "deck template $template: placeholder $left left unfilled"
+        }
+        return $text
     }
 
     proc within {value reference pct} {
@@ -97,24 +93,37 @@ test tables-2.0 {a missing table file fails naming it} -body {
 } -returnCodes error -match glob -result {table */nocorner.tcl: missing or unreadable}
 
 test tables-2.1 {a table line with a word for a number fails naming the point} -body {
-    dipsit::tables::load [tabletest::edited word.tcl "0.05 \{vth 0.6782 idw \{6.953e-15" "0.05 \{vth 0.6782 idw \{abc"]
-} -returnCodes error -match glob -result {table */word.tcl: nfet_01v8_lvt temp -40 vsb 0 l 0.15 vds 0.05: idw holds 'abc'}
+    dipsit::tables::load [cases::path table_small_word.tcl]
+} -returnCodes error -match glob -result {table */table_small_word.tcl: nfet_01v8_lvt temp -40 vsb 0 l 0.15 vds 0.05: idw holds 'abc'}
 
 test tables-2.2 {a table line cut short fails naming the point} -body {
-    dipsit::tables::load [tabletest::edited short.tcl "idw \{6.953e-15 " "idw \{"]
-} -returnCodes error -match glob -result {table */short.tcl: nfet_01v8_lvt temp -40 vsb 0 l 0.15 vds 0.05: idw has 15 values, expected 16}
+    dipsit::tables::load [cases::path table_small_short.tcl]
+} -returnCodes error -match glob -result {table */table_small_short.tcl: nfet_01v8_lvt temp -40 vsb 0 l 0.15 vds 0.05: idw has 3 values, expected 4}
 
 test tables-2.3 {a table with an unbalanced brace fails naming the file} -body {
-    dipsit::tables::load [tabletest::edited brace.tcl "0.05 \{vth 0.6782 idw \{" "0.05 \{vth 0.6782 idw \{\{"]
-} -returnCodes error -match glob -result {table */brace.tcl: missing close-brace}
+    dipsit::tables::load [cases::path table_small_brace.tcl]
+} -returnCodes error -match glob -result {table */table_small_brace.tcl: missing close-brace}
 
 test tables-2.4 {a table without a VDS point fails naming the point} -body {
-    dipsit::tables::load [tabletest::edited vds.tcl "\n0.1 \{vth 0.6757 " "\n0.11 \{vth 0.6757 "]
-} -returnCodes error -match glob -result {table */vds.tcl: nfet_01v8_lvt temp -40 vsb 0 l 0.15: VDS points 0.05 0.11 *, expected 0.05 0.1 *}
+    dipsit::tables::load [cases::path table_small_vds.tcl]
+} -returnCodes error -match glob -result {table */table_small_vds.tcl: nfet_01v8_lvt temp -40 vsb 0 l 0.15: VDS points 0.05 0.11 *, expected 0.05 0.1 *}
 
 test tables-2.10 {a garbled switch entry fails naming it} -body {
-    dipsit::tables::load [tabletest::edited switch.tcl "  -40 \{nfet \{904.1 " "  -40 \{nfet \{9o4.1 "]
-} -returnCodes error -match glob -result {table */switch.tcl: switch nfet at -40 C holds '9o4.1'}
+    dipsit::tables::load [cases::path table_small_switch.tcl]
+} -returnCodes error -match glob -result {table */table_small_switch.tcl: switch nfet at -40 C holds '9o4.1'}
+
+test tables-2.11 {the small table loads and is written as the sweep writes its tables} -body {
+    set file [cases::path table_small.tcl]
+    set t [dipsit::tables::load $file]
+    set written [lrange [split [dipsit::tables::format_table [dict get $t corner] $t] \n] 1 end]
+    list [dict keys [dict get $t devices]] [dict get $t axes vds] [expr {$written eq [lrange [split [cases::text $file] \n] 1 end]}]
+} -result {nfet_01v8_lvt {0.05 0.1 0.15} 1}
+
+test tables-2.12 {each garbled table is the small table with one line changed} -body {
+    lmap name {word short brace vds switch} {
+        lrange [cases::edit [cases::path table_small.tcl] [cases::path table_small_$name.tcl]] 0 1
+    }
+} -result {{39 1} {39 1} {39 1} {40 1} {28 1}}
 
 test tables-2.5 {lookups outside the table fail naming the quantity and the range} -body {
     set t [tabletest::table tt]
@@ -263,34 +272,9 @@ namespace eval tabletest {
         set p [dipsit::tables::lookup $t pfet_01v8_lvt [dict get $point pl] [dict get $point vds] [dict get $point vsb] $temp [dict get $point gmid]]
         set pass [lindex [dict get $t switch pass] 12]
         set lib [file join [dipsit::kit::root sky130A] libs.tech combined sky130.lib.spice]
-        set vds [dict get $point vds]
-        set vsb [dict get $point vsb]
-        set text [join [list "* direct run, corner $corner" \
-            ".lib $lib [dict get $spec process]" \
-            ".temp $temp" \
-            "vgn gn 0 dc [dict get $n vgs] ac 1" \
-            "vdn dn 0 $vds" \
-            "vbn bn 0 -$vsb" \
-            "xn dn gn 0 bn sky130_fd_pr__nfet_01v8_lvt w=10 l=[dict get $point nl] nf=2" \
-            "vgp gp 0 dc -[dict get $p vgs] ac 1" \
-            "vdp dp 0 -$vds" \
-            "vbp bp 0 $vsb" \
-            "xp dp gp 0 bp sky130_fd_pr__pfet_01v8_lvt w=10 l=[dict get $point pl] nf=2" \
-            "vsupply sup 0 [dict get $t vdd]" \
-            "vpass s 0 $pass" \
-            "vacross ds s 0.01" \
-            "xsw ds sup s 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1" \
-            ".control" \
-            "op" \
-            "let ngmid = @m.xn.msky130_fd_pr__nfet_01v8_lvt\[gm\]/abs(i(vdn))" \
-            "let pgmid = @m.xp.msky130_fd_pr__pfet_01v8_lvt\[gm\]/abs(i(vdp))" \
-            "let ron = 0.01/abs(i(vacross))*5" \
-            "print ngmid pgmid ron" \
-            "ac lin 1 1e5 1e5" \
-            "let nft = abs(real(i(vdn)))/abs(imag(i(vgn)))*1e5" \
-            "let pft = abs(real(i(vdp)))/abs(imag(i(vgp)))*1e5" \
-            "print nft pft" \
-            ".endc" ".end" ""] \n]
+        set text [fill direct_point.sp [list CORNER $corner LIB $lib PROCESS [dict get $spec process] TEMP $temp \
+            VGSN [dict get $n vgs] VGSP [dict get $p vgs] VDS [dict get $point vds] VSB [dict get $point vsb] \
+            LN [dict get $point nl] LP [dict get $point pl] VDD [dict get $t vdd] PASS $pass]]
         return [list $text $n $p $pass $temp]
     }
 
@@ -298,12 +282,11 @@ namespace eval tabletest {
     proc resistor_deck {corner section} {
         set spec [dipsit::spec::corner [file join $::tabletest::root signoff dipsit.limits.toml] $corner]
         set lib [file join [dipsit::kit::root sky130A] libs.tech combined sky130.lib.spice]
-        return [join [list "* direct resistor, corner $corner" ".lib $lib $section" ".temp [dict get $spec temp]" \
-            "vr r 0 0.01" "xr r 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=3000" \
-            ".control" "op" "let r3000 = 0.01/abs(i(vr))" "print r3000" ".endc" ".end" ""] \n]
+        return [fill direct_resistor.sp [list CORNER $corner LIB $lib SECTION $section TEMP [dict get $spec temp]]]
     }
 
-    # runs DECKS: every deck side by side, one ngspice each, in its own folder
+    # runs DECKS: every deck side by side, one ngspice each, in its own folder with the
+    # sweep's .spiceinit; each log checked as the sweep's
     proc runs {decks} {
         variable tmp
         set pipes {}
@@ -312,21 +295,22 @@ namespace eval tabletest {
             file delete -force $dir
             file mkdir $dir
             set fh [open [file join $dir .spiceinit] w]
-            puts $fh "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+            puts -nonewline $fh $dipsit::tables::spiceinit
             close $fh
             set fh [open [file join $dir run.sp] w]
             puts -nonewline $fh $text
             close $fh
-            lappend pipes $name [open "|sh -c {cd '$dir' && ngspice -b run.sp 2>&1}" r]
+            lappend pipes $name $dir [open "|sh -c {cd '$dir' && ngspice -b run.sp > run.log 2>&1}" r]
         }
         set results [dict create]
-        foreach {name pipe} $pipes {
-            set log [read $pipe]
+        foreach {name dir pipe} $pipes {
             if {[catch {close $pipe} msg]} {
                 error "direct run $name failed: $msg"
             }
+            set log [file join $dir run.log]
+            dipsit::tables::check_log $dir $log
             set values [dict create]
-            foreach {- key value} [regexp -all -inline -line {^(\w+) = ([-+0-9.eE]+)$} $log] {
+            foreach {- key value} [regexp -all -inline -line {^(\w+) = ([-+0-9.eE]+)$} [cases::text $log]] {
                 dict set values $key $value
             }
             dict set results $name $values
@@ -418,30 +402,27 @@ test tables-4.4 {sheet resistance against the kit's parameter files by hand: 230
 } -result {2300 1700 2000}
 
 namespace eval tabletest {
-    # points between grid values of L, VSB and temperature, at tt
+    # points between grid values of L, VSB and temperature, at tt; the devices in the
+    # order of their instances in tests/cases/between_grid.sp
     variable between {nfet_01v8_lvt 0.6 nfet_01v8_lvt 2.5 pfet_01v8_lvt 0.6 pfet_01v8_lvt 2.5}
+    variable between_point {vds 0.55 vsb 0.1 temp 60 gmid 12}
 
     proc between_deck {} {
         variable between
+        variable between_point
+        dict with between_point {}
         set t [table tt]
         set lib [file join [dipsit::kit::root sky130A] libs.tech combined sky130.lib.spice]
-        set lines [list "* between grid points, tt" ".lib $lib tt" ".temp 60" "vbn bn 0 -0.1" "vbp bp 0 0.1"]
-        set control [list ".control" "op"]
-        set analysis [list "ac lin 1 1e5 1e5"]
+        set values [list CORNER tt LIB $lib PROCESS [dict get $t process] TEMP $temp VDS $vds VSB $vsb]
         set looked {}
         set i 0
         foreach {device l} $between {
-            set r [dipsit::tables::lookup $t $device $l 0.55 0.1 60 12]
+            set r [dipsit::tables::lookup $t $device $l $vds $vsb $temp $gmid]
             lappend looked $r
-            set sign [expr {$device eq "nfet_01v8_lvt" ? "" : "-"}]
-            set bulk [expr {$device eq "nfet_01v8_lvt" ? "bn" : "bp"}]
-            lappend lines "vg$i g$i 0 dc $sign[dict get $r vgs] ac 1" "vd$i d$i 0 ${sign}0.55" \
-                "x$i d$i g$i 0 $bulk sky130_fd_pr__$device w=10 l=$l nf=2"
-            lappend control "let gmid$i = @m.x$i.msky130_fd_pr__$device\[gm\]/abs(i(vd$i))" "print gmid$i"
-            lappend analysis "let ft$i = abs(real(i(vd$i)))/abs(imag(i(vg$i)))*1e5" "print ft$i"
+            lappend values VGS$i [dict get $r vgs] L$i $l
             incr i
         }
-        return [list [join [concat $lines $control $analysis [list ".endc" ".end" ""]] \n] $looked]
+        return [list [fill between_grid.sp $values] $looked]
     }
 }
 
@@ -462,8 +443,40 @@ test tables-4.5 {between grid values of L and temperature the lookup holds 2 % b
     set result
 } -result {{pfet_01v8_lvt L 0.6 fT}}
 
+test tables-4.6 {a deck placeholder left unfilled fails naming it} -body {
+    tabletest::fill direct_resistor.sp {CORNER ss SECTION hh TEMP 125}
+} -returnCodes error -match glob -result {deck template */tests/cases/direct_resistor.sp: placeholder @LIB@ left unfilled}
+
 test tables-3.4 {a temperature between two integer grid values is mixed by its distance} -body {
     list [dipsit::tables::bracket {-40 27 125} 76 temperature C] [dipsit::tables::bracket {1 2 3 4} 2.5 L um 1]
 } -result {{{1 0.5} {2 0.5}} {{1 0.4496602867867915} {2 0.5503397132132085}}}
+
+# Simulator mode
+
+test tables-5.0 {the sweep's run folder, as build writes it, asks ngspice for hsa} -body {
+    set run [dict get [dipsit::tables::prepare tt -root $tabletest::root -run [file join $tabletest::tmp prepared]] run]
+    list [regexp -line {^set ngbehavior=hsa$} [cases::text [file join $run .spiceinit]]] \
+        [lsort [glob -tails -directory $run *]]
+} -result {1 {run.sp xhigh_po.sp}}
+
+test tables-5.1 {the logs of the direct runs show the hsa mode taken} -body {
+    lassign [tabletest::direct] points runs
+    lmap name [dict keys $runs] {
+        set dir [file join $tabletest::tmp direct $name]
+        dipsit::tables::check_log $dir [file join $dir run.log]
+    }
+} -result {{} {} {} {} {} {} {}}
+
+test tables-5.2 {a log without the hsa mode fails naming the run} -body {
+    dipsit::tables::check_log somerun [cases::path ngspice_log_no_hsa.txt]
+} -returnCodes error -result {ngspice in somerun: the log lacks 'Note: Compatibility modes selected: hs a', so the run did not take ngbehavior=hsa}
+
+test tables-5.3 {a log with an error fails naming the line} -body {
+    dipsit::tables::check_log somerun [cases::path ngspice_log_error.txt]
+} -returnCodes error -result {ngspice in somerun: Error: unknown subckt: xr r 0 0 nosuch_res l=3000}
+
+test tables-5.4 {a missing log fails} -body {
+    dipsit::tables::check_log somerun [file join $tabletest::tmp none.log]
+} -returnCodes error -match glob -result {ngspice in somerun: no log */none.log}
 
 cleanupTests

@@ -1,7 +1,7 @@
 # Device tables: the ngspice sweep of one corner, its table file and the lookups
 
 namespace eval dipsit::tables {
-    namespace export build load lookup at_vgs ron rsh
+    namespace export build prepare check_log load lookup at_vgs ron rsh
 
     # axes of the sweep in spice/fets.sp and of the table file
     variable temps {-40 27 125}
@@ -9,7 +9,7 @@ namespace eval dipsit::tables {
     variable sweep_vgs {0 1.2 0.01}
     variable sweep_vds {0.05 1.2 0.05}
 
-    # The file keeps a subgrid of the sweep: the plan's grid takes about 16 MB a corner
+    # The file keeps a subgrid of the sweep: the full grid takes about 16 MB a corner
     # even at four digits. VDS stays dense where gds/ID moves fast, VGS is cubic-interpolated.
     variable vgs_axis {0 0.08 0.16 0.24 0.32 0.4 0.48 0.56 0.64 0.72 0.8 0.88 0.96 1.04 1.12 1.2}
     variable vds_axis {0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.6 0.8 1 1.2}
@@ -18,6 +18,12 @@ namespace eval dipsit::tables {
     # the held-out error counts points in saturation with this margin over 2/(gm/ID)
     variable margin 0.1
     variable gmid_band {3 25}
+
+    # .spiceinit of every sweep and every direct run of the tests. Without hsa ngspice
+    # gives the kit's nfet_01v8_lvt at ss other numbers, 7 % in ID/W and 13 % in gds/ID.
+    variable spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    # ngspice 45 prints this line for each circuit it reads under hsa
+    variable hsa_note "Note: Compatibility modes selected: hs a"
 }
 
 # Sweep deck
@@ -52,10 +58,11 @@ proc dipsit::tables::deck_devices {deck} {
 
 # Build
 
-# build CORNER ?-root DIR? ?-out DIR? ?-run DIR? ?-kit KIT? ?-spec FILE?
-# Runs the sweep of one corner in its own folder and writes CORNER.tcl into -out.
-proc dipsit::tables::build {corner args} {
-    set opts [dict merge {-root . -out tables -run build/tables -kit sky130A -spec signoff/dipsit.limits.toml} $args]
+# prepare CORNER ?-root DIR? ?-run DIR? ?-kit KIT? ?-spec FILE?
+# Writes the run folder of one corner without running ngspice; returns what build needs.
+proc dipsit::tables::prepare {corner args} {
+    variable spiceinit
+    set opts [dict merge {-root . -run build/tables -kit sky130A -spec signoff/dipsit.limits.toml} $args]
     set root [file normalize [dict get $opts -root]]
     set kit [dict get $opts -kit]
     set spec [dipsit::spec::corner [file join $root [dict get $opts -spec]] $corner]
@@ -80,16 +87,28 @@ proc dipsit::tables::build {corner args} {
     set run [file normalize [file join $root [dict get $opts -run] $corner]]
     file delete -force $run
     file mkdir $run
-    write_file [file join $run .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    write_file [file join $run .spiceinit] $spiceinit
     write_file [file join $run run.sp] [run_deck $corner $lib $process [dict get $spec vdd] $deck]
     write_file [file join $run xhigh_po.sp] \
         [resistor_deck $corner $combined $process [dict get $spec res] [dict get $spec cap] \
              [file join $root spice xhigh_po.sp]]
+    return [dict create run $run devices $devices spec $spec]
+}
+
+# build CORNER ?-root DIR? ?-out DIR? ?-run DIR? ?-kit KIT? ?-spec FILE?
+# Runs the sweep of one corner in its own folder and writes CORNER.tcl into -out.
+proc dipsit::tables::build {corner args} {
+    set opts [dict merge {-root . -out tables -run build/tables -kit sky130A -spec signoff/dipsit.limits.toml} $args]
+    set root [file normalize [dict get $opts -root]]
+    set prepared [prepare $corner {*}[dict remove $opts -out]]
+    set run [dict get $prepared run]
+    set devices [dict get $prepared devices]
+    set spec [dict get $prepared spec]
     run_ngspice $run
 
     # table
-    set table [dict create corner $corner process $process vdd [dict get $spec vdd] \
-                   res [dict get $spec res] cap [dict get $spec cap] kit $kit]
+    set table [dict create corner $corner process [dict get $spec process] vdd [dict get $spec vdd] \
+                   res [dict get $spec res] cap [dict get $spec cap] kit [dict get $opts -kit]]
     set fets [read_fets $run $devices]
     dict set table axes [axes]
     dict set table heldout [heldout [dict get $fets full]]
@@ -171,16 +190,33 @@ proc dipsit::tables::run_ngspice {run} {
     } finally {
         cd $here
     }
-    set fh [open [file join $run run.log] r]
-    set log [read $fh]
-    close $fh
     if {$status} {
         error "ngspice failed in $run: $msg"
     }
-    foreach line [split $log \n] {
+    check_log $run [file join $run run.log]
+}
+
+# check_log RUN LOG: an error naming RUN when the ngspice log LOG is missing, holds an
+# error or does not show the hsa mode taken
+proc dipsit::tables::check_log {run log} {
+    variable hsa_note
+    if {![file readable $log]} {
+        error "ngspice in $run: no log $log"
+    }
+    set fh [open $log r]
+    set text [read $fh]
+    close $fh
+    set taken 0
+    foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error|\serror:} $line]} {
             error "ngspice in $run: $line"
         }
+        if {[string trimright $line] eq $hsa_note} {
+            set taken 1
+        }
+    }
+    if {!$taken} {
+        error "ngspice in $run: the log lacks '$hsa_note', so the run did not take ngbehavior=hsa"
     }
 }
 
