@@ -3,16 +3,16 @@ Design review
 
 This is the project's table of design-review findings. Each row gives the failing
 case, how serious it is, the fix or the reason for none, the test or run that answers
-it, and where it stands today. The findings come from the design review of the plan
-(R1 to R15 and three minor notes N1 to N3), the second review of the plan (S1, S2), the
-review of the integrator change (C1 to C5), and what the work itself turned up (T1 to
-T4 from the device tables, T5 and T6 from the modulator equations). The plan's own
-findings are summed up in
-the design review document; this table tracks what the project has done about them.
+it, and where it stands today. The findings come from the design reviews of the
+readout's plan (R1 to R15 and three minor notes N1 to N3 from the first, S1 and S2 from
+the second, C1 to C5 from the review of the integrator change) and from what the work
+itself turned up (T1 to T4 and T7 from the device tables, T5 and T6 from the modulator
+equations). The design they lead to is the one that the design description gives.
+This table tracks what the project has done about each finding.
 
 Severity follows the reviews' own words. A finding is *blocking* when it alone keeps a
 specification row from being met, *serious* when it makes a row or a tool figure wrong
-unless the plan changes, and *minor* when the review noted it without counting it among
+unless the design changes, and *minor* when the review noted it without counting it among
 the serious ones.
 
 Runs
@@ -56,9 +56,15 @@ Run H
    ``make test-tool`` on commit 82eb8d9: 104 tests, 33 of them in tests/ntf.test and 9
    in tests/poly.test.
 
+Run I
+   ``make test`` on commit 0460b69: 114 tests, with the inputs read from tests/cases and
+   the simulator-mode tests tables-5.0 to tables-5.4.
+
 Probe S2
-   ``tclsh doc/probes/s2_leak.tcl``: a behavioural n = 2 loop at c = 0.5 (the plan's
-   example; the own m of doc/study.md has c = 0.375) with a leaky integrator, the section-2 SNDR at -6 dBFS, median of 5 seeds. It has no
+   ``tclsh doc/probes/s2_leak.tcl``: a behavioural n = 2 loop at c = 0.5 (the reviews'
+   example; the own m of doc/study.md has c = 0.375) with a leaky integrator, and the
+   SNDR at -6 dBFS as the design description's section How SNDR is measured defines it,
+   median of 5 seeds. It has no
    tests of its own (see the misses below).
 
 Findings
@@ -156,7 +162,7 @@ Findings
      - serious
      - The gate bench injects kT/C with seeded trrandom; the trnoise bench is a score.
      - ``make sndr-trnoise`` spread against the gate figure, means within 1 dB.
-     - Open: not built (plan step 9).
+     - Open: not built; it comes with the modulator's benches.
    * - R10
      - lvt transmission gates near vcm at the cold corners: 172 kohm at sf, -40 C, so
        0.86 us into 5 pF against a 0.5 us phase.
@@ -166,8 +172,8 @@ Findings
      - Switch-table point against a direct ngspice run; row 4 at sf, -40 C.
      - Answered in the tables: at 0.6 V and -40 C the nfet gives 2.82e7 ohm um at ss
        and the pfet 3.75e6 ohm um at sf (run D); test tables-4.2 holds the table to a
-       direct run at every corner (run E). Open: the switch per node and row 4 (plan
-       step 8).
+       direct run at every corner (run E). Open: the switch per node and row 4 (the
+       modulator block).
    * - R11
      - The CMFB divider sets the gain; xhigh_po spans 1326 to 2696 ohm/sq, so a
        divider sized at 2000 ohm/sq gives 51.5 dB at ff, 125 C.
@@ -199,7 +205,7 @@ Findings
      - .ci/run prints its time; the record time is measured with the SNDR bench.
      - Answered in part: .ci/run took 221 s on a clean clone with an empty HOME (commit
        21c94de, 8 cores).
-       Open: the record time (plan step 9).
+       Open: the record time, measured with the modulator's SNDR bench.
    * - R14
      - A float refusal in metres refuses the kit's own minimum (0.42e-6 < 4.2e-7 is
        true in double precision), and nothing refuses L above 20.2 um.
@@ -224,7 +230,7 @@ Findings
      - The settling model was to be checked at every corner in one place and at tt in
        another.
      - minor
-     - The plan checks it at every corner.
+     - The settling model is checked at every corner.
      - Settling model against an ngspice step at every corner.
      - Open: not built (issue 11).
    * - N2
@@ -238,7 +244,7 @@ Findings
      - lvt switch leakage at 125 C over a held phase.
      - minor
      - Checked in the hold bench.
-     - Hold bench of plan step 7.
+     - Hold bench of the modulator's switches.
      - Open: not built.
    * - S1
      - The OTA's 1/f noise lies in the band and is never budgeted. dipsit_ota gives
@@ -256,7 +262,8 @@ Findings
        60.03 dB of gain and 92.6 dB at 74 dB.
      - blocking
      - dsm.tcl and the closure carry finite OTA gain and derive the gain target from
-       row 4; the plan makes the integrator correlated-double-sampled.
+       row 4; the integrator is to be correlated-double-sampled (design description,
+       section The integrator).
      - Stretch row case_s2_gain at every sign-off run; closure table.
      - The case holds. Open and listed under row 4 and brief:ota_from_tables.
    * - C1
@@ -323,10 +330,10 @@ Findings
      - tables-4.1: fT against the AC run of a lone transistor, within 2 %.
      - Answered: 0.74 % at worst (pfet, ff, run E).
    * - T3
-     - The plan's grid does not fit the table file: about 16 MB a corner at four digits
+     - The swept grid does not fit the table file: about 16 MB a corner at four digits
        against the 1 MB that the file may take.
      - minor
-     - The sweep runs the plan's grid, the file keeps VGS by 80 mV and eleven VDS
+     - The sweep runs the full grid, the file keeps VGS by 80 mV and eleven VDS
        points, and the generator writes the worst interpolation error over the points
        it leaves out.
      - The held-out figures in each file (run D); tables-3.0 checks the figure on
@@ -347,7 +354,7 @@ Findings
        keep its in-band noise within 3 dB; at a3 = 0.99 it loses 40 dB.
      - serious
      - None in the equations. The project builds order 2, whose B3 ratio may be off by
-       about 1 %; order 3 stays a study (plan step 12).
+       about 1 %; order 3 stays a study.
      - ntf-4.4 holds both tolerances to the hand integrals; the sweep of run G.
      - Holds (run G).
    * - T6
@@ -358,6 +365,20 @@ Findings
        stability at -6 dBFS.
      - ntf-4.0 and ntf-4.1 hold the peak to a hand figure and a dense grid; ntf-5.0.
      - Open: the SQNR at -6 dBFS (issue 5).
+   * - T7
+     - Outside ngspice's HSPICE compatibility mode the kit reads differently:
+       nfet_01v8_lvt at ss, 27 C, L 0.5 um, VGS 0.64 V, VDS 0.6 V gives 3.926 uA/um and
+       gds/ID 0.2060 1/V against the table's 3.664 uA/um and 0.1828 1/V (7 % and 13 %).
+       The sweep and the tests' direct runs each wrote their own .spiceinit, and nothing
+       checked that ngspice took the mode.
+     - serious
+     - One .spiceinit text for the sweep and the direct runs; each run fails unless its
+       log shows the mode taken.
+     - tables-5.0 (the sweep's run folder asks for the mode), tables-5.1 (the direct
+       runs' logs show it), tables-5.2 to tables-5.4 (a log without the mode, with an
+       error, or missing, fails).
+     - Answered (run I). The figures come from one deck run in two folders whose
+       .spiceinit differ only in the mode (doc/tables.md, section The sweep).
 
 Misses
 ------
@@ -365,10 +386,10 @@ Misses
 These are cases of the project's own tests, probes and faults that fail or that the
 design survives. They are listed here and do not fail CI.
 
-1. Every test of tests/\*.test passes (run H); no test case is a miss yet.
+1. Every test of tests/\*.test passes (run I); no test case is a miss yet.
 2. Probe S2 has no tests of its own. Its SNDR arithmetic is not compared with a hand
-   calculation, and its ideal-loop median of 94.1 dB lies under the plan's floor of
-   100 dB for the own m. Its figures show the trend of case S2 only; spectrum.tcl and
+   calculation, and its ideal-loop median of 94.1 dB lies under the floor of 100 dB
+   that the behavioural loop is to reach for the own m. Its figures show the trend of case S2 only; spectrum.tcl and
    dsm.tcl (issue 5) replace it with tested code.
 3. Fault pair_w_quartered_gain survives (R12). With xm1 and xm2 at 5 um, row 1 reads
    56.215 dB at worst (tt, 125 C, sample 7, run C), 4.0 dB under the unfaulted
@@ -388,8 +409,8 @@ design survives. They are listed here and do not fail CI.
 8. The netlist check finds FET instances by their kit subckt names. An M line that
    names a kit model such as nlowvt_model directly is not checked.
 9. The kit gives nfet_03v3_nvt a largest L of 9.08e-7 m, off the 5 nm grid. kit.tcl
-   rounds a limit inward, so it quotes 0.905 um. Only the fallback of plan section
-   6.3a would use the device.
+   rounds a limit inward, so it quotes 0.905 um. Only the fallback OTA (design description,
+   section The integrator) would use the device.
 10. Test tables-4.5 holds the lookup between grid values at tt, 60 C, VSB 0.1 V and
     VDS 0.55 V against a lone transistor. Seven of its eight figures lie within 2 %, but
     the pfet at L = 0.6 um, between the grid's 0.5 and 0.75 um, reads fT 521.1 MHz

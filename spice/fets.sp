@@ -91,7 +91,7 @@ let vstep = vmax/24
 foreach t $temps
   option temp=$t
 
-  * plan grid: VGS by 10 mV, VDS by 50 mV
+  * full grid, VGS by 10 mV and VDS by 50 mV
   foreach vsb $vsbs
     alter vbulk dc=-$vsb
     dc vgate 0 1.2 0.01 vdrain 0.05 1.2 0.05

@@ -3,7 +3,7 @@
 namespace eval dipsit::ntf {
     namespace export derive paper differences roots companion durand_kerner study check own report
 
-    # specification, section 2
+    # clock and oversampling ratio of the specification
     variable fs 1e6
     variable osr 256
 

@@ -1,4 +1,4 @@
-# pkgIndex.tcl: package dipsit, one file a concern (architecture section 4).
+# Package dipsit, one file a concern
 package ifneeded dipsit 0.1 [list apply {{dir} {
     foreach f {sizes.tcl kit.tcl spec.tcl tables.tcl poly.tcl ntf.tcl} {
         source [file join $dir $f]

@@ -37,6 +37,9 @@ signoff/pending is the one list of what is unmet or not built.
 | `make signoff` | `signoff run signoff/dipsit.toml` |
 | `make clean` | removes build/ |
 
+The tests read their inputs from tests/cases/, one file a case, and write what they make
+into build/tests/.
+
 The guard-ring query and the trnoise score run are not built yet, so `make query` and
 `make sndr-trnoise` do not exist yet.
 
@@ -52,6 +55,9 @@ The guard-ring query and the trnoise score run are not built yet, so `make query
 
 ## Documents
 
+- doc/design.md: the design description, which says what the readout is, which loop is
+  built and why, what each cell does, how the tool sizes the cells, the noise and gain
+  budget, and what is not built yet. Start here.
 - doc/datasheet.md: ports and figures of each signed-off cell, with the runs that made them.
 - doc/tables.md: the device tables, how to look them up, their grid and accuracy.
 - doc/study.md: the reference paper's loop as derived here, the poles of its m, the own m

@@ -17,9 +17,9 @@ file (`make check-sizes`) and the layout reads it.
 | 1 | ota_ac.dc_gain_db | at least 55 dB | 60 dB or more at every corner point, on the schematic |
 | 3 | ota_cm.vocm_error_mv | -30 mV to +30 mV | 5 mV or less systematic at every corner point |
 
-Supply 1.14 V to 1.26 V; temperature -40 C to 125 C (specification, section 3). The
-output CM target vcm is VDD/2 in the benches; the input CM vcmi is 0.75 V, the benches'
-own source.
+Supply 1.14 V to 1.26 V; temperature -40 C to 125 C (design description, section
+Corners). The output CM target vcm is VDD/2 in the benches; the input CM vcmi is 0.75 V,
+the benches' own source.
 
 ## 2. Structure
 
@@ -347,8 +347,8 @@ the same 90 runs, while the nominal figures moved by less than 0.05 dB and 0.01 
    1953 Hz at its input on the schematic (vn_band_uv above), 2.75 uV to 4.08 uV after
    extraction at the five corners (stretch row case_s1_flicker, run A). Referred to the
    modulator's input by the case's ratio 19 and a 1 V full scale, that is about -81 dBFS
-   to -79 dBFS. Chopping or correlated
-   double sampling belongs to the modulator (plan steps 5 and 9) and stays open.
+   to -79 dBFS. Chopping or correlated double sampling belongs to the modulator
+   (design description, section The integrator) and stays open.
 3. Settling (row 2) is not run: the settling bench comes with issue 13.
 4. The headroom check in code (ota.tcl, design review R3, issue 13) is not written yet.
 5. The planted fault pair_w_quartered_gain (xm1 and xm2 at 5 um) is not caught: row 1

@@ -93,8 +93,8 @@ m = (-1.625, 0.625) puts the poles at 0.1875 +- 0.5830j, radius 0.612372, with t
 peaking at 2.7446 at 252.5 kHz.
 
 This is the equations' choice only. The B2 capacitors add up to (3 - 2c) Cu, so a larger
-c puts less capacitance on the summing node. The closure table (architecture section
-6.0) weighs that noise gain against the swing and the SQNR at -6 dBFS of the behavioural
+c puts less capacitance on the summing node. The closure table (design description,
+section How the tool sizes the readout) weighs that noise gain against the swing and the SQNR at -6 dBFS of the behavioural
 loop, and may move c. Neither the behavioural loop nor the closure exists yet.
 
 ## Own m for order 3
@@ -135,8 +135,8 @@ pair at a3 +- sqrt(a3^2 - a3), complex for a3 < 1. At the own m of each order:
 
 The in-band noise rises by 3 dB at a3 = 1 - 0.00953 and 1 + 0.00944 for order 2, and at
 a3 = 1 - 0.000224 and 1 + 4.32e-05 for order 3. Order 2 needs its B3 ratio within
-about 1 %, which the common-centroid array of B3 against Ci (architecture section 6.4)
-is there to hold. Order 3 would need it within 4e-5, more than twenty times tighter
+about 1 %, which the common-centroid array of B3 against Ci (design description,
+section Switches, capacitors and phases) is there to hold. Order 3 would need it within 4e-5, more than twenty times tighter
 than the 0.1 % capacitor mismatch that design review R7 works with, so the third-order
 loop of this structure keeps its shaping only with capacitors matched far better than
 that.
@@ -163,8 +163,8 @@ its radius is under 1 - 1e-9, since a pole on the circle may come out a hair und
 ## Not done here
 
 The SQNR at -6 dBFS of each m, the capacitor mismatch of each branch (a0 per capacitor)
-and the choice of c by the closure need the behavioural loop of architecture section
-6.2, which is not built yet. Design review R1 asks for that SQNR.
+and the choice of c by the closure need the behavioural loop (design description, section
+How the tool sizes the readout), which is not built yet. Design review R1 asks for that SQNR.
 
 ## Runs
 

@@ -41,6 +41,16 @@ flattens and turns back in deep weak inversion.
 
 `make tables` runs `dipsit tables`, which starts one ngspice a corner, all five side by
 side, each with one thread and its own folder build/tables/CORNER with its .spiceinit.
+That .spiceinit puts ngspice into its HSPICE compatibility mode (`set ngbehavior=hsa`),
+as signoff's own runs are, and the sweep stops unless the log shows the mode taken.
+Without the mode the same kit reads differently. For example, nfet_01v8_lvt at ss,
+27 C, L = 0.5 um, VGS 0.64 V, VDS 0.6 V and VSB 0 gives 3.926 uA/um and a gds/ID of
+0.2060 1/V, where the table holds 3.664 uA/um and 0.1828 1/V, 7 % and 13 % less. The
+same deck in the mode gives 3.664 uA/um and 0.1828 1/V. Run: one deck of a lone
+transistor (W 10 um in two fingers) in two folders whose .spiceinit differ only in the
+mode, and `dipsit lookup --corner ss --device nfet_01v8_lvt --l 0.5 --vds 0.6 --vsb 0
+--temp 27 --vgs 0.64` for the table, on commit 57ec343. The tests' direct runs below use
+the same .spiceinit and the same check of the log.
 The deck spice/fets.sp holds one transistor per L with its own drain sense source, so a
 single nested DC sweep gives every L. The control loop steps temperature and VSB. The
 models are loaded once per corner from the kit's combined library section. The
@@ -81,8 +91,8 @@ gm/ID peak, with gm/ID between 3 and 25 and VDS at least 2/(gm/ID) + 0.1 V.
 
 Run: `make tables` on commit e9250ea. The worst points of ID/W and fT lie at
 L = 0.18 um, VDS 0.2 to 0.3 V and -40 C, those of gm/ID there or at L = 4 um just above
-saturation, and those of gds/ID at L = 3 um, VDS = 0.75 V, VGS near 1.05 V and 125 C. The drain noise factor that the plan asked for where the model
-gives it is not stored, because BSIM4 in ngspice 45 has no such op parameter (`sid`).
+saturation, and those of gds/ID at L = 3 um, VDS = 0.75 V, VGS near 1.05 V and 125 C. A drain noise factor, asked for where the model
+gives it, is not stored, because BSIM4 in ngspice 45 has no such op parameter (`sid`).
 
 `make tables` took 27 s on five cores (`taskset -c 0-4 make tables`, commit e9250ea).
 `make check-generated` rebuilds all five files in build/check and compares them with
@@ -95,6 +105,9 @@ VSB = 0.2 V at each corner's own temperature, nfet at L = 0.5 um and pfet at L =
 A separate deck then biases a lone transistor at the VGS the table gave. Its .op gives
 gm/ID, and an AC run at 100 kHz gives fT from the real part of the drain current over
 the imaginary part of the gate current. Both must agree with the table within 2 %.
+The decks are templates in tests/cases (direct_point.sp, direct_resistor.sp and
+between_grid.sp), and the test fills their @NAME@ fields from the lookups and the
+corner list.
 
 | Corner | Temp | nfet VGS | nfet gm/ID (.op) | nfet fT table / AC | pfet VGS | pfet gm/ID (.op) | pfet fT table / AC |
 |---|---|---|---|---|---|---|---|

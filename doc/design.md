@@ -1,0 +1,372 @@
+# Dipsit readout: design description
+
+Dipsit is a temperature-sensor readout for SKY130 at 1.2 V. A PTAT front end turns the
+die temperature into a small voltage, and a second-order switched-capacitor delta-sigma
+modulator with a single op-amp turns that voltage into a bit stream. The modulator
+follows the structure of "An Improved Architecture for Multiple-Order Single-Bit
+Quantizer Based Over-Sampled Delta-Sigma Modulators" (sections II and III), with the
+changes that this description gives and explains. The repository also holds the tool
+that sizes the readout, `dipsit`, and the Magic builders that draw it.
+
+The decimation filter that turns the bit stream into a temperature reading is not part
+of this design.
+
+## Signal path
+
+The PTAT cell biases a pair of lvt transistors in weak inversion at a width ratio N. Their
+gate-source voltages then differ by n kT/q ln N, which rises linearly with absolute
+temperature. That difference is the modulator's differential input. The modulator
+compares it, once a clock, with its feedback reference Vrefp - Vrefn and sends out one
+bit. Averaged over many clocks, the density of ones follows the input.
+
+The modulator runs at fs = 1 MHz with an oversampling ratio of 256, so the signal band
+ends at 1953 Hz. Temperature moves far slower than that, so the band only sets how much
+quantisation and circuit noise the reading collects. Full scale is the reference
+difference, taken as a sine's peak, so a sine of half the reference difference is at
+-6 dBFS, the level at which the specification judges the signal-to-noise ratio.
+
+| Block | Cell | Job | State |
+|---|---|---|---|
+| PTAT front end | dipsit_ptat | temperature to a differential voltage, with a 4-bit trim | not built |
+| op-amp | dipsit_ota | the modulator's one integrator | signed off in DRC, LVS and extraction |
+| comparator | dipsit_comp | the 1-bit quantizer, with an SR latch that holds the bit | not built |
+| delay flip-flops | dipsit_dff | the bit delayed by one and two clocks for the feedback taps | not built |
+| modulator | dipsit_dsm | the OTA, comparator, flip-flops, switches and capacitors of the loop | not built |
+
+## Specification
+
+The specification holds ten rows, judged after Magic extraction at every corner below.
+The limits are the specification's own. The project's copy of the locked limits file is
+signoff/dipsit.limits.toml, and nothing in the project restates a limit with another
+number.
+
+| Row | Figure | Limit | Cell | Judged at |
+|---|---|---|---|---|
+| 1 | OTA DC gain, open loop | at least 55 dB | dipsit_ota | 30 mismatch samples at tt at three temperatures, and the five corners at three temperatures |
+| 2 | integrator settling error at 200 ns into 2 pF | at most 0.1 % | dipsit_ota | the five corners at three temperatures |
+| 3 | output common mode against its target | -30 mV to +30 mV | dipsit_ota | as row 1 |
+| 4 | modulator SNDR at -6 dBFS, 4096-clock record | at least 80 dB | dipsit_dsm | the five corners |
+| 5 | total current | at most 60 uA | dipsit_dsm | the five corners |
+| 6 | core area | at most 50000 um2 | dipsit_dsm | layout |
+| 7 to 9 | the tool's predicted OTA gain, GBW and input noise against ngspice | within 20 % | dipsit_ota | the five corners at three temperatures |
+| 10 | the tool's kT/C against .noise of the sampling switch and its capacitor | within 20 % | bench's own | the five corners |
+
+Two more rows are printed and gate nothing. One is the temperature error after trim and
+one-point calibration, within -1.5 C to +1.5 C from -40 C to 125 C, and the other tells
+whether the trim range covers each of 30 samples.
+
+### Corners
+
+| Corner | Process | VDD | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.20 V | 27 C | nominal |
+| ss | ss | 1.14 V | 125 C | high |
+| ff | ff | 1.26 V | -40 C | low |
+| sf | sf | 1.20 V | -40 C | nominal |
+| fs | fs | 1.20 V | 125 C | nominal |
+
+The OTA's rows run each corner at -40, 27 and 125 C as well, which gives fifteen corner
+points. The sizing tool works on the same fifteen points. A row that draws mismatch
+samples runs at tt only, so rows 1 and 3 appear twice, once with 30 samples at tt and
+once at every corner point without mismatch.
+
+Watch the names sf and fs. For the lvt devices the kit's sf is fast N and slow P. At
+gm/ID 12 the pfet needs 0.92 V of VSG at sf and 0.23 V at fs (device tables, section
+Checks against a second simulation). The tool therefore picks a worst corner by the
+figure it measures, never by the corner's name.
+
+### How SNDR is measured
+
+Row 4 takes 96 clocks to settle the loop and then 4096 clocks of the bit. The input
+sine sits in bin 5 (1220.7 Hz), so the record holds whole periods, and it is weighted
+by a periodic Hann window. The signal is bins 4 to 6. Noise and distortion are bins 2
+to 8 without the signal bins, scaled by 7 over the number of bins used. Bins 0 and 1
+count as DC and are left out. kT/C and OTA noise are on, from seeded sources.
+
+Only four bins carry the noise, and shaped noise lies mostly in bins 7 and 8, so one
+record scatters by about 2.7 dB (design review, R8). The design therefore aims at a
+mean of 88 dB or more at the worst corner, three of those scatters above the limit.
+
+## The loop
+
+One integrator sums three branches of switched capacitors, and the comparator reads
+its output v. With the quantizer's error q the bit is y = v + q. For order 2:
+
+| Branch | Realises | In the circuit |
+|---|---|---|
+| B1, input | b1 z^-2 u | the input sampled and passed on two clocks later |
+| B2, bit feedback | b (m1 z^-1 + m2 z^-2) y | one DAC capacitor for each tap, fed by the flip-flops' delayed bits |
+| B3, shaping | a3 (z^-1 - z^-2) v | one sample of v, added after one clock and taken away after two |
+
+B3 is the paper's [(1 - z^-1) - (1 - z^-1)^2](y - q), which reduces to (z^-1 - z^-2) v.
+Closing the loop gives
+
+D = 1 - (1 + a3 + b m1) z^-1 + (a3 - b m2) z^-2,
+NTF = (1 - z^-1)(1 - a3 z^-1) / D, STF = b1 z^-2 / D.
+
+At a3 = 1 the numerator is the double zero (1 - z^-1)^2 that second-order shaping needs.
+The paper writes its equations with a common a0 that cancels. In the circuit it does
+not cancel: a B3 ratio off 1 moves the second zero to z = a3 (Study of the reference
+paper's loop, section The B3 ratio).
+
+### Own m
+
+The paper's m = (-1, 0) puts both poles on the unit circle at fs/6, not inside it as the
+paper says (study, section Poles of the paper's m). The signal gain at DC is
+STF(1) = -b1/(b (m1 + m2)), so the project keeps m1 + m2 = -1 and moves the poles with
+the one number left, c = 2 + m1:
+
+D = 1 - c z^-1 + c z^-2, m = (c - 2, 1 - c), pole radius sqrt(c).
+
+D(1) = 1 for every c, so the in-band noise does not depend on c. We take c = 0.375,
+m = (-1.625, 0.625), because it gives the least NTF peak among c in eighths (2.7446,
+radius 0.612). The eighths keep m1 and m2 whole counts of an eighth of the unit
+capacitor. The closure may still move c, because the B2 capacitors add up to (3 - 2c)
+unit capacitors on the summing node.
+
+As an example, with c = 0.375 and b = b1 = a3 = 1 the poles lie at 0.1875 +- 0.583j,
+the NTF is -76.44 dB at the band edge, and white quantisation noise keeps -107.52 dB of
+its power in the band (study, run G).
+
+### Ratios b1, b and a3
+
+Each branch is a capacitor over the integrating capacitor Ci, so each has a ratio of its
+own. b1 is the input capacitor over Ci, b the DAC capacitors' scale over Ci, and a3 the
+B3 capacitor over Ci. b1 and b scale the input and the feedback together and so set the
+integrator's swing. A single-bit quantizer sees only the sign of v, so a loop with
+b < 1 behaves as one with b = 1 and input ratio b1/b, which keeps the signal gain at 1
+when b1 = b. a3 is built as 1, by B3 capacitors drawn in a common centroid with Ci.
+Order 2 keeps its in-band noise within 3 dB for a3 within about 1 % of 1.
+
+A third-order loop of the same structure is written out in the study but not built. It
+would need its B3 ratio within 2.2e-4 under 1 and 4.3e-5 over it.
+
+## The integrator
+
+A plain switched-capacitor integrator leaks with a finite OTA gain A. With all the
+capacitance C_s that sits on the summing node during integration, its memory is 1 - e
+with e = sum(C_s)/(Ci A), and the NTF numerator becomes 1 - (2 - e) z^-1 + z^-2. The two
+zeros stay on the unit circle but move to the angles +-sqrt(e). For example, e = 1e-3
+puts them at +-0.0316 rad, 5.03 kHz, outside the 1953 Hz band, and the NTF is then flat
+at about e in the band. dipsit_ota gives 59.74 dB at its worst corner point after
+extraction (datasheet, run C), and a probe loop with that leak reads about 68 dB of SNDR
+(design review, S2). A plain integrator would need about 80 dB of gain at the worst
+corner point, which the OTA's divider CMFB cannot give within row 6's area.
+
+The integrator is therefore to be correlated-double-sampled, after Temes and Enz,
+"Circuit techniques for reducing the effects of op-amp imperfections" (Proc. IEEE,
+1996). In the sampling phase a capacitor stores the OTA's input error, and in the
+integrating phase that error is taken away. What is left is an error on the change of
+the output, not on its level, and it acts like a B3 ratio error d of about
+sum(C_s)/(Ci A). One zero stays at z = 1 and the other moves to 1 - d. With 19 unit
+capacitors on the summing node against Ci = 8 units and the OTA's 59.7 dB, d is about
+2.5e-3, which puts that zero near 400 Hz. CDS also high-passes the OTA's flicker noise
+and offset by |1 - z^-1|, more than 38 dB down at the band edge, but it samples white
+noise twice, 3 dB more.
+
+If the closure shows that CDS does not fit rows 2, 5 and 6, the fallback is an OTA of
+about 87 dB at its worst point. Native nfet_03v3_nvt source followers isolate the
+divider from the outputs (with a matched follower on vcm), gain boosting raises the
+cascodes, and the whole OTA is chopped at fs/2, because its sinks and folding sources
+give about half of its in-band flicker noise. The closure table prints both ways with
+their current and area. Neither is built yet.
+
+## Cells
+
+### dipsit_ota
+
+dipsit_ota is a fully differential folded cascode after the paper's Fig. 4. The NMOS lvt
+input pair folds into PMOS sources with PMOS cascodes above and NMOS cascodes and sinks
+N1/N2 below. The output common mode is sensed by a high-resistance xhigh_po divider
+across the outputs, shunted by MIM capacitors for the CM loop's stability.
+
+The paper compares the divider's tap with the target in a PMOS pair. At ss, -40 C and
+1.14 V a single common mode cannot serve an NMOS input pair and a PMOS CMFB pair. The
+input pair needs 0.59 V or more and the PMOS pair 0.41 V or less (design review, R3). So
+the input common mode vcmi comes from the modulator's switches and is apart from the
+output target vcm, and an NMOS pair compares the tap with vcm. Replicas of the folding
+and tail currents set N1/N2's nominal current, so the CMFB corrects only what is left.
+
+The divider sets the gain as much as the cascodes do. At ff and 125 C a divider half
+of about 15 Mohm sits beside an output resistance of the same size, so the divider is
+sized at its lowest sheet resistance, which it has there (design review, R11).
+
+| Port | Function |
+|---|---|
+| inp, inn | differential input; its common mode comes from outside |
+| outp, outn | differential output |
+| vcm | output common-mode target |
+| ibias | bias current in, 1 uA, mirrored into every branch |
+| vdd, vss | supply and ground |
+
+The sizes are a first cut by hand, given in the report "dipsit_ota: first-cut sizing by
+hand", and the figures are in the datasheet. The tool is to resize the OTA from the
+tables once the closure has set its gain and noise targets.
+
+### dipsit_comp and dipsit_dff
+
+The quantizer is a latched comparator, StrongARM or double tail, followed by an SR
+latch that holds the bit through the next phases. Its offset and hysteresis are
+attenuated by the loop's gain ahead of it, so it needs speed and low kickback more than
+precision. Two transistor-level flip-flops in a row give the bit at z^-1 and z^-2. Each
+B2 tap then has one capacitor of its own. Alternating sets of capacitors would fold
+noise from fs/2 into the band when they mismatch, and 0.1 % between sets alone gives an
+SNR of 74.4 dB (design review, R7).
+
+### Switches, capacitors and phases
+
+Each switch is chosen for its node from the switch table. An NMOS switch passes the low
+nodes and a PMOS switch those near VDD. Near the middle of the supply a transmission
+gate or a boosted gate is needed, since lvt switches there are nearly off at the cold
+corners. For example, an nfet switch passing 0.6 V at ss and -40 C has 2.82e7 ohm um of
+on-resistance (device tables, section Switches and the resistor). The worst
+on-resistance over the fifteen points goes into the settling model and the behavioural
+loop. Sampling is bottom-plate, with early phases.
+
+All capacitors are sky130_fd_pr__cap_mim_m3_1 units of one size, with ratios set by unit
+counts. B3 samples v once and uses that sample for both of its taps, plus after one clock
+and minus after two, so its own kT/C noise is first-order shaped. Its capacitors are
+interleaved with Ci in a common centroid.
+
+The phases follow the paper's section III. P1 and P2 are the non-overlapping sampling
+and evaluation clocks, and PS1_1 with PS2_1 and PS1_2 with PS2_2 form the odd and even
+sets that make the second delay. A counter in the bench (XSPICE digital models with
+dac_bridge outputs at the corner's VDD) makes them with their early versions. The
+signed-off block receives the phases at its pins and holds only transistors, MIM
+capacitors and poly resistors.
+
+### dipsit_dsm
+
+The modulator block joins the OTA, the comparator, the flip-flops, the switches and the
+capacitors of the second-order loop with the own m. Its planned ports:
+
+| Port | Function |
+|---|---|
+| inp, inn | signal input |
+| vrefp, vrefn | feedback reference; their difference is full scale |
+| vcmi | input common mode |
+| vcm | the OTA's output common-mode target |
+| phase inputs | P1, P2, their early versions, PS1_1, PS2_1, PS1_2, PS2_2 |
+| ibias | bias current, counted in row 5 |
+| y, yb | the bit and its complement |
+| vdd, vss | supply and ground |
+
+Its current and area come from the closure table, aiming at 20 % margin on rows 5 and 6.
+The comparator's mean current is small, about 0.24 uA for four nodes of 50 fF switched
+to 1.2 V at 1 MHz.
+
+### dipsit_ptat
+
+Subthreshold lvt pairs at a width ratio N give n kT/q ln N, biased from a current
+source that may be a native nfet_03v3_nvt. A Monte Carlo of 200 samples with fixed
+seeds 1 to 200 gives the spread of the output. The trim range covers six sigmas of it
+and the 4-bit trim steps it in fifteen equal steps. After trim, one calibration point at
+27 C removes what is left of the offset.
+
+## How the tool sizes the readout
+
+`dipsit` runs the steps below in order. Each reads what the steps before it committed,
+and nothing a later step makes flows back into an earlier one.
+
+1. Device tables. ngspice sweeps nfet_01v8_lvt and pfet_01v8_lvt at each process corner,
+   at three temperatures and three body biases, and stores ID/W, gm/ID, gds/ID, fT and
+   Vth, a switch table and the sheet resistance of xhigh_po (device tables). Every size
+   is refused outside the kit's model bins, compared as whole counts of 5 nm.
+2. Modulator equations. `dipsit ntf` derives D, NTF and STF, finds the poles and picks
+   the own m (study).
+3. Behavioural loop. The loop's difference equations with a 1-bit quantizer and clipping
+   at the OTA's swing give the SQNR, the integrator swing and the largest step per
+   clock, and the SQNR against capacitor mismatch. Not built yet.
+4. Closure. One table at each of the fifteen corner points holds the full scale, the
+   ratios, the capacitors and their area, the feedback factor, gm and current for row 2,
+   thermal and flicker noise, the finite-gain error, the SNDR by budget, and which of
+   rows 2, 4, 5 and 6 the point meets. It sets the OTA's gain and noise targets. Not
+   built yet.
+5. OTA sizing. The tool takes gm/ID and L per role from the tables and the current from
+   the settling model at the worst corner point. It finds the widths at each of the
+   fifteen points and keeps the largest. Every device's VDS is checked against its VDSsat at each point. The tool
+   predicts gain (with the divider at that point's sheet resistance), GBW and input
+   noise for rows 7 to 9. Not built yet.
+6. Settling. The model follows the integrating phase as built. The OTA slews at its tail
+   current into the effective load, then settles linearly with the feedback factor and
+   the second pole. Row 2's bench puts every capacitor that sits on the summing node
+   during integration on it, so the feedback factor is the smallest the modulator sees.
+   Not built yet.
+7. Noise. Each capacitor's kT/C at the corner's temperature is referred to the input
+   along its own charge path. The OTA's white and flicker noise reach the input
+   multiplied by sum(C_s) over the input capacitor, about 19. The result is one
+   input-referred rms a corner point, injected into the transient benches. Not built
+   yet.
+
+## Noise and gain budget
+
+The budget is a sum of four lines, each as power relative to full scale in the band:
+
+| Line | Budget |
+|---|---|
+| thermal, kT/C and OTA white noise | -97 dBFS |
+| flicker, after CDS or chopping | -103 dBFS |
+| quantisation, with the OTA's gain at the worst corner point | -103 dBFS |
+| settling | -103 dBFS |
+| sum | -94.6 dBFS |
+
+At -6 dBFS that is a mean SNDR of 88.6 dB. The closure computes the sum, and a test is to
+hold it against this figure.
+
+The OTA's white noise is the first threat. It is sampled at the integrating phase's
+closed-loop bandwidth and reaches the input with the gain of about 19, so it behaves
+like kT over the feedback factor times the load and does not fall with more gm at a fixed
+load. With today's OTA it comes to about -78 dBFS in the band at ss, and -75 dBFS under
+CDS (design review, C1). That is 17 to 20 dB over its line. The closure tries, in this
+order, a smaller noise gain, larger capacitors within row 6, an OTA with less excess
+noise from its loads, and chopping in place of CDS. If no point closes, row 4 stays
+listed with its best figure after three recorded attempts, and the limit is not changed.
+
+The OTA's flicker noise is 2.75 to 4.08 uV rms over 488 to 1953 Hz after extraction
+(datasheet, run C). After the gain of 19 and without CDS that is about -79 dBFS at the
+input (design review, S1). The input pair gives 39 to 49 % of it, the sinks 34 to 43 %
+and the folding sources 5 to 8 % (design review, C4).
+
+## kT/C in the transient
+
+ngspice 45 cannot seed trnoise, so a record with trnoise sources changes at every run
+(design review, R9). The gate bench injects the tool's input-referred noise with
+trrandom sources (Gaussian, one value each microsecond), seeded by signoff. The same
+bench with trnoise sources is a score run over several records, and the two must agree
+in mean within 1 dB. Row 10 checks the tool's kT/C for the modulator's own sampling
+switch and capacitor against a .noise run of that pair, integrated from 1 Hz to 100 GHz.
+
+## Layout
+
+Magic runs in batch with the kit's rc file. The kit's device generators draw single
+devices, and the project's own procs arrange them. They draw the common-centroid input
+pair (ABBA over BAAB), dummies at both ends of each matched row, guard rings (a p+ ring
+on vss around NMOS devices, an n+ ring in n-well on vdd around PMOS devices, and one
+ring around the input pair alone) and the routing. Each ring is labelled GR_name on its
+metal, and every port is labelled on metal in the top cell. A layout query that reads
+only the layout is to confirm that each ring is there.
+
+## Verification
+
+`signoff run signoff/dipsit.toml` is the project's sign-off. It runs DRC, LVS and
+extraction, the benches of each row on the extracted netlists at every corner point,
+the mismatch samples and the planted faults. Only a last line SIGNOFF PASS is signed
+off. signoff/pending lists every row, fault and item that is not met or not built.
+
+The planted faults are patches in tests/faults/, each applied to a copy. A quartered
+input-pair width must fail rows 1 and 2, a pole outside the unit circle row 4, a
+shorted CMFB divider LVS, a removed guard ring the layout query, and a swapped worst
+and best corner the tool's tests. The design is never weakened so that a fault is
+caught. The pair-width faults survive row 1 today, because the divider sets the gain
+(design review, R12).
+
+Before a block's corners count as closed, its shortest bench runs once at the crossings
+that the ranges allow, such as slow and cold, fast and hot at low supply, and passives
+at one extreme against transistors at the other.
+
+## What is not built yet
+
+The behavioural loop, the closure table, the OTA sized from the tables, the settling
+model and bench, the noise referral, the comparator, the flip-flops, the phase bench,
+the modulator block and its layout, the guard-ring query and the PTAT front end with
+its trim. signoff/pending names each with its reason.
