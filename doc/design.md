@@ -16,8 +16,9 @@ of this design.
 The PTAT cell biases a pair of lvt transistors in weak inversion at a width ratio N. Their
 gate-source voltages then differ by n kT/q ln N, which rises linearly with absolute
 temperature. That difference is the modulator's differential input. The modulator
-compares it, once a clock, with its feedback reference Vrefp - Vrefn and sends out one
-bit. Averaged over many clocks, the density of ones follows the input.
+integrates it against a feedback of plus or minus its reference Vrefp - Vrefn, chosen by
+its earlier bits, and sends out one bit a clock. Averaged over many clocks, the density
+of ones follows the input.
 
 The modulator runs at fs = 1 MHz with an oversampling ratio of 256, so the signal band
 ends at 1953 Hz. Temperature moves far slower than that, so the band only sets how much
