@@ -374,8 +374,9 @@ Findings
      - serious
      - One .spiceinit text for the sweep and the direct runs; each run fails unless its
        log shows the mode taken.
-     - tables-5.0 (the sweep's run folder asks for the mode), tables-5.1 (the direct
-       runs' logs show it), tables-5.2 to tables-5.4 (a log without the mode, with an
+     - tables-5.0 (the sweep's run folder asks for the mode), tables-5.1 (each direct
+       run's .spiceinit equals the sweep's; their logs pass the same check on every
+       run), tables-5.2 to tables-5.4 (a log without the mode, with an
        error, or missing, fails).
      - Answered (run I). The figures come from one deck run in two folders whose
        .spiceinit differ only in the mode (doc/tables.md, section The sweep).

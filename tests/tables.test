@@ -459,13 +459,15 @@ test tables-5.0 {the sweep's run folder, as build writes it, asks ngspice for hs
         [lsort [glob -tails -directory $run *]]
 } -result {1 {run.sp xhigh_po.sp}}
 
-test tables-5.1 {the logs of the direct runs show the hsa mode taken} -body {
+# The direct runs' logs already passed check_log inside tabletest::runs.
+test tables-5.1 {each direct run's folder holds the same .spiceinit as the sweep's} -body {
     lassign [tabletest::direct] points runs
+    set sweep [dict get [dipsit::tables::prepare tt -root $tabletest::root -run [file join $tabletest::tmp prepared]] run]
+    set init [cases::text [file join $sweep .spiceinit]]
     lmap name [dict keys $runs] {
-        set dir [file join $tabletest::tmp direct $name]
-        dipsit::tables::check_log $dir [file join $dir run.log]
+        expr {[cases::text [file join $tabletest::tmp direct $name .spiceinit]] eq $init}
     }
-} -result {{} {} {} {} {} {} {}}
+} -result {1 1 1 1 1 1 1}
 
 test tables-5.2 {a log without the hsa mode fails naming the run} -body {
     dipsit::tables::check_log somerun [cases::path ngspice_log_no_hsa.txt]
