@@ -5,7 +5,7 @@ export PDK_ROOT
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH    ?= tclsh
 
-.PHONY: all test test-tool check-sizes check-netlists check-generated tables views signoff clean
+.PHONY: all test test-tool check-sizes check-netlists check-generated tables plots views signoff clean
 
 all: views signoff
 
@@ -23,6 +23,12 @@ check-netlists:
 # five ngspice runs side by side, one thread each
 tables:
 	$(TCLSH) ./dipsit tables
+
+# the study's plots of the behavioural loop, by gnuplot; not part of CI
+plots:
+	$(TCLSH) ./dipsit dsm --mismatch --plot doc/figures
+	$(TCLSH) ./dipsit dsm --levels --plot doc/figures
+	$(TCLSH) ./dipsit dsm --choices --plot doc/figures
 
 check-generated:
 	rm -rf build/check

@@ -1,4 +1,4 @@
-# The tests' inputs in tests/cases, and how a case differs from the file it edits
+# Helpers of the tests: inputs in tests/cases, how a case differs from its base, shared hand calculations
 
 namespace eval cases {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -37,4 +37,27 @@ proc cases::edit {base case} {
     }
     return [list [expr {$first + 1}] [expr {[llength $a] - $first - $last}] \
                 {*}[lrange $b $first [expr {[llength $b] - 1 - $last}]]]
+}
+
+# Hand calculations that more than one test file holds a figure against
+
+namespace eval hand {}
+
+# Median in dB of a sum of bin powers with MEANS, adjacent bins of the periodic Hann
+# window correlated in power by 4/9: a chi-square of nu degrees of freedom by
+# Satterthwaite, its median by Wilson and Hilferty.
+proc hand::median_db {means} {
+    set mean 0.0
+    set variance 0.0
+    set previous ""
+    foreach {bin mu} $means {
+        set mean [expr {$mean + $mu}]
+        set variance [expr {$variance + $mu * $mu}]
+        if {$previous ne "" && $bin == [lindex $previous 0] + 1} {
+            set variance [expr {$variance + 2 * 4.0 / 9 * $mu * [lindex $previous 1]}]
+        }
+        set previous [list $bin $mu]
+    }
+    set nu [expr {2 * $mean * $mean / $variance}]
+    expr {10 * log10($mean * pow(1 - 2 / (9 * $nu), 3))}
 }

@@ -1,0 +1,289 @@
+# Behavioural loop: hand-worked clocks, eq. (9), the fold of alternating sets, sweeps
+package require tcltest 2.5
+namespace import ::tcltest::*
+package require dipsit
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+namespace eval dsmtest {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable pi [expr {acos(-1)}]
+
+    proc median {args} {
+        dict get [dipsit::dsm::seeds 20 {*}$args] median
+    }
+
+    # mean of |NTF|^2 over 0 to pi, midpoints
+    proc ntf_power {m} {
+        variable pi
+        set study [dipsit::ntf::study 2 $m]
+        set sum 0.0
+        set count 4096
+        for {set i 0} {$i < $count} {incr i} {
+            set g [dipsit::ntf::gain [dict get $study NTF] [dict get $study D] [expr {($i + 0.5) * $pi / $count}]]
+            set sum [expr {$sum + $g * $g}]
+        }
+        expr {$sum / $count}
+    }
+
+    # the ideal loop over seeds 1 to 20, run once
+    proc ideal {} {
+        variable ideal
+        if {![info exists ideal]} {
+            set ideal [dipsit::dsm::seeds 20]
+        }
+        return $ideal
+    }
+
+    # the exit status of dipsit dsm and what it printed
+    proc command {args} {
+        variable root
+        set code [catch {exec [info nameofexecutable] [file join $root dipsit] dsm {*}$args 2>@1} out options]
+        if {$code && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+            set code [lindex [dict get $options -errorcode] 2]
+            regsub {\n?child process exited abnormally$} $out {} out
+        }
+        list $code $out
+    }
+}
+
+# The loop by hand
+
+# With no input, v(0) = 0 and the comparator's noise sets the first bit s. Then
+# v(1) = m1 s and y(1) = -s, and v(2) = v(1) + m1 y(1) + m2 s + (v(1) - v(0)) = (m1 + m2) s.
+test dsm-1.0 {the first three clocks with no input, by hand} -body {
+    set r [dipsit::dsm::run -level -Inf -seed 3]
+    lassign [lrange [dict get $r integrator] 0 2] v0 v1 v2
+    set s [expr {$v1 < 0 ? 1 : -1}]
+    list $v0 [expr {$v1 == -1.625 * $s}] [expr {abs($v2 - (-1.625 + 0.625) * $s) < 1e-15}]
+} -result {0.0 1 1}
+
+test dsm-1.1 {every clock of a record follows v(1 - z^-1) = b1 z^-2 u + (m1 z^-1 + m2 z^-2) y + (z^-1 - z^-2) v} -body {
+    set r [dipsit::dsm::run -level -Inf -seed 2]
+    set v [lrange [dict get $r integrator] 96 end]
+    set y [dict get $r bits]
+    set worst 0.0
+    for {set n 2} {$n < 4096} {incr n} {
+        set change [expr {[lindex $v $n] - [lindex $v $n-1]}]
+        set branches [expr {-1.625 * [lindex $y $n-1] + 0.625 * [lindex $y $n-2] + [lindex $v $n-1] - [lindex $v $n-2]}]
+        set worst [expr {max($worst, abs($change - $branches))}]
+    }
+    list [expr {$worst < 1e-12}] [expr {[dict get $r swing] == [tcl::mathfunc::max {*}[lmap x [dict get $r integrator] {expr {abs($x)}}]]}]
+} -result {1 1}
+
+test dsm-1.2 {the largest step is the largest change of v in one clock} -body {
+    set r [dipsit::dsm::run -seed 4]
+    set v [dict get $r integrator]
+    set step 0.0
+    set previous 0.0
+    foreach x $v {
+        set step [expr {max($step, abs($x - $previous))}]
+        set previous $x
+    }
+    expr {$step == [dict get $r step]}
+} -result 1
+
+test dsm-1.3 {a swing limit holds v and counts the clocks held} -body {
+    set r [dipsit::dsm::run -swing 2 -seed 1]
+    list [expr {[dict get $r swing] <= 2}] [expr {[dict get $r clipped] > 0}]
+} -result {1 1}
+
+# Eq. (9), a0 = a0s (1 + p1)/(1 + p2), per capacitor
+
+test dsm-2.0 {both B3 sets 1 % large give the record of a3 = 1.01} -body {
+    set a [dipsit::dsm::run -seed 5 -errors {shaping_0 0.01 shaping_1 0.01}]
+    set b [dipsit::dsm::run -seed 5 -a3 1.01]
+    expr {[dict get $a bits] eq [dict get $b bits]}
+} -result 1
+
+test dsm-2.1 {Ci 1 % large gives the record of every ratio over 1.01} -body {
+    set a [dipsit::dsm::run -seed 6 -errors {integrating 0.01}]
+    set r [expr {1 / 1.01}]
+    set b [dipsit::dsm::run -seed 6 -a3 $r -b $r -b1 $r]
+    expr {[dict get $a bits] eq [dict get $b bits]}
+} -result 1
+
+test dsm-2.2 {each capacitor has its own error: one input set off changes the record, B2 has one capacitor a tap} -body {
+    set a [dipsit::dsm::run -seed 7]
+    set b [dipsit::dsm::run -seed 7 -errors {input_1 0.01}]
+    list [expr {[dict get $a bits] ne [dict get $b bits]}] [dict get [dipsit::dsm::capacitors 2 own] dac_2] \
+        [dict get [dipsit::dsm::capacitors 2 own] shaping_2] [dict get [dipsit::dsm::capacitors 2 paper] dac_2]
+} -result {1 dac_2 {shaping_0 shaping_1} {dac_2_0 dac_2_1}}
+
+# The fold of alternating sets, design review R7
+
+# The paper's scheme holds the bit of tap m2 on two sets whose ratio differs by D. The
+# half-difference times (-1)^n moves y's noise near fs/2 into the band, where it reaches
+# the output with unity gain: e = (D/2)^2 m2^2 |NTF(-1)|^2 sq^2 / OSR. The bit is +-1, so
+# the quantisation noise's power is sq^2 = (1 - A^2/2) / mean |NTF|^2.
+test dsm-3.0 {fold of 0.1 % between B2's sets: median of 20 seeds within 3 dB of the hand figure} -body {
+    set delta 0.001
+    set m2 0.625
+    set signal [expr {pow(10, -6 / 10.0) / 2}]
+    set quantisation [expr {(1 - $signal) / [dsmtest::ntf_power {-1.625 0.625}]}]
+    set fold [expr {pow($delta / 2 * $m2, 2) * pow(4 / 1.75, 2) * $quantisation / 256}]
+    set hand [expr {10 * log10($signal / $fold)}]
+    set measured [dsmtest::median -scheme paper -errors [list dac_2_0 [expr {$delta / 2}] dac_2_1 [expr {-$delta / 2}]]]
+    puts "dsm-3.0: fold at 0.1 %, median [format %.2f $measured] dB, hand [format %.2f $hand] dB"
+    expr {abs($measured - $hand) <= 3}
+} -result 1
+
+# Listed miss 13 of the design review: the review's 74.4 dB names neither the branch
+# nor the m nor how the set error is counted.
+test dsm-3.1 {the same fold within 3 dB of design review R7's 74.4 dB} -body {
+    set measured [dsmtest::median -scheme paper -errors {dac_2_0 0.0005 dac_2_1 -0.0005}]
+    expr {abs($measured - 74.4) <= 3 ? "within 3 dB" : "off by more than 3 dB"}
+} -result {off by more than 3 dB}
+
+test dsm-3.2 {1 % between the own B3 sets costs little, as both taps take one sample, where 1 % between the paper's B2 sets costs 30 dB} -body {
+    set sets [dsmtest::median -errors {shaping_0 0.005 shaping_1 -0.005}]
+    set paper [dsmtest::median -scheme paper -errors {dac_2_0 0.005 dac_2_1 -0.005}]
+    puts "dsm-3.2: 1 % between sets, own B3 median [format %.2f $sets] dB, paper's B2 [format %.2f $paper] dB"
+    list [expr {$sets > 90}] [expr {$paper < 70}]
+} -result {1 1}
+
+# The floor and the B3 ratio
+
+# Listed miss 12 of the design review: the quantizer's gain drops to about 0.6 at the
+# own m and -6 dBFS, which raises the in-band noise over the study's figure.
+test dsm-4.0 {ideal loop with the own m: median SQNR of 20 seeds at least 100 dB at -6 dBFS} -body {
+    set s [dsmtest::ideal]
+    puts [format "dsm-4.0: floor, median %.2f dB, 5th percentile %.2f dB, quantizer gain %.3f" \
+        [dict get $s median] [dict get $s p5] [dict get $s gain]]
+    expr {[dict get $s median] >= 100 ? "floor met" : "under the floor"}
+} -result {under the floor}
+
+# The study's in-band share of white noise assumes a quantizer gain of 1; at gain k the
+# in-band NTF is 1/k times larger. The method extrapolates bins 2, 3, 7 and 8 to seven
+# bins, which reads noise rising as f^4 high by sum(k^4 + 2 k^2 + 1/3) 7/4 over the
+# integral of k^4 from 0 to 8, and its median lies above its mean.
+test dsm-4.1 {the floor's median within 3 dB of the hand figure from the study's in-band share} -body {
+    set s [dsmtest::ideal]
+    set study [dipsit::ntf::study 2 {-1.625 0.625}]
+    set signal [expr {pow(10, -6 / 10.0) / 2}]
+    set quantisation [expr {(1 - $signal) / [dsmtest::ntf_power {-1.625 0.625}]}]
+    set gain [dict get $s gain]
+    set band [expr {$quantisation * pow(10, [dict get $study power_db] / 10) / ($gain * $gain)}]
+    set means {}
+    set sum 0.0
+    foreach k {2 3 7 8} {
+        set mu [expr {pow($k, 4) + 2 * $k * $k + 1 / 3.0}]
+        lappend means $k $mu
+        set sum [expr {$sum + $mu}]
+    }
+    set method [expr {$sum * 7 / 4.0 / (pow(8, 5) / 5)}]
+    set median [expr {10 * log10($sum) - [hand::median_db $means]}]
+    set hand [expr {10 * log10($signal / ($band * $method)) + $median}]
+    puts [format "dsm-4.1: floor median %.2f dB, hand %.2f dB (gain %.3f, method %+.2f dB, median %+.2f dB)" \
+        [dict get $s median] $hand $gain [expr {10 * log10($method)}] $median]
+    expr {abs([dict get $s median] - $hand) <= 3}
+} -result 1
+
+test dsm-4.2 {a3 = 0.9 moves a zero to z = 0.9 and costs more than 10 dB} -body {
+    set ideal [dict get [dsmtest::ideal] median]
+    set off [dsmtest::median -a3 0.9]
+    puts "dsm-4.2: a3 = 0.9 median [format %.2f $off] dB against [format %.2f $ideal] dB"
+    expr {$ideal - $off > 10}
+} -result 1
+
+# A leak e makes the NTF numerator 1 - (2 - e) z^-1 + z^-2, flat at e/k in the band.
+test dsm-4.3 {an integrator leak of 1.03e-3: median within 3 dB of the hand figure} -body {
+    set e 1.03e-3
+    set s [dipsit::dsm::seeds 20 -leak $e]
+    set signal [expr {pow(10, -6 / 10.0) / 2}]
+    set quantisation [expr {(1 - $signal) / [dsmtest::ntf_power {-1.625 0.625}]}]
+    set gain [dict get $s gain]
+    set band [expr {$quantisation * pow($e / $gain, 2) / 256}]
+    set bin 1.0
+    set hand [expr {10 * log10($signal / $band) + 10 * log10(4 * $bin) - [hand::median_db [list 2 $bin 3 $bin 7 $bin 8 $bin]]}]
+    puts [format "dsm-4.3: leak %g, median %.2f dB, hand %.2f dB" $e [dict get $s median] $hand]
+    expr {abs([dict get $s median] - $hand) <= 3}
+} -result 1
+
+test dsm-4.4 {order 3 with its own m and input ratio runs stable and shapes harder than order 2} -body {
+    set three [dipsit::dsm::seeds 5 -order 3]
+    expr {[dict get $three median] > [dict get [dipsit::dsm::seeds 5] median] + 10}
+} -result 1
+
+# Statistics
+
+test dsm-5.0 {median and 5th percentile of unequal values in both orders} -body {
+    set up {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20}
+    set a [dipsit::dsm::statistics $up]
+    set b [dipsit::dsm::statistics [lreverse $up]]
+    list [dict get $a median] [dict get $a p5] [dict get $b median] [dict get $b p5] [dict get $b greatest] \
+        [format %.4f [dict get $b spread]]
+} -result {10.5 1 10.5 1 20 5.9161}
+
+test dsm-5.1 {odd count, and the 5th percentile of 21 values is the second least} -body {
+    set values {}
+    for {set i 21} {$i >= 1} {incr i -1} {
+        lappend values $i
+    }
+    set s [dipsit::dsm::statistics $values]
+    list [dict get $s median] [dict get $s p5]
+} -result {11 2}
+
+test dsm-5.2 {equal values} -body {
+    set s [dipsit::dsm::statistics {3 3 3}]
+    list [dict get $s median] [dict get $s p5] [dict get $s greatest] [dict get $s spread]
+} -result {3 3 3 0.0}
+
+test dsm-5.3 {an empty list and a non-number fail} -body {
+    list [catch {dipsit::dsm::statistics {}} a] $a [catch {dipsit::dsm::statistics {1 x}} b] $b
+} -result {1 {dsm: no values to take a median of} 1 {dsm: value 'x' is not a number}}
+
+# Refusals
+
+test dsm-6.0 {bad options fail with a message} -body {
+    set out {}
+    foreach {options pattern} {
+        {-order 4}              {order '4': *}
+        {-m {-1.625}}           {dsm: order 2 takes 2 weights m*}
+        {-b1 NaN}               {dsm: b1 'NaN' is not a number}
+        {-sigma -0.001}         {dsm: mismatch sigma -0.001 lies outside*}
+        {-seed 0}               {dsm: seed '0' is not*}
+        {-level 1}              {dsm: input level 1 lies outside*}
+        {-scheme odd}           {dsm: scheme 'odd'*}
+        {-errors {dac_9 0.01}}  {dsm: no capacitor 'dac_9'*}
+        {-swing -1}             {dsm: swing -1 lies outside*}
+        {-bogus 1}              {dsm: unknown option -bogus}
+        {-order}                {dsm: options come in pairs*}
+        {-order 3 -scheme paper} {dsm: the paper's scheme is modelled for order 2 only}
+    } {
+        lappend out [catch {dipsit::dsm::run {*}$options} message] [string match $pattern $message]
+    }
+    set out
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test dsm-6.1 {the command: one point prints its figures, bad use exits 2} -body {
+    lassign [dsmtest::command --seeds 2] code out
+    list $code [regexp {median +p5} $out] \
+        [lindex [dsmtest::command --order 4] 0] \
+        [lindex [dsmtest::command --mismatch --levels] 0] \
+        [lindex [dsmtest::command --plot build] 0] \
+        [lindex [dsmtest::command --mismatch --seeds 3] 0] \
+        [lindex [dsmtest::command --levels --level -6] 0] \
+        [lindex [dsmtest::command --seeds 0] 0]
+} -result {0 1 2 2 2 2 2 2}
+
+test dsm-6.3 {a sweep gives each point its own row and the point's own figures} -body {
+    set saved $dipsit::dsm::count
+    set dipsit::dsm::count 2
+    lassign [dipsit::dsm::choices] lines numbers
+    set dipsit::dsm::count $saved
+    set rows [dict get $numbers choices]
+    set own [lsearch -inline -index 0 $rows 0.375]
+    list [llength $rows] [lindex $rows 0 0] [lindex $rows end 0] \
+        [expr {[lindex $own 1] == [dict get [dipsit::dsm::seeds 2] median]}]
+} -result {7 0.125 0.875 1}
+
+test dsm-6.2 {a plot without gnuplot on PATH fails} -body {
+    set saved $::env(PATH)
+    set ::env(PATH) /nonexistent
+    set code [catch {dipsit::dsm::plot [file join $dsmtest::root build tests dsm.png] cmd x {{0 1 1}}} message]
+    set ::env(PATH) $saved
+    auto_reset
+    list $code $message
+} -match glob -result {1 {dsm: gnuplot is not on PATH*}}
+
+cleanupTests
