@@ -7,7 +7,7 @@ it, and where it stands today. The findings come from the design reviews of the
 readout's plan (R1 to R15 and three minor notes N1 to N3 from the first, S1 and S2 from
 the second, C1 to C5 from the review of the integrator change) and from what the work
 itself turned up (T1 to T4 and T7 from the device tables, T5 and T6 from the modulator
-equations). The design they lead to is the one that the design description gives.
+equations, T8 to T10 from the behavioural loop). The design they lead to is the one that the design description gives.
 This table tracks what the project has done about each finding.
 
 Severity follows the reviews' own words. A finding is *blocking* when it alone keeps a
@@ -60,6 +60,16 @@ Run I
    ``make test`` on commit 0460b69: 114 tests, with the inputs read from tests/cases and
    the simulator-mode tests tables-5.0 to tables-5.4.
 
+Run J
+   ``./dipsit dsm`` and ``make plots`` (``./dipsit dsm --mismatch``, ``--levels`` and
+   ``--choices``, each with ``--plot doc/figures``) on commit c77f865: the behavioural
+   loop's floor and sweeps over seeds 1 to 20 (Study of the reference paper's loop,
+   section The behavioural loop).
+
+Run K
+   ``make test`` on commit c77f865: 150 tests, 23 of them in tests/dsm.test and 13 in
+   tests/spectrum.test.
+
 Probe S2
    ``tclsh doc/probes/s2_leak.tcl``: a behavioural n = 2 loop at c = 0.5 (the reviews'
    example; the own m of doc/study.md has c = 0.375) with a leaky integrator, and the
@@ -90,8 +100,9 @@ Findings
        chosen m at -6 dBFS, median of 20 seeds.
      - Answered in the equations: ntf-3.1 refuses sum(m) = -0.8 without an input
        ratio, and the own m (-1.625, 0.625) has STF(1) = 1 with its poles at radius
-       0.612372 (run G). Open: its SQNR at -6 dBFS needs the behavioural loop
-       (issue 5).
+       0.612372 (run G). Its SQNR at -6 dBFS in the behavioural loop is a median of
+       97.8 dB over 20 seeds, 5th percentile 89.6 dB (run J), over the 95 dB of this
+       finding's test and under the tool's floor of 100 dB (T8, miss 12).
    * - R2
      - a0 on the B3 ratio moves an NTF zero to z = a3. At a0 = 0.5 on every branch the
        loop shapes to first order only (SQNR 65.1 dB).
@@ -102,8 +113,9 @@ Findings
      - Answered in the equations: ntf-1.1 holds the numerator, ``dipsit ntf`` prints
        that the paper's form holds only at a3 = 1, and the sweep puts the second zero
        at z = a3 with 3 dB more in-band noise at a3 = 1 - 0.00953 and 1 + 0.00944
-       (run G). Open: the SQNR of the sweep and a0 per capacitor in the behavioural
-       loop (issue 5).
+       (run G). In the behavioural loop a3 = 0.98 and 1.02 cost 5.1 and 8.6 dB of
+       median SQNR and a3 = 0.9 costs 18.2 dB (run J, dsm-4.2). a0 is set per
+       capacitor by eq. (9), held by dsm-2.0 and dsm-2.1.
    * - R3
      - One vcm cannot bias the NMOS input pair and a PMOS CMFB pair at ss, -40 C,
        1.14 V (pair needs 0.59 V or more, P5/P6 0.41 V or less).
@@ -147,7 +159,12 @@ Findings
      - Bit delays in the block's own flip-flops, one capacitor per B2 tap; B3's sets
        interleaved; dsm.tcl gives each set its own error.
      - Behavioural fold at 0.1 % against the hand figure, within 3 dB.
-     - Open: not built (issue 5).
+     - Answered in the loop. dsm.tcl gives each capacitor its own error, one
+       capacitor to each B2 tap and one sample of v to both taps of a B3 set. The
+       paper's scheme with its two m2 sets 0.1 % apart reads 85.65 dB against 84.72 dB
+       by hand (dsm-3.0); this finding's 74.4 dB is not reproduced (T9, miss 13). In the
+       own scheme 1 % between the B3 sets reads 97.5 dB (dsm-3.2), and a sigma of 0.1 %
+       on every capacitor 97.4 dB (run J).
    * - R8
      - The SNDR budget summed to 83.0 dB, and one record scatters by 2.7 dB; one of five
        corners reads under 80 dB in 24 % of cases.
@@ -155,7 +172,11 @@ Findings
      - Budget written as a sum, a design mean of 88 dB or more, the floor judged by the
        median of 20 seeds.
      - spectrum.tcl on shaped noise of known power; ``dipsit dsm --seeds 20``.
-     - Open: not built (issue 5).
+     - Answered for the estimator. spectrum-2.0 and spectrum-2.1 hold the median of 20
+       records against hand figures (2.1 is miss 11), and spectrum-2.2 holds the mean
+       noise of 50 records within -0.18 dB (white) and -0.30 dB (shaped). At the own m
+       one record scatters by 4.1 dB (run J), more than the 2.7 dB of white noise, as
+       the noise sits in bins 7 and 8. Open: the budget as a sum (issue 12).
    * - R9
      - trnoise cannot be seeded in ngspice 45, so a gate record would change at every
        CI run.
@@ -380,6 +401,36 @@ Findings
        error, or missing, fails).
      - Answered (run I). The figures come from one deck run in two folders whose
        .spiceinit differ only in the mode (doc/tables.md, section The sweep).
+   * - T8
+     - The ideal loop with the own m reads a median SQNR of 97.8 dB at -6 dBFS over
+       20 seeds, under the floor of 100 dB. The 1-bit quantizer acts as a gain of
+       0.619, which the equations take as 1, and the method reads noise that rises as
+       f^4 2.62 dB high, as it scales four bins to seven.
+     - serious
+     - None in this issue. The hand figure of 99.5 dB accounts for the shortfall. c =
+       0.125 reaches 101.0 dB, and the closure chooses c with the swing and noise gain
+       (issue 12). The quantisation line of the budget is -103 dBFS, a SQNR of 97 dB.
+     - dsm-4.0 (miss 12), dsm-4.1 (the floor against the hand figure, within 3 dB);
+       ``./dipsit dsm --choices`` (run J).
+     - Open (miss 12).
+   * - T9
+     - Design review R7's 74.4 dB for a set mismatch of 0.1 % is not reproduced. The
+       loop with the paper's alternating m2 sets reads 85.65 dB and the hand formula
+       84.72 dB.
+     - minor
+     - None. R7 names neither the branch, the m nor how the set difference is counted.
+       The own scheme has no alternating set on the loop's unshaped noise.
+     - dsm-3.0 (the hand figure), dsm-3.1 (R7's figure, miss 13).
+     - Open (miss 13).
+   * - T10
+     - A median of 20 records scatters by about 0.8 dB for white noise and about 1 dB
+       for shaped noise, so a bound of 0.5 dB on it is passed or missed by the seeds.
+       White noise lands 0.49 dB off and shaped noise 0.52 dB.
+     - minor
+     - The bound stays. spectrum-2.2 adds the mean noise of 50 records, which scatters
+       by 0.4 to 0.5 dB and is held within 1.5 dB, enough to catch a factor of 2.
+     - spectrum-2.0, spectrum-2.1 (miss 11), spectrum-2.2.
+     - Open (miss 11).
 
 Misses
 ------
@@ -387,11 +438,13 @@ Misses
 These are cases of the project's own tests, probes and faults that fail or that the
 design survives. They are listed here and do not fail CI.
 
-1. Every test of tests/\*.test passes (run I); no test case is a miss yet.
-2. Probe S2 has no tests of its own. Its SNDR arithmetic is not compared with a hand
-   calculation, and its ideal-loop median of 94.1 dB lies under the floor of 100 dB
-   that the behavioural loop is to reach for the own m. Its figures show the trend of case S2 only; spectrum.tcl and
-   dsm.tcl (issue 5) replace it with tested code.
+1. Three tests hold a listed miss and pass while the miss stands: spectrum-2.1,
+   dsm-3.1 and dsm-4.0 (misses 11 to 13). Every other test passes (run K).
+2. Probe S2 has no tests of its own, and its SNDR arithmetic is not compared with a
+   hand calculation. Its figures show the trend of case S2 only. The tested loop gives
+   the case at the own m: a leak of 1.03e-3 reads 77.0 dB against 77.9 dB by hand
+   (dsm-4.3), and the ideal loop 97.8 dB (run J) where the probe read 94.1 dB at
+   c = 0.5.
 3. Fault pair_w_quartered_gain survives (R12). With xm1 and xm2 at 5 um, row 1 reads
    56.215 dB at worst (tt, 125 C, sample 7, run C), 4.0 dB under the unfaulted
    60.24 dB. It stays in signoff/pending with that figure.
@@ -418,3 +471,13 @@ design survives. They are listed here and do not fail CI.
     against 504.1 MHz in the AC run, 3.4 % high (run F). The kit changes the pfet's
     bin at 0.5 um, so the curve in ln L is not smooth there. The test expects this one
     miss and fails on any other.
+11. Test spectrum-2.1 holds the median SNR of 20 records of a sine in noise shaped by
+    (1 - z^-1)^2 within 0.5 dB of the hand figure. It reads 131.44 dB against 130.92 dB,
+    0.52 dB off (T10). The test expects this miss and fails if the median comes within
+    0.5 dB.
+12. Test dsm-4.0 asks a median SQNR of 100 dB or more from the ideal loop with the own m
+    at -6 dBFS. It reads 97.8 dB, 5th percentile 89.6 dB (T8). The test expects the
+    miss and fails once the floor is met.
+13. Test dsm-3.1 holds the fold of the paper's alternating m2 sets, 0.1 % apart, within
+    3 dB of design review R7's 74.4 dB. It reads 85.65 dB (T9). The test expects the
+    miss and fails if the figure comes within 3 dB.

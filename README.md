@@ -13,7 +13,8 @@ reference paper's equations as code, and draws the layout in Magic.
 | device tables at tt, ss, ff, sf and fs | nfet_01v8_lvt and pfet_01v8_lvt at three temperatures and three VSB, a switch table and the xhigh_po sheet resistance, in tables/; `dipsit lookup` reads them (doc/tables.md) |
 | kit limits | every size is refused outside the kit's model bins, in the tables, the sizes check and the netlist check |
 | modulator equations | `dipsit ntf` derives D, NTF and STF of the paper's loop for orders 2 and 3 beside the paper's equations, finds the poles and picks the own m (doc/study.md) |
-| behavioural loop, closure, modulator, PTAT | not built yet: signoff/pending lists each |
+| behavioural loop and SNDR method | `dipsit dsm` runs the loop capacitor by capacitor with each capacitor's mismatch and measures SQNR by the method of row 4; it sweeps mismatch, the B3 ratio, the input level and c (doc/study.md) |
+| closure, modulator, PTAT | not built yet: signoff/pending lists each |
 
 signoff/pending is the one list of what is unmet or not built.
 
@@ -33,6 +34,7 @@ signoff/pending is the one list of what is unmet or not built.
 | `make check-netlists` | refuses every FET of cells/*.spice whose size lies outside the kit's bins |
 | `make tables` | sweeps the five corners side by side in ngspice and writes tables/CORNER.tcl |
 | `make check-generated` | rebuilds the tables in build/check and compares them with tables/ |
+| `make plots` | the study's plots of the behavioural loop in doc/figures, by gnuplot; CI does not run it |
 | `make views` | build/layout/*.gds from the committed netlists and sizes files |
 | `make signoff` | `signoff run signoff/dipsit.toml` |
 | `make clean` | removes build/ |
@@ -49,7 +51,8 @@ The guard-ring query and the trnoise score run are not built yet, so `make query
   sign-off. Its last line is the verdict, and only a last line `SIGNOFF PASS` is signed
   off. `SIGNOFF OPEN` means that all that failed is on signoff/pending.
 - The kit sky130A under $PDK_ROOT; ngspice, Magic and netgen on PATH; tclsh 8.6 with
-  tcllib (Debian packages tcl and tcllib).
+  tcllib (Debian packages tcl and tcllib). `make plots` also needs gnuplot (Debian
+  package gnuplot-nox).
 - .ci/run installs the Debian packages, runs `make test`, `make views`, `signoff run
   signoff/dipsit.toml`, and prints signoff/pending with the verdict line.
 
@@ -60,8 +63,8 @@ The guard-ring query and the trnoise score run are not built yet, so `make query
   budget, and what is not built yet. Start here.
 - doc/datasheet.md: ports and figures of each signed-off cell, with the runs that made them.
 - doc/tables.md: the device tables, how to look them up, their grid and accuracy.
-- doc/study.md: the reference paper's loop as derived here, the poles of its m, the own m
-  and the B3 ratio.
+- doc/study.md: the reference paper's loop as derived here, the poles of its m, the own m,
+  the B3 ratio, and the behavioural loop with its floor and sweeps.
 - doc/design_review.rst: each design-review finding with its failing case, severity, fix,
   the test or run that answers it and its status, and the list of misses.
 - design/ota.report.md: the first-cut hand sizing of dipsit_ota, with its numbers, its

@@ -87,6 +87,11 @@ count as DC and are left out. kT/C and OTA noise are on, from seeded sources.
 Only four bins carry the noise, and shaped noise lies mostly in bins 7 and 8, so one
 record scatters by about 2.7 dB (design review, R8). The design therefore aims at a
 mean of 88 dB or more at the worst corner, three of those scatters above the limit.
+Scaling four bins to seven also reads noise that rises as f^4 about 2.6 dB high, and the
+median of many records lies about 1 dB above their mean (Study of the reference paper's
+loop, section The floor). tcl/dipsit/spectrum.tcl measures the behavioural loop by this
+method and refuses a record that is not 4096 finite points or whose largest in-band bin
+is not the input bin.
 
 ## The loop
 
@@ -128,6 +133,14 @@ unit capacitors on the summing node.
 As an example, with c = 0.375 and b = b1 = a3 = 1 the poles lie at 0.1875 +- 0.583j,
 the NTF is -76.44 dB at the band edge, and white quantisation noise keeps -107.52 dB of
 its power in the band (study, run G).
+
+The behavioural loop runs these branches clock by clock with a 1-bit comparator. At
+-6 dBFS the own m reads a median SQNR of 97.8 dB over 20 seeds, 5th percentile
+89.6 dB, with the integrator swinging to 5.49 references and stepping by up to 3.21 at
+b = 1 (study, section The floor, run J). The comparator then acts as a gain of about 0.62
+rather than 1, which costs 4.2 dB against the equations. The median is under the tool's
+floor of 100 dB and over the 97 dB of the budget's quantisation line. c = 0.125 reaches
+101.0 dB, and the closure weighs that against its larger B2 capacitors.
 
 ### Ratios b1, b and a3
 
@@ -227,7 +240,11 @@ loop. Sampling is bottom-plate, with early phases.
 All capacitors are sky130_fd_pr__cap_mim_m3_1 units of one size, with ratios set by unit
 counts. B3 samples v once and uses that sample for both of its taps, plus after one clock
 and minus after two, so its own kT/C noise is first-order shaped. Its capacitors are
-interleaved with Ci in a common centroid.
+interleaved with Ci in a common centroid. The same holds for a difference between its two
+sets, so the loop keeps 97.5 dB with the sets 1 % apart, and 97.4 dB with a sigma of
+0.1 % on every capacitor. Had B2's m2 tap alternating sets, as in the paper's
+section III, 0.1 % between them would fold the bit's noise from fs/2 and cost about
+12 dB (study, section Alternating sets in the paper's scheme).
 
 The phases follow the paper's section III. P1 and P2 are the non-overlapping sampling
 and evaluation clocks, and PS1_1 with PS2_1 and PS1_2 with PS2_2 form the odd and even
@@ -275,9 +292,10 @@ and nothing a later step makes flows back into an earlier one.
    is refused outside the kit's model bins, compared as whole counts of 5 nm.
 2. Modulator equations. `dipsit ntf` derives D, NTF and STF, finds the poles and picks
    the own m (study).
-3. Behavioural loop. The loop's difference equations with a 1-bit quantizer and clipping
-   at the OTA's swing give the SQNR, the integrator swing and the largest step per
-   clock, and the SQNR against capacitor mismatch. Not built yet.
+3. Behavioural loop. `dipsit dsm` runs the loop's difference equations capacitor by
+   capacitor with a 1-bit quantizer and clipping at the OTA's swing. It gives the SQNR,
+   the integrator swing and the largest step per clock, and sweeps the SQNR against
+   capacitor mismatch, the B3 ratio, the input level and c (study).
 4. Closure. One table at each of the fifteen corner points holds the full scale, the
    ratios, the capacitors and their area, the feedback factor, gm and current for row 2,
    thermal and flicker noise, the finite-gain error, the SNDR by budget, and which of
@@ -367,7 +385,7 @@ at one extreme against transistors at the other.
 
 ## What is not built yet
 
-The behavioural loop, the closure table, the OTA sized from the tables, the settling
+The closure table, the OTA sized from the tables, the settling
 model and bench, the noise referral, the comparator, the flip-flops, the phase bench,
 the modulator block and its layout, the guard-ring query and the PTAT front end with
 its trim. signoff/pending names each with its reason.

@@ -4,8 +4,9 @@ The modulator follows the single-op-amp structure of "An Improved Architecture f
 Multiple-Order Single-Bit Quantizer Based Over-Sampled Delta-Sigma Modulators"
 (section II). This study writes that loop out as code, tests the paper's claims
 against it, and picks the feedback weights m that the modulator will use.
-`./dipsit ntf --order 2` and `./dipsit ntf --order 3` print everything below; the
-figures come from run G at the end.
+`./dipsit ntf --order 2` and `./dipsit ntf --order 3` print the equations' figures,
+which come from run G at the end. `./dipsit dsm` runs the behavioural loop, whose
+figures come from run J.
 
 ## The loop
 
@@ -95,7 +96,8 @@ peaking at 2.7446 at 252.5 kHz.
 This is the equations' choice only. The B2 capacitors add up to (3 - 2c) Cu, so a larger
 c puts less capacitance on the summing node. The closure table (design description,
 section How the tool sizes the readout) weighs that noise gain against the swing and the SQNR at -6 dBFS of the behavioural
-loop, and may move c. Neither the behavioural loop nor the closure exists yet.
+loop, and may move c. The section The floor below gives the loop's SQNR for each c; the
+closure does not exist yet.
 
 ## Own m for order 3
 
@@ -141,6 +143,165 @@ than the 0.1 % capacitor mismatch that design review R7 works with, so the third
 loop of this structure keeps its shaping only with capacitors matched far better than
 that.
 
+## The behavioural loop
+
+The equations above treat the quantizer as a gain of 1 plus white noise. The
+behavioural loop in tcl/dipsit/dsm.tcl runs the circuit's branches clock by clock
+instead, with a 1-bit comparator, and measures the bit stream with the method of row 4
+(design description, section How SNDR is measured). Each capacitor has a ratio of its
+own over Ci, a0 = a0s (1 + p1)/(1 + p2) as the paper's eq. (9) gives it, so a mismatch
+draw gives every capacitor its own p:
+
+| Branch | Capacitors in the loop of order 2 | Used |
+|---|---|---|
+| B1 | input_0, input_1 | on alternate clocks, as the input is held for two clocks |
+| B2 | dac_1, dac_2 | every clock, one a tap, fed by the delayed bits |
+| B3 | shaping_0, shaping_1 | on alternate clocks, each sample of v giving both taps |
+| Integrator | integrating (Ci) | every clock |
+
+A run is 96 clocks of warm-up and then the 4096 clocks of the record, with the input
+sine in bin 5. The seed draws the capacitor errors, the sine's start phase and the
+comparator's input noise of 1e-3 of the reference. The comparator noise is shaped like
+the quantisation error and only keeps the seeds from repeating one another. Every figure
+below is over seeds 1 to 20, as the median and the 5th percentile by nearest rank
+(the least of the 20). The integrator output v is in units of the reference at b = 1.
+In the circuit it scales with b, so with b = 1/8 the swing of 5.49 below is 0.69 of the
+reference. The OTA's swing can be set as a clip on v.
+
+### The floor
+
+The ideal loop with the own m at -6 dBFS (`./dipsit dsm`, run J):
+
+| Median | 5th percentile | Greatest | Spread | Swing | Largest step | Quantizer gain |
+|---|---|---|---|---|---|---|
+| 97.8 dB | 89.6 dB | 104.0 dB | 4.1 dB | 5.49 | 3.21 | 0.619 |
+
+The median misses the floor of 100 dB that the tool is meant to reach (design review,
+miss 12). The shortfall is worked out by hand, step by step, from the study's in-band
+share of white noise (test dsm-4.1):
+
+| Step | Figure |
+|---|---|
+| Quantizer gain 1, noise power (1 - A^2/2) / mean of abs(NTF)^2 = 0.2125, in-band share -107.52 dB | 105.2 dB |
+| The loop's quantizer gain of 0.619, which makes the in-band NTF 1/0.619 larger | 101.1 dB |
+| The method scales bins 2, 3, 7 and 8 to seven bins, which reads noise rising as f^4 2.62 dB high | 98.5 dB |
+| The median of the estimate lies 1.08 dB above its mean | 99.5 dB |
+
+The loop reads 97.8 dB against the hand figure of 99.5 dB. One record scatters by
+4.1 dB here, more than the 2.7 dB that design review R8 found for white noise, because
+the shaped noise sits mostly in bins 7 and 8.
+
+The gain of the 1-bit quantizer is what the equations leave out. At the own m the
+integrator swings to 5.5 references, so the comparator sees a large v and acts as a gain
+of about 0.6. Each c of the own m's table, stepped in eighths (`./dipsit dsm --choices`,
+run J):
+
+| c | Median | 5th percentile | Swing | Largest step | Quantizer gain |
+|---|---|---|---|---|---|
+| 0.125 | 101.0 dB | 93.9 dB | 4.33 | 3.12 | 0.630 |
+| 0.25 | 97.2 dB | 91.8 dB | 4.36 | 3.00 | 0.630 |
+| **0.375** | **97.8 dB** | **89.6 dB** | **5.49** | **3.21** | **0.619** |
+| 0.5 | 94.6 dB | 88.1 dB | 7.30 | 3.73 | 0.568 |
+| 0.625 | 89.8 dB | 82.5 dB | 13.62 | 4.46 | 0.434 |
+| 0.75 | 83.6 dB | 72.8 dB | 22.03 | 5.41 | 0.292 |
+| 0.875 | 69.6 dB | 57.9 dB | 53.96 | 8.59 | 0.122 |
+
+![SQNR of each c](figures/dsm_choices.png)
+
+Only c = 0.125 reaches the floor with these seeds, and a median of 20 records moves by
+about 1 dB from one set of seeds to the next. The closure will choose c with the swing
+and the noise gain beside these figures, since the B2 capacitors add up to (3 - 2c) Cu on
+the summing node.
+
+### Capacitor mismatch
+
+Every capacitor takes its own error of the given sigma (`./dipsit dsm --mismatch`,
+run J):
+
+| Sigma | Median | 5th percentile | Swing | Largest step |
+|---|---|---|---|---|
+| 0 | 97.8 dB | 89.6 dB | 5.49 | 3.21 |
+| 0.1 % | 97.4 dB | 87.9 dB | 6.45 | 3.33 |
+| 0.2 % | 95.9 dB | 90.1 dB | 6.21 | 3.30 |
+| 0.5 % | 94.4 dB | 89.7 dB | 6.78 | 3.37 |
+| 1 % | 95.0 dB | 79.8 dB | 6.46 | 3.38 |
+| 2 % | 92.2 dB | 77.7 dB | 9.91 | 4.22 |
+
+![SQNR against capacitor mismatch](figures/dsm_mismatch.png)
+
+The loop tolerates mismatch because no capacitor that alternates carries the noise of
+the loop unshaped. The input sets alternate, but the input has nothing near fs/2 to
+fold. Each B3 set adds a sample of v and takes the same charge away one clock later, so
+a difference between the sets reaches the integrator through (1 - z^-1) and is
+first-order shaped. A 1 % difference between the two B3 sets reads 97.5 dB (test
+dsm-3.2).
+
+### Alternating sets in the paper's scheme
+
+The paper makes every second delay with two alternating sets (section III), including
+the bit of B2's tap m2. A difference D between those two sets multiplies the bit by
+(D/2)(-1)^n, which moves its noise near fs/2 into the band unshaped. The bit is +-1, so
+the quantisation noise has the power (1 - A^2/2) / mean of abs(NTF)^2, and the folded
+power is
+
+e = (D/2)^2 m2^2 abs(NTF(-1))^2 (1 - A^2/2) / (mean of abs(NTF)^2 OSR).
+
+With D = 0.1 %, m2 = 0.625, NTF(-1) = 4/1.75 and a mean of 4.114, that gives 84.7 dB at
+-6 dBFS. The loop with the paper's scheme reads a median of 85.65 dB (test dsm-3.0), and
+65.7 dB at D = 1 % (test dsm-3.2), 20 dB lower as the formula has it. Design review R7
+quotes 74.4 dB for 0.1 %. We do not reproduce it, as the review does not say which branch
+alternates, at which m, or how the set difference is counted (design review, miss 13).
+
+### The B3 ratio
+
+The loop at a3 other than 1, no mismatch (`./dipsit dsm --mismatch`, run J), beside the
+in-band noise of the equations from the section The B3 ratio above:
+
+| a3 | Median | 5th percentile | In-band noise of the equations |
+|---|---|---|---|
+| 0.98 | 92.7 dB | 85.0 dB | -100.19 dB |
+| 0.99 | 94.9 dB | 87.0 dB | -104.30 dB |
+| 0.995 | 94.6 dB | 90.1 dB | |
+| 1 | 97.8 dB | 89.6 dB | -107.52 dB |
+| 1.005 | 97.1 dB | 89.3 dB | |
+| 1.01 | 94.3 dB | 88.7 dB | -104.26 dB |
+| 1.02 | 89.2 dB | 85.0 dB | -100.15 dB |
+
+![SQNR against the B3 ratio](figures/dsm_b3.png)
+
+The equations put 7.3 dB more noise in band at a3 = 0.98 and 1.02. The loop loses 5.1
+and 8.6 dB, which agrees within the scatter of a median of 20. At a3 = 0.9 the loop
+loses 18.2 dB (test dsm-4.2).
+
+### Input level
+
+The ideal loop against the input level (`./dipsit dsm --levels`, run J):
+
+| Level | Median | 5th percentile | Swing | Quantizer gain |
+|---|---|---|---|---|
+| -40 dBFS | 67.3 dB | 64.4 dB | 3.32 | 0.811 |
+| -30 dBFS | 77.6 dB | 72.6 dB | 3.44 | 0.797 |
+| -20 dBFS | 88.7 dB | 83.9 dB | 3.77 | 0.773 |
+| -15 dBFS | 92.6 dB | 87.6 dB | 4.67 | 0.766 |
+| -10 dBFS | 95.1 dB | 89.9 dB | 4.33 | 0.713 |
+| -6 dBFS | 97.8 dB | 89.6 dB | 5.49 | 0.619 |
+| -3 dBFS | 92.0 dB | 87.0 dB | 8.25 | 0.434 |
+| -1 dBFS | 86.9 dB | 78.3 dB | 23.45 | 0.281 |
+| 0 dBFS | 61.6 dB | 57.9 dB | 130.63 | 0.025 |
+
+![SQNR against input level](figures/dsm_levels.png)
+
+The SQNR rises by 10 dB a decade of level up to -10 dBFS and peaks at -6 dBFS, where row
+4 measures. Above that the quantizer's gain falls, the swing grows and the loop
+overloads at full scale.
+
+### A leaky integrator
+
+With a leak e in the integrator's memory the NTF numerator becomes
+1 - (2 - e) z^-1 + z^-2, flat at e/k in the band for a quantizer gain k. The second
+review's case S2, e = 1.03e-3, reads 77.0 dB at the own m against 77.9 dB by that
+formula (test dsm-4.3). The closure carries the leak of each corner point.
+
 ## How the figures are checked
 
 Each kind of figure is held against a hand calculation or a second method in
@@ -155,16 +316,18 @@ tests/ntf.test:
 | in-band noise and band edge | pi^4/(5 OSR^5), pi^6/(7 OSR^7 D(1)^2) and (2 sin(pi/(2 OSR)))^2 | ntf-4.3 |
 | B3 tolerance | the in-band integrals w^2 (d^2 + w^2) and w^2 (d -+ w^2)^2 | ntf-4.4 |
 | STF(1), the zero at a3 | -b1/sum(m), z = a3 | ntf-3.2, ntf-3.4 |
+| signal bins | (A N)^2 (1/16 + 2/64) for a coherent sine under the periodic Hann window | spectrum-1.1 |
+| SNR of a sine in white noise | A^2 N / (28 sigma^2), and the median of the estimate | spectrum-2.0, spectrum-2.2 |
+| SNR of a sine in shaped noise | the Hann window's moments on a density rising as f^4 | spectrum-2.1, spectrum-2.2 |
+| the loop's first clocks and every clock of a record | v by hand, and the branches of eqs. (1), (2) and (4) | dsm-1.0, dsm-1.1 |
+| a0 per capacitor | B3 sets 1 % large against a3 = 1.01, Ci 1 % large against every ratio over 1.01 | dsm-2.0, dsm-2.1 |
+| the fold of alternating sets | the formula of the section Alternating sets in the paper's scheme | dsm-3.0 |
+| the floor, the leak | the steps of the section The floor, and e/k in band | dsm-4.1, dsm-4.3 |
 
+The tests of the spectrum and of the loop are in tests/spectrum.test and tests/dsm.test.
 The tool computes every root twice, by the companion matrix and by Durand-Kerner, and
 stops with an error if the two differ by more than 1e-6. A pole counts as inside when
 its radius is under 1 - 1e-9, since a pole on the circle may come out a hair under 1.
-
-## Not done here
-
-The SQNR at -6 dBFS of each m, the capacitor mismatch of each branch (a0 per capacitor)
-and the choice of c by the closure need the behavioural loop (design description, section
-How the tool sizes the readout), which is not built yet. Design review R1 asks for that SQNR.
 
 ## Runs
 
@@ -175,3 +338,8 @@ Run G
 Run H
 : `make test-tool` on commit 82eb8d9: 104 passed, 0 failed, 33 of them in tests/ntf.test
   and 9 in tests/poly.test.
+
+Run J
+: `./dipsit dsm` and `make plots` (`./dipsit dsm --mismatch`, `--levels` and
+  `--choices`, each with `--plot doc/figures`) on commit c77f865. The plots in
+  doc/figures come from this run, and each names its command in its title.
