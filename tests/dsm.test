@@ -34,16 +34,6 @@ namespace eval dsmtest {
         return $ideal
     }
 
-    # the exit status of dipsit dsm and what it printed
-    proc command {args} {
-        variable root
-        set code [catch {exec [info nameofexecutable] [file join $root dipsit] dsm {*}$args 2>@1} out options]
-        if {$code && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
-            set code [lindex [dict get $options -errorcode] 2]
-            regsub {\n?child process exited abnormally$} $out {} out
-        }
-        list $code $out
-    }
 }
 
 # The loop by hand
@@ -256,14 +246,14 @@ test dsm-6.0 {bad options fail with a message} -body {
 } -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test dsm-6.1 {the command: one point prints its figures, bad use exits 2} -body {
-    lassign [dsmtest::command --seeds 2] code out
+    lassign [cases::dipsit dsm --seeds 2] code out
     list $code [regexp {median +p5} $out] \
-        [lindex [dsmtest::command --order 4] 0] \
-        [lindex [dsmtest::command --mismatch --levels] 0] \
-        [lindex [dsmtest::command --plot build] 0] \
-        [lindex [dsmtest::command --mismatch --seeds 3] 0] \
-        [lindex [dsmtest::command --levels --level -6] 0] \
-        [lindex [dsmtest::command --seeds 0] 0]
+        [lindex [cases::dipsit dsm --order 4] 0] \
+        [lindex [cases::dipsit dsm --mismatch --levels] 0] \
+        [lindex [cases::dipsit dsm --plot build] 0] \
+        [lindex [cases::dipsit dsm --mismatch --seeds 3] 0] \
+        [lindex [cases::dipsit dsm --levels --level -6] 0] \
+        [lindex [cases::dipsit dsm --seeds 0] 0]
 } -result {0 1 2 2 2 2 2 2}
 
 test dsm-6.3 {a sweep gives each point its own row and the point's own figures} -body {

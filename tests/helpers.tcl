@@ -39,6 +39,17 @@ proc cases::edit {base case} {
                 {*}[lrange $b $first [expr {[llength $b] - 1 - $last}]]]
 }
 
+# the exit status of a dipsit step and what it printed
+proc cases::dipsit {step args} {
+    variable root
+    set code [catch {exec [info nameofexecutable] [file join $root dipsit] $step {*}$args 2>@1} out options]
+    if {$code && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+        set code [lindex [dict get $options -errorcode] 2]
+        regsub {\n?child process exited abnormally$} $out {} out
+    }
+    list $code $out
+}
+
 # Hand calculations that more than one test file holds a figure against
 
 namespace eval hand {}

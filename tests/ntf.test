@@ -2,9 +2,9 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 package require dipsit
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 namespace eval ntftest {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable pi [expr {acos(-1)}]
 
     proc near {a b tolerance} {
@@ -31,16 +31,6 @@ namespace eval ntftest {
         return ok
     }
 
-    # the exit status of dipsit ntf and what it printed
-    proc command {args} {
-        variable root
-        set code [catch {exec [info nameofexecutable] [file join $root dipsit] ntf {*}$args 2>@1} out options]
-        if {$code && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
-            set code [lindex [dict get $options -errorcode] 2]
-            regsub {\n?child process exited abnormally$} $out {} out
-        }
-        list $code $out
-    }
 }
 
 # Derivation
@@ -275,21 +265,21 @@ test ntf-5.4 {own refuses options of the other order} -body {
 
 test ntf-6.0 {dipsit ntf: the paper's claim and its verdict, the own m, exit 0} -body {
     lmap n {2 3} {
-        lassign [ntftest::command --order $n] code out
+        lassign [cases::dipsit ntf --order $n] code out
         list $code [regexp {claim      inside; verdict: false, the largest radius is 1.000000000} $out] \
             [regexp {The paper's form holds only at a3 = 1} $out] [regexp {B3 ratio a3 from 0.98 to 1.02} $out]
     }
 } -result {{0 1 1 1} {0 1 1 1}}
 
 test ntf-6.1 {dipsit ntf --m: exit 1 for the paper's m, 0 for the own m} -body {
-    list [lindex [ntftest::command --order 2 --m {-1 0}] 0] [lindex [ntftest::command --order 2 --m {-1.625 0.625}] 0]
+    list [lindex [cases::dipsit ntf --order 2 --m {-1 0}] 0] [lindex [cases::dipsit ntf --order 2 --m {-1.625 0.625}] 0]
 } -result {1 0}
 
 test ntf-6.2 {dipsit ntf: garbled or missing arguments fail with a message} -body {
-    lassign [ntftest::command --order 2 --m "\{-1 0"] code out
+    lassign [cases::dipsit ntf --order 2 --m "\{-1 0"] code out
     set garbled [list $code [string equal $out "dipsit ntf: error: m '\{-1 0' is not a list of 2 numbers"]]
     concat [list $garbled] [lmap words {{--m {-1 0}} {--order 2 --m {-1 0} --step 0.1} {--order 2 --a3 1} {--order 2 --m}} {
-        lassign [ntftest::command {*}$words] code out
+        lassign [cases::dipsit ntf {*}$words] code out
         list $code [lindex [split $out \n] 0]
     }]
 } -result {{2 1} {2 {dipsit ntf: error: option --order is missing}} {2 {dipsit ntf: error: --step chooses the own m and does not go with --m}} {2 {dipsit ntf: error: --a3 goes with --m}} {2 {dipsit ntf: error: options come in pairs: --order 2 --m}}}
