@@ -1,0 +1,214 @@
+# Settling model: hand cases, refusals, and the model against an ngspice step at every process corner
+package require tcltest 2.5
+namespace import ::tcltest::*
+package require dipsit
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+namespace eval settletest {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # a point of the model with the options that a case leaves out
+    proc phase {args} {
+        dipsit::settling::phase {*}[dict merge {-gm 100e-6 -slew 10e-6 -tail 15e-6 -beta 0.25 -load 5e-12
+            -step 1e-3 -pole Inf -feedthrough 0.2} $args]
+    }
+
+    # Hand: the error T after a step E0 with slope S0 of a loop with bandwidth WC and a
+    # second pole P2, the roots of s^2 + P2 s + P2 WC
+    proc two_pole {e0 s0 wc p2 t} {
+        set d [expr {$p2 * $p2 - 4 * $p2 * $wc}]
+        set r1 [expr {(-$p2 + sqrt($d)) / 2}]
+        set r2 [expr {(-$p2 - sqrt($d)) / 2}]
+        set a [expr {($s0 - $r2 * $e0) / ($r1 - $r2)}]
+        expr {$a * exp($r1 * $t) + ($e0 - $a) * exp($r2 * $t)}
+    }
+
+    # the ngspice step of the three cases at each process corner, run once
+    proc runs {} {
+        variable root
+        variable runs
+        if {![info exists runs]} {
+            set cases [dipsit::sizes::read_variable [cases::path settle_cases.tcl] cases "step cases"]
+            set jobs {}
+            dict for {corner point} [dipsit::spec::corners [file join $root signoff dipsit.limits.toml]] {
+                lappend jobs [file join $root build tests settle $corner] \
+                    [dipsit::settling::deck $root $point [dict values $cases] {16 16}]
+            }
+            set runs [list $cases [dipsit::spice::batch $jobs]]
+        }
+        return $runs
+    }
+
+    # Each comparison of the model with ngspice off by more than 20 %, as corner, case
+    # and quantity. A slew time of 0 on one side and not on the other is off.
+    proc misses {} {
+        lassign [runs] cases results
+        set off {}
+        foreach corner {tt ss ff sf fs} figures $results {
+            set ota [dipsit::settling::ota $figures]
+            set i 0
+            dict for {name case} $cases {
+                incr i
+                set model [dipsit::settling::model $ota $case]
+                set measured [dipsit::settling::measured $figures $i]
+                foreach quantity {slew_time error_pct} {
+                    set a [dict get $model $quantity]
+                    set b [dict get $measured $quantity]
+                    if {$a == 0 && $b == 0} {
+                        continue
+                    }
+                    if {$b == 0 || abs($a - $b) > 0.2 * $b} {
+                        lappend off [list $corner $name $quantity]
+                    }
+                }
+            }
+        }
+        return $off
+    }
+}
+
+# The network
+
+test settling-1.1 {feedback factor, effective load and feedthrough against the hand figures} -body {
+    set n [dipsit::settling::network -ci 4e-12 -cs 10e-12 -cload 2e-12]
+    list [format %.6f [dict get $n beta]] [format %.6f [expr {1e12 * [dict get $n load]}]] \
+        [format %.6f [dict get $n feedthrough]]
+} -result [list [format %.6f [expr {4 / 14.0}]] [format %.6f [expr {2 + 40 / 14.0}]] [format %.6f [expr {16 / 68.0}]]]
+
+test settling-1.2 {a negative capacitance fails} -body {
+    dipsit::settling::network -ci 4e-12 -cs -1e-12 -cload 2e-12
+} -returnCodes error -result {settling: capacitance cs -1e-12 lies outside 0 to Inf}
+
+test settling-1.3 {an integrating capacitor of 0 fails} -body {
+    dipsit::settling::network -ci 0 -cs 10e-12 -cload 2e-12
+} -returnCodes error -result {settling: the integrating capacitor must be more than 0}
+
+test settling-1.4 {a missing load fails} -body {
+    dipsit::settling::network -ci 4e-12 -cs 10e-12
+} -returnCodes error -result {settling: option -cload is missing}
+
+test settling-1.5 {an unknown option fails} -body {
+    dipsit::settling::network -ci 4e-12 -cs 10e-12 -cload 2e-12 -cp 1e-12
+} -returnCodes error -result {settling: unknown option -cp (it takes -ci, -cs, -cload)}
+
+# The phase by hand
+
+test settling-2.1 {a small step settles as one pole: 1.2 e^-1 at one time constant} -body {
+    set r [settletest::phase]
+    list [format %.1f [expr {1e9 * [dict get $r tau]}]] [dict get $r slew_time] \
+        [format %.3f [dict get $r error_pct]]
+} -result [list 200.0 0.0 [format %.3f [expr {120 * exp(-1)}]]]
+
+test settling-2.2 {with the second pole the error follows the two-pole response} -body {
+    set p2 [expr {2 * acos(-1) * 10e6}]
+    set r [settletest::phase -pole $p2]
+    list [dict get $r slew_time] [format %.4f [dict get $r error_pct]]
+} -result [list 0.0 [format %.4f [expr {1e5 * [settletest::two_pole 1.2e-3 0 5e6 [expr {2 * acos(-1) * 10e6}] 200e-9]}]]]
+
+test settling-2.3 {a hard clip slews 100 ns at 2 V/us, then settles 100 ns from 0.4 V} -body {
+    set r [settletest::phase -tail 1 -step 0.6 -feedthrough 0]
+    list [format %.2f [expr {1e9 * [dict get $r slew_time]}]] [format %.3f [expr {1e-6 * [dict get $r rate]}]] \
+        [format %.3f [dict get $r error_pct]]
+} -result [list 100.00 2.000 [format %.3f [expr {100 * 0.4 * exp(-0.5) / 0.6}]]]
+
+test settling-2.4 {a step 1 % past the slew threshold slews briefly, 1 % under it not at all} -body {
+    set threshold [dict get [settletest::phase] threshold]
+    set over [dict get [settletest::phase -step [expr {1.01 * $threshold}]] slew_time]
+    set under [dict get [settletest::phase -step [expr {0.99 * $threshold}]] slew_time]
+    list [expr {$over > 0 && $over < 5e-9}] $under
+} -result {1 0.0}
+
+test settling-2.5 {a step that slews past five windows gives an infinite slew time} -body {
+    set r [settletest::phase -slew 1e-9 -tail 1e-9 -step 0.5]
+    list [dict get $r slew_time] [expr {[dict get $r error_pct] > 99}]
+} -result {Inf 1}
+
+# Refusals
+
+test settling-3.1 {a feedback factor of 0 fails} -body {
+    settletest::phase -beta 0
+} -returnCodes error -result {settling: feedback factor must be more than 0}
+
+test settling-3.2 {a feedback factor above 1 fails} -body {
+    settletest::phase -beta 1.01
+} -returnCodes error -result {settling: feedback factor 1.01 lies outside 0 to 1}
+
+test settling-3.3 {a missing gm fails} -body {
+    dipsit::settling::phase -slew 10e-6 -tail 15e-6 -beta 0.25 -load 5e-12 -step 0.1 -pole Inf
+} -returnCodes error -result {settling: option -gm is missing}
+
+test settling-3.4 {a step that is no number fails} -body {
+    settletest::phase -step large
+} -returnCodes error -result {settling: step 'large' is not a number}
+
+test settling-3.5 {a load of NaN fails} -body {
+    settletest::phase -load NaN
+} -returnCodes error -result {settling: load 'NaN' is not a number}
+
+test settling-3.6 {a second pole of 0 fails} -body {
+    settletest::phase -pole 0
+} -returnCodes error -result {settling: second pole must be more than 0}
+
+# The network of the sizes file
+
+test settling-4.1 {the sizes file's network: 19.25 units beside Ci = 8, ratios 1/8, a3 = 1} -body {
+    dipsit::settling::design [file join $settletest::root design dsm.sizes.tcl]
+} -result {ci 8 cs 19.25 b1 0.125 b 0.125 a3 1.0 unit {16 16} full_scale 0.6}
+
+test settling-4.2 {a dac_2 off the ratio of the own m fails} -body {
+    dipsit::settling::design [cases::path dsm_sizes_dac2_off.tcl]
+} -returnCodes error -match glob -result {sizes file *: dac_1 and dac_2 are not in the ratio of the own m (-1.625, 0.625)}
+
+test settling-4.3 {a capacitor on the node at a clock neither even nor odd fails} -body {
+    dipsit::settling::design [cases::path dsm_sizes_on_third.tcl]
+} -returnCodes error -match glob -result {sizes file *: capacitor input_1 is on at 'third', not even or odd}
+
+test settling-4.4 {a missing B3 set fails} -body {
+    dipsit::settling::design [cases::path dsm_sizes_no_shaping_1.tcl]
+} -returnCodes error -match glob -result {sizes file *: no capacitor shaping_1}
+
+test settling-4.5 {dipsit settle with a missing sizes file exits 2} -body {
+    cases::dipsit settle --sizes [file join $settletest::root tests cases no_sizes.tcl]
+} -match glob -result {2 {dipsit settle: error: sizes file *no_sizes.tcl: missing or unreadable}}
+
+# The model against ngspice (second simulation)
+
+# Miss 14 of the design review: at tt the design step lies just past the slew threshold,
+# where the slew time hangs on the exact shape of the pair's steering.
+test settling-5.1 {slew time and error at 200 ns within 20 % of the ngspice step, but for the listed misses} -body {
+    settletest::misses
+} -result {{tt design slew_time}}
+
+test settling-5.2 {the cases: none slews in linear, slewing slews for most of the window at every corner} -body {
+    lassign [settletest::runs] cases results
+    set out {}
+    foreach figures $results {
+        set ota [dipsit::settling::ota $figures]
+        set linear [dict get [dipsit::settling::model $ota [dict get $cases linear]] slew_time]
+        set slewing [dict get [dipsit::settling::model $ota [dict get $cases slewing]] slew_time]
+        lappend out [expr {$linear == 0 && $slewing > 100e-9 && $slewing < 200e-9}]
+    }
+    return $out
+} -result {1 1 1 1 1}
+
+# The hand figure takes both currents at the balanced operating point. Steered, the
+# collapsed folding node gives the tail and the folding source other drain voltages, so
+# the probe reads 12 % to 21 % more; 30 % still catches a factor of 2.
+test settling-5.3 {the slew current within 30 % of the hand figure 2 I_fold - I_tail at every corner} -body {
+    lassign [settletest::runs] cases results
+    lmap figures $results {
+        dict with figures {
+            expr {abs($islew - (2 * $ifold - $itail)) < 0.3 * $islew}
+        }
+    }
+} -result {1 1 1 1 1}
+
+test settling-5.4 {a run that printed no gm fails} -body {
+    dipsit::settling::ota {cin 1e-13 itail 1e-5 ifold 1e-5 islew 1e-5 gfold 1e-4 cfold 1e-12 cout 1e-12 gmout 1e-4 cunit 5e-13}
+} -returnCodes error -result {settling: the run printed no gm}
+
+test settling-5.5 {a step case whose output did not move fails} -body {
+    dipsit::settling::measured {before1 0.1 window1 0.1 final1 0.1 slew1 0} 1
+} -returnCodes error -result {settling: step case 1 did not move the output}
+
+cleanupTests

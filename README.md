@@ -14,6 +14,7 @@ reference paper's equations as code, and draws the layout in Magic.
 | kit limits | every size is refused outside the kit's model bins, in the tables, the sizes check and the netlist check |
 | modulator equations | `dipsit ntf` derives D, NTF and STF of the paper's loop for orders 2 and 3 beside the paper's equations, finds the poles and picks the own m (doc/study.md) |
 | behavioural loop and SNDR method | `dipsit dsm` runs the loop capacitor by capacitor with each capacitor's mismatch and measures SQNR by the method of row 4; it sweeps mismatch, the B3 ratio, the input level and c (doc/study.md) |
+| settling model and worst corner | `dipsit settle` models the integrating phase of dipsit_ota in the modulator's capacitor network (design/dsm.sizes.tcl, a first cut by hand) at every corner point, beside an ngspice step on request, and picks the worst point by the sense of row 2's limit (doc/design.md) |
 | closure, modulator, PTAT | not built yet: signoff/pending lists each |
 
 signoff/pending is the one list of what is unmet or not built.

@@ -74,7 +74,10 @@ once at every corner point without mismatch.
 Watch the names sf and fs. For the lvt devices the kit's sf is fast N and slow P. At
 gm/ID 12 the pfet needs 0.92 V of VSG at sf and 0.23 V at fs (device tables, section
 Checks against a second simulation). The tool therefore picks a worst corner by the
-figure it measures, never by the corner's name.
+figure it measures, never by the corner's name. dipsit::worst::pick takes the sense of a
+row's limit: the least value is worst under a minimum, the greatest under a maximum, and
+the farthest from the centre in a window. For example, the weakest pfet_01v8_lvt at
+VGS 0.6 V is at sf, with 2.0 uA/um against 3.0 uA/um at ss.
 
 ### How SNDR is measured
 
@@ -184,6 +187,60 @@ divider from the outputs (with a matched follower on vcm), gain boosting raises 
 cascodes, and the whole OTA is chopped at fs/2, because its sinks and folding sources
 give about half of its in-band flicker noise. The closure table prints both ways with
 their current and area. Neither is built yet.
+
+## The capacitor network
+
+The modulator's capacitors are a first cut by hand in design/dsm.sizes.tcl, until the
+closure sets them. Every capacitor is a whole count of one unit, a 16 um square
+sky130_fd_pr__cap_mim_m3_1 of 0.52 pF at tt (0.46 pF at ff and 0.59 pF at ss with the
+corners' capacitor settings). Each half of the differential circuit holds:
+
+| Capacitor | Units | On the summing node while the OTA integrates |
+|---|---|---|
+| ci | 8 | it is the feedback capacitor |
+| input_0, input_1 | 1 each | one of the two, in turn |
+| dac_1, dac_2 | 1.625, 0.625 | both, every clock |
+| shaping_0, shaping_1 | 8 each | both, every clock, one adding and one taking away |
+
+So b1 = b = 1/8 and a3 = 1, and the B2 capacitors follow the own m in eighths of the
+unit. The full scale Vrefp - Vrefn is 0.6 V. In every clock 19.25 units sit on the
+summing node beside Ci, and 16 of them are B3. With the input pair's gate the feedback
+factor is 0.29 in every corner point. At b = 1/8 the behavioural loop steps by at most
+0.401 of the full scale, 0.240 V, over seeds 1 to 20 (run L of the design review).
+
+## Settling of the integrating phase
+
+A switched-capacitor integrator does not settle linearly. When the charge is dumped the
+OTA sees beta times the output's error at its input, and above a threshold it gives all
+the current it can and slews. `dipsit settle` models the phase in this way:
+
+1. The network gives the feedback factor beta = Ci / (Ci + Cs), the effective load
+   C_L + Ci Cs / (Ci + Cs) and the feedthrough. Cs is every capacitance on the summing
+   node but Ci, the pair's gate included, and C_L is 2 pF plus the OTA's own output
+   capacitance. The step first moves the output through Ci the wrong way, by 22 % of the
+   step in this network, so the error starts at the step plus that jump.
+2. The OTA's output current follows its input by a tanh of the pair, with the slope gm
+   to the output, clipped at the slew current. It reaches the output through the
+   folding node's pole.
+3. The error is integrated in 2000 Runge-Kutta steps over the 200 ns of row 2. The slew
+   time ends where the OTA's input falls to the slew current over gm.
+
+For the folded cascode the slew current is not the tail current. Fully steered, one
+side's folding node collapses and that side can pass only its folding current I_P, so
+the rest of the tail, I_tail - I_P, flows through the other side and takes that much
+from its cascode. The differential current is then 2 I_P - I_tail, 8.8 uA at tt by the
+operating point. A probe with the input overdriven by 0.4 V reads 10.2 uA, and the
+model takes the probe's value.
+
+The model's numbers for dipsit_ota come from one ngspice run a corner point: the
+operating point (gm, pair capacitance, currents), the overdriven probe (slew current)
+and three AC probes at 1 MHz (the folding node's and the output's admittance, and the
+transconductance to the output, which is 5 % under the pair's gm because the folding
+node's conductances take part of the signal). As an example, at ss and 125 C the OTA
+has 116 uS to its output, a second pole at 5.6 MHz and a time constant of 178 ns in
+this network, so the largest step is still 43.9 % off after 200 ns, where ngspice reads
+42.3 % (run L). Row 2 asks at most 0.1 %. The OTA as it stands is four to five times too
+slow for the network, which the closure and the OTA sizing are to settle.
 
 ## Cells
 
@@ -306,11 +363,13 @@ and nothing a later step makes flows back into an earlier one.
    fifteen points and keeps the largest. Every device's VDS is checked against its VDSsat at each point. The tool
    predicts gain (with the divider at that point's sheet resistance), GBW and input
    noise for rows 7 to 9. Not built yet.
-6. Settling. The model follows the integrating phase as built. The OTA slews at its tail
+6. Settling. The model follows the integrating phase as built. The OTA slews at its slew
    current into the effective load, then settles linearly with the feedback factor and
-   the second pole. Row 2's bench puts every capacitor that sits on the summing node
-   during integration on it, so the feedback factor is the smallest the modulator sees.
-   Not built yet.
+   the second pole (section Settling of the integrating phase). Every capacitor that
+   sits on the summing node during integration is on it, so the feedback factor is the
+   smallest the modulator sees. `dipsit settle` gives the slew time and the error at
+   200 ns at every corner point, and picks the worst by row 2's limit. Row 2's own bench
+   is not written yet.
 7. Noise. Each capacitor's kT/C at the corner's temperature is referred to the input
    along its own charge path. The OTA's white and flicker noise reach the input
    multiplied by sum(C_s) over the input capacitor, about 19. The result is one
@@ -385,7 +444,7 @@ at one extreme against transistors at the other.
 
 ## What is not built yet
 
-The closure table, the OTA sized from the tables, the settling
-model and bench, the noise referral, the comparator, the flip-flops, the phase bench,
+The closure table, the OTA sized from the tables, row 2's settling bench, the noise
+referral, the comparator, the flip-flops, the phase bench,
 the modulator block and its layout, the guard-ring query and the PTAT front end with
 its trim. signoff/pending names each with its reason.
