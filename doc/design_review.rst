@@ -7,7 +7,7 @@ it, and where it stands today. The findings come from the design reviews of the
 readout's plan (R1 to R15 and three minor notes N1 to N3 from the first, S1 and S2 from
 the second, C1 to C5 from the review of the integrator change) and from what the work
 itself turned up (T1 to T4 and T7 from the device tables, T5 and T6 from the modulator
-equations, T8 to T10 from the behavioural loop). The design they lead to is the one that the design description gives.
+equations, T8 to T10 from the behavioural loop, T11 from the settling model). The design they lead to is the one that the design description gives.
 This table tracks what the project has done about each finding.
 
 Severity follows the reviews' own words. A finding is *blocking* when it alone keeps a
@@ -69,6 +69,16 @@ Run J
 Run K
    ``make test`` on commit c77f865: 150 tests, 23 of them in tests/dsm.test and 13 in
    tests/spectrum.test.
+
+Run L
+   ``./dipsit settle --transient`` on commit 8eade0d: the settling model of dipsit_ota in
+   the capacitor network of design/dsm.sizes.tcl at the fifteen corner points of row 2,
+   beside the ngspice step of the same network (design description, section Settling of
+   the integrating phase).
+
+Run M
+   ``make test`` on commit 8eade0d: 197 tests, 26 of them in tests/settling.test and 21
+   in tests/worst.test.
 
 Probe S2
    ``tclsh doc/probes/s2_leak.tcl``: a behavioural n = 2 loop at c = 0.5 (the reviews'
@@ -135,7 +145,12 @@ Findings
        while integrating, from the sizes file, plus parasitics.
      - Row 2 bench prints its feedback factor; a test holds its capacitors equal to the
        sizes file's.
-     - Open: the settling bench is not written (issue 13).
+     - Answered in the model: ``dipsit settle`` puts every capacitor of
+       design/dsm.sizes.tcl that sits on the summing node in a clock (19.25 units
+       beside Ci = 8) and the pair's gate on it, and prints a feedback factor of 0.289
+       to 0.290 at all fifteen points (run L). settling-4.1 holds the network read from
+       the sizes file against its units. Open: row 2's bench and the switches'
+       parasitics, as no switch is sized yet (issue 13).
    * - R5
      - B3's kT/C referred through a branch with a zero at DC drops out of the budget,
        though it costs 11.6 pF per Ci for 80 dB at FS 0.6 V.
@@ -245,15 +260,20 @@ Findings
      - serious
      - worst.tcl picks worst and best by the measured figure and its sense.
      - Tests with unequal values in both orders for both senses; fault corner_swap.
-     - Seen in the tables: at gm/ID 12 the pfet needs 0.92 V at sf and 0.23 V at fs
-       (run E). Open: worst.tcl (issue 11).
+     - Answered: dipsit::worst::pick takes the sense of the row's limit. worst-1.1 to
+       worst-1.5 hold unequal and equal values in both orders under a min, a max and a
+       window, and worst-2.1 finds the weakest pfet_01v8_lvt at sf (2.01 uA/um at
+       VGS 0.6 V) rather than at ss (3.02 uA/um) in the tables (run M). With the fault
+       corner_swap seven of the tests fail.
    * - N1
      - The settling model was to be checked at every corner in one place and at tt in
        another.
      - minor
      - The settling model is checked at every corner.
      - Settling model against an ngspice step at every corner.
-     - Open: not built (issue 11).
+     - Answered: settling-5.1 holds the model against the ngspice step at each of the
+       five corners in three cases (run M), and run L compares the two at all fifteen
+       points. Its one miss is miss 14.
    * - N2
      - The SNDR record with k = 5 has no harmonic in the band, so row 4 sees noise
        only.
@@ -431,6 +451,19 @@ Findings
        by 0.4 to 0.5 dB and is held within 1.5 dB, enough to catch a factor of 2.
      - spectrum-2.0, spectrum-2.1 (miss 11), spectrum-2.2.
      - Open (miss 11).
+   * - T11
+     - The folded cascode does not slew at its tail current. Fully steered, one side's
+       folding node collapses and passes only that side's folding current, and the
+       rest of the tail flows through the other side's pair. At tt, 27 C the probe
+       reads 10.2 uA of slew current against a tail of 15.2 uA, so a model at the tail
+       current slews half as fast again as the OTA (run L).
+     - serious
+     - The model takes the slew current from an ngspice probe with the input
+       overdriven by 0.4 V. The hand figure is 2 I_P - I_tail, 8.8 uA at tt.
+     - settling-5.3 holds the probe within 30 % of the hand figure at the five corners
+       (12 % to 21 % apart, the hand figure taking the balanced currents);
+       settling-5.1 and run L.
+     - Answered (runs L, M).
 
 Misses
 ------
@@ -438,8 +471,9 @@ Misses
 These are cases of the project's own tests, probes and faults that fail or that the
 design survives. They are listed here and do not fail CI.
 
-1. Three tests hold a listed miss and pass while the miss stands: spectrum-2.1,
-   dsm-3.1 and dsm-4.0 (misses 11 to 13). Every other test passes (run K).
+1. Four tests hold a listed miss and pass while the miss stands: spectrum-2.1,
+   dsm-3.1, dsm-4.0 and settling-5.1 (misses 11 to 14). Every other test passes
+   (run M).
 2. Probe S2 has no tests of its own, and its SNDR arithmetic is not compared with a
    hand calculation. Its figures show the trend of case S2 only. The tested loop gives
    the case at the own m: a leak of 1.03e-3 reads 77.0 dB against 77.9 dB by hand
@@ -481,3 +515,13 @@ design survives. They are listed here and do not fail CI.
 13. Test dsm-3.1 holds the fold of the paper's alternating m2 sets, 0.1 % apart, within
     3 dB of design review R7's 74.4 dB. It reads 85.65 dB (T9). The test expects the
     miss and fails if the figure comes within 3 dB.
+14. Test settling-5.1 holds the settling model's slew time and error at 200 ns within
+    20 % of the ngspice step at the five corners in three cases. At tt the design case's
+    step lies 12 % over the slew threshold, and the model slews 27.1 ns where ngspice
+    slews 21.5 ns, 26 % long (run M). Its error, 32.2 % against 32.5 %, agrees. Run L
+    shows the same at the fifteen points: the error at 200 ns agrees within 4.6 %
+    everywhere, but the slew time misses 20 % at five points whose step lies 6 % to
+    23 % over the threshold (tt and ss at 27 C, ff at -40 C and 27 C, fs at 27 C; at ff
+    and 27 C the model slews 16.2 ns and ngspice not at all). Near the threshold the
+    slew time hangs on the exact shape of the pair's steering. The test expects this
+    one miss and fails on any other.
