@@ -70,15 +70,8 @@ proc dipsit::dsm::gauss {} {
     expr {sqrt(-2.0 * log(1.0 - rand())) * cos(2 * $pi * rand())}
 }
 
-proc dipsit::dsm::number {name value {low -Inf} {high Inf}} {
-    # NaN passes string is double but fails as an operand
-    if {![string is double -strict $value] || [catch {expr {$value + 0.0}}]} {
-        error "dsm: $name '$value' is not a number"
-    }
-    if {$value < $low || $value > $high} {
-        error "dsm: $name $value lies outside $low to $high"
-    }
-    return $value
+proc dipsit::dsm::number {args} {
+    dipsit::number dsm {*}$args
 }
 
 # the own m and b1 of an order as dipsit ntf chooses them, worked out once

@@ -24,14 +24,8 @@ namespace eval dipsit::settling {
     variable overdrive 0.2
 }
 
-proc dipsit::settling::number {name value {low -Inf} {high Inf}} {
-    if {![string is double -strict $value] || [catch {expr {$value + 0.0}}]} {
-        error "settling: $name '$value' is not a number"
-    }
-    if {$value < $low || $value > $high} {
-        error "settling: $name $value lies outside $low to $high"
-    }
-    return $value
+proc dipsit::settling::number {args} {
+    dipsit::number settling {*}$args
 }
 
 # options ARGS NAMES DEFAULTS: every name given once, or taken from DEFAULTS
@@ -410,7 +404,9 @@ proc dipsit::settling::corners {root sizes args} {
              [expr {[dict get $o -transient] ? "ns, %" : ""}]]]
     set figures [dict create]
     set errors {}
-    foreach {name point} $points ota $otas case $cases k [lsearch -all $otas *] {
+    set k -1
+    foreach {name point} $points ota $otas case $cases {
+        incr k
         set m [model $ota $case]
         set row [dict merge $ota $m]
         set text [format "  %-8s %7.1f %7.2f %7.2f %7.1f %6.3f %6.2f %7.3f %7.1f %7.1f %7.2f" $name \
