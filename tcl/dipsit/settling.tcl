@@ -398,9 +398,9 @@ proc dipsit::settling::corners {root sizes args} {
         [format "Largest step %.4f V: %.3f of the full scale %g V at b = %g, the greatest over seeds 1 to %d" \
              $step [dict get $loop step] [dict get $net full_scale] [dict get $net b] [dict get $o -count]] \
         "" \
-        [format "  %-8s %7s %7s %7s %7s %6s %6s %7s %7s %7s %7s %8s" point gm slew tail pole beta load \
-             threshold tau "slew" error [expr {[dict get $o -transient] ? "ngspice" : ""}]] \
-        [format "  %-8s %7s %7s %7s %7s %6s %6s %7s %7s %7s %7s %8s" "" uS uA uA MHz "" pF V ns ns % \
+        [format "  %-8s %7s %7s %7s %7s %6s %6s %6s %7s %7s %7s %7s %8s" point gm slew tail pole beta load \
+             jump threshold tau "slew" error [expr {[dict get $o -transient] ? "ngspice" : ""}]] \
+        [format "  %-8s %7s %7s %7s %7s %6s %6s %6s %7s %7s %7s %7s %8s" "" uS uA uA MHz "" pF % V ns ns % \
              [expr {[dict get $o -transient] ? "ns, %" : ""}]]]
     set figures [dict create]
     set errors {}
@@ -409,10 +409,11 @@ proc dipsit::settling::corners {root sizes args} {
         incr k
         set m [model $ota $case]
         set row [dict merge $ota $m]
-        set text [format "  %-8s %7.1f %7.2f %7.2f %7.1f %6.3f %6.2f %7.3f %7.1f %7.1f %7.2f" $name \
+        set text [format "  %-8s %7.1f %7.2f %7.2f %7.1f %6.3f %6.2f %6.1f %7.3f %7.1f %7.1f %7.2f" $name \
                       [expr {1e6 * [dict get $ota gm]}] [expr {1e6 * [dict get $ota slew]}] \
                       [expr {1e6 * [dict get $ota tail]}] [expr {[dict get $ota pole] / (2e6 * acos(-1))}] \
-                      [dict get $m beta] [expr {1e12 * [dict get $m load]}] [dict get $m threshold] \
+                      [dict get $m beta] [expr {1e12 * [dict get $m load]}] \
+                      [expr {100 * [dict get $m feedthrough]}] [dict get $m threshold] \
                       [expr {1e9 * [dict get $m tau]}] [expr {1e9 * [dict get $m slew_time]}] \
                       [dict get $m error_pct]]
         if {[dict get $o -transient]} {
@@ -427,7 +428,11 @@ proc dipsit::settling::corners {root sizes args} {
 
     set sense [dipsit::spec::sense [file join $root signoff dipsit.limits.toml] settling]
     set pick [dipsit::worst::pick $sense $errors]
-    lappend lines "" \
+    lappend lines \
+        "  gm is the OTA's transconductance to its output, slew its differential slew current and" \
+        "  pole the folding node's. jump is the output's first move through Ci against the step," \
+        "  threshold the largest step that does not slew, tau the linear time constant, and error" \
+        "  the error 200 ns into the phase in percent of the step." "" \
         [format "Worst point %s, error %.2f %%; best %s, %.2f %% (row 2 judges settle.error_pct by its %s limit)" \
              [dict get $pick worst] [dict get $pick worst_value] [dict get $pick best] \
              [dict get $pick best_value] $sense]
