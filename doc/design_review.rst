@@ -71,13 +71,13 @@ Run K
    tests/spectrum.test.
 
 Run L
-   ``./dipsit settle --transient`` on commit 8eade0d: the settling model of dipsit_ota in
+   ``./dipsit settle --transient`` on commit 098e9fa: the settling model of dipsit_ota in
    the capacitor network of design/dsm.sizes.tcl at the fifteen corner points of row 2,
    beside the ngspice step of the same network (design description, section Settling of
    the integrating phase).
 
 Run M
-   ``make test`` on commit 8eade0d: 197 tests, 26 of them in tests/settling.test and 21
+   ``make test`` on commit 098e9fa: 197 tests, 26 of them in tests/settling.test and 21
    in tests/worst.test.
 
 Probe S2

@@ -192,8 +192,9 @@ their current and area. Neither is built yet.
 
 The modulator's capacitors are a first cut by hand in design/dsm.sizes.tcl, until the
 closure sets them. Every capacitor is a whole count of one unit, a 16 um square
-sky130_fd_pr__cap_mim_m3_1 of 0.52 pF at tt (0.46 pF at ff and 0.59 pF at ss with the
-corners' capacitor settings). Each half of the differential circuit holds:
+sky130_fd_pr__cap_mim_m3_1 of 0.52 pF at tt, 0.46 pF at ff and 0.59 pF at ss with the
+corners' capacitor settings (run L of the design review). Each half of the differential
+circuit holds:
 
 | Capacitor | Units | On the summing node while the OTA integrates |
 |---|---|---|
@@ -205,8 +206,8 @@ corners' capacitor settings). Each half of the differential circuit holds:
 So b1 = b = 1/8 and a3 = 1, and the B2 capacitors follow the own m in eighths of the
 unit. The full scale Vrefp - Vrefn is 0.6 V. In every clock 19.25 units sit on the
 summing node beside Ci, and 16 of them are B3. With the input pair's gate the feedback
-factor is 0.29 in every corner point. At b = 1/8 the behavioural loop steps by at most
-0.401 of the full scale, 0.240 V, over seeds 1 to 20 (run L of the design review).
+factor is 0.29 at every corner point. At b = 1/8 the behavioural loop steps by at most
+0.401 of the full scale, 0.240 V, over seeds 1 to 20 (run L).
 
 ## Settling of the integrating phase
 
@@ -217,8 +218,8 @@ the current it can and slews. `dipsit settle` models the phase in this way:
 1. The network gives the feedback factor beta = Ci / (Ci + Cs), the effective load
    C_L + Ci Cs / (Ci + Cs) and the feedthrough. Cs is every capacitance on the summing
    node but Ci, the pair's gate included, and C_L is 2 pF plus the OTA's own output
-   capacitance. The step first moves the output through Ci the wrong way, by 22 % of the
-   step in this network, so the error starts at the step plus that jump.
+   capacitance. The step first moves the output through Ci the wrong way, by 21 % to 23 %
+   of the step in this network (run L), so the error starts at the step plus that jump.
 2. The OTA's output current follows its input by a tanh of the pair, with the slope gm
    to the output, clipped at the slew current. It reaches the output through the
    folding node's pole.
@@ -229,18 +230,19 @@ For the folded cascode the slew current is not the tail current. Fully steered, 
 side's folding node collapses and that side can pass only its folding current I_P, so
 the rest of the tail, I_tail - I_P, flows through the other side and takes that much
 from its cascode. The differential current is then 2 I_P - I_tail, 8.8 uA at tt by the
-operating point. A probe with the input overdriven by 0.4 V reads 10.2 uA, and the
-model takes the probe's value.
+operating point. A probe with the input overdriven by 0.4 V reads 10.2 uA (run L), and
+the model takes the probe's value.
 
 The model's numbers for dipsit_ota come from one ngspice run a corner point: the
 operating point (gm, pair capacitance, currents), the overdriven probe (slew current)
 and three AC probes at 1 MHz (the folding node's and the output's admittance, and the
-transconductance to the output, which is 5 % under the pair's gm because the folding
-node's conductances take part of the signal). As an example, at ss and 125 C the OTA
+transconductance to the output, which is 5 % under the pair's gm at tt because the
+folding node's conductances take part of the signal). As an example, at ss and 125 C the OTA
 has 116 uS to its output, a second pole at 5.6 MHz and a time constant of 178 ns in
 this network, so the largest step is still 43.9 % off after 200 ns, where ngspice reads
-42.3 % (run L). Row 2 asks at most 0.1 %. The OTA as it stands is four to five times too
-slow for the network, which the closure and the OTA sizing are to settle.
+42.3 % (run L). Row 2 asks at most 0.1 %, which needs a time constant of 28 ns, so the
+OTA as it stands is about six times too slow for this network. The closure and the OTA
+sizing are to settle that.
 
 ## Cells
 
