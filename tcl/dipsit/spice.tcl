@@ -1,33 +1,26 @@
 # The tool's own ngspice runs of the cells at a corner point
 
 namespace eval dipsit::spice {
-    namespace export header batch figures
+    namespace export models header batch figures
     # runs side by side, one thread each
     variable width 5
 }
 
-# header POINT ?KIT?: the model lines of a corner point {process vdd temp res cap}, as
-# signoff loads them. The kit's library sections load nominal resistors and capacitors,
-# so the parameter files of the point's res and cap are included one by one.
-proc dipsit::spice::header {point {kit ""}} {
-    foreach key {process vdd temp res cap} {
-        if {![dict exists $point $key]} {
-            error "spice: the corner point has no $key: $point"
-        }
-    }
-    set process [dict get $point process]
+# models PROCESS RES CAP ?KIT?: the parameter and include lines of a process corner with
+# its resistor and capacitor settings, as signoff loads them. The kit's library sections
+# load nominal resistors and capacitors, so the parameter files of res and cap are
+# included one by one.
+proc dipsit::spice::models {process res cap {kit ""}} {
     set levels {nominal nom high high low low}
     set names {nominal typical high high low low}
-    foreach key {res cap} {
-        if {![dict exists $levels [dict get $point $key]]} {
-            error "spice: $key '[dict get $point $key]' is none of nominal, high and low"
+    foreach {key value} [list res $res cap $cap] {
+        if {![dict exists $levels $value]} {
+            error "spice: $key '$value' is none of nominal, high and low"
         }
     }
     set combined [file join [dipsit::kit::root $kit] libs.tech combined]
-    set res [dict get $point res]
-    set cap [dict get $point cap]
     set rescap [dict get $names $res]__cap_[dict get $names $cap]
-    set lines [list "* run at $process, [dict get $point vdd] V, [dict get $point temp] C, res $res, cap $cap"]
+    set lines {}
     foreach p {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1} {
         lappend lines ".param $p"
     }
@@ -44,8 +37,21 @@ proc dipsit::spice::header {point {kit ""}} {
         }
         lappend lines ".include $path"
     }
-    lappend lines ".temp [dict get $point temp]" ".param vdd=[dict get $point vdd]"
     return $lines
+}
+
+# header POINT ?KIT?: the model lines of a corner point {process vdd temp res cap}, its
+# temperature and its supply
+proc dipsit::spice::header {point {kit ""}} {
+    foreach key {process vdd temp res cap} {
+        if {![dict exists $point $key]} {
+            error "spice: the corner point has no $key: $point"
+        }
+    }
+    dict with point {
+        return [list "* run at $process, $vdd V, $temp C, res $res, cap $cap" \
+                    {*}[models $process $res $cap $kit] ".temp $temp" ".param vdd=$vdd"]
+    }
 }
 
 # figures LOG: the "name = number" lines that ngspice printed, as a dict

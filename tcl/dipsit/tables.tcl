@@ -90,8 +90,8 @@ proc dipsit::tables::prepare {corner args} {
     write_file [file join $run .spiceinit] $spiceinit
     write_file [file join $run run.sp] [run_deck $corner $lib $process [dict get $spec vdd] $deck]
     write_file [file join $run xhigh_po.sp] \
-        [resistor_deck $corner $combined $process [dict get $spec res] [dict get $spec cap] \
-             [file join $root spice xhigh_po.sp]]
+        [resistor_deck $corner $process [dict get $spec res] [dict get $spec cap] \
+             [file join $root spice xhigh_po.sp] $kit]
     return [dict create run $run devices $devices spec $spec]
 }
 
@@ -154,28 +154,10 @@ proc dipsit::tables::run_deck {corner lib process vdd deck} {
         ".end" ""] \n]
 }
 
-# The kit's library sections always load nominal resistors, so the resistor deck takes
-# the parameter files of the corner's res and cap as signoff does.
-proc dipsit::tables::resistor_deck {corner combined process res cap deck} {
-    set level [dict get {nominal nom high high low low} $res]
-    set clevel [dict get {nominal nom high high low low} $cap]
-    set rescap [dict get {nom typical high high low low} $level]__cap_[dict get {nom typical high high low low} $clevel]
-    set lines [list "* dipsit tables, xhigh_po at corner $corner"]
-    foreach p {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1} {
-        lappend lines ".param $p"
-    }
-    foreach f [list continuous/parameters_fet_$process.spice continuous/parameters_res_$level.spice \
-                   continuous/parameters_cap_$clevel.spice continuous/models_global.spice \
-                   continuous/models_resistors.spice continuous/models_capacitors.spice \
-                   rescap/res_$rescap.spice] {
-        set path [file join $combined $f]
-        if {![file readable $path]} {
-            error "kit: $path missing for the resistor deck of corner $corner"
-        }
-        lappend lines ".include $path"
-    }
-    lappend lines ".include $deck" ".end" ""
-    return [join $lines \n]
+# the resistor deck of a corner, its models loaded as signoff loads them
+proc dipsit::tables::resistor_deck {corner process res cap deck kit} {
+    return [join [list "* dipsit tables, xhigh_po at corner $corner" \
+                      {*}[dipsit::spice::models $process $res $cap $kit] ".include $deck" ".end" ""] \n]
 }
 
 # run_ngspice RUN: ngspice in batch in the run folder; its log is RUN/run.log
