@@ -24,7 +24,8 @@ signoff/pending is the one list of what is unmet or not built.
 1. `make test` runs the tests. Its last line is `N passed, N failed`.
 2. `make` runs the main job: it draws every cell (`make views`) and signs off
    (`make signoff`).
-3. `./dipsit help` lists the steps of the command.
+3. `./dipsit help` lists the steps of the command, and `./dipsit STEP --help` the
+   lines of one step.
 
 | Target | Does |
 |---|---|
