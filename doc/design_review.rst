@@ -7,7 +7,8 @@ it, and where it stands today. The findings come from the design reviews of the
 readout's plan (R1 to R15 and three minor notes N1 to N3 from the first, S1 and S2 from
 the second, C1 to C5 from the review of the integrator change) and from what the work
 itself turned up (T1 to T4 and T7 from the device tables, T5 and T6 from the modulator
-equations, T8 to T10 from the behavioural loop, T11 from the settling model). The design they lead to is the one that the design description gives.
+equations, T8 to T10 from the behavioural loop, T11 from the settling model, T12 from
+the command line). The design they lead to is the one that the design description gives.
 This table tracks what the project has done about each finding.
 
 Severity follows the reviews' own words. A finding is *blocking* when it alone keeps a
@@ -80,6 +81,9 @@ Run M
    ``make test`` on commit 098e9fa: 197 tests, 26 of them in tests/settling.test and 21
    in tests/worst.test.
 
+Run N
+   ``make test`` on commit 446f00c: 203 tests, 6 of them in tests/command.test.
+
 Probe S2
    ``tclsh doc/probes/s2_leak.tcl``: a behavioural n = 2 loop at c = 0.5 (the reviews'
    example; the own m of doc/study.md has c = 0.375) with a leaky integrator, and the
@@ -136,7 +140,7 @@ Findings
        check of ota.tcl at all fifteen points.
      - Answered in the circuit: 64.83 dB and +3.65 mV at ss, -40 C after extraction
        (run C, rows ota_gain_corners and ota_cm_corners). Open: the headroom check in
-       ota.tcl (issue 13).
+       ota.tcl (the OTA sizing from the tables).
    * - R4
      - Row 2 judged at the largest feedback factor passes at about 23 uA while the
        modulator needs about 52 uA.
@@ -150,7 +154,7 @@ Findings
        beside Ci = 8) and the pair's gate on it, and prints a feedback factor of 0.289
        to 0.290 at all fifteen points (run L). settling-4.1 holds the network read from
        the sizes file against its units. Open: row 2's bench and the switches'
-       parasitics, as no switch is sized yet (issue 13).
+       parasitics, as no switch is sized yet (the OTA sizing from the tables).
    * - R5
      - B3's kT/C referred through a branch with a zero at DC drops out of the budget,
        though it costs 11.6 pF per Ci for 80 dB at FS 0.6 V.
@@ -158,7 +162,7 @@ Findings
      - noise.tcl refers each capacitor's kT/C along its own charge path; B3 reuses one
        sample of v for both taps, so its noise is first-order shaped.
      - Test of B3's share against a hand calculation; closure table.
-     - Open: not built (issue 12).
+     - Open: not built (the closure).
    * - R6
      - Rows 2, 4, 5 and 6 may not close together: Ci of 5 pF asks a 70 uA tail against
        row 5's 60 uA.
@@ -166,7 +170,7 @@ Findings
      - A closure table at every corner point before the OTA is resized and before the
        modulator is drawn; if nothing closes, the out-of-reach route.
      - ``dipsit closure`` in design/dsm.report.md.
-     - Open: not built (issue 12).
+     - Open: not built (the closure).
    * - R7
      - Alternating capacitor sets with 0.1 % mismatch fold fs/2 noise into the band
        (SNR 74.4 dB from this alone).
@@ -191,7 +195,7 @@ Findings
        records against hand figures (2.1 is miss 11), and spectrum-2.2 holds the mean
        noise of 50 records within -0.18 dB (white) and -0.30 dB (shaped). At the own m
        one record scatters by 4.1 dB (run J), more than the 2.7 dB of white noise, as
-       the noise sits in bins 7 and 8. Open: the budget as a sum (issue 12).
+       the noise sits in bins 7 and 8. Open: the budget as a sum (the closure).
    * - R9
      - trnoise cannot be seeded in ngspice 45, so a gate record would change at every
        CI run.
@@ -220,7 +224,7 @@ Findings
      - Answered in the circuit: 60.81 dB at ff, 125 C after extraction (run C). The
        tables give xhigh_po at each corner and temperature, 1700 to 2300 ohm/sq
        (run D, tests tables-4.3 and tables-4.4), but ngspice holds it constant in
-       temperature (T1). Open: the prediction (issue 13).
+       temperature (T1). Open: the prediction (the OTA sizing from the tables).
    * - R12
      - With the pair in weak inversion and the divider setting the gain, quartering the
        pair's W moves the gain by about 1 dB and settling by about 4 %.
@@ -317,7 +321,7 @@ Findings
        lower excess noise and chopping, then the out-of-reach route.
      - Closure table with the OTA's white noise per point; noise.tcl against a hand
        calculation; the transistor-level SNDR bench.
-     - Open: not built (issue 12).
+     - Open: not built (the closure).
    * - C2
      - The CDS residue was taken with sum(C_s) = Ci, but the network has 19 Cu, 2.4 Ci:
        59.7 dB puts a zero at 391 Hz. Two loops from the same equations disagree by
@@ -327,7 +331,7 @@ Findings
        reconciled on one seeded record before the closure uses them.
      - Test that two loops (or a loop and a transient) agree within 3 dB on one seeded
        record; zero positions against the hand formula.
-     - Open: not built (issue 12).
+     - Open: not built (the closure).
    * - C3
      - The fallback with native followers leaves the cascodes at 65 to 68 dB
        (A = 1803 at ff, 125 C), about 74 dB of SNDR from quantisation alone.
@@ -335,7 +339,7 @@ Findings
      - The fallback adds gain boosting to about 87 dB at the worst point, its current
        and area in the closure.
      - Closure table prints the fallback's gain, current and area at fifteen points.
-     - Open: not built (issue 12).
+     - Open: not built (the closure).
    * - C4
      - Chopping only the pair leaves about half the flicker noise: the sinks give 34 to
        43 % of it, so 2.1 to 3.0 uV remain.
@@ -343,13 +347,13 @@ Findings
      - Chop the whole OTA, or give the sinks and sources the area for 20 dB less
        flicker; the closure carries each device's share.
      - noise.tcl per-device flicker against .noise at one point.
-     - Open: not built (issue 12).
+     - Open: not built (the closure).
    * - C5
      - The budget lines summed to -92.1 dBFS, a mean of 86.1 dB, under the 88 dB aim.
      - serious
      - Thermal -97 dBFS and the other three -103 dBFS each, summing to -94.6 dBFS.
      - Test of the closure's budget sum against the hand figure.
-     - Open: not built (issue 12).
+     - Open: not built (the closure).
    * - T1
      - ngspice 45 gives xhigh_po one sheet resistance at -40, 27 and 125 C. The kit's
        card puts tc1 and tc2 on a body resistor whose value depends on its own voltage,
@@ -361,8 +365,8 @@ Findings
        with the card's coefficients (1351.5 ohm/sq at ff, 125 C), so its gain holds
        either way.
      - The xhigh_po entries of the tables (run D); tests tables-4.3 and tables-4.4.
-     - Holds. The prediction of issue 13 must use the table, and design/ota.report.md
-       keeps the hand figure for silicon.
+     - Holds. The prediction of the OTA sizing from the tables must use the table, and
+       the first-cut sizing report of dipsit_ota keeps the hand figure for silicon.
    * - T2
      - The BSIM4 op parameter cgg leaves out the overlap capacitances, so fT by
        gm/(2 pi cgg) read 20 to 22 % over an AC run for nfet_01v8_lvt at every corner.
@@ -405,7 +409,9 @@ Findings
      - The own m takes the least peak, c = 0.375 (2.7446); the behavioural loop judges
        stability at -6 dBFS.
      - ntf-4.0 and ntf-4.1 hold the peak to a hand figure and a dense grid; ntf-5.0.
-     - Open: the SQNR at -6 dBFS (issue 5).
+     - Answered in the loop: at -6 dBFS the own m reads a median SQNR of 97.8 dB,
+       5th percentile 89.6 dB, over seeds 1 to 20, and the loop overloads only at
+       full scale (run J; Study of the reference paper's loop, section Input level).
    * - T7
      - Outside ngspice's HSPICE compatibility mode the kit reads differently:
        nfet_01v8_lvt at ss, 27 C, L 0.5 um, VGS 0.64 V, VDS 0.6 V gives 3.926 uA/um and
@@ -427,9 +433,9 @@ Findings
        0.619, which the equations take as 1, and the method reads noise that rises as
        f^4 2.62 dB high, as it scales four bins to seven.
      - serious
-     - None in this issue. The hand figure of 99.5 dB accounts for the shortfall. c =
-       0.125 reaches 101.0 dB, and the closure chooses c with the swing and noise gain
-       (issue 12). The quantisation line of the budget is -103 dBFS, a SQNR of 97 dB.
+     - None in the behavioural loop. The hand figure of 99.5 dB accounts for the
+       shortfall. c = 0.125 reaches 101.0 dB, and the closure chooses c with the swing
+       and noise gain. The quantisation line of the budget is -103 dBFS, a SQNR of 97 dB.
      - dsm-4.0 (miss 12), dsm-4.1 (the floor against the hand figure, within 3 dB);
        ``./dipsit dsm --choices`` (run J).
      - Open (miss 12).
@@ -464,6 +470,18 @@ Findings
        (12 % to 21 % apart, the hand figure taking the balanced currents);
        settling-5.1 and run L.
      - Answered (runs L, M).
+   * - T12
+     - ``./dipsit dsm --help`` stopped with "options come in pairs: --help", and no
+       step printed its own lines of the usage. The usage and this table named the
+       parts not built yet by the numbers of tracker entries, which a clone does not
+       carry.
+     - minor
+     - ``--help`` and ``-h`` after any step print that step's lines and exit 0; an
+       unknown step exits 1 and names the steps; a stray option fails with a message.
+       The parts not built yet are named as the closure and the OTA sizing from the
+       tables.
+     - command-1.0 to command-1.5.
+     - Answered (run N).
 
 Misses
 ------
@@ -473,7 +491,7 @@ design survives. They are listed here and do not fail CI.
 
 1. Four tests hold a listed miss and pass while the miss stands: spectrum-2.1,
    dsm-3.1, dsm-4.0 and settling-5.1 (misses 11 to 14). Every other test passes
-   (run M).
+   (run N).
 2. Probe S2 has no tests of its own, and its SNDR arithmetic is not compared with a
    hand calculation. Its figures show the trend of case S2 only. The tested loop gives
    the case at the own m: a leak of 1.03e-3 reads 77.0 dB against 77.9 dB by hand

@@ -1,7 +1,8 @@
 # dipsit_ota: first-cut sizing by hand
 
-This report gives the hand calculation behind design/ota.sizes.tcl (issue 2). The
-tables-driven sizing (`dipsit ota`, later issues) replaces it. The cell is
+This report gives the hand calculation behind design/ota.sizes.tcl, the first cut of
+dipsit_ota. The OTA sizing from the tables, a step `dipsit ota` that is not built yet,
+is to replace it. The cell is
 cells/dipsit_ota.spice; its benches are benches/ota_ac.sp (row 1), benches/ota_cm.sp
 (row 3) and benches/ota_noise.sp (second review, case 1).
 
@@ -340,17 +341,19 @@ the same 90 runs, while the nominal figures moved by less than 0.05 dB and 0.01 
    gives 59.7 dB at its worst corner point after extraction (fs, 125 C); the case asks
    about 74 dB. The divider cannot give that in a reasonable area: R_half would have to
    rise about fivefold. The probe doc/probes/s2_leak.tcl (2026-12-23) gives a median
-   SNDR of 68.3 dB at 60.03 dB of OTA gain and 92.6 dB at 74 dB (doc/design_review.rst, S2).
-   The choice (a switched-capacitor CMFB or another CM sense) belongs to the closure
-   table (issue 12) and stays open in signoff/pending.
+   SNDR of 68.3 dB at 60.03 dB of OTA gain and 92.6 dB at 74 dB (Design review, finding
+   S2). The choice (a switched-capacitor CMFB or another CM sense) belongs to the
+   closure table and stays open in signoff/pending.
 2. Second review, case 1: the OTA's flicker noise, 2.8 uV to 4.0 uV rms over 488 Hz to
    1953 Hz at its input on the schematic (vn_band_uv above), 2.75 uV to 4.08 uV after
    extraction at the five corners (stretch row case_s1_flicker, run A). Referred to the
    modulator's input by the case's ratio 19 and a 1 V full scale, that is about -81 dBFS
    to -79 dBFS. Chopping or correlated double sampling belongs to the modulator
    (design description, section The integrator) and stays open.
-3. Settling (row 2) is not run: the settling bench comes with issue 13.
-4. The headroom check in code (ota.tcl, design review R3, issue 13) is not written yet.
+3. Settling (row 2) is not run: the settling bench comes with the OTA sizing from the
+   tables.
+4. The headroom check in code (ota.tcl, design review R3) is not written yet. It comes
+   with the OTA sizing from the tables.
 5. The planted fault pair_w_quartered_gain (xm1 and xm2 at 5 um) is not caught: row 1
    reads 56.215 dB at worst (tt, 125 C, sample 7) in run A's faults check. The divider
    sets the gain, so the pair's width moves it by about 4 dB only (design review R12).
