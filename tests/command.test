@@ -46,8 +46,8 @@ test command-1.3 {an unknown or missing step exits 1 and names the steps} -body 
     lassign [cases::dipsit nostep] code out
     set unknown [list $code [string equal $out \
         "dipsit: unknown step 'nostep'; the steps are [join $commandtest::steps {, }]"]]
-    set code [catch {exec [info nameofexecutable] [file join $cases::root dipsit] 2>@1} out]
-    list $unknown [list $code [string match "usage: dipsit STEP*\ndipsit: no step given\n*" $out]]
+    lassign [cases::dipsit] code out
+    list $unknown [list $code [string match "usage: dipsit STEP*\ndipsit: no step given" $out]]
 } -result {{1 1} {1 1}}
 
 test command-1.4 {a stray option after a known step fails with a message} -body {

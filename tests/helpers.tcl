@@ -40,9 +40,9 @@ proc cases::edit {base case} {
 }
 
 # the exit status of a dipsit step and what it printed
-proc cases::dipsit {step args} {
+proc cases::dipsit {args} {
     variable root
-    set code [catch {exec [info nameofexecutable] [file join $root dipsit] $step {*}$args 2>@1} out options]
+    set code [catch {exec [info nameofexecutable] [file join $root dipsit] {*}$args 2>@1} out options]
     if {$code && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
         set code [lindex [dict get $options -errorcode] 2]
         regsub {\n?child process exited abnormally$} $out {} out
