@@ -82,7 +82,8 @@ Run M
    in tests/worst.test.
 
 Run N
-   ``make test`` on commit 446f00c: 203 tests, 6 of them in tests/command.test.
+   ``make test`` on commit 7346101, inside .ci/run on a clean clone: 203 tests, 6 of
+   them in tests/command.test.
 
 Probe S2
    ``tclsh doc/probes/s2_leak.tcl``: a behavioural n = 2 loop at c = 0.5 (the reviews'
