@@ -276,4 +276,166 @@ test dsm-6.2 {a plot without gnuplot on PATH fails} -body {
     list $code $message
 } -match glob -result {1 {dsm: gnuplot is not on PATH*}}
 
+# The shared realisation
+
+test dsm-7.0 {one seeded record at infinite gain: both realisations give the same bits, for g = 1 and 0.5 and either split; swapping the taps' weights changes them} -body {
+    set resampled [dict get [dipsit::dsm::run -seed 8] bits]
+    set out {}
+    foreach options {{} {-g 0.5} {-split 0.625} {-g 0.5 -c2 0.25}} {
+        lappend out [expr {[dict get [dipsit::dsm::run -seed 8 -realisation shared {*}$options] bits] eq $resampled}]
+    }
+    set swapped {-m {0.625 -1.625}}
+    lappend out [expr {[dict get [dipsit::dsm::run -seed 8 {*}$swapped] bits] eq $resampled}] \
+        [expr {[dict get [dipsit::dsm::run -seed 8 -realisation shared {*}$swapped] bits] eq $resampled}]
+} -result {1 1 1 1 0 0}
+
+test dsm-7.1 {every clock of a shared record follows e(1 - z^-1) = b (m1 + m2) z^-2 y and v(1 - z^-1) = g e + g b m1 z^-1 y} -body {
+    set r [dipsit::dsm::run -seed 2 -level -Inf -realisation shared -g 0.5 -b 0.125]
+    set e [lrange [dict get $r first] 96 end]
+    set v [lrange [dict get $r integrator] 96 end]
+    set y [dict get $r bits]
+    set worst 0.0
+    for {set n 2} {$n < 4096} {incr n} {
+        set a [expr {[lindex $e $n] - [lindex $e $n-1] - 0.125 * (-1.0) * [lindex $y $n-2]}]
+        set b [expr {[lindex $v $n] - [lindex $v $n-1] - 0.5 * [lindex $e $n] - 0.5 * 0.125 * -1.625 * [lindex $y $n-1]}]
+        set worst [expr {max($worst, abs($a), abs($b))}]
+    }
+    expr {$worst < 1e-12}
+} -result 1
+
+# A settled phase by hand: cf = 1 holds o = 1 at x = -1/A, so its charge is 1 + 1/A. With
+# r = 1.4 on the summing node and cp = 0.1 kept on the input node, the output keeps
+# (1 + A + cp)/(1 + A + r + cp) of its level, about 1 - r/A.
+test dsm-7.2 {one phase against the charge balance by hand, and the input node carried from the other phase} -body {
+    set a 1000.0
+    lassign [dipsit::dsm::integrate 1.0 [expr {1 + 1 / $a}] 1.4 0.0 0.1 [expr {-1 / $a}] $a Inf] kept
+    set hand [expr {(1 + $a + 0.1) / (1 + $a + 1.4 + 0.1)}]
+
+    # The other integrator left its output at 0.5 and the input node at -0.5/A. The node's
+    # charge reaches C1 as a positive input would, A cp 0.5/A over cf (1 + A) + 1 + cp,
+    # about cp 0.5/A; a shorted node gives nothing.
+    lassign [dipsit::dsm::integrate 1.0 0.0 1.0 0.0 0.1 [expr {-0.5 / $a}] $a Inf] carried
+    lassign [dipsit::dsm::integrate 1.0 0.0 1.0 0.0 0.1 0.0 $a Inf] shorted
+    list [expr {abs($kept - $hand) < 1e-12}] [expr {abs($kept - (1 - 1.4 / $a)) < 1e-5}] \
+        [expr {abs($carried - 0.05 / (1 + $a + 1 + 0.1)) < 1e-15}] [expr {$shorted == 0}]
+} -result {1 1 1 1}
+
+test dsm-7.3 {an output past the swing is held there and the input node takes the rest of the charge} -body {
+    lassign [dipsit::dsm::integrate 1.0 0.0 1.0 3.0 0.0 0.0 Inf 2.0] out x clipped
+    # charge 3 on a node of 1 + 1: x (cf + inputs) = cf out - charge
+    list $out $x $clipped [expr {[dict get [dipsit::dsm::run -seed 1 -realisation shared -swing 2] clipped] > 0}]
+} -result {2.0 -0.5 1 1}
+
+# A leak of 1e-3 on each integrator: the shared loop's zeros move to 0.999 along the real
+# axis, under the band's 1 - 0.0123, so its floor stays; the resampled loop's double zero
+# leaves z = 1 and its in-band NTF flattens at e/k, as dsm-4.3 has it.
+test dsm-7.4 {a leak of 1e-3 on each integrator: the shared loop keeps its floor within the scatter, the resampled loop falls to the hand figure} -body {
+    set e 1e-3
+    set floor [dict get [dipsit::dsm::seeds 20 -realisation shared] median]
+    set shared [dipsit::dsm::seeds 20 -realisation shared -leak $e]
+    set resampled [dipsit::dsm::seeds 20 -leak $e]
+    set signal [expr {pow(10, -6 / 10.0) / 2}]
+    set quantisation [expr {(1 - $signal) / [dsmtest::ntf_power {-1.625 0.625}]}]
+    set gain [dict get $resampled gain]
+    set band [expr {$quantisation * pow($e / $gain, 2) / 256}]
+    set hand [expr {10 * log10($signal / $band) + 10 * log10(4.0) - [hand::median_db {2 1.0 3 1.0 7 1.0 8 1.0}]}]
+    puts [format "dsm-7.4: leak 1e-3, shared %.2f dB against its floor %.2f dB (spread %.1f dB), resampled %.2f dB, hand %.2f dB" \
+        [dict get $shared median] $floor [dict get $shared spread] [dict get $resampled median] $hand]
+    list [expr {abs([dict get $shared median] - $floor) <= [dict get $shared spread]}] \
+        [expr {abs([dict get $resampled median] - $hand) <= 3}]
+} -result {1 1}
+
+# At 59.7 dB the resampled loop leaks e = r/A, r = b1 + b (|m1| + |m2|) + 2 a3 of Ci on its
+# summing node at b = b1 = 1/8, the circuit's ratios. v is then b times smaller, so the
+# quantizer's gain in the loop of b = 1 is b times the measured one.
+test dsm-7.5 {59.7 dB of OTA gain: the shared loop keeps its floor, the resampled loop falls to the hand figure of its leak} -body {
+    set a [expr {pow(10, 59.7 / 20)}]
+    set ratios {-b 0.125 -b1 0.125}
+    set floor [dict get [dipsit::dsm::seeds 20 -realisation shared {*}$ratios] median]
+    set shared [dipsit::dsm::seeds 20 -realisation shared -gain 59.7 -cp 0.05 -g 0.25 -c2 0.5 {*}$ratios]
+    set resampled [dipsit::dsm::seeds 20 -gain 59.7 {*}$ratios]
+    set e [expr {(0.125 + 0.125 * 2.25 + 2) / $a}]
+    set signal [expr {pow(10, -6 / 10.0) / 2}]
+    set quantisation [expr {(1 - $signal) / [dsmtest::ntf_power {-1.625 0.625}]}]
+    set band [expr {$quantisation * pow($e / (0.125 * [dict get $resampled gain]), 2) / 256}]
+    set hand [expr {10 * log10($signal / $band) + 10 * log10(4.0) - [hand::median_db {2 1.0 3 1.0 7 1.0 8 1.0}]}]
+    puts [format "dsm-7.5: 59.7 dB, shared %.2f dB against its floor %.2f dB, resampled %.2f dB, hand %.2f dB (leak %.3g)" \
+        [dict get $shared median] $floor [dict get $resampled median] $hand $e]
+    list [expr {abs([dict get $shared median] - $floor) <= [dict get $shared spread]}] \
+        [expr {abs([dict get $resampled median] - $hand) <= 3}]
+} -result {1 1}
+
+test dsm-7.6 {each phase's figures against the record's e and v: own step, move from the level held before, and from the common mode} -body {
+    set r [dipsit::dsm::run -seed 4 -realisation shared -g 0.5]
+    set e [dict get $r first]
+    set v [dict get $r integrator]
+    set hand [dict create a {swing 0.0 step 0.0 held 0.0 cm 0.0} b {swing 0.0 step 0.0 held 0.0 cm 0.0}]
+    set last_e 0.0
+    set last_v 0.0
+    foreach en $e vn $v {
+        foreach {phase now last level} [list a $en $last_e $last_v b $vn $last_v $en] {
+            foreach {name value} [list swing [expr {abs($now)}] step [expr {abs($now - $last)}] \
+                                      held [expr {abs($now - $level)}] cm [expr {abs($now)}]] {
+                dict set hand $phase $name [expr {max([dict get $hand $phase $name], $value)}]
+            }
+        }
+        set last_e $en
+        set last_v $vn
+    }
+    expr {[dict get $r phases] eq $hand}
+} -result 1
+
+# C2 alone scales every change of v, which the comparator does not see: v comes out
+# 1/1.01 of itself, clock by clock, and the bits stay.
+test dsm-7.7 {errors of 2 % in g alone and in phase B's DAC tap cost nothing within the scatter; every capacitor but C2 changes the record, C2 scales v} -body {
+    set floor [dipsit::dsm::seeds 20 -realisation shared]
+    set g [dict get [dipsit::dsm::seeds 20 -realisation shared -errors {sample 0.02}] median]
+    set tap [dict get [dipsit::dsm::seeds 20 -realisation shared -errors {dac_b -0.02}] median]
+    puts [format "dsm-7.7: g 2 %% off %.2f dB, phase B's tap 2 %% off %.2f dB, against %.2f dB (spread %.1f dB)" \
+        $g $tap [dict get $floor median] [dict get $floor spread]]
+    set base [dict get [dipsit::dsm::run -seed 7 -realisation shared] bits]
+    set changed [lmap name {c1 dac_a2 dac_b input_0 input_1 sample} {
+        expr {[dict get [dipsit::dsm::run -seed 7 -realisation shared -errors [list $name 0.01]] bits] ne $base}
+    }]
+    set v [dict get [dipsit::dsm::run -seed 7 -realisation shared] integrator]
+    set c2 [dipsit::dsm::run -seed 7 -realisation shared -errors {c2 0.01}]
+    set scaled [tcl::mathfunc::max {*}[lmap a $v b [dict get $c2 integrator] {expr {abs($a - 1.01 * $b)}}]]
+    list [expr {abs($g - [dict get $floor median]) <= [dict get $floor spread]}] \
+        [expr {abs($tap - [dict get $floor median]) <= [dict get $floor spread]}] $changed \
+        [expr {[dict get $c2 bits] eq $base}] [expr {$scaled < 1e-12}]
+} -result {1 1 {1 1 1 1 1 1} 1 1}
+
+test dsm-7.8 {bad options of the realisations fail with a message} -body {
+    set out {}
+    foreach {options pattern} {
+        {-realisation odd}                     {dsm: realisation 'odd' is neither resampled nor shared}
+        {-realisation shared -g 0}             {dsm: g must be more than 0}
+        {-realisation shared -g x}             {dsm: g 'x' is not a number}
+        {-realisation shared -c2 0}            {dsm: C2 over C1 must be more than 0}
+        {-realisation shared -short 2}         {dsm: short 2 lies outside*}
+        {-realisation shared -short 0.5}       {dsm: short '0.5' is neither 0 nor 1}
+        {-realisation shared -a3 1}            {dsm: -a3 goes with the resampled realisation}
+        {-realisation shared -scheme paper}    {dsm: -scheme goes with the resampled realisation}
+        {-g 0.5}                               {dsm: -g goes with the shared realisation}
+        {-realisation shared -order 3}         {dsm: the shared realisation is modelled for order 2 only}
+        {-realisation shared -errors {dac_a1 0.01}} {dsm: no capacitor 'dac_a1'*}
+        {-gain -3}                             {dsm: OTA gain in dB -3 lies outside*}
+        {-cp -0.1}                             {dsm: input node capacitance -0.1 lies outside*}
+    } {
+        lappend out [catch {dipsit::dsm::run {*}$options} message] [string match $pattern $message]
+    }
+    set out
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test dsm-7.9 {the command: the shared loop prints each phase, its mismatch sweep sweeps g, a garbled realisation exits 2} -body {
+    lassign [cases::dipsit dsm --realisation shared --seeds 2] code out
+    set saved $dipsit::dsm::count
+    set dipsit::dsm::count 1
+    lassign [dipsit::dsm::mismatch -realisation shared] lines numbers
+    set dipsit::dsm::count $saved
+    list $code [regexp {A, e on C1 } $out] [regexp {B, v on C2 } $out] [dict keys $numbers] \
+        [lindex [dict get $numbers g] 0 0] [lindex [cases::dipsit dsm --realisation odd] 0] \
+        [lindex [cases::dipsit dsm --realisation shared --a3 1] 0]
+} -result {0 1 1 {mismatch g} -2 2 2}
+
 cleanupTests

@@ -284,5 +284,82 @@ test ntf-6.2 {dipsit ntf: garbled or missing arguments fail with a message} -bod
     }]
 } -result {{2 1} {2 {dipsit ntf: error: option --order is missing}} {2 {dipsit ntf: error: --step chooses the own m and does not go with --m}} {2 {dipsit ntf: error: --a3 goes with --m}} {2 {dipsit ntf: error: options come in pairs: --order 2 --m}}}
 
+# Shared realisation
+
+test ntf-7.0 {shared: g the common factor; at e1 = e2 = 0 the split cancels, D as resampled at a3 = 1} -body {
+    set loop [dipsit::ntf::derive_shared]
+    set parts [lmap part {D NTF STF} {
+        dipsit::poly::print [dipsit::poly::substitute [dipsit::ntf::divide_out [dict get $loop $part] g] {e1 0 e2 0}]
+    }]
+    list [dict get $loop factor] {*}$parts
+} -result {g {1 - (2 + b m1) z^-1 + (1 - b m2) z^-2} {1 - 2 z^-1 + z^-2} {b1 z^-2}}
+
+test ntf-7.1 {hand calculation: with leaks the split stays only in b e1 s at z^-2} -body {
+    set D [dipsit::ntf::divide_out [dict get [dipsit::ntf::derive_shared] D] g]
+    set hand [dipsit::poly::sub [dipsit::poly::mul [dipsit::ntf::leaky_step e1] [dipsit::ntf::leaky_step e2]] \
+        [dipsit::poly::collect {{1 {{b m1} 1}} {2 {{b m2} 1 {b e1 s} 1}}}]]
+    dipsit::poly::equal $D $hand
+} -result 1
+
+test ntf-7.2 {shared NTF and STF equal the resampled ones at g = 1 and 0.5, split a number or a symbol} -body {
+    lmap {g split} {1 -1.625 0.5 -1.625 0.5 0.625 1 s 0.5 s 0.5 m1} {
+        dipsit::ntf::shared_check $g $split
+    }
+} -result {{NTF 1 STF 1} {NTF 1 STF 1} {NTF 1 STF 1} {NTF 1 STF 1} {NTF 1 STF 1} {NTF 1 STF 1}}
+
+test ntf-7.3 {a phase-B DAC tap built without g fails the check at g = 0.5, passes at g = 1} -body {
+    set wrong [dipsit::ntf::derive_shared {{b s} 1}]
+    list [dict get $wrong factor] [dipsit::ntf::shared_check 0.5 s $wrong] [dipsit::ntf::shared_check 0.5 -1.625 $wrong] \
+        [dipsit::ntf::shared_check 1 s $wrong]
+} -result {{} {NTF 0 STF 0} {NTF 0 STF 0} {NTF 1 STF 1}}
+
+test ntf-7.4 {shared zeros at 1 - e1 and 1 - e2, unequal leaks in both orders, both 1 without leaks} -body {
+    set m {-m {-1.625 0.625}}
+    set result {}
+    foreach {e1 e2} {1e-3 2e-3 2e-3 1e-3} {
+        set zeros [dict get [dipsit::ntf::shared_study -e1 $e1 -e2 $e2 {*}$m] shared zeros]
+        lappend result [lmap z $zeros hand {0.999 0.998} {
+            expr {[ntftest::near [lindex $z 0] $hand 1e-9] && abs([lindex $z 1]) <= 1e-9}
+        }]
+    }
+    set zeros [dict get [dipsit::ntf::shared_study -e1 0 -e2 0 {*}$m] shared zeros]
+    lappend result [lmap z $zeros {expr {hypot([lindex $z 0] - 1, [lindex $z 1]) <= 1e-6}}]
+} -result {{1 1} {1 1} {1 1}}
+
+test ntf-7.5 {hand calculation: the resampled loop with e = 1e-3 has its zeros on the unit circle at +-acos(1 - e/2)} -body {
+    set zeros [dict get [dipsit::ntf::shared_study -e1 1e-3 -m {-1.625 0.625}] resampled zeros]
+    set hand [expr {acos(1 - 1e-3 / 2)}]
+    list [format %.4f $hand] {*}[lmap z $zeros sign {1 -1} {
+        list [ntftest::near [dipsit::ntf::c_abs $z] 1 1e-9] \
+            [ntftest::near [expr {atan2([lindex $z 1], [lindex $z 0])}] [expr {$sign * $hand}] 1e-3] \
+            [ntftest::near [expr {atan2([lindex $z 1], [lindex $z 0])}] [expr {$sign * 0.0316}] 1e-3]
+    }]
+} -result {0.0316 {1 1 1} {1 1 1}}
+
+test ntf-7.6 {shared: garbled options and an unknown one fail with a message} -body {
+    catch {dipsit::ntf::shared_study -m "\{-1 0"} msg
+    set result [list [string equal $msg "shared: -m '\{-1 0' is not a list of 2 finite numbers"]]
+    foreach words {{-g 0} {-g -1} {-g x} {-e1 1} {-e2 -0.1} {-m {-1 x}} {-m -1} {-split NaN} {-c 1} {-g}} {
+        catch {dipsit::ntf::shared_study -b 1 {*}$words} msg
+        lappend result $msg
+    }
+    set result
+} -result {1 {shared: -g '0' is not a positive number} {shared: -g '-1' is not a positive number} {shared: -g 'x' is not a positive number} {shared: -e1 '1' is not a leak from 0 to under 1} {shared: -e2 '-0.1' is not a leak from 0 to under 1} {shared: -m '-1 x' is not a list of 2 finite numbers} {shared: -m '-1' is not a list of 2 finite numbers} {shared: -split 'NaN' is not a finite number} {shared: unknown option '-c', the options are -g, -split, -e1, -e2, -m, -b and -b1} {shared: options come in pairs, not '-b 1 -g'}}
+
+test ntf-7.7 {shared report: the verdicts and the zeros of both realisations} -body {
+    set lines [dipsit::ntf::shared_report -g 0.5]
+    list [llength [lsearch -all -regexp $lines {^  g = 0.5, s (= -1.625|a symbol) +NTF equal, STF equal$}]] \
+        [llength [lsearch -all $lines {    NTF zeros  0.999000, 0.999000}]] \
+        [llength [lsearch -all $lines {    NTF zeros  0.999500 + 0.031619j, 0.999500 - 0.031619j}]]
+} -result {2 1 1}
+
 namespace delete ntftest
+test ntf-7.8 {dipsit ntf --realisation shared: the verdicts and zeros, exit 0; options of the other realisation or a garbled value exit 2} -body {
+    lassign [cases::dipsit ntf --realisation shared --g 0.5 --e1 1e-3 --e2 2e-3] code out
+    list $code [regexp {g = 0.5, s = -1.625 +NTF equal, STF equal} $out] [regexp {NTF zeros  0.999000, 0.998000} $out] \
+        [lindex [cases::dipsit ntf --realisation shared --a3 1] 0] [lindex [cases::dipsit ntf --realisation shared --g 0] 0] \
+        [lindex [cases::dipsit ntf --realisation shared --order 3] 0] [lindex [cases::dipsit ntf --order 2 --g 1] 0] \
+        [lindex [cases::dipsit ntf --realisation folded] 0]
+} -result {0 1 1 2 2 2 2 2}
+
 cleanupTests

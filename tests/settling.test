@@ -151,9 +151,9 @@ test settling-3.6 {a second pole of 0 fails} -body {
 
 # The network of the sizes file
 
-test settling-4.1 {the sizes file's network: 19.25 units beside Ci = 8, ratios 1/8, a3 = 1} -body {
-    dipsit::settling::design [file join $settletest::root design dsm.sizes.tcl]
-} -result {ci 8 cs 19.25 b1 0.125 b 0.125 a3 1.0 unit {16 16} full_scale 0.6}
+test settling-4.1 {the paper's realisation: 19.25 units beside Ci = 8, ratios 1/8, a3 = 1} -body {
+    dipsit::settling::design [file join $settletest::root design dsm.resampled.sizes.tcl]
+} -result {realisation resampled phases {integrating {ci 8 cs 19.25 loads 0.0}} b1 0.125 b 0.125 a3 1.0 unit {16 16} full_scale 0.6}
 
 test settling-4.2 {a dac_2 off the ratio of the own m fails} -body {
     dipsit::settling::design [cases::path dsm_sizes_dac2_off.tcl]
@@ -210,5 +210,65 @@ test settling-5.4 {a run that printed no gm fails} -body {
 test settling-5.5 {a step case whose output did not move fails} -body {
     dipsit::settling::measured {before1 0.1 window1 0.1 final1 0.1 slew1 0} 1
 } -returnCodes error -result {settling: step case 1 did not move the output}
+
+# The shared realisation's phases
+
+# Hand: phase A has C1 = 16 and one input set of 2 with dac_a2 = 2 on its node, and the
+# sample capacitor of 2 on its output; phase B has C2 = 8 with sample 2 and dac_b on its
+# node. b1 = b = 2/16, g = 2/8, C2/C1 = 1/2, and dac_b = g b |m1| C2 = 0.40625.
+test settling-6.0 {the shared sizes file: each phase's network and the ratios against its units} -body {
+    dipsit::settling::design [file join $settletest::root design dsm.sizes.tcl]
+} -result {realisation shared phases {a {ci 16 cs 4.0 loads 2.0} b {ci 8 cs 2.40625 loads 0.0}} b1 0.125 b 0.125 g 0.25 c2 0.5 unit {16 16} full_scale 0.9}
+
+# Hand at a unit of 0.5 pF, the pair's 0.1 pF and the OTA's 0.3 pF of output: phase A
+# beta = 8/(8 + 2 + 0.1) = 0.792079, load 2 + 1 + 0.3 + 8 x 2.1/10.1 = 4.963366 pF; phase B
+# beta = 4/(4 + 1.203125 + 0.1) = 0.754272, load 2 + 0.3 + 4 x 1.303125/5.303125 = 3.282911 pF.
+test settling-6.1 {each phase's feedback factor and load against the hand figures at one point} -body {
+    set net [dipsit::settling::design [file join $settletest::root design dsm.sizes.tcl]]
+    set loop {step 1 phases {a {swing 2 step 1 held 3 cm 2} b {swing 1 step 0.5 held 1 cm 1}}}
+    set ota {gm 100e-6 slew 10e-6 tail 15e-6 cin 0.1e-12 cout 0.3e-12 pole Inf cunit 0.5e-12}
+    set cases [dipsit::settling::cases $net $loop $ota]
+    lmap phase {a b} {
+        set m [dipsit::settling::model $ota [dict remove [dict get $cases $phase] open]]
+        format "%.6f %.6f" [dict get $m beta] [expr {1e12 * [dict get $m load]}]
+    }
+} -result {{0.792079 4.963366} {0.754272 3.282911}}
+
+# Hand, full scale 0.9 V: phase A's node holds 2 pF, the OTA's 0.3 pF and the sample's
+# 1 pF, 3.3 pF. Shorted, the step is 0.9 (1 + 1.3/3.3 x 2) = 1.609091 V; open,
+# 0.9 (1 + 1/3.3 x 2 + 0.3/3.3 x (1 + 3)) = 1.772727 V. Phase B's node holds 2.3 pF:
+# 0.9 (0.5 + 0.3/2.3 x 1) = 0.567391 V shorted, 0.9 (0.5 + 0.3/2.3 x 1.5) = 0.626087 V open.
+test settling-6.2 {each phase's step from where its output starts, shorted and open, against the hand figures} -body {
+    set net [dipsit::settling::design [file join $settletest::root design dsm.sizes.tcl]]
+    set loop {step 1 phases {a {swing 2 step 1 held 3 cm 2} b {swing 1 step 0.5 held 1 cm 1}}}
+    set ota {gm 100e-6 slew 10e-6 tail 15e-6 cin 0.1e-12 cout 0.3e-12 pole Inf cunit 0.5e-12}
+    set cases [dipsit::settling::cases $net $loop $ota]
+    lmap phase {a b} {
+        format "%.6f %.6f" [dict get $cases $phase step] [dict get $cases $phase open]
+    }
+} -result {{1.609091 1.772727} {0.567391 0.626087}}
+
+test settling-6.3 {the worst phase is picked by error, unequal errors in both orders, and then the worst point} -body {
+    set one {p1 {a {error_pct 0.2} b {error_pct 0.5}} p2 {a {error_pct 0.7} b {error_pct 0.1}}}
+    set two {p2 {b {error_pct 0.1} a {error_pct 0.7}} p1 {b {error_pct 0.5} a {error_pct 0.2}}}
+    lmap figures [list $one $two] {
+        lassign [dipsit::settling::worst max $figures] pick phases
+        list [dict get $pick worst] [dict get $pick phase] [dict get $pick worst_value] [dict get $phases p1] \
+            [dict get $pick best]
+    }
+} -result {{p2 a 0.7 b p1} {p2 a 0.7 b p1}}
+
+test settling-6.4 {a garbled realisation, a missing one, a phase without its network and a network off the own m fail} -body {
+    lmap name {dsm_sizes_realisation_folded.tcl dsm_sizes_no_realisation.tcl dsm_sizes_shared_no_c2.tcl
+        dsm_sizes_shared_dac_b_off.tcl dsm_sizes_shared_dac_a1.tcl dsm_sizes_shared_loads_c.tcl} {
+        catch {dipsit::settling::design [cases::path $name]} message
+        regsub {^sizes file \S+: } $message {} message
+        set message
+    }
+} -result {{realisation 'folded' is neither resampled nor shared} {it sets no `realisation`} {phase b has 0 integrating capacitors, not one} {dac_b is not g b |m1| C2 = 0.40625 units of the own m (-1.625, 0.625)} {dac_a1 puts y[n-1] on phase A, but the network is built with the split s = m1} {capacitor sample loads phase 'c', not a or b}}
+
+test settling-6.5 {dipsit settle with a sizes file that lacks a phase's network exits 2} -body {
+    cases::dipsit settle --sizes [cases::path dsm_sizes_shared_no_c2.tcl]
+} -match glob -result {2 {dipsit settle: error: sizes file *dsm_sizes_shared_no_c2.tcl: phase b has 0 integrating capacitors, not one}}
 
 cleanupTests

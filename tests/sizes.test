@@ -70,7 +70,7 @@ test sizes-2.4 {a netlist without the cell fails} -body {
 
 test sizes-2.5 {a sizes file that sets no dict fails} -body {
     dipsit::sizes::check $net0 [cases::path sizes_empty.tcl] dipsit_ota
-} -returnCodes error -match glob -result {sizes file */sizes_empty.tcl: it sets no dict `sizes`}
+} -returnCodes error -match glob -result {sizes file */sizes_empty.tcl: it sets no `sizes`}
 
 test sizes-2.6 {a sizes file cannot run commands outside its safe interpreter} -body {
     dipsit::sizes::load [cases::path sizes_unsafe.tcl]

@@ -23,6 +23,12 @@ namespace eval dipsit::dsm {
 
     # B3 taps of a held sample of v, paper eqs. (4) and (5)
     variable shaping_taps {2 {1 -1} 3 {2 -3 1}}
+
+    # options that only one realisation takes
+    variable own_options {resampled {-a3 -scheme} shared {-g -split -c2 -short}}
+
+    # ratio errors of g in the shared loop's mismatch sweep
+    variable g_errors {-0.02 -0.01 -0.005 0 0.005 0.01 0.02}
 }
 
 # Capacitors of each branch tap, used in turn clock by clock. B1 holds the input for n
@@ -84,10 +90,12 @@ proc dipsit::dsm::own {order} {
     return [dict get $own $order]
 }
 
-# the options of a run with their defaults, the own m of the order filled in
+# the options of a run with their defaults, the own m of the order and its split filled
+# in, and the other realisation's options left out
 proc dipsit::dsm::resolve {args} {
-    set o [dict create -order 2 -m "" -b1 "" -b 1 -a3 1 -level -6 -swing Inf -seed 1 \
-        -sigma 0 -errors {} -scheme own -leak 0]
+    variable own_options
+    set o [dict create -realisation resampled -order 2 -m "" -b1 "" -b 1 -level -6 -swing Inf -seed 1 \
+        -sigma 0 -errors {} -leak 0 -gain Inf -cp 0 -a3 1 -scheme own -g 1 -split "" -c2 1 -short 1]
     if {[llength $args] % 2} {
         error "dsm: options come in pairs: $args"
     }
@@ -97,12 +105,33 @@ proc dipsit::dsm::resolve {args} {
         }
         dict set o $key $value
     }
+    set realisation [dict get $o -realisation]
+    if {![dict exists $own_options $realisation]} {
+        error "dsm: realisation '$realisation' is neither resampled nor shared"
+    }
+    dict for {other keys} $own_options {
+        if {$other eq $realisation} {
+            continue
+        }
+        foreach key $keys {
+            if {$key in [dict keys $args]} {
+                error "dsm: $key goes with the $other realisation"
+            }
+            dict unset o $key
+        }
+    }
     set order [dict get $o -order]
     dipsit::ntf::order $order
+    if {$realisation eq "shared" && $order != 2} {
+        error "dsm: the shared realisation is modelled for order 2 only"
+    }
     foreach {name key} {m m b1 b1} {
         if {[dict get $o -$name] eq ""} {
             dict set o -$name [dict get [own $order] $key]
         }
+    }
+    if {$realisation eq "shared" && [dict get $o -split] eq ""} {
+        dict set o -split [lindex [dict get $o -m] 0]
     }
     return $o
 }
@@ -118,12 +147,50 @@ proc dipsit::dsm::describe {args} {
     }] ", "
 }
 
+# the capacitors of a shared loop over C1, with the sign of the charge that each gives.
+# A tap of weight 0 has no capacitor.
+proc dipsit::dsm::shared_network {o} {
+    lassign [dict get $o -m] m1 m2
+    set b [dict get $o -b]
+    set g [dict get $o -g]
+    set s [dict get $o -split]
+    set c2 [dict get $o -c2]
+    set network [dict create c1 {1.0 1} c2 [list $c2 1] input_0 [list [dict get $o -b1] 1] \
+        input_1 [list [dict get $o -b1] 1] sample [list [expr {$g * $c2}] 1]]
+    foreach {name weight} [list dac_a1 [expr {$b * ($m1 - $s)}] dac_a2 [expr {$b * ($m2 + $s)}] \
+                               dac_b [expr {$g * $c2 * $b * $s}]] {
+        if {$weight != 0} {
+            dict set network $name [list [expr {abs($weight)}] [expr {$weight > 0 ? 1 : -1}]]
+        }
+    }
+    return $network
+}
+
+# One integrating phase, settled. The OTA of gain A closes the loop round CF, which
+# holds the charge HELD. The inputs bring the capacitance INPUTS with the charge
+# CHARGE, and the OTA's input node, of capacitance CP, starts at X0. Returns the
+# output, the input node and whether the output was held at SWING, where the input
+# node takes what the output cannot.
+proc dipsit::dsm::integrate {cf held inputs charge cp x0 a swing} {
+    if {$a == Inf} {
+        set x 0.0
+        set out [expr {($held + $charge - $cp * $x0) / $cf}]
+    } else {
+        set x [expr {-($held + $charge - $cp * $x0) / ($cf * (1 + $a) + $inputs + $cp)}]
+        set out [expr {-$a * $x}]
+    }
+    if {abs($out) <= $swing} {
+        return [list $out $x 0]
+    }
+    set out [expr {$out > 0 ? $swing : -$swing}]
+    list $out [expr {($cf * $out - $held - $charge + $cp * $x0) / ($cf + $inputs + $cp)}] 1
+}
+
 # one run: 96 warm-up clocks, then the record of 4096 bits
 proc dipsit::dsm::run {args} {
     variable warmup
     variable bin
     variable dither
-    variable shaping_taps
     set points $dipsit::spectrum::points
 
     set o [resolve {*}$args]
@@ -135,53 +202,100 @@ proc dipsit::dsm::run {args} {
     foreach x $m {
         number "weight m" $x
     }
-    set b1 [number b1 [dict get $o -b1]]
-    set b [number b [dict get $o -b]]
-    set a3 [number a3 [dict get $o -a3]]
-    set level [number "input level" [dict get $o -level] -Inf 0]
-    set swing [number swing [dict get $o -swing] 0]
-    set sigma [number "mismatch sigma" [dict get $o -sigma] 0 0.5]
-    set leak [number leak [dict get $o -leak] 0 1]
+    foreach {key name low high} {-b1 b1 -Inf Inf -b b -Inf Inf -level "input level" -Inf 0 -swing swing 0 Inf
+        -sigma "mismatch sigma" 0 0.5 -leak leak 0 1 -gain "OTA gain in dB" 0 Inf
+        -cp "input node capacitance" 0 Inf -a3 a3 -Inf Inf -g g 0 Inf -split split -Inf Inf
+        -c2 "C2 over C1" 0 Inf -short short 0 1} {
+        if {[dict exists $o $key]} {
+            number $name [dict get $o $key] $low $high
+        }
+    }
+    foreach {key name} {-g g -c2 "C2 over C1"} {
+        if {[dict exists $o $key] && [dict get $o $key] == 0} {
+            error "dsm: $name must be more than 0"
+        }
+    }
+    if {[dict exists $o -short] && [dict get $o -short] ni {0 1}} {
+        error "dsm: short '[dict get $o -short]' is neither 0 nor 1"
+    }
     set seed [dict get $o -seed]
     if {![string is integer -strict $seed] || $seed < 1} {
         error "dsm: seed '$seed' is not a whole number of 1 or more"
     }
-    set taps [capacitors $order [dict get $o -scheme]]
-    set names [lsort -unique -dictionary [concat integrating {*}[dict values $taps]]]
+    if {[dict get $o -realisation] eq "shared"} {
+        set names [lsort -dictionary [dict keys [shared_network $o]]]
+    } else {
+        set taps [capacitors $order [dict get $o -scheme]]
+        set names [lsort -unique -dictionary [concat integrating {*}[dict values $taps]]]
+    }
 
-    # capacitor errors p, eq. (9), drawn in a fixed order at every sigma
+    # The seed draws the sine's phase and the comparator's noise first and the
+    # capacitor errors last, so that both realisations see the same record.
+    set pi [expr {acos(-1)}]
+    set total [expr {$warmup + $points}]
     expr {srand($seed)}
+    set phase [expr {2 * $pi * rand()}]
+    set noise {}
+    for {set n 0} {$n < $total} {incr n} {
+        lappend noise [expr {$dither * [gauss]}]
+    }
+    set errors [dict create]
     foreach name $names {
-        set p($name) [expr {$sigma * [gauss]}]
+        dict set errors $name [expr {[dict get $o -sigma] * [gauss]}]
     }
     dict for {name value} [dict get $o -errors] {
         if {$name ni $names} {
             error "dsm: no capacitor '$name' in the loop of order $order ([join $names {, }])"
         }
-        set p($name) [number "error of $name" $value -0.5 0.5]
+        dict set errors $name [number "error of $name" $value -0.5 0.5]
     }
+
+    set amplitude [expr {pow(10, [dict get $o -level] / 20.0)}]
+    set u {}
+    for {set n 0} {$n < $total} {incr n} {
+        lappend u [expr {$amplitude * sin(2 * $pi * $bin * ($n - $warmup) / $points + $phase)}]
+    }
+    set gain [dict get $o -gain]
+    set a [expr {$gain == Inf ? Inf : pow(10, $gain / 20.0)}]
+    if {[dict get $o -realisation] eq "shared"} {
+        set result [shared $o $errors $u $noise $a]
+    } else {
+        set result [resampled $o $taps $errors $u $noise $a]
+    }
+    dict set result phase $phase
+    return $result
+}
+
+# the paper's realisation: one integrator sums B1, B2 and B3 every clock
+proc dipsit::dsm::resampled {o taps errors u noise a} {
+    variable warmup
+    variable shaping_taps
+    dict with o {}
+    set order ${-order}
+    set p $errors
 
     # each tap's weight over Ci, one a capacitor in turn
+    set ci [expr {1 + [dict get $p integrating]}]
     set weight(input) [lmap name [dict get $taps input] {
-        expr {$b1 * (1 + $p($name)) / (1 + $p(integrating))}
+        expr {${-b1} * (1 + [dict get $p $name]) / $ci}
     }]
     for {set t 1} {$t <= $order} {incr t} {
-        set mt [lindex $m [expr {$t - 1}]]
+        set mt [lindex ${-m} [expr {$t - 1}]]
         set at [lindex [dict get $shaping_taps $order] [expr {$t - 1}]]
         set weight(dac_$t) [lmap name [dict get $taps dac_$t] {
-            expr {$b * $mt * (1 + $p($name)) / (1 + $p(integrating))}
+            expr {${-b} * $mt * (1 + [dict get $p $name]) / $ci}
         }]
         set weight(shaping_$t) [lmap name [dict get $taps shaping_$t] {
-            expr {$a3 * $at * (1 + $p($name)) / (1 + $p(integrating))}
+            expr {${-a3} * $at * (1 + [dict get $p $name]) / $ci}
         }]
     }
 
-    set pi [expr {acos(-1)}]
-    set amplitude [expr {pow(10, $level / 20.0)}]
-    set phase [expr {2 * $pi * rand()}]
-    set memory [expr {1 - $leak}]
+    # Finite gain: with r of Ci on the summing node beside Ci and the input node's cp,
+    # the memory is (1 + A + cp)/(1 + A + r + cp) and the branches' gain A/(1 + A + r + cp).
+    # The input node keeps its charge from clock to clock, so cp takes nothing away.
+    set cp [expr {${-cp} / $ci}]
+    set forget [expr {1 - ${-leak}}]
     for {set k -$order} {$k < 0} {incr k} {
-        set u($k) 0.0
         set v($k) 0.0
         set y($k) 0.0
     }
@@ -192,28 +306,33 @@ proc dipsit::dsm::run {args} {
     set high 0.0
     set step 0.0
     set clipped 0
-    set total [expr {$warmup + $points}]
+    set total [llength $u]
     for {set n 0} {$n < $total} {incr n} {
-        set u($n) [expr {$amplitude * sin(2 * $pi * $bin * ($n - $warmup) / $points + $phase)}]
-
         # B1, the input of n clocks ago, sampled on the set of its clock
         set k [expr {$n - $order}]
-        set w $weight(input)
-        set sum [expr {[lindex $w [expr {$k % [llength $w]}]] * $u($k)}]
+        set w [lindex $weight(input) [expr {$k % [llength $weight(input)]}]]
+        set sum [expr {$k < 0 ? 0.0 : $w * [lindex $u $k]}]
+        set r [expr {abs($w)}]
 
         # B2, the delayed bits, and B3, the held samples of v
         for {set t 1} {$t <= $order} {incr t} {
             set k [expr {$n - $t}]
-            set w $weight(dac_$t)
-            set sum [expr {$sum + [lindex $w [expr {$k % [llength $w]}]] * $y($k)}]
-            set w $weight(shaping_$t)
-            set sum [expr {$sum + [lindex $w [expr {$k % [llength $w]}]] * $v($k)}]
+            set w [lindex $weight(dac_$t) [expr {$k % [llength $weight(dac_$t)]}]]
+            set sum [expr {$sum + $w * $y($k)}]
+            set r [expr {$r + abs($w)}]
+            set w [lindex $weight(shaping_$t) [expr {$k % [llength $weight(shaping_$t)]}]]
+            set sum [expr {$sum + $w * $v($k)}]
+            set r [expr {$r + abs($w)}]
         }
 
         # integrator and OTA swing
-        set x [expr {$memory * $v([expr {$n - 1}]) + $sum}]
-        if {abs($x) > $swing} {
-            set x [expr {$x > 0 ? $swing : -$swing}]
+        if {$a == Inf} {
+            set x [expr {$forget * $v([expr {$n - 1}]) + $sum}]
+        } else {
+            set x [expr {($forget * (1 + $a + $cp) * $v([expr {$n - 1}]) + $a * $sum) / (1 + $a + $r + $cp)}]
+        }
+        if {abs($x) > ${-swing}} {
+            set x [expr {$x > 0 ? ${-swing} : -${-swing}}]
             incr clipped
         }
         set v($n) $x
@@ -221,19 +340,126 @@ proc dipsit::dsm::run {args} {
         set step [expr {max($step, abs($x - $v([expr {$n - 1}])))}]
 
         # comparator
-        set y($n) [expr {$x + $dither * [gauss] >= 0 ? 1.0 : -1.0}]
+        set y($n) [expr {$x + [lindex $noise $n] >= 0 ? 1.0 : -1.0}]
         lappend integrator $x
         if {$n >= $warmup} {
             lappend bits $y($n)
             set vv [expr {$vv + $x * $x}]
             set yv [expr {$yv + $x * $y($n)}]
         }
-        unset u([expr {$n - $order}]) v([expr {$n - $order}]) y([expr {$n - $order}])
+        unset v([expr {$n - $order}]) y([expr {$n - $order}])
     }
 
     # quantizer gain seen by the loop, <y v>/<v^2>
     set gain [expr {$vv > 0 ? $yv / $vv : Inf}]
     return [dict create bits $bits integrator $integrator swing $high step $step clipped $clipped gain $gain]
+}
+
+# The shared realisation: one OTA integrates e on C1 in phase A and v on C2 in phase B.
+#   e[n] = e[n-1] + b1 u[n-2] + b ((m1 - s) y[n-1] + (m2 + s) y[n-2])
+#   v[n] = v[n-1] + g e[n] + g b s y[n-1]
+# C1 floats holding its charge while the OTA serves C2, and the other way round. Unless
+# the OTA's input is shorted in the non-overlap, its node carries its voltage from one
+# phase into the next. Each phase's output starts from the level that the OTA held at
+# the end of the phase before, or from the common mode when its output is shorted too.
+proc dipsit::dsm::shared {o errors u noise a} {
+    variable warmup
+    dict with o {}
+    set network [shared_network $o]
+    dict for {name entry} $network {
+        lassign $entry c sign
+        set cap($name) [expr {$c * (1 + [dict get $errors $name])}]
+        set sense($name) $sign
+    }
+    set inputs_b [expr {$cap(sample) + ([info exists cap(dac_b)] ? $cap(dac_b) : 0.0)}]
+    set g ${-g}
+    set forget [expr {1 - ${-leak}}]
+
+    foreach k {-2 -1} {
+        set y($k) 0.0
+    }
+    set held(a) 0.0
+    set held(b) 0.0
+    set e 0.0
+    set v 0.0
+    set x 0.0
+    set level 0.0
+    foreach phase {a b} {
+        dict set figures $phase [dict create swing 0.0 step 0.0 held 0.0 cm 0.0]
+    }
+    set bits {}
+    set integrator {}
+    set first {}
+    set vv 0.0
+    set yv 0.0
+    set clipped 0
+    set total [llength $u]
+    for {set n 0} {$n < $total} {incr n} {
+        # phase A: the input of two clocks ago on the set of its clock, and B2's phase-A taps
+        set k [expr {$n - 2}]
+        set set_name input_[expr {$k % 2}]
+        set inputs $cap($set_name)
+        set charge [expr {$k < 0 ? 0.0 : $cap($set_name) * [lindex $u $k]}]
+        foreach {name delay} {dac_a1 1 dac_a2 2} {
+            if {[info exists cap($name)]} {
+                set inputs [expr {$inputs + $cap($name)}]
+                set charge [expr {$charge + $sense($name) * $cap($name) * $y([expr {$n - $delay}])}]
+            }
+        }
+        set held(a) [expr {$forget * $held(a)}]
+        lassign [integrate $cap(c1) $held(a) $inputs $charge ${-cp} [expr {${-short} ? 0.0 : $x}] $a ${-swing}] \
+            out x clip
+        incr clipped $clip
+        set held(a) [expr {$cap(c1) * ($out - $x)}]
+        set figures [measure $figures a $out $e $level]
+        set e $out
+        set level $out
+        lappend first $e
+
+        # phase B: C2's input capacitor gives the e it sampled at the end of phase A
+        set charge [expr {$cap(sample) * $e}]
+        if {[info exists cap(dac_b)]} {
+            set charge [expr {$charge + $sense(dac_b) * $cap(dac_b) * $y([expr {$n - 1}])}]
+        }
+        set held(b) [expr {$forget * $held(b)}]
+        lassign [integrate $cap(c2) $held(b) $inputs_b $charge ${-cp} [expr {${-short} ? 0.0 : $x}] $a ${-swing}] \
+            out x clip
+        incr clipped $clip
+        set held(b) [expr {$cap(c2) * ($out - $x)}]
+        set figures [measure $figures b $out $v $level]
+        set v $out
+        set level $out
+
+        # The comparator sees only the sign of v, so its noise is taken in units of v/g:
+        # then g does not change the record.
+        set y($n) [expr {$v + $g * [lindex $noise $n] >= 0 ? 1.0 : -1.0}]
+        lappend integrator $v
+        if {$n >= $warmup} {
+            lappend bits $y($n)
+            set vv [expr {$vv + $v * $v / ($g * $g)}]
+            set yv [expr {$yv + $v / $g * $y($n)}]
+        }
+        unset y([expr {$n - 2}])
+    }
+
+    # quantizer gain seen by the loop, <y v/g>/<(v/g)^2>
+    set gain [expr {$vv > 0 ? $yv / $vv : Inf}]
+    set b [dict get $figures b]
+    return [dict create bits $bits integrator $integrator first $first swing [dict get $b swing] \
+        step [dict get $b step] phases $figures clipped $clipped gain $gain]
+}
+
+# A phase's figures: its state's swing, its step from the state's last value, and its
+# step from where the OTA's output starts, the level held by the phase before or the
+# common mode when shorted
+proc dipsit::dsm::measure {figures phase out last level} {
+    set f [dict get $figures $phase]
+    dict set f swing [expr {max([dict get $f swing], abs($out))}]
+    dict set f step [expr {max([dict get $f step], abs($out - $last))}]
+    dict set f held [expr {max([dict get $f held], abs($out - $level))}]
+    dict set f cm [expr {max([dict get $f cm], abs($out))}]
+    dict set figures $phase $f
+    return $figures
 }
 
 # one run measured: SQNR by the method of row 4
@@ -283,6 +509,7 @@ proc dipsit::dsm::seeds {count args} {
     set step 0.0
     set clipped 0
     set gains {}
+    set phases {}
     for {set seed 1} {$seed <= $count} {incr seed} {
         set r [record {*}$args -seed $seed]
         lappend sqnr [dict get $r sqnr_db]
@@ -290,9 +517,23 @@ proc dipsit::dsm::seeds {count args} {
         set swing [expr {max($swing, [dict get $r swing])}]
         set step [expr {max($step, [dict get $r step])}]
         incr clipped [dict get $r clipped]
+        if {[dict exists $r phases]} {
+            dict for {phase figures} [dict get $r phases] {
+                dict for {name value} $figures {
+                    if {[dict exists $phases $phase $name]} {
+                        set value [expr {max($value, [dict get $phases $phase $name])}]
+                    }
+                    dict set phases $phase $name $value
+                }
+            }
+        }
     }
-    return [dict merge [statistics $sqnr] [dict create values $sqnr swing $swing step $step clipped $clipped \
+    set result [dict merge [statistics $sqnr] [dict create values $sqnr swing $swing step $step clipped $clipped \
         gain [dict get [statistics $gains] median]]]
+    if {[dict size $phases]} {
+        dict set result phases $phases
+    }
+    return $result
 }
 
 # Report
@@ -329,10 +570,29 @@ proc dipsit::dsm::legend {} {
         "  clocks held at the swing limit."]
 }
 
+# the shared loop's phases: each state's swing and steps, greatest over the seeds
+proc dipsit::dsm::phase_lines {s} {
+    if {![dict exists $s phases]} {
+        return {}
+    }
+    set lines [list "" [format "  %-26s %8s %8s %12s %12s" phase swing step "from held" "from CM"]]
+    foreach {phase label} {a "A, e on C1" b "B, v on C2"} {
+        set f [dict get $s phases $phase]
+        lappend lines [format "  %-26s %8.3f %8.3f %12.3f %12.3f" $label [dict get $f swing] [dict get $f step] \
+            [dict get $f held] [dict get $f cm]]
+    }
+    lappend lines "  step is the largest change of the phase's own state in one clock; from held is the" \
+        "  largest move from the level that the OTA's output held at the end of the phase before," \
+        "  from CM the largest from the common mode, where the output starts when it is shorted" \
+        "  in the non-overlap. The swing and step in the row above are v's."
+    return $lines
+}
+
 # the floor: one design point over seeds 1 to COUNT
 proc dipsit::dsm::floor {count args} {
     set s [seeds $count {*}$args]
-    set lines [list "Behavioural loop: [describe {*}$args]" [header ""] [row "" $s] {*}[legend]]
+    set lines [list "Behavioural loop: [describe {*}$args]" [header ""] [row "" $s] {*}[phase_lines $s] \
+        {*}[legend]]
     return [list $lines $s]
 }
 
@@ -347,7 +607,18 @@ proc dipsit::dsm::mismatch {args} {
     set lines [concat [list "Behavioural loop: [describe {*}$args]" "" \
         "SQNR against capacitor mismatch sigma, every capacitor its own error:"] $lines]
 
+    # the B3 ratio, or the shared loop's g alone off its DAC tap
     set points {}
+    if {[dict get [resolve {*}$args] -realisation] eq "shared"} {
+        variable g_errors
+        foreach error $g_errors {
+            lappend points [format %g [expr {100 * $error}]] [list -errors [list sample $error]]
+        }
+        lassign [sweep "g off %" $points {*}$args] more second
+        lappend lines "" "SQNR against an error of g alone (C2's input capacitor), no other mismatch:" {*}$more \
+            {*}[legend]
+        return [list $lines [dict create mismatch $first g $second]]
+    }
     foreach a3 $ratios {
         lappend points $a3 [list -a3 $a3]
     }

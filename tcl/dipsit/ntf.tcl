@@ -1,7 +1,8 @@
 # The single-op-amp loop of the reference paper: D, NTF, STF, poles and the choice of m
 
 namespace eval dipsit::ntf {
-    namespace export derive paper differences roots companion durand_kerner study check own report
+    namespace export derive paper differences roots companion durand_kerner study check own report \
+        derive_shared derive_leaky shared_check shared_study shared_report
 
     # clock and oversampling ratio of the specification
     variable fs 1e6
@@ -848,5 +849,299 @@ proc dipsit::ntf::report {n args} {
     set tolerance [a3_tolerance $chosen]
     lappend lines [format "  3 dB more in-band noise at a3 = 1 - %.3g and a3 = 1 + %.3g" \
         [dict get $tolerance below] [dict get $tolerance above]]
+    return $lines
+}
+
+# Shared realisation
+
+# One OTA integrates twice a clock: phase A on C1 takes the input and the bit taps, phase
+# B on C2 takes phase A's output at the ratio g and its own share s of the m1 tap. Each
+# equation is a linear form, a dict from signal to polynomial, whose terms add to zero.
+
+proc dipsit::ntf::form_combine {first p second q} {
+    set result {}
+    foreach signal [lsort -unique [concat [dict keys $first] [dict keys $second]]] {
+        set term {}
+        if {[dict exists $first $signal]} {
+            set term [dipsit::poly::mul $p [dict get $first $signal]]
+        }
+        if {[dict exists $second $signal]} {
+            set term [dipsit::poly::add $term [dipsit::poly::mul $q [dict get $second $signal]]]
+        }
+        if {![dipsit::poly::equal $term {}]} {
+            dict set result $signal $term
+        }
+    }
+    return $result
+}
+
+# SIGNAL taken out of two forms by cross-multiplying
+proc dipsit::ntf::eliminate {first second signal} {
+    foreach form [list $first $second] {
+        if {![dict exists $form $signal]} {
+            error "ntf: '$signal' is not in the form '$form'"
+        }
+    }
+    return [form_combine $first [dict get $second $signal] \
+        $second [dipsit::poly::scale [dict get $first $signal] -1]]
+}
+
+# P with a factor NAME taken out, for P linear in NAME
+proc dipsit::ntf::divide_out {p name} {
+    set doubled [dipsit::poly::substitute $p [list $name [list $name 2]]]
+    if {[dipsit::poly::equal $p {}] || ![dipsit::poly::equal $doubled [dipsit::poly::scale $p 2]]} {
+        error "ntf: $name is not a factor of every term of '[dipsit::poly::print $p]'"
+    }
+    return [dipsit::poly::substitute $p [list $name 1]]
+}
+
+# 1 - (1 - e) z^-1, an integrator of memory 1 - e
+proc dipsit::ntf::leaky_step {leak} {
+    return [dipsit::poly::polynomial [list 1 [list {} -1 $leak 1]]]
+}
+
+# The comparator's decision does not change when v is scaled, so the model refers its
+# error to v/g. Phase B's DAC tap is built g times so that g divides out; TAP is that
+# tap's coefficient as built.
+proc dipsit::ntf::derive_shared {{tap {{b g s} 1}}} {
+    set taps [dipsit::poly::collect {{1 {m1 1 s -1}} {2 {m2 1 s 1}}}]
+    set first [leaky_step e1]
+    set second [leaky_step e2]
+
+    # phase A, phase B and the comparator times g
+    set phase_a [dict create e $first u [dipsit::poly::zpow 2 {b1 -1}] y [dipsit::poly::scale $taps {b -1}]]
+    set phase_b [dict create v $second e [dipsit::poly::polynomial {{g -1}}] \
+        y [dipsit::poly::scale [dipsit::poly::zpow 1 $tap] -1]]
+    set comparator [dict create v [dipsit::poly::polynomial 1] y [dipsit::poly::polynomial {{g -1}}] \
+        q [dipsit::poly::polynomial g]]
+
+    # phase B times L1 with phase A put in, then v
+    set loop [eliminate [eliminate $phase_b $phase_a e] $comparator v]
+    if {[lsort [dict keys $loop]] ne {q u y}} {
+        error "ntf: the shared loop leaves the signals [dict keys $loop], not q, u and y"
+    }
+    set result [dict create phase_a $phase_a phase_b $phase_b comparator $comparator \
+        D [dict get $loop y] \
+        NTF [dipsit::poly::scale [dict get $loop q] -1] \
+        STF [dipsit::poly::scale [dict get $loop u] -1]]
+
+    # common factor, none for a tap built without g
+    dict set result factor g
+    foreach part {D NTF STF} {
+        if {[catch {divide_out [dict get $result $part] g}]} {
+            dict set result factor ""
+        }
+    }
+    return $result
+}
+
+# The leak adds e z^-1 v to the integrator's left side, and v = y - q.
+proc dipsit::ntf::derive_leaky {n} {
+    set loop [derive $n]
+    set leak [dipsit::poly::zpow 1 e]
+    dict set loop D [dipsit::poly::add [dict get $loop D] $leak]
+    dict set loop NTF [dipsit::poly::add [dict get $loop NTF] $leak]
+    return $loop
+}
+
+proc dipsit::ntf::finite {value} {
+    expr {[string is double -strict $value] && $value == $value && abs($value) < Inf}
+}
+
+# shared NTF and STF against the resampled ones at a3 = 1, e1 = e2 = 0, as
+# {NTF equal STF equal}; SPLIT a number or a symbol
+proc dipsit::ntf::shared_check {g split {loop ""}} {
+    if {![finite $g] || $g <= 0} {
+        error "shared: -g '$g' is not a positive number"
+    }
+    if {![finite $split] && ![regexp {^[a-z][a-z0-9]*$} $split]} {
+        error "shared: -split '$split' is neither a number nor a symbol"
+    }
+    if {$loop eq ""} {
+        set loop [derive_shared]
+    }
+    set bindings [dict create g $g s $split e1 0 e2 0]
+    set shared [dict map {part p} [dict filter $loop key D NTF STF] {
+        dipsit::poly::substitute $p $bindings
+    }]
+    set resampled [dict map {part p} [dict filter [derive 2] key D NTF STF] {
+        dipsit::poly::substitute $p {a3 1}
+    }]
+
+    # no division, so N/D against N/D cross-multiplied
+    set result {}
+    foreach part {NTF STF} {
+        dict set result $part [dipsit::poly::equal \
+            [dipsit::poly::mul [dict get $shared $part] [dict get $resampled D]] \
+            [dipsit::poly::mul [dict get $resampled $part] [dict get $shared D]]]
+    }
+    return $result
+}
+
+# numbers of the options, the split m1 unless given
+proc dipsit::ntf::shared_options {arguments} {
+    set names {-g -split -e1 -e2 -m -b -b1}
+    if {[llength $arguments] % 2} {
+        error "shared: options come in pairs, not '$arguments'"
+    }
+    set given {}
+    foreach {name value} $arguments {
+        if {$name ni $names} {
+            error "shared: unknown option '$name', the options are [join [lrange $names 0 end-1] {, }] and [lindex $names end]"
+        }
+        dict set given $name $value
+    }
+    set opts [dict merge {-g 1 -e1 1e-3 -e2 1e-3 -b 1 -b1 1} $given]
+
+    set g [dict get $opts -g]
+    if {![finite $g] || $g <= 0} {
+        error "shared: -g '$g' is not a positive number"
+    }
+    foreach name {-e1 -e2} {
+        set leak [dict get $opts $name]
+        if {![finite $leak] || $leak < 0 || $leak >= 1} {
+            error "shared: $name '$leak' is not a leak from 0 to under 1"
+        }
+    }
+    foreach name {-b -b1} {
+        if {![finite [dict get $opts $name]]} {
+            error "shared: $name '[dict get $opts $name]' is not a finite number"
+        }
+    }
+    if {[dict exists $opts -m]} {
+        set m [dict get $opts -m]
+        if {[catch {llength $m} count] || $count != 2 || ![finite [lindex $m 0]] || ![finite [lindex $m 1]]} {
+            error "shared: -m '$m' is not a list of 2 finite numbers"
+        }
+    } else {
+        dict set opts -m [dict get [own 2] chosen m]
+    }
+    if {![dict exists $opts -split]} {
+        dict set opts -split [lindex [dict get $opts -m] 0]
+    }
+    if {![finite [dict get $opts -split]]} {
+        error "shared: -split '[dict get $opts -split]' is not a finite number"
+    }
+    return [dict map {name value} $opts {
+        lmap v $value {expr {double($v)}}
+    }]
+}
+
+# poles, zeros and in-band noise of one numeric loop
+proc dipsit::ntf::loop_figures {D N} {
+    variable inside_margin
+    set poles [roots $D]
+    set radii [lmap p $poles {c_abs $p}]
+    set radius [largest $radii]
+    set result [dict create D $D NTF $N poles $poles radii $radii radius $radius \
+        zeros [roots $N] inside [expr {$radius < 1 - $inside_margin}]]
+    if {[dict get $result inside]} {
+        set result [dict merge $result [inband $N $D]]
+    }
+    return $result
+}
+
+# the shared loop with its leaks beside the resampled loop with one leak e = e1
+proc dipsit::ntf::shared_study {args} {
+    set opts [shared_options $args]
+    lassign [dict get $opts -m] m1 m2
+    set bindings [dict create g [dict get $opts -g] s [dict get $opts -split] \
+        e1 [dict get $opts -e1] e2 [dict get $opts -e2] \
+        m1 $m1 m2 $m2 b [dict get $opts -b] b1 [dict get $opts -b1]]
+    set values [list apply {{p bindings} {
+        dipsit::poly::numbers [dipsit::poly::substitute $p $bindings]
+    }}]
+
+    set loop [derive_shared]
+    set shared [loop_figures [{*}$values [divide_out [dict get $loop D] g] $bindings] \
+        [{*}$values [divide_out [dict get $loop NTF] g] $bindings]]
+
+    set leaky [derive_leaky 2]
+    dict set bindings a3 1
+    dict set bindings e [dict get $opts -e1]
+    set resampled [loop_figures [{*}$values [dict get $leaky D] $bindings] \
+        [{*}$values [dict get $leaky NTF] $bindings]]
+    return [dict create options $opts shared $shared resampled $resampled]
+}
+
+proc dipsit::ntf::verdict {check} {
+    return [join [lmap {part equal} $check {
+        string cat $part [expr {$equal ? " equal" : " not equal"}]
+    }] ", "]
+}
+
+# an equation's first signal left, the rest right
+proc dipsit::ntf::equation {form} {
+    set signals [dict keys $form]
+    set left [lindex $signals 0]
+    set right [lmap signal [lrange $signals 1 end] {
+        string cat [bracket [dipsit::poly::scale [dict get $form $signal] -1]] " " $signal
+    }]
+    return "[bracket [dict get $form $left]] $left = [join $right { + }]"
+}
+
+# a sum in brackets, a single term as it is
+proc dipsit::ntf::bracket {p} {
+    set text [dipsit::poly::print $p]
+    if {[regexp { [-+] } $text]} {
+        return "($text)"
+    }
+    return $text
+}
+
+proc dipsit::ntf::shared_report {args} {
+    variable fs
+    variable osr
+    set study [shared_study {*}$args]
+    set opts [dict get $study options]
+    set loop [derive_shared]
+    set resampled [derive 2]
+    set pi [expr {acos(-1)}]
+
+    lappend lines "Shared realisation of order 2: one OTA integrates on C1 in phase A and on C2 in phase B" \
+        "  phase A     [equation [dict get $loop phase_a]]" \
+        "  phase B     [equation [dict get $loop phase_b]]" \
+        "  comparator  y = v/g + q" \
+        "  symbols: g phase B's input ratio, s the share of m1 in phase B, e1 and e2 the leaks," \
+        "  b1, b, m1 and m2 as in the resampled realisation" \
+        "" \
+        "Phase B times 1 - (1 - e1) z^-1 with phase A put in leaves the factor [dict get $loop factor] on D and both" \
+        "numerators; divided out, beside the resampled realisation at a3 = 1:"
+    foreach {part label} {D "D" NTF "NTF numerator" STF "STF numerator"} {
+        set shared [divide_out [dict get $loop $part] g]
+        lappend lines [format "  %-14s %-20s %s" $label shared [dipsit::poly::print $shared]] \
+            [format "  %-14s %-20s %s" "" "shared, e1 = e2 = 0" [dipsit::poly::print [dipsit::poly::substitute $shared {e1 0 e2 0}]]] \
+            [format "  %-14s %-20s %s" "" resampled [dipsit::poly::print [dipsit::poly::substitute [dict get $resampled $part] {a3 1}]]]
+    }
+
+    set g [dict get $opts -g]
+    set split [dict get $opts -split]
+    lappend lines "" "NTF and STF of the two against each other, cross-multiplied, at a3 = 1 and e1 = e2 = 0:" \
+        [format "  %-28s %s" [format "g = %.6g, s = %.6g" $g $split] [verdict [shared_check $g $split]]] \
+        [format "  %-28s %s" [format "g = %.6g, s a symbol" $g] [verdict [shared_check $g s]]]
+
+    lappend lines "" [format "At g = %.6g, s = %.6g, e1 = %.6g, e2 = %.6g, m = %s, b = %.6g, b1 = %.6g:" \
+        $g $split [dict get $opts -e1] [dict get $opts -e2] [format_list [dict get $opts -m]] \
+        [dict get $opts -b] [dict get $opts -b1]]
+    foreach {key title} [list shared "shared realisation, g divided out" \
+                             resampled [format "resampled realisation with one leak e = e1 = %.6g, a3 = 1" [dict get $opts -e1]]] {
+        set s [dict get $study $key]
+        lappend lines "  $title" \
+            "    D          [dipsit::poly::print [dipsit::poly::polynomial [dict get $s D]]]" \
+            "    poles      [join [lmap p [dict get $s poles] {format_complex $p}] {, }]" \
+            "    radii      [join [lmap r [dict get $s radii] {format %.9f $r}] {, }]" \
+            "    NTF zeros  [join [lmap z [dict get $s zeros] {format_complex $z}] {, }]"
+        lassign [lindex [dict get $s zeros] 0] re im
+        if {abs($im) >= 5e-7} {
+            set angle [expr {abs(atan2($im, $re))}]
+            lappend lines [format "    angles     +-%.6f rad, %.2f kHz" $angle [expr {$angle / (2 * $pi) * $fs / 1e3}]]
+        }
+        if {[dict get $s inside]} {
+            lappend lines [format "    in band    %.2f dB at the band edge (%.0f Hz), %.2f dB of white noise power in band" \
+                [dict get $s edge_db] [expr {$fs / (2.0 * $osr)}] [dict get $s power_db]]
+        } else {
+            lappend lines "    in band    unbounded, poles not inside the unit circle"
+        }
+    }
     return $lines
 }

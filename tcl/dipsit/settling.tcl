@@ -293,44 +293,83 @@ proc dipsit::settling::measured {figures i} {
     }
 }
 
-# The integrating phase of the modulator
+# The integrating phases of the modulator
 
-# design FILE: the capacitor network of a sizes file in units: Ci, the most capacitance
-# on the summing node in one clock, the ratios b1, b and a3 it builds with the own m,
-# the unit and the full scale
+# units FILE SIZES: the units of each capacitor of a sizes file
+proc dipsit::settling::units {file sizes} {
+    set units [dict create]
+    dict for {name entry} $sizes {
+        if {![dict exists $entry units]} {
+            error "sizes file $file: capacitor $name has no units"
+        }
+        dict set units $name [number "units of $name" [dict get $entry units] 0]
+    }
+    return $units
+}
+
+# summing FILE SIZES UNITS PHASE: the most capacitance on a summing node in one clock,
+# counting the capacitors whose phase is PHASE, or every one but the integrating
+# capacitor when PHASE is empty
+proc dipsit::settling::summing {file sizes units phase} {
+    set on [dict create even 0.0 odd 0.0]
+    dict for {name entry} $sizes {
+        if {[dict exists $entry role] && [dict get $entry role] eq "integrating"} {
+            continue
+        }
+        if {$phase ne "" && (![dict exists $entry phase] || [dict get $entry phase] ne $phase)} {
+            continue
+        }
+        if {$phase eq "" && ![dict exists $entry on]} {
+            continue
+        }
+        set clocks [expr {[dict exists $entry on] ? [dict get $entry on] : {even odd}}]
+        foreach clock $clocks {
+            if {![dict exists $on $clock]} {
+                error "sizes file $file: capacitor $name is on at '$clock', not even or odd"
+            }
+            dict set on $clock [expr {[dict get $on $clock] + [dict get $units $name]}]
+        }
+    }
+    tcl::mathfunc::max {*}[dict values $on]
+}
+
+# design FILE: the capacitor network of a sizes file in units. Each phase gives its
+# integrating capacitor ci, the most capacitance cs on its summing node in one clock,
+# and loads, what samples its output. The paper's realisation has one phase; the
+# shared realisation has phases a and b. With the ratios it builds with the own m, the
+# unit and the full scale.
 proc dipsit::settling::design {file} {
     set sizes [dipsit::sizes::load $file]
+    set realisation [dipsit::sizes::read_variable $file realisation "sizes file"]
     set unit [dipsit::sizes::read_variable $file unit "sizes file"]
     set full_scale [dipsit::sizes::read_variable $file full_scale "sizes file"]
     if {[catch {dict get $unit w} w] || [catch {dict get $unit l} l]} {
         error "sizes file $file: the unit has no w and l"
     }
     number "full scale" $full_scale 0
-    set units [dict create]
-    set on [dict create even 0.0 odd 0.0]
-    dict for {name entry} $sizes {
-        if {![dict exists $entry units]} {
-            error "sizes file $file: capacitor $name has no units"
+    set units [units $file $sizes]
+    lassign [dict get [dipsit::dsm::own 2] m] m1 m2
+    switch -- $realisation {
+        resampled {
+            set net [resampled_design $file $sizes $units $m1 $m2]
         }
-        dict set units $name [number "units of $name" [dict get $entry units] 0]
-        if {[dict exists $entry on]} {
-            foreach clock [dict get $entry on] {
-                if {![dict exists $on $clock]} {
-                    error "sizes file $file: capacitor $name is on at '$clock', not even or odd"
-                }
-                dict set on $clock [expr {[dict get $on $clock] + [dict get $units $name]}]
-            }
+        shared {
+            set net [shared_design $file $sizes $units $m1 $m2]
+        }
+        default {
+            error "sizes file $file: realisation '$realisation' is neither resampled nor shared"
         }
     }
+    dict merge [dict create realisation $realisation] $net [dict create unit [list $w $l] full_scale $full_scale]
+}
+
+proc dipsit::settling::resampled_design {file sizes units m1 m2} {
     foreach name {ci input_0 input_1 dac_1 dac_2 shaping_0 shaping_1} {
         if {![dict exists $units $name]} {
             error "sizes file $file: no capacitor $name"
         }
     }
-
-    # the ratios, and B2 against the own m
     set ci [dict get $units ci]
-    lassign [dict get [dipsit::dsm::own 2] m] m1 m2
     set b [expr {double([dict get $units dac_1]) / (abs($m1) * $ci)}]
     if {abs([dict get $units dac_2] - $b * abs($m2) * $ci) > 1e-9 * $ci} {
         error "sizes file $file: dac_1 and dac_2 are not in the ratio of the own m ($m1, $m2)"
@@ -341,9 +380,68 @@ proc dipsit::settling::design {file} {
             error "sizes file $file: $first and $second differ"
         }
     }
-    return [dict create ci $ci cs [tcl::mathfunc::max {*}[dict values $on]] \
+    set cs [summing $file $sizes $units ""]
+    return [dict create phases [dict create integrating [dict create ci $ci cs $cs loads 0.0]] \
                 b1 [expr {double([dict get $units input_0]) / $ci}] b $b \
-                a3 [expr {double([dict get $units shaping_0]) / $ci}] unit [list $w $l] full_scale $full_scale]
+                a3 [expr {double([dict get $units shaping_0]) / $ci}]]
+}
+
+# The shared realisation as built takes the split s = m1: phase A has only the tap
+# b (m1 + m2) y[n-2], which leaves the comparator all of phase A to decide.
+proc dipsit::settling::shared_design {file sizes units m1 m2} {
+    set phases [dict create]
+    foreach phase {a b} {
+        set ci {}
+        set loads 0.0
+        dict for {name entry} $sizes {
+            if {[dict exists $entry loads]} {
+                if {[dict get $entry loads] ni {a b}} {
+                    error "sizes file $file: capacitor $name loads phase '[dict get $entry loads]', not a or b"
+                }
+                if {[dict get $entry loads] eq $phase} {
+                    set loads [expr {$loads + [dict get $units $name]}]
+                }
+            }
+            if {![dict exists $entry phase]} {
+                error "sizes file $file: capacitor $name has no phase"
+            }
+            if {[dict get $entry phase] ni {a b}} {
+                error "sizes file $file: capacitor $name is in phase '[dict get $entry phase]', not a or b"
+            }
+            if {[dict get $entry phase] eq $phase && [dict exists $entry role] && [dict get $entry role] eq "integrating"} {
+                lappend ci $name
+            }
+        }
+        if {[llength $ci] != 1} {
+            error "sizes file $file: phase $phase has [llength $ci] integrating capacitors, not one"
+        }
+        set cs [summing $file $sizes $units $phase]
+        if {$cs == 0} {
+            error "sizes file $file: phase $phase has no capacitor on its summing node"
+        }
+        dict set phases $phase [dict create ci [dict get $units [lindex $ci 0]] cs $cs loads $loads]
+    }
+    foreach name {c1 c2 input_0 input_1 dac_a2 sample dac_b} {
+        if {![dict exists $units $name]} {
+            error "sizes file $file: no capacitor $name"
+        }
+    }
+    if {[dict exists $units dac_a1]} {
+        error "sizes file $file: dac_a1 puts y\[n-1\] on phase A, but the network is built with the split s = m1"
+    }
+    if {[dict get $units input_0] != [dict get $units input_1]} {
+        error "sizes file $file: input_0 and input_1 differ"
+    }
+    set c1 [dict get $units c1]
+    set c2 [dict get $units c2]
+    set b [expr {double([dict get $units dac_a2]) / (abs($m1 + $m2) * $c1)}]
+    set g [expr {double([dict get $units sample]) / $c2}]
+    if {abs([dict get $units dac_b] - $g * $b * abs($m1) * $c2) > 1e-9 * $c2} {
+        error "sizes file $file: dac_b is not g b |m1| C2 = [format %g [expr {$g * $b * abs($m1) * $c2}]] units\
+               of the own m ($m1, $m2)"
+    }
+    return [dict create phases $phases b1 [expr {double([dict get $units input_0]) / $c1}] b $b g $g \
+                c2 [expr {double($c2) / $c1}]]
 }
 
 # points ROOT: the corner points of row 2, each corner at the row's temperatures
@@ -359,82 +457,172 @@ proc dipsit::settling::points {root} {
     return $points
 }
 
+# the behavioural loop's options for a network
+proc dipsit::settling::loop_options {net} {
+    set options [list -b [dict get $net b] -b1 [dict get $net b1]]
+    if {[dict get $net realisation] eq "shared"} {
+        return [concat $options -realisation shared -g [dict get $net g] -c2 [dict get $net c2]]
+    }
+    concat $options -a3 [dict get $net a3]
+}
+
+# Each phase's step in V, the greatest over the seeds. In the paper's realisation the
+# OTA's output always holds Ci's level, so the step is v's change. In the shared one the
+# output node of the phase's integrator, with its 2 pF, meets the OTA's output and the
+# capacitors that the phase loads, which both start elsewhere. With the OTA's nodes
+# shorted in the non-overlap both start at the common mode, so the output starts a
+# share r of the integrator's last level away from it, r the others' part of the
+# node's capacitance. Without the short the OTA's output starts at the other
+# integrator's level. The steps are bounds: the loop's greatest changes summed.
+proc dipsit::settling::steps {net loop ota unit} {
+    set full_scale [dict get $net full_scale]
+    set steps [dict create]
+    dict for {phase network} [dict get $net phases] {
+        if {$phase eq "integrating"} {
+            set step [expr {[dict get $loop step] * $full_scale}]
+            dict set steps $phase [dict create shorted $step open $step]
+            continue
+        }
+        set f [dict get $loop phases $phase]
+        set load [expr {[dict get $network loads] * $unit}]
+        set node [expr {2e-12 + [dict get $ota cout] + $load}]
+        set own [expr {[dict get $f step] * $full_scale}]
+        set swing [expr {[dict get $f swing] * $full_scale}]
+        set held [expr {[dict get $f held] * $full_scale}]
+        set shorted [expr {$own + ([dict get $ota cout] + $load) / $node * $swing}]
+        set open [expr {$own + $load / $node * $swing + [dict get $ota cout] / $node * ($own + $held)}]
+        dict set steps $phase [dict create shorted $shorted open $open]
+    }
+    return $steps
+}
+
 # corners ROOT SIZES ?-transient 0|1? ?-run DIR? ?-count N?: the model's slew time and
-# error of dipsit_ota in the modulator's integrating phase at every corner point of row
-# 2, with the largest step of the behavioural loop over seeds 1 to N. With -transient
-# the ngspice step of the same network runs beside it. Returns lines and a dict of the
-# figures by point.
+# error of dipsit_ota in each integrating phase of the modulator at every corner point
+# of row 2, with the steps of the behavioural loop over seeds 1 to N. Each phase has its
+# own network, with 2 pF on the output of the integrator that it serves. The worst phase
+# at a point and the worst point are picked by the error with the OTA's nodes shorted
+# in the non-overlap, as built. With -transient the ngspice step of each phase's
+# network runs beside it. Returns lines and a dict of the figures by point and phase.
 proc dipsit::settling::corners {root sizes args} {
     set o [dict merge [dict create -transient 0 -run build/settle -count $dipsit::dsm::count] $args]
     set net [design $sizes]
-    set loop [dipsit::dsm::seeds [dict get $o -count] -b [dict get $net b] -b1 [dict get $net b1] \
-                  -a3 [dict get $net a3]]
-    set step [expr {[dict get $loop step] * [dict get $net full_scale]}]
+    set loop [dipsit::dsm::seeds [dict get $o -count] {*}[loop_options $net]]
     set points [points $root]
     set run [file normalize [file join $root [dict get $o -run]]]
+    set names {integrating "the integrating phase" a "phase A, e on C1" b "phase B, v on C2"}
 
-    # the OTA at every point, then the step in the network of each point's unit
+    # the OTA at every point, then the step of each phase in the network of each point's unit
     set runs {}
     foreach {name point} $points {
         lappend runs [file join $run [string map {/ _} $name]] [deck $root $point {} [dict get $net unit]]
     }
     set otas [lmap figures [dipsit::spice::batch $runs] {ota $figures}]
-    set cases [lmap ota $otas {
-        dict create ci [expr {[dict get $net ci] * [dict get $ota cunit]}] \
-            cs [expr {[dict get $net cs] * [dict get $ota cunit]}] cload 2e-12 step $step
-    }]
+    set cases [lmap ota $otas {cases $net $loop $ota}]
     if {[dict get $o -transient]} {
         set runs {}
-        foreach {name point} $points case $cases {
+        foreach {name point} $points point_cases $cases {
             lappend runs [file join $run [string map {/ _} $name]] \
-                [deck $root $point [list $case] [dict get $net unit]]
+                [deck $root $point [lmap case [dict values $point_cases] {dict remove $case open}] [dict get $net unit]]
         }
-        set steps [lmap figures [dipsit::spice::batch $runs] {measured $figures 1}]
-    }
-
-    set lines [list \
-        [format "Integrating phase: Ci %g units, %g units on the summing node, 2 pF on each output" \
-             [dict get $net ci] [dict get $net cs]] \
-        [format "Largest step %.4f V: %.3f of the full scale %g V at b = %g, the greatest over seeds 1 to %d" \
-             $step [dict get $loop step] [dict get $net full_scale] [dict get $net b] [dict get $o -count]] \
-        "" \
-        [format "  %-8s %7s %7s %7s %7s %6s %6s %6s %7s %7s %7s %7s %8s" point gm slew tail pole beta load \
-             jump threshold tau "slew" error [expr {[dict get $o -transient] ? "ngspice" : ""}]] \
-        [format "  %-8s %7s %7s %7s %7s %6s %6s %6s %7s %7s %7s %7s %8s" "" uS uA uA MHz "" pF % V ns ns % \
-             [expr {[dict get $o -transient] ? "ns, %" : ""}]]]
-    set figures [dict create]
-    set errors {}
-    set k -1
-    foreach {name point} $points ota $otas case $cases {
-        incr k
-        set m [model $ota $case]
-        set row [dict merge $ota $m]
-        set text [format "  %-8s %7.1f %7.2f %7.2f %7.1f %6.3f %6.2f %6.1f %7.3f %7.1f %7.1f %7.2f" $name \
-                      [expr {1e6 * [dict get $ota gm]}] [expr {1e6 * [dict get $ota slew]}] \
-                      [expr {1e6 * [dict get $ota tail]}] [expr {[dict get $ota pole] / (2e6 * acos(-1))}] \
-                      [dict get $m beta] [expr {1e12 * [dict get $m load]}] \
-                      [expr {100 * [dict get $m feedthrough]}] [dict get $m threshold] \
-                      [expr {1e9 * [dict get $m tau]}] [expr {1e9 * [dict get $m slew_time]}] \
-                      [dict get $m error_pct]]
-        if {[dict get $o -transient]} {
-            set s [lindex $steps $k]
-            dict set row ngspice $s
-            append text [format " %7.1f %7.2f" [expr {1e9 * [dict get $s slew_time]}] [dict get $s error_pct]]
-        }
-        lappend lines $text
-        dict set figures $name $row
-        lappend errors $name [dict get $m error_pct]
+        set transients [dipsit::spice::batch $runs]
     }
 
     set sense [dipsit::spec::sense [file join $root signoff dipsit.limits.toml] settling]
-    set pick [dipsit::worst::pick $sense $errors]
-    lappend lines \
+    set shared [expr {[dict get $net realisation] eq "shared"}]
+    set lines [list [format "Realisation %s, full scale %g V, 2 pF on the output of the integrator that a phase serves" \
+                         [dict get $net realisation] [dict get $net full_scale]]]
+    set figures [dict create]
+    set i 0
+    dict for {phase network} [dict get $net phases] {
+        incr i
+        set f [expr {$phase eq "integrating" ? $loop : [dict get $loop phases $phase]}]
+        lappend lines "" [format "%s: Ci %g units, %g units on the summing node, %g units loading the output" \
+                              [string toupper [dict get $names $phase] 0 0] [dict get $network ci] [dict get $network cs] \
+                              [dict get $network loads]] \
+            [format "  largest change %.3f of the full scale at b = %g, the greatest over seeds 1 to %d" \
+                 [dict get $f step] [dict get $net b] [dict get $o -count]] \
+            [format "  %-8s %7s %7s %7s %6s %6s %6s %7s %7s %7s %7s %7s %7s %8s" point gm slew pole beta load \
+                 jump step threshold tau "slew" error "open" [expr {[dict get $o -transient] ? "ngspice" : ""}]] \
+            [format "  %-8s %7s %7s %7s %6s %6s %6s %7s %7s %7s %7s %7s %7s %8s" "" uS uA MHz "" pF % V V ns ns % % \
+                 [expr {[dict get $o -transient] ? "ns, %" : ""}]]
+        set k -1
+        foreach {name point} $points ota $otas point_cases $cases {
+            incr k
+            set case [dict get $point_cases $phase]
+            set m [model $ota [dict remove $case open]]
+            set open [model $ota [dict replace [dict remove $case open] step [dict get $case open]]]
+            set row [dict merge $ota $m [dict create open [dict get $open error_pct] step [dict get $case step]]]
+            set text [format "  %-8s %7.1f %7.2f %7.1f %6.3f %6.2f %6.1f %7.4f %7.3f %7.1f %7.1f %7.3f %7s" $name \
+                          [expr {1e6 * [dict get $ota gm]}] [expr {1e6 * [dict get $ota slew]}] \
+                          [expr {[dict get $ota pole] / (2e6 * acos(-1))}] \
+                          [dict get $m beta] [expr {1e12 * [dict get $m load]}] \
+                          [expr {100 * [dict get $m feedthrough]}] [dict get $case step] [dict get $m threshold] \
+                          [expr {1e9 * [dict get $m tau]}] [expr {1e9 * [dict get $m slew_time]}] \
+                          [dict get $m error_pct] [expr {$shared ? [format %.3f [dict get $open error_pct]] : "-"}]]
+            if {[dict get $o -transient]} {
+                set s [measured [lindex $transients $k] $i]
+                dict set row ngspice $s
+                append text [format " %7.1f %7.2f" [expr {1e9 * [dict get $s slew_time]}] [dict get $s error_pct]]
+            }
+            lappend lines $text
+            dict set figures $name $phase $row
+        }
+    }
+
+    lassign [worst $sense $figures] pick worst_phase
+    lappend lines "" \
         "  gm is the OTA's transconductance to its output, slew its differential slew current and" \
         "  pole the folding node's. jump is the output's first move through Ci against the step," \
-        "  threshold the largest step that does not slew, tau the linear time constant, and error" \
-        "  the error 200 ns into the phase in percent of the step." "" \
-        [format "Worst point %s, error %.2f %%; best %s, %.2f %% (row 2 judges settle.error_pct by its %s limit)" \
-             [dict get $pick worst] [dict get $pick worst_value] [dict get $pick best] \
-             [dict get $pick best_value] $sense]
-    return [list $lines [dict create figures $figures pick $pick step $step]]
+        "  step the phase's largest move from where its output starts, threshold the largest" \
+        "  step that does not slew, tau the linear time constant, and error the error 200 ns into" \
+        "  the phase in percent of the step."
+    if {$shared} {
+        lappend lines \
+            "  The OTA's input and output are shorted to their common modes in the non-overlap, so" \
+            "  a phase's output starts a share of its integrator's last level from it. open is the" \
+            "  error without the short, the output starting from the other integrator's level."
+    }
+    if {$shared} {
+        lappend lines "" "Worst phase at each point, by its error:" \
+            "  [join [lmap {name phase} $worst_phase {string cat $name " " [string toupper $phase]}] {, }]"
+    }
+    lappend lines "" \
+        [format "Worst point %s%s, error %.3f %%; best %s, %.3f %% (row 2 judges settle.error_pct by its %s limit)" \
+             [dict get $pick worst] [expr {$shared ? " in phase [string toupper [dict get $pick phase]]" : ""}] \
+             [dict get $pick worst_value] [dict get $pick best] [dict get $pick best_value] $sense]
+    return [list $lines [dict create figures $figures pick $pick worst_phase $worst_phase cases $cases]]
+}
+
+# cases NET LOOP OTA: each phase's network at one corner point in F, as the model and
+# the step bench take it, with its step in V with the OTA's nodes shorted and open
+proc dipsit::settling::cases {net loop ota} {
+    set unit [dict get $ota cunit]
+    set steps [steps $net $loop $ota $unit]
+    set cases [dict create]
+    dict for {phase network} [dict get $net phases] {
+        dict set cases $phase [dict create ci [expr {[dict get $network ci] * $unit}] \
+            cs [expr {[dict get $network cs] * $unit}] \
+            cload [expr {2e-12 + [dict get $network loads] * $unit}] \
+            step [dict get $steps $phase shorted] open [dict get $steps $phase open]]
+    }
+    return $cases
+}
+
+# worst SENSE FIGURES: the worst phase of each point by its error, then the worst point;
+# FIGURES holds each point's phases and their error_pct
+proc dipsit::settling::worst {sense figures} {
+    set errors {}
+    set worst_phase [dict create]
+    dict for {name by_phase} $figures {
+        set phase_errors {}
+        dict for {phase row} $by_phase {
+            lappend phase_errors $phase [dict get $row error_pct]
+        }
+        set pick [dipsit::worst::pick $sense $phase_errors]
+        dict set worst_phase $name [dict get $pick worst]
+        lappend errors $name [dict get $pick worst_value]
+    }
+    set pick [dipsit::worst::pick $sense $errors]
+    dict set pick phase [dict get $worst_phase [dict get $pick worst]]
+    return [list $pick $worst_phase]
 }

@@ -43,7 +43,7 @@ proc dipsit::sizes::read_variable {file variable label} {
             error "$label $file: $msg"
         }
         if {![$interp eval [list info exists $variable]]} {
-            error "$label $file: it sets no dict `$variable`"
+            error "$label $file: it sets no `$variable`"
         }
         return [$interp eval [list set $variable]]
     } finally {

@@ -1,6 +1,7 @@
 # Capacitor network without the second B3 set shaping_1
 
-# the unit capacitor, and the differential full scale Vrefp - Vrefn in V
+# the loop's realisation, the unit capacitor, and the differential full scale Vrefp - Vrefn in V
+set realisation resampled
 set unit {model cap_mim_m3_1 w 16 l 16}
 set full_scale 0.6
 
