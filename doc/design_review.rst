@@ -5,7 +5,8 @@ This is the project's table of design-review findings. Each row gives the failin
 case, how serious it is, the fix or the reason for none, the test or run that answers
 it, and where it stands today. The findings come from the design reviews of the
 readout's plan (R1 to R15 and three minor notes N1 to N3 from the first, S1 and S2 from
-the second, C1 to C5 from the review of the integrator change) and from what the work
+the second, C1 to C5 from the review of the integrator change, F1 to F5 from the review
+of the closure's feasibility) and from what the work
 itself turned up (T1 to T4 and T7 from the device tables, T5 and T6 from the modulator
 equations, T8 to T10 from the behavioural loop, T11 from the settling model, T12 from
 the command line). The design they lead to is the one that the design description gives.
@@ -85,6 +86,23 @@ Run N
    ``make test`` on commit 7346101, inside .ci/run on a clean clone: 203 tests, 6 of
    them in tests/command.test.
 
+Run O
+   The behavioural loops and the shared realisation's equations on commit 635c75d, the
+   commands listed under run O in the Study of the reference paper's loop (section Runs):
+   the floor, a leak of 1e-3, capacitor mismatch and 59.7 dB of OTA gain for both
+   realisations, and g, the input node's short and the leaks of the shared one.
+
+Run P
+   ``./dipsit settle --transient`` and ``./dipsit settle --sizes
+   design/dsm.resampled.sizes.tcl --transient`` on commit 635c75d: the settling model of
+   dipsit_ota in each phase of the shared first cut and in the paper's first cut at the
+   fifteen corner points, beside the ngspice step of each network (design description,
+   section Settling of the integrating phases).
+
+Run Q
+   ``make test`` inside .ci/run on a clean clone of the commit that adds the shared
+   realisation's review rows, with an empty HOME.
+
 Probe S2
    ``tclsh doc/probes/s2_leak.tcl``: a behavioural n = 2 loop at c = 0.5 (the reviews'
    example; the own m of doc/study.md has c = 0.375) with a leaky integrator, and the
@@ -150,20 +168,25 @@ Findings
        while integrating, from the sizes file, plus parasitics.
      - Row 2 bench prints its feedback factor; a test holds its capacitors equal to the
        sizes file's.
-     - Answered in the model: ``dipsit settle`` puts every capacitor of
-       design/dsm.sizes.tcl that sits on the summing node in a clock (19.25 units
-       beside Ci = 8) and the pair's gate on it, and prints a feedback factor of 0.289
-       to 0.290 at all fifteen points (run L). settling-4.1 holds the network read from
-       the sizes file against its units. Open: row 2's bench and the switches'
-       parasitics, as no switch is sized yet (the OTA sizing from the tables).
+     - Answered in the model: ``dipsit settle`` puts every capacitor of the paper's
+       first-cut network that sits on the summing node in a clock (19.25 units beside
+       Ci = 8) and the pair's gate on it, and prints a feedback factor of 0.289 to 0.290
+       at all fifteen points (run L). In the shared realisation each phase has its own
+       network, 0.783 to 0.788 in phase A and 0.738 to 0.746 in phase B (run P).
+       settling-4.1 and settling-6.0 hold the networks read from the sizes files
+       against their units. Open: row 2's bench and the switches' parasitics, as no
+       switch is sized yet (the OTA sizing from the tables).
    * - R5
      - B3's kT/C referred through a branch with a zero at DC drops out of the budget,
        though it costs 11.6 pF per Ci for 80 dB at FS 0.6 V.
      - serious
-     - noise.tcl refers each capacitor's kT/C along its own charge path; B3 reuses one
-       sample of v for both taps, so its noise is first-order shaped.
-     - Test of B3's share against a hand calculation; closure table.
-     - Open: not built (the closure).
+     - noise.tcl refers each capacitor's kT/C along its own charge path. The fix first
+       planned, one sample of v serving both B3 taps so that its noise is shaped,
+       cannot be built (F3). The shared realisation has no B3 capacitors, and the
+       paper's realisation counts B3's noise unshaped.
+     - Test of each capacitor's share against a hand calculation; closure table.
+     - The design description no longer claims a shaped B3 (F3). Open: the noise
+       referral is not built (the closure).
    * - R6
      - Rows 2, 4, 5 and 6 may not close together: Ci of 5 pF asks a 70 uA tail against
        row 5's 60 uA.
@@ -355,6 +378,67 @@ Findings
      - Thermal -97 dBFS and the other three -103 dBFS each, summing to -94.6 dBFS.
      - Test of the closure's budget sum against the hand figure.
      - Open: not built (the closure).
+   * - F1
+     - The paper's realisation cannot meet rows 2, 4 and 5 together. B3 puts two Ci on
+       the summing node, so the feedback factor is at most 1/3, and the OTA's noise
+       reaches the input about 19.5 times larger. Row 2 alone needs about 65 uA, and
+       the OTA's noise caps SNDR near 73 dB at 60 uA.
+     - blocking
+     - The shared realisation: one OTA integrates e on C1 in phase A and v on C2 in
+       phase B, with the paper's D, NTF and STF. The paper's realisation is recorded as
+       the first two attempts at row 4.
+     - ntf-7.2 and ntf-7.3 (the same NTF and STF at g = 1 and 0.5, any split), dsm-7.0
+       (the same bits on one seeded record), dsm-7.4 and dsm-7.5 (leak and finite
+       gain), transient-1.0 (an ngspice transient of the two integrators, the same
+       bits); runs O and P side by side.
+     - Answered in the equations and the loop. Run O: feedback factor 0.290 against
+       0.788 and 0.746, noise gain 19.6 against 2.2, median SQNR at 59.7 dB 69.6 dB
+       against 95.8 dB. Attempts one and two of the paper's realisation read 69.6 dB and
+       75.0 dB (Study of the reference paper's loop, section Two realisations). Open:
+       rows 2, 4 and 5 themselves, as the closure, the OTA sizing and the modulator are
+       not built.
+   * - F2
+     - The first-cut network's kT/C alone misses the budget: about 13 kT/Cin at a
+       0.59 pF unit and FS 0.6 V, 79.8 dB at ss and 125 C.
+     - serious
+     - FS raised to about 0.9 V, the input capacitor set by the closure.
+     - noise.tcl against a hand calculation at one point for each capacitor.
+     - The shared first cut takes FS 0.9 V and an input capacitor of two units, about
+       1 pF. Open: the noise referral is not built (the closure).
+   * - F3
+     - One sample of v cannot serve both B3 taps: giving its charge to the summing node
+       empties the capacitor, so B3's kT/C is unshaped, 72.8 dB from B3 alone.
+     - serious
+     - Written as unrealisable; the shared realisation has no B3 capacitors.
+     - The design description's sections The realisation and Switches, capacitors and
+       phases; R5's row.
+     - Answered in the design description. The behavioural loop's resampled scheme own
+       still gives one sample to both taps, which is exact for the loop's equations but
+       not a circuit, so its B3 mismatch figures (dsm-3.2) describe no buildable network.
+   * - F4
+     - Today's OTA spends 12 of 36 uA on bias, CMFB and replicas and has 0.66 pF of
+       output capacitance, which a shared OTA carries from phase to phase.
+     - serious
+     - The resized OTA holds its overhead current and output capacitance small; the
+       divider CMFB stays.
+     - OTA sizing prints overhead current and output capacitance against the closure's
+       targets.
+     - Open: not built (the OTA sizing from the tables). The settling model counts the
+       output capacitance in where each phase starts (run P).
+   * - F5
+     - Judging row 2 at the smallest feedback factor picks the wrong phase in a shared
+       design, and a 2 pF load fixed on the OTA's output starts each phase from the
+       other integrator's level.
+     - serious
+     - Each phase settles in its own network with 2 pF on the output of the integrator
+       it serves, from where its output starts with the OTA's nodes shorted in the
+       non-overlap; the worst phase by error is judged.
+     - settling-6.0 to settling-6.5 (each phase's network, feedback factor, load and
+       step against hand figures, the worst phase in both orders, refusals); run P.
+     - Answered in the model. Run P: phase A, feedback factor 0.788, is the worse at all
+       fifteen points (134.0 % at ss and 125 C against phase B's 9.3 % at 0.746), so the
+       phase with the larger feedback factor is judged. Open: row 2's bench of each
+       phase and the fixed-load score are not built.
    * - T1
      - ngspice 45 gives xhigh_po one sheet resistance at -40, 27 and 125 C. The kit's
        card puts tc1 and tc2 on a body resistor whose value depends on its own voltage,
@@ -491,8 +575,8 @@ These are cases of the project's own tests, probes and faults that fail or that 
 design survives. They are listed here and do not fail CI.
 
 1. Four tests hold a listed miss and pass while the miss stands: spectrum-2.1,
-   dsm-3.1, dsm-4.0 and settling-5.1 (misses 11 to 14). Every other test passes
-   (run N).
+   dsm-3.1, dsm-4.0 and settling-5.1 (misses 11 to 15). Every other test passes
+   (run Q).
 2. Probe S2 has no tests of its own, and its SNDR arithmetic is not compared with a
    hand calculation. Its figures show the trend of case S2 only. The tested loop gives
    the case at the own m: a leak of 1.03e-3 reads 77.0 dB against 77.9 dB by hand
@@ -535,7 +619,7 @@ design survives. They are listed here and do not fail CI.
     3 dB of design review R7's 74.4 dB. It reads 85.65 dB (T9). The test expects the
     miss and fails if the figure comes within 3 dB.
 14. Test settling-5.1 holds the settling model's slew time and error at 200 ns within
-    20 % of the ngspice step at the five corners in three cases. At tt the design case's
+    20 % of the ngspice step at the five corners in three cases of the paper's network. At tt the design case's
     step lies 12 % over the slew threshold, and the model slews 27.1 ns where ngspice
     slews 21.5 ns, 26 % long (run M). Its error, 32.2 % against 32.5 %, agrees. Run L
     shows the same at the fifteen points: the error at 200 ns agrees within 4.6 %
@@ -543,4 +627,15 @@ design survives. They are listed here and do not fail CI.
     23 % over the threshold (tt and ss at 27 C, ff at -40 C and 27 C, fs at 27 C; at ff
     and 27 C the model slews 16.2 ns and ngspice not at all). Near the threshold the
     slew time hangs on the exact shape of the pair's steering. The test expects this
-    one miss and fails on any other.
+    miss with those of miss 15 and fails on any other.
+15. Test settling-5.1 also holds the two phases of the shared first cut against the
+    ngspice step at the five corners, and eleven comparisons miss by more than 20 %.
+    Phase A jumps by more than its step through the large C1 and slews for most of the
+    window. The model reads 104 % to 121 % at 200 ns and ngspice 74 % to 108 %. At ss
+    and fs the model is 53 % and 50 % high and its slew time 23 % and 21 % long.
+    Phase B's error stays under 2.3 % in ngspice, and the model places it at 0.17 % to
+    9.0 % (0.18 % against 1.11 % at tt, 9.0 % against 2.2 % at ss), with the slew time
+    60 % and 55 % long at ss and fs. Run P shows the same at the fifteen points. Both phases stay far
+    over row 2's limit with today's OTA, so the verdict does not change, but the model
+    does not yet predict the error of these networks to 20 %. The cause is not found.
+    The test expects these misses with miss 14 and fails on any other.

@@ -1,4 +1,4 @@
-# Settling of the integrating phase: a slew, then linear settling with the second pole
+# Settling of an integrating phase: a slew, then linear settling with the second pole
 
 namespace eval dipsit::settling {
     namespace export network phase deck ota model measured design points corners
@@ -552,13 +552,17 @@ proc dipsit::settling::corners {root sizes args} {
             set m [model $ota [dict remove $case open]]
             set open [model $ota [dict replace [dict remove $case open] step [dict get $case open]]]
             set row [dict merge $ota $m [dict create open [dict get $open error_pct] step [dict get $case step]]]
+            set open_text -
+            if {$shared} {
+                set open_text [format %.3f [dict get $open error_pct]]
+            }
             set text [format "  %-8s %7.1f %7.2f %7.1f %6.3f %6.2f %6.1f %7.4f %7.3f %7.1f %7.1f %7.3f %7s" $name \
                           [expr {1e6 * [dict get $ota gm]}] [expr {1e6 * [dict get $ota slew]}] \
                           [expr {[dict get $ota pole] / (2e6 * acos(-1))}] \
                           [dict get $m beta] [expr {1e12 * [dict get $m load]}] \
                           [expr {100 * [dict get $m feedthrough]}] [dict get $case step] [dict get $m threshold] \
                           [expr {1e9 * [dict get $m tau]}] [expr {1e9 * [dict get $m slew_time]}] \
-                          [dict get $m error_pct] [expr {$shared ? [format %.3f [dict get $open error_pct]] : "-"}]]
+                          [dict get $m error_pct] $open_text]
             if {[dict get $o -transient]} {
                 set s [measured [lindex $transients $k] $i]
                 dict set row ngspice $s

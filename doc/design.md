@@ -29,7 +29,7 @@ difference, taken as a sine's peak, so a sine of half the reference difference i
 | Block | Cell | Job | State |
 |---|---|---|---|
 | PTAT front end | dipsit_ptat | temperature to a differential voltage, with a 4-bit trim | not built |
-| op-amp | dipsit_ota | the modulator's one integrator | signed off in DRC, LVS and extraction |
+| op-amp | dipsit_ota | the modulator's one OTA, serving both integrators in turn | signed off in DRC, LVS and extraction |
 | comparator | dipsit_comp | the 1-bit quantizer, with an SR latch that holds the bit | not built |
 | delay flip-flops | dipsit_dff | the bit delayed by one and two clocks for the feedback taps | not built |
 | modulator | dipsit_dsm | the OTA, comparator, flip-flops, switches and capacitors of the loop | not built |
@@ -98,14 +98,14 @@ is not the input bin.
 
 ## The loop
 
-One integrator sums three branches of switched capacitors, and the comparator reads
+The paper's loop sums three branches into one integrator, and the comparator reads
 its output v. With the quantizer's error q the bit is y = v + q. For order 2:
 
 | Branch | Realises | In the circuit |
 |---|---|---|
 | B1, input | b1 z^-2 u | the input sampled and passed on two clocks later |
 | B2, bit feedback | b (m1 z^-1 + m2 z^-2) y | one DAC capacitor for each tap, fed by the flip-flops' delayed bits |
-| B3, shaping | a3 (z^-1 - z^-2) v | one sample of v, added after one clock and taken away after two |
+| B3, shaping | a3 (z^-1 - z^-2) v | in the paper, samples of v given back after one and two clocks; in the circuit built here, the state e of the first integrator (section The realisation) |
 
 B3 is the paper's [(1 - z^-1) - (1 - z^-1)^2](y - q), which reduces to (z^-1 - z^-2) v.
 Closing the loop gives
@@ -140,7 +140,8 @@ its power in the band (study, run G).
 The behavioural loop runs these branches clock by clock with a 1-bit comparator. At
 -6 dBFS the own m reads a median SQNR of 97.8 dB over 20 seeds, 5th percentile
 89.6 dB, with the integrator swinging to 5.49 references and stepping by up to 3.21 at
-b = 1 (study, section The floor, run J). The comparator then acts as a gain of about 0.62
+b = 1 (study, section The floor, run J). Run O draws the seeds' records in another order
+and reads 96.4 dB, within the scatter of a median of 20. The comparator then acts as a gain of about 0.62
 rather than 1, which costs 4.2 dB against the equations. The median is under the tool's
 floor of 100 dB and over the 97 dB of the budget's quantisation line. c = 0.125 reaches
 101.0 dB, and the closure weighs that against its larger B2 capacitors.
@@ -152,13 +153,60 @@ own. b1 is the input capacitor over Ci, b the DAC capacitors' scale over Ci, and
 B3 capacitor over Ci. b1 and b scale the input and the feedback together and so set the
 integrator's swing. A single-bit quantizer sees only the sign of v, so a loop with
 b < 1 behaves as one with b = 1 and input ratio b1/b, which keeps the signal gain at 1
-when b1 = b. a3 is built as 1, by B3 capacitors drawn in a common centroid with Ci.
-Order 2 keeps its in-band noise within 3 dB for a3 within about 1 % of 1.
+when b1 = b. In the paper's realisation a3 must be built as 1 by B3 capacitors matched to
+Ci, and order 2 keeps its in-band noise within 3 dB for a3 within about 1 % of 1. The
+shared realisation has a3 = 1 by its structure, since each integrator keeps its own
+memory.
 
 A third-order loop of the same structure is written out in the study but not built. It
 would need its B3 ratio within 2.2e-4 under 1 and 4.3e-5 over it.
 
+## The realisation
+
+The paper builds the loop with one integrator that sums all three branches in every
+clock. B3 then samples v and gives the sample back after one and two clocks. We call
+this the resampled realisation. It cannot meet rows 2, 4 and 5 together (design review,
+F1). B3 puts two Ci on the summing node, so the feedback factor is 0.29 in the first-cut
+network, and the OTA's noise reaches the input multiplied by the summing node's
+capacitance over the input capacitor, about 19.6. A finite OTA gain leaks the one
+integrator's memory, which moves the double zero off z = 1 onto the unit circle. Nor can
+one sample of v serve both B3 taps, because giving its charge to the summing node empties
+the capacitor (design review, F3), so B3's kT/C noise reaches the input unshaped.
+
+We build the shared realisation instead. At a3 = 1 the loop is a double integration, so
+its B3 content, the last change of v, can be kept as a state of its own. One OTA
+integrates twice in each clock:
+
+| Phase | The OTA integrates | On |
+|---|---|---|
+| A | e[n] = e[n-1] + b1 u[n-2] + b (m1 + m2) y[n-2] | C1 |
+| B | v[n] = v[n-1] + g e[n] + g b m1 y[n-1] | C2 |
+
+C1 floats and holds e while the OTA serves C2, and C2 holds v through phase A. C2's
+input capacitor samples e at the end of phase A. B1 keeps the paper's two alternating
+input sets for its z^-2, B2's taps come from the flip-flops' bits at z^-1 and z^-2, and
+there are no B3 capacitors. Since v[n] - v[n-1] = g (e[n] + b m1 y[n-1]), the loop has
+the paper's D, NTF and STF at a3 = 1 for any g > 0: the comparator sees only the sign of
+v, and phase B's DAC capacitor is built g times so that g divides out. The comparator
+has all of phase A to decide y[n-1]. Other splits of the m1 tap between the phases give
+the same loop too, but put y[n-1] into phase A (Study of the reference paper's loop,
+section Two realisations).
+
+| Figure | Resampled, first cut | Shared, first cut |
+|---|---|---|
+| feedback factor, pair included, ss and 125 C | 0.290 | 0.788 in phase A, 0.746 in phase B |
+| OTA noise to the input, sum(C_s)/Cin | 19.6 | 2.2 in phase A, phase B's shaped by the first integrator |
+| zeros with a leak e on each integrator | on the unit circle at +-sqrt(e) | 1 - e1 and 1 - e2 on the real axis |
+| median SQNR at 59.7 dB of OTA gain, -6 dBFS | 69.6 dB | 95.8 dB |
+
+A finite gain therefore costs the shared loop nothing in the band, and it needs no
+correlated double sampling. The comparison, its runs and the two attempts that the
+paper's realisation makes at row 4 are in the study (section Two realisations).
+
 ## The integrator
+
+This section holds for the resampled realisation. It is what that realisation would
+need, and the shared realisation, which is built, does not need it.
 
 A plain switched-capacitor integrator leaks with a finite OTA gain A. With all the
 capacitance C_s that sits on the summing node during integration, its memory is 1 - e
@@ -170,7 +218,7 @@ extraction (datasheet, run C), and a probe loop with that leak reads about 68 dB
 (design review, S2). A plain integrator would need about 80 dB of gain at the worst
 corner point, which the OTA's divider CMFB cannot give within row 6's area.
 
-The integrator is therefore to be correlated-double-sampled, after Temes and Enz,
+The integrator would therefore be correlated-double-sampled, after Temes and Enz,
 "Circuit techniques for reducing the effects of op-amp imperfections" (Proc. IEEE,
 1996). In the sampling phase a capacitor stores the OTA's input error, and in the
 integrating phase that error is taken away. What is left is an error on the change of
@@ -181,50 +229,69 @@ capacitors on the summing node against Ci = 8 units and the OTA's 59.7 dB, d is 
 and offset by |1 - z^-1|, more than 38 dB down at the band edge, but it samples white
 noise twice, 3 dB more.
 
-If the closure shows that CDS does not fit rows 2, 5 and 6, the fallback is an OTA of
-about 87 dB at its worst point. Native nfet_03v3_nvt source followers isolate the
+If CDS did not fit rows 2, 5 and 6, the fallback would be an OTA of about 87 dB at its
+worst point. Native nfet_03v3_nvt source followers isolate the
 divider from the outputs (with a matched follower on vcm), gain boosting raises the
 cascodes, and the whole OTA is chopped at fs/2, because its sinks and folding sources
-give about half of its in-band flicker noise. The closure table prints both ways with
-their current and area. Neither is built yet.
+give about half of its in-band flicker noise. Neither is built.
 
 ## The capacitor network
 
-The modulator's capacitors are a first cut by hand in design/dsm.sizes.tcl, until the
-closure sets them. Every capacitor is a whole count of one unit, a 16 um square
+The modulator's capacitors are a first cut by hand in design/dsm.sizes.tcl, at a full
+scale Vrefp - Vrefn of 0.9 V, until the closure sets them. The unit is a 16 um square
 sky130_fd_pr__cap_mim_m3_1 of 0.52 pF at tt, 0.46 pF at ff and 0.59 pF at ss with the
-corners' capacitor settings (run L of the design review). Each half of the differential
+corners' capacitor settings (design review, run L). Each half of the differential
 circuit holds:
 
-| Capacitor | Units | On the summing node while the OTA integrates |
-|---|---|---|
-| ci | 8 | it is the feedback capacitor |
-| input_0, input_1 | 1 each | one of the two, in turn |
-| dac_1, dac_2 | 1.625, 0.625 | both, every clock |
-| shaping_0, shaping_1 | 8 each | both, every clock, one adding and one taking away |
+| Capacitor | Units | Phase | Job |
+|---|---|---|---|
+| c1 | 16 | A | integrating capacitor of e |
+| input_0, input_1 | 2 each | A | B1, one of the two in turn, each holding u for two clocks |
+| dac_a2 | 2 | A | B2's tap b (m1 + m2) y[n-2] |
+| c2 | 8 | B | integrating capacitor of v |
+| sample | 2 | B | samples e in phase A, loading its output, and gives it in phase B |
+| dac_b | 0.40625 | B | B2's tap g b m1 y[n-1] |
 
-So b1 = b = 1/8 and a3 = 1, and the B2 capacitors follow the own m in eighths of the
-unit. The full scale Vrefp - Vrefn is 0.6 V. In every clock 19.25 units sit on the
-summing node beside Ci, and 16 of them are B3. With the input pair's gate the feedback
-factor is 0.29 at every corner point. At b = 1/8 the behavioural loop steps by at most
-0.401 of the full scale, 0.240 V, over seeds 1 to 20 (run L).
+So b1 = b = 1/8, g = 1/4 and C2 = C1/2. The input capacitor of about 1 pF follows the
+kT/C line of the budget (design review, F2). dac_b is a fraction of the unit, as its ratio
+only moves the loop's poles: an error of 2 % in it or in g costs nothing within the
+scatter (study, section Two realisations). At -6 dBFS and 59.7 dB of OTA gain the
+behavioural loop swings e to 0.35 V and v to 0.17 V over seeds 1 to 20, under the OTA's
+differential swing of about 0.45 V (study, run O).
 
-## Settling of the integrating phase
+The paper's realisation at its first cut is kept in design/dsm.resampled.sizes.tcl as
+the record of the first attempt at row 4: Ci of 8 units, one input unit, B2 in eighths
+of the own m and two B3 sets of 8 units at a full scale of 0.6 V, 19.25 units on the
+summing node beside Ci.
+
+## Settling of the integrating phases
 
 A switched-capacitor integrator does not settle linearly. When the charge is dumped the
 OTA sees beta times the output's error at its input, and above a threshold it gives all
-the current it can and slews. `dipsit settle` models the phase in this way:
+the current it can and slews. `dipsit settle` models each integrating phase in this way:
 
-1. The network gives the feedback factor beta = Ci / (Ci + Cs), the effective load
-   C_L + Ci Cs / (Ci + Cs) and the feedthrough. Cs is every capacitance on the summing
-   node but Ci, the pair's gate included, and C_L is 2 pF plus the OTA's own output
-   capacitance. The step first moves the output through Ci the wrong way, by 21 % to 23 %
-   of the step in this network (run L), so the error starts at the step plus that jump.
-2. The OTA's output current follows its input by a tanh of the pair, with the slope gm
+1. The phase's network gives the feedback factor beta = Ci / (Ci + Cs), the effective
+   load C_L + Ci Cs / (Ci + Cs) and the feedthrough. Ci is the phase's integrating
+   capacitor and Cs every capacitance on its summing node, the pair's gate included.
+   C_L is 2 pF on the output of the integrator that the phase serves, what the phase's
+   output samples (C2's input capacitor in phase A) and the OTA's own output
+   capacitance. The step first moves the output through Ci the wrong way, so the error
+   starts at the step plus that jump.
+2. The step is the phase's largest move from where its output starts. The OTA's input
+   and output are shorted to their common modes in the non-overlap, so the OTA's own
+   output capacitance and the capacitor that the phase samples onto start at the common
+   mode. They share charge with the integrator's output node, which starts a share of
+   its last level away from it. The model takes the loop's largest change plus that
+   share of the largest swing, a bound. The same without the short, the OTA's output
+   starting from the other integrator's level, is printed beside it.
+3. The OTA's output current follows its input by a tanh of the pair, with the slope gm
    to the output, clipped at the slew current. It reaches the output through the
    folding node's pole.
-3. The error is integrated in 2000 Runge-Kutta steps over the 200 ns of row 2. The slew
+4. The error is integrated in 2000 Runge-Kutta steps over the 200 ns of row 2. The slew
    time ends where the OTA's input falls to the slew current over gm.
+
+The worst phase at each point is the one with the larger error, and the worst point is
+picked from those by row 2's limit.
 
 For the folded cascode the slew current is not the tail current. Fully steered, one
 side's folding node collapses and that side can pass only its folding current I_P, so
@@ -237,12 +304,17 @@ The model's numbers for dipsit_ota come from one ngspice run a corner point: the
 operating point (gm, pair capacitance, currents), the overdriven probe (slew current)
 and three AC probes at 1 MHz (the folding node's and the output's admittance, and the
 transconductance to the output, which is 5 % under the pair's gm at tt because the
-folding node's conductances take part of the signal). As an example, at ss and 125 C the OTA
-has 116 uS to its output, a second pole at 5.6 MHz and a time constant of 178 ns in
-this network, so the largest step is still 43.9 % off after 200 ns, where ngspice reads
-42.3 % (run L). Row 2 asks at most 0.1 %, which needs a time constant of 28 ns, so the
-OTA as it stands is about six times too slow for this network. The closure and the OTA
-sizing are to settle that.
+folding node's conductances take part of the signal).
+
+As an example, at ss and 125 C today's OTA has 116 uS to its output and a second pole at
+5.6 MHz. In phase A of the shared network its time constant is 64 ns, but the step of
+0.334 V with a jump of 127 % through the large C1 slews for 384 ns at 10.6 uA into
+5.84 pF, so the step is still 134 % off at 200 ns, where ngspice reads 94 %. Phase B
+is 9.3 % off, 2.9 % in ngspice. Phase A is the worse at every one of the fifteen points
+(run P of the design review). The paper's first-cut network, beta 0.29 and a time
+constant of 178 ns, is 44.0 % off there, 42.4 % in ngspice. Row 2 asks at most 0.1 %.
+The OTA as it stands slews too slowly for either, and the OTA sizing from the tables
+is to settle that with the closure's current.
 
 ## Cells
 
@@ -297,17 +369,18 @@ on-resistance over the fifteen points goes into the settling model and the behav
 loop. Sampling is bottom-plate, with early phases.
 
 All capacitors are sky130_fd_pr__cap_mim_m3_1 units of one size, with ratios set by unit
-counts. B3 samples v once and uses that sample for both of its taps, plus after one clock
-and minus after two, so its own kT/C noise is first-order shaped. Its capacitors are
-interleaved with Ci in a common centroid. The same holds for a difference between its two
-sets, so the loop keeps 97.5 dB with the sets 1 % apart, and 97.4 dB with a sigma of
-0.1 % on every capacitor. Had B2's m2 tap alternating sets, as in the paper's
-section III, 0.1 % between them would fold the bit's noise from fs/2 and cost about
-12 dB (study, section Alternating sets in the paper's scheme).
+counts. The shared realisation has no B3 capacitors, and both integrators keep their
+memory whatever their ratios, so the loop keeps its floor with a sigma of 1 % on every
+capacitor (study, section Two realisations). The input sets and C1 are drawn in a common
+centroid, since their ratio sets the signal gain. Had B2's m2 tap alternating sets, as in
+the paper's section III, 0.1 % between them would fold the bit's noise from fs/2 and cost
+about 12 dB (study, section Alternating sets in the paper's scheme).
 
-The phases follow the paper's section III. P1 and P2 are the non-overlapping sampling
-and evaluation clocks, and PS1_1 with PS2_1 and PS1_2 with PS2_2 form the odd and even
-sets that make the second delay. A counter in the bench (XSPICE digital models with
+The phases follow the paper's section III. P1 and P2 are the non-overlapping clocks, and
+in the shared realisation they are its phases A and B, the OTA serving C1 and then C2.
+PS1_1 with PS2_1 and PS1_2 with PS2_2 form the odd and even sets that make B1's second
+delay. In the non-overlap between the phases the OTA's inputs and outputs are shorted to
+their common modes, so that neither phase starts from the other's charge. A counter in the bench (XSPICE digital models with
 dac_bridge outputs at the corner's VDD) makes them with their early versions. The
 signed-off block receives the phases at its pins and holds only transistors, MIM
 capacitors and poly resistors.
@@ -315,7 +388,7 @@ capacitors and poly resistors.
 ### dipsit_dsm
 
 The modulator block joins the OTA, the comparator, the flip-flops, the switches and the
-capacitors of the second-order loop with the own m. Its planned ports:
+capacitors of the second-order loop with the own m, in the shared realisation. Its planned ports:
 
 | Port | Function |
 |---|---|
@@ -352,9 +425,12 @@ and nothing a later step makes flows back into an earlier one.
 2. Modulator equations. `dipsit ntf` derives D, NTF and STF, finds the poles and picks
    the own m (study).
 3. Behavioural loop. `dipsit dsm` runs the loop's difference equations capacitor by
-   capacitor with a 1-bit quantizer and clipping at the OTA's swing. It gives the SQNR,
-   the integrator swing and the largest step per clock, and sweeps the SQNR against
-   capacitor mismatch, the B3 ratio, the input level and c (study).
+   capacitor with a 1-bit quantizer and clipping at the OTA's swing, in either
+   realisation. It solves each phase's charge with the OTA's finite gain and the
+   capacitance of its input node, which the shared realisation carries from one phase
+   into the next unless it is shorted. It gives the SQNR, each state's swing and the
+   largest steps, and sweeps the SQNR against capacitor mismatch, the B3 ratio or an
+   error of g, the input level and c (study).
 4. Closure. One table at each of the fifteen corner points holds the full scale, the
    ratios, the capacitors and their area, the feedback factor, gm and current for row 2,
    thermal and flicker noise, the finite-gain error, the SNDR by budget, and which of
@@ -365,18 +441,17 @@ and nothing a later step makes flows back into an earlier one.
    fifteen points and keeps the largest. Every device's VDS is checked against its VDSsat at each point. The tool
    predicts gain (with the divider at that point's sheet resistance), GBW and input
    noise for rows 7 to 9. Not built yet.
-6. Settling. The model follows the integrating phase as built. The OTA slews at its slew
-   current into the effective load, then settles linearly with the feedback factor and
-   the second pole (section Settling of the integrating phase). Every capacitor that
-   sits on the summing node during integration is on it, so the feedback factor is the
-   smallest the modulator sees. `dipsit settle` gives the slew time and the error at
-   200 ns at every corner point, and picks the worst by row 2's limit. Row 2's own bench
-   is not written yet.
+6. Settling. The model follows each integrating phase as built, in its own network.
+   The OTA slews at its slew current into the effective load, then settles linearly
+   with the feedback factor and the second pole (section Settling of the integrating
+   phases). `dipsit settle` gives the slew time and the error at 200 ns of each phase at
+   every corner point, and picks the worst phase and the worst point by row 2's limit.
+   Row 2's own bench is not written yet.
 7. Noise. Each capacitor's kT/C at the corner's temperature is referred to the input
    along its own charge path. The OTA's white and flicker noise reach the input
-   multiplied by sum(C_s) over the input capacitor, about 19. The result is one
-   input-referred rms a corner point, injected into the transient benches. Not built
-   yet.
+   multiplied by sum(C_s) over the input capacitor, about 2.2 in the shared
+   realisation's phase A. The result is one input-referred rms a corner point, injected
+   into the transient benches. Not built yet.
 
 ## Noise and gain budget
 
@@ -385,7 +460,7 @@ The budget is a sum of four lines, each as power relative to full scale in the b
 | Line | Budget |
 |---|---|
 | thermal, kT/C and OTA white noise | -97 dBFS |
-| flicker, after CDS or chopping | -103 dBFS |
+| flicker | -103 dBFS |
 | quantisation, with the OTA's gain at the worst corner point | -103 dBFS |
 | settling | -103 dBFS |
 | sum | -94.6 dBFS |
@@ -394,18 +469,22 @@ At -6 dBFS that is a mean SNDR of 88.6 dB. The closure computes the sum, and a t
 hold it against this figure.
 
 The OTA's white noise is the first threat. It is sampled at the integrating phase's
-closed-loop bandwidth and reaches the input with the gain of about 19, so it behaves
-like kT over the feedback factor times the load and does not fall with more gm at a fixed
-load. With today's OTA it comes to about -78 dBFS in the band at ss, and -75 dBFS under
-CDS (design review, C1). That is 17 to 20 dB over its line. The closure tries, in this
-order, a smaller noise gain, larger capacitors within row 6, an OTA with less excess
-noise from its loads, and chopping in place of CDS. If no point closes, row 4 stays
-listed with its best figure after three recorded attempts, and the limit is not changed.
+closed-loop bandwidth and reaches the input with the summing node's capacitance over the
+input capacitor, so it behaves like kT over the feedback factor times the load and does
+not fall with more gm at a fixed load. In the paper's realisation that gain is about 19
+and today's OTA comes to about -78 dBFS in the band at ss (design review, C1), 19 dB over
+its line. That is the noise gain that made us change the realisation (design review,
+F1). In the shared realisation the gain is about 2.2 in phase A, and phase B's noise
+enters after the first integrator, so it is shaped. The closure is to give the figure
+at each corner point. If no point closes, row 4 stays listed with its best figure after
+three recorded attempts, and the limit is not changed. The study records the paper's
+realisation as the first two.
 
 The OTA's flicker noise is 2.75 to 4.08 uV rms over 488 to 1953 Hz after extraction
-(datasheet, run C). After the gain of 19 and without CDS that is about -79 dBFS at the
-input (design review, S1). The input pair gives 39 to 49 % of it, the sinks 34 to 43 %
-and the folding sources 5 to 8 % (design review, C4).
+(datasheet, run C). After the paper's gain of 19 that is about -79 dBFS at the input
+(design review, S1), and the shared realisation's 2.2 takes about 19 dB off. The input
+pair gives 39 to 49 % of it, the sinks 34 to 43 % and the folding sources 5 to 8 %
+(design review, C4), so chopping, if the closure asks for it, chops the whole OTA.
 
 ## kT/C in the transient
 
@@ -446,7 +525,7 @@ at one extreme against transistors at the other.
 
 ## What is not built yet
 
-The closure table, the OTA sized from the tables, row 2's settling bench, the noise
-referral, the comparator, the flip-flops, the phase bench,
+The closure table, the OTA sized from the tables, row 2's settling bench of each phase,
+the noise referral, the comparator, the flip-flops, the phase bench,
 the modulator block and its layout, the guard-ring query and the PTAT front end with
 its trim. signoff/pending names each with its reason.

@@ -6,7 +6,7 @@ Multiple-Order Single-Bit Quantizer Based Over-Sampled Delta-Sigma Modulators"
 against it, and picks the feedback weights m that the modulator will use.
 `./dipsit ntf --order 2` and `./dipsit ntf --order 3` print the equations' figures,
 which come from run G at the end. `./dipsit dsm` runs the behavioural loop, whose
-figures come from run J.
+figures come from run J, and the section Two realisations from run O.
 
 ## The loop
 
@@ -234,7 +234,11 @@ the loop unshaped. The input sets alternate, but the input has nothing near fs/2
 fold. Each B3 set adds a sample of v and takes the same charge away one clock later, so
 a difference between the sets reaches the integrator through (1 - z^-1) and is
 first-order shaped. A 1 % difference between the two B3 sets reads 97.5 dB (test
-dsm-3.2).
+dsm-3.2). This B3 cannot be built with passive switched capacitors, though: giving a
+sample's charge to the summing node empties the capacitor, so the second tap needs a
+fresh sample (design review, F3). The loop keeps it as the paper's equations run with
+capacitors, and the circuit takes the shared realisation of the section Two
+realisations, which has no B3.
 
 ### Alternating sets in the paper's scheme
 
@@ -302,6 +306,169 @@ With a leak e in the integrator's memory the NTF numerator becomes
 review's case S2, e = 1.03e-3, reads 77.0 dB at the own m against 77.9 dB by that
 formula (test dsm-4.3). The closure carries the leak of each corner point.
 
+## Two realisations
+
+The loop above can be built in two ways. The paper's way, which we call the resampled
+realisation, has one integrator that sums B1, B2 and B3 in every clock, B3 sampling v and
+giving it back. The design review of the closure's feasibility (findings F1, F3 and F5)
+showed that it cannot meet rows 2, 4 and 5 together, so the modulator is built in the
+shared realisation, where one OTA serves two integrators in turn. This section derives
+the shared loop, runs both side by side and records the paper's realisation as the
+first two attempts at row 4.
+
+### The shared loop
+
+At a3 = 1 the loop is a double integration. The change d[n] = v[n] - v[n-1] obeys
+d[n] = d[n-1] + b1 u[n-2] + b (m1 y[n-1] + m2 y[n-2]), so d can be held on a
+capacitor of its own. One OTA integrates twice in each clock:
+
+| Phase | State equation | Integrating capacitor |
+|---|---|---|
+| A | e[n] = (1 - e1) e[n-1] + b1 u[n-2] + b ((m1 - s) y[n-1] + (m2 + s) y[n-2]) | C1 |
+| B | v[n] = (1 - e2) v[n-1] + g e[n] + g b s y[n-1] | C2 |
+
+g is C2's input capacitor over C2, s the share of the m1 tap that phase B takes, and e1
+and e2 the integrators' leaks. The comparator sees only the sign of v, so the linear
+model refers its error to v/g, y = v/g + q. Phase B's equation times 1 - (1 - e1) z^-1,
+with phase A put in, leaves a factor g on D and on both numerators
+(`./dipsit ntf --realisation shared`, run O). Divided out:
+
+| Part | Shared realisation | At e1 = e2 = 0 |
+|---|---|---|
+| D | 1 - (2 - e1 - e2 + b m1) z^-1 + (1 - e1 - e2 - b m2 + e1 e2 - b e1 s) z^-2 | 1 - (2 + b m1) z^-1 + (1 - b m2) z^-2 |
+| NTF numerator | (1 - (1 - e1) z^-1)(1 - (1 - e2) z^-1) | (1 - z^-1)^2 |
+| STF numerator | b1 z^-2 | b1 z^-2 |
+
+Without leaks these are the resampled loop's D, NTF and STF at a3 = 1, for any g > 0 and
+any split s. The tool checks this by cross-multiplying N/D of the two loops, at g = 1 and
+0.5 and with s left a symbol. Phase B's DAC tap must carry the factor g for it to hold.
+Built as b s alone, the check fails at g = 0.5 (test ntf-7.3). The split s = m1 leaves
+phase A only the tap b (m1 + m2) y[n-2], so the comparator has all of phase A to decide.
+s = -m2 is the other simple split, with b (m1 + m2) y[n-1] in phase A and -b m2 y[n-1]
+in phase B. With leaks, s stays in D as -b e1 s z^-2 and moves the poles a little.
+
+With leaks the shared loop's zeros move along the real axis to 1 - e1 and 1 - e2. The
+resampled loop with one leak e keeps its zeros on the unit circle and turns them by
++-sqrt(e) (design description, section The integrator). At e1 = e2 = 1e-3 and the own m
+(run O):
+
+| Loop | NTF zeros | NTF at the band edge | In-band share of white noise |
+|---|---|---|---|
+| no leak | 1, 1 | -76.44 dB | -107.52 dB |
+| shared, e1 = e2 = 1e-3 | 0.999, 0.999 | -76.41 dB | -107.44 dB |
+| shared, e1 = 1e-3, e2 = 2e-3 | 0.999, 0.998 | -76.33 dB | -107.30 dB |
+| resampled, e = 1e-3 | 0.9995 +- 0.031619j, 5.03 kHz | -61.43 dB | -84.53 dB |
+
+A zero at 0.999 sits at about 160 Hz of the band's 1953 Hz, so it costs almost nothing.
+
+### The behavioural loops side by side
+
+`./dipsit dsm --realisation shared` runs the two state equations clock by clock with
+each capacitor's own error. Each phase is solved by its charge balance with the OTA's
+gain A and the capacitance cp of the OTA's input node. That node keeps its voltage, about
+-v/A, from one phase into the next unless the OTA's input is shorted in the non-overlap,
+which is the plan. The loop also records where each phase's output starts and how far it
+moves, for the settling model.
+
+On one seeded record at infinite gain and with no mismatch the two realisations give the
+same bits, at g = 1 and 0.5 and with either split, and swapping m1 and m2 changes them
+(test dsm-7.0). The seed draws the sine's phase and the comparator's noise first and the
+capacitor errors last, so that both loops see the same record. Run J drew the errors
+first, so run O's figures for the resampled loop differ from run J's by the scatter of a
+median of 20, 96.4 dB against 97.8 dB at the floor.
+
+Each figure is the median over seeds 1 to 20 at -6 dBFS with its 5th percentile (run O).
+The first rows use b = 1 as the sections above do. The rows at b = 1/8 take the circuit's
+ratios: the resampled network of the paper's first cut (design/dsm.resampled.sizes.tcl,
+FS 0.6 V) and the shared first cut (design/dsm.sizes.tcl, FS 0.9 V, g = 1/4, C2 = C1/2).
+
+| Case | Resampled | Shared |
+|---|---|---|
+| ideal, b = 1 | 96.4 dB, 91.5 dB | 96.4 dB, 91.5 dB |
+| leak 1e-3 on each integrator, b = 1 | 76.7 dB, 72.7 dB | 95.6 dB, 91.3 dB |
+| capacitor sigma 1 %, b = 1 | 94.8 dB, 86.0 dB | 96.5 dB, 90.9 dB |
+| capacitor sigma 2 %, b = 1 | 90.8 dB, 75.4 dB | 94.8 dB, 90.7 dB |
+| ideal, b = 1/8 | 96.2 dB, 92.1 dB | 96.2 dB, 92.1 dB |
+| 59.7 dB of OTA gain, b = 1/8 | 69.6 dB, 62.5 dB (cp 0.04 Ci) | 95.8 dB, 90.7 dB (cp 0.02 C1) |
+| 59.7 dB and sigma 1 %, b = 1/8 | | 95.8 dB, 90.6 dB |
+| 59.7 dB, input node not shorted, b = 1/8 | | 97.6 dB, 91.5 dB |
+
+The leak of 1e-3 costs the resampled loop 20 dB, as the formula e/k in band has it
+(78.2 dB by hand, test dsm-7.4), and the shared loop less than its scatter. At 59.7 dB,
+the OTA's worst corner point after extraction, the resampled network leaks
+e = 19.25/8 over A, 2.49e-3, and reads 69.6 dB against 70.3 dB by hand (test dsm-7.5).
+The capacitance cp is the pair's gate, 0.185 pF at ss and 125 C, over the integrating
+capacitor. With the OTA's input shorted in the non-overlap it only adds to each phase's
+leak. Not shorted, the node carries about -v/A into phase A, a cross term of about cp/A
+from v into e that splits the zeros by its square root, under 0.005 here. Both stay inside
+the scatter.
+
+Every capacitor of the shared loop but C2 changes the record when it is off alone. C2
+alone only scales v, which the comparator does not see (test dsm-7.7). No ratio sets a
+zero, so mismatch costs little: the loop keeps its floor at a sigma of 1 % and loses
+1.6 dB at 2 %. An error of g alone, C2's input capacitor against phase B's DAC tap, moves
+the poles but not the zeros (`./dipsit dsm --realisation shared --mismatch`, run O):
+
+| Error of g | -2 % | -1 % | -0.5 % | 0 | 0.5 % | 1 % | 2 % |
+|---|---|---|---|---|---|---|---|
+| Median | 94.9 dB | 97.2 dB | 97.8 dB | 96.4 dB | 96.4 dB | 97.4 dB | 96.4 dB |
+| 5th percentile | 90.9 dB | 89.4 dB | 92.8 dB | 91.5 dB | 90.8 dB | 89.9 dB | 91.7 dB |
+
+g itself trades the swing of v against phase B's feedback factor. At 59.7 dB and the
+circuit's ratios g = 1/4, 1/2 and 1 read 95.8, 96.0 and 97.4 dB, the same within the
+scatter. Their swings and largest changes, in units of the reference at b = 1/8 over the
+20 seeds:
+
+| g | e swing | e change | v swing | v change |
+|---|---|---|---|---|
+| 1/4 | 0.393 | 0.187 | 0.194 | 0.104 |
+| 1/2 | 0.377 | 0.187 | 0.347 | 0.200 |
+| 1 | 0.377 | 0.187 | 0.682 | 0.402 |
+
+At FS 0.9 V and g = 1/4, e swings to 0.35 V and v to 0.17 V, under the OTA's differential
+swing of about 0.45 V. The resampled network's v swings to 0.76 of its 0.6 V, 0.46 V, at
+the same gain.
+
+### What each realisation asks of the OTA
+
+| Figure | Resampled, first cut | Shared, first cut |
+|---|---|---|
+| capacitance beside the integrating capacitor | 19.25 units beside Ci = 8 | 4 beside C1 = 16 in phase A, 2.41 beside C2 = 8 in phase B |
+| feedback factor at ss, 125 C, pair included | 0.290 | 0.788 in phase A, 0.746 in phase B |
+| noise gain sum(C_s)/Cin, pair included | 19.6 | 2.2 in phase A; phase B's noise is shaped by the first integrator |
+| largest step of the output | 0.244 V | 0.334 V in phase A, 0.133 V in phase B, each from where its output starts |
+| settling error at 200 ns with today's OTA, worst point | 44.0 % at ss, 125 C | 134.0 % at ss, 125 C, phase A |
+
+The settling figures come from `./dipsit settle` (design description, section Settling
+of the integrating phases; design review, run P). The shared network's time constants
+are far shorter, 64 ns in phase A and 45 ns in phase B at ss and 125 C against 178 ns.
+But phase A's step is larger, the sample capacitor and the OTA's own output starting at
+the common mode, and it jumps by 127 % through the large C1, so today's OTA, with 10.6 uA
+of slew current into 5.84 pF, slews for 384 ns. The OTA sizing from the tables is to give
+it the slew current that phase A needs.
+
+### Row 4's route in the paper's realisation
+
+Row 4 asks at least 80 dB. Two attempts are recorded for the paper's realisation, from
+the formulas and the project's own runs.
+
+Attempt one is the first-cut network: Ci of 8 units, 19.25 units beside it on the summing
+node, 16 of them B3, at FS 0.6 V. With the OTA's 59.7 dB the integrator leaks 2.49e-3 and
+the loop reads 69.6 dB from quantisation alone (run O). The feedback factor of 0.29 leaves
+today's OTA 44.0 % off at 200 ns (run P), and the OTA's white noise reaches the input
+times 19.6, about -78 dBFS in the band at ss (design review, C1).
+
+Attempt two is its best point with the cheapest B3: one capacitor charged to the
+difference of two samples of v, so that B3 puts a3 Ci on the summing node once instead
+of twice. That leaves 11.25 units beside Ci = 8, a feedback factor of 0.41 and a leak of
+1.41/A, 1.46e-3 at 59.7 dB, where the loop reads 75.0 dB (run O, `--leak 1.46e-3`). The
+noise gain is still 11.6. The closure review's hand figures put this point at 73.4 dB
+mean for 82.5 uA (design review, F1); they are the reviewers' figures, not a run of ours.
+
+Neither attempt reaches row 4's limit, and correlated double sampling, which would
+rescue the zeros, doubles the power of the white noise that already misses its line. The shared
+realisation removes both causes, which is why it is built.
+
 ## How the figures are checked
 
 Each kind of figure is held against a hand calculation or a second method in
@@ -323,8 +490,15 @@ tests/ntf.test:
 | a0 per capacitor | B3 sets 1 % large against a3 = 1.01, Ci 1 % large against every ratio over 1.01 | dsm-2.0, dsm-2.1 |
 | the fold of alternating sets | the formula of the section Alternating sets in the paper's scheme | dsm-3.0 |
 | the floor, the leak | the steps of the section The floor, and e/k in band | dsm-4.1, dsm-4.3 |
+| the shared loop's D, NTF and STF | the resampled loop's, cross-multiplied, at g = 1 and 0.5 | ntf-7.2, ntf-7.3 |
+| zeros with leaks | 1 - e1 and 1 - e2; acos(1 - e/2) for the resampled loop | ntf-7.4, ntf-7.5 |
+| the shared loop's bits | the resampled loop's on one seeded record, and its state equations clock by clock | dsm-7.0, dsm-7.1 |
+| a phase's charge balance | (1 + A + cp)/(1 + A + r + cp) by hand, and the charge carried on the input node | dsm-7.2 |
+| leak and finite gain in both loops | e/k in band for the resampled loop, the floor's scatter for the shared one | dsm-7.4, dsm-7.5 |
+| the shared loop against a circuit | an ngspice transient of the two integrators with ideal switches and a fixed-gain OTA | transient-1.0 |
 
-The tests of the spectrum and of the loop are in tests/spectrum.test and tests/dsm.test.
+The tests of the spectrum and of the loop are in tests/spectrum.test, tests/dsm.test and
+tests/transient.test.
 The tool computes every root twice, by the companion matrix and by Durand-Kerner, and
 stops with an error if the two differ by more than 1e-6. A pole counts as inside when
 its radius is under 1 - 1e-9, since a pole on the circle may come out a hair under 1.
@@ -343,3 +517,11 @@ Run J
 : `./dipsit dsm` and `make plots` (`./dipsit dsm --mismatch`, `--levels` and
   `--choices`, each with `--plot doc/figures`) on commit c77f865. The plots in
   doc/figures come from this run, and each names its command in its title.
+
+Run O
+: on commit 635c75d, `./dipsit ntf --realisation shared` with `--g 0.25 --e1 1e-3
+  --e2 2e-3` and without options; `./dipsit dsm` and `./dipsit dsm --mismatch`, each
+  alone, with `--leak 1e-3` and with `--realisation shared`; at `--b 0.125 --b1 0.125`
+  the resampled loop alone, with `--gain 59.7 --cp 0.04` and with `--leak 1.46e-3`, and
+  the shared loop with `--c2 0.5` at `--g` 0.25, 0.5 and 1, each alone and with
+  `--gain 59.7 --cp 0.02`, and at g = 0.25 with those and `--short 0` or `--sigma 0.01`.
