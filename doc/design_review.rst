@@ -100,8 +100,9 @@ Run P
    section Settling of the integrating phases).
 
 Run Q
-   ``make test`` inside .ci/run on a clean clone of the commit that adds the shared
-   realisation's review rows, with an empty HOME.
+   ``make test`` on commit 2d2c0b2, inside .ci/run on a clean clone with an empty HOME:
+   231 tests, 33 of them in tests/dsm.test, 42 in tests/ntf.test, 32 in
+   tests/settling.test and 3 in tests/transient.test.
 
 Probe S2
    ``tclsh doc/probes/s2_leak.tcl``: a behavioural n = 2 loop at c = 0.5 (the reviews'
