@@ -385,13 +385,13 @@ Findings
        reaches the input about 19.5 times larger. Row 2 alone needs about 65 uA, and
        the OTA's noise caps SNDR near 73 dB at 60 uA.
      - blocking
-     - The shared realisation: one OTA integrates e on C1 in phase A and v on C2 in
-       phase B, with the paper's D, NTF and STF. The paper's realisation is recorded as
+     - The shared realisation, in which one OTA integrates e on C1 in phase A and v on C2
+       in phase B, with the paper's D, NTF and STF. The paper's realisation is recorded as
        the first two attempts at row 4.
      - ntf-7.2 and ntf-7.3 (the same NTF and STF at g = 1 and 0.5, any split), dsm-7.0
        (the same bits on one seeded record), dsm-7.4 and dsm-7.5 (leak and finite
        gain), transient-1.0 (an ngspice transient of the two integrators, the same
-       bits); runs O and P side by side.
+       bits), and runs O and P side by side.
      - Answered in the equations and the loop. Run O: feedback factor 0.290 against
        0.788 and 0.746, noise gain 19.6 against 2.2, median SQNR at 59.7 dB 69.6 dB
        against 95.8 dB. Attempts one and two of the paper's realisation read 69.6 dB and
@@ -407,12 +407,12 @@ Findings
      - The shared first cut takes FS 0.9 V and an input capacitor of two units, about
        1 pF. Open: the noise referral is not built (the closure).
    * - F3
-     - One sample of v cannot serve both B3 taps: giving its charge to the summing node
+     - One sample of v cannot serve both B3 taps. Giving its charge to the summing node
        empties the capacitor, so B3's kT/C is unshaped, 72.8 dB from B3 alone.
      - serious
-     - Written as unrealisable; the shared realisation has no B3 capacitors.
+     - Written as unrealisable. The shared realisation has no B3 capacitors.
      - The design description's sections The realisation and Switches, capacitors and
-       phases; R5's row.
+       phases, and R5's row.
      - Answered in the design description. The behavioural loop's resampled scheme own
        still gives one sample to both taps, which is exact for the loop's equations but
        not a circuit, so its B3 mismatch figures (dsm-3.2) describe no buildable network.
@@ -420,7 +420,7 @@ Findings
      - Today's OTA spends 12 of 36 uA on bias, CMFB and replicas and has 0.66 pF of
        output capacitance, which a shared OTA carries from phase to phase.
      - serious
-     - The resized OTA holds its overhead current and output capacitance small; the
+     - The resized OTA holds its overhead current and output capacitance small, and the
        divider CMFB stays.
      - OTA sizing prints overhead current and output capacitance against the closure's
        targets.
@@ -433,9 +433,9 @@ Findings
      - serious
      - Each phase settles in its own network with 2 pF on the output of the integrator
        it serves, from where its output starts with the OTA's nodes shorted in the
-       non-overlap; the worst phase by error is judged.
+       non-overlap. The worst phase by error is judged.
      - settling-6.0 to settling-6.5 (each phase's network, feedback factor, load and
-       step against hand figures, the worst phase in both orders, refusals); run P.
+       step against hand figures, the worst phase in both orders, refusals) and run P.
      - Answered in the model. Run P: phase A, feedback factor 0.788, is the worse at all
        fifteen points (134.0 % at ss and 125 C against phase B's 9.3 % at 0.746), so the
        phase with the larger feedback factor is judged. Open: row 2's bench of each

@@ -105,7 +105,7 @@ its output v. With the quantizer's error q the bit is y = v + q. For order 2:
 |---|---|---|
 | B1, input | b1 z^-2 u | the input sampled and passed on two clocks later |
 | B2, bit feedback | b (m1 z^-1 + m2 z^-2) y | one DAC capacitor for each tap, fed by the flip-flops' delayed bits |
-| B3, shaping | a3 (z^-1 - z^-2) v | in the paper, samples of v given back after one and two clocks; in the circuit built here, the state e of the first integrator (section The realisation) |
+| B3, shaping | a3 (z^-1 - z^-2) v | in the paper, samples of v given back after one and two clocks, and here the state e of the first integrator (section The realisation) |
 
 B3 is the paper's [(1 - z^-1) - (1 - z^-1)^2](y - q), which reduces to (z^-1 - z^-2) v.
 Closing the loop gives
@@ -186,7 +186,7 @@ C1 floats and holds e while the OTA serves C2, and C2 holds v through phase A. C
 input capacitor samples e at the end of phase A. B1 keeps the paper's two alternating
 input sets for its z^-2, B2's taps come from the flip-flops' bits at z^-1 and z^-2, and
 there are no B3 capacitors. Since v[n] - v[n-1] = g (e[n] + b m1 y[n-1]), the loop has
-the paper's D, NTF and STF at a3 = 1 for any g > 0: the comparator sees only the sign of
+the paper's D, NTF and STF at a3 = 1 for any g > 0. The comparator sees only the sign of
 v, and phase B's DAC capacitor is built g times so that g divides out. The comparator
 has all of phase A to decide y[n-1]. Other splits of the m1 tap between the phases give
 the same loop too, but put y[n-1] into phase A (Study of the reference paper's loop,
@@ -254,7 +254,7 @@ circuit holds:
 
 So b1 = b = 1/8, g = 1/4 and C2 = C1/2. The input capacitor of about 1 pF follows the
 kT/C line of the budget (design review, F2). dac_b is a fraction of the unit, as its ratio
-only moves the loop's poles: an error of 2 % in it or in g costs nothing within the
+only moves the loop's poles. An error of 2 % in it or in g costs nothing within the
 scatter (study, section Two realisations). At -6 dBFS and 59.7 dB of OTA gain the
 behavioural loop swings e to 0.35 V and v to 0.17 V over seeds 1 to 20, under the OTA's
 differential swing of about 0.45 V (study, run O).

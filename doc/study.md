@@ -234,7 +234,7 @@ the loop unshaped. The input sets alternate, but the input has nothing near fs/2
 fold. Each B3 set adds a sample of v and takes the same charge away one clock later, so
 a difference between the sets reaches the integrator through (1 - z^-1) and is
 first-order shaped. A 1 % difference between the two B3 sets reads 97.5 dB (test
-dsm-3.2). This B3 cannot be built with passive switched capacitors, though: giving a
+dsm-3.2). This B3 cannot be built with passive switched capacitors, though. Giving a
 sample's charge to the summing node empties the capacitor, so the second tap needs a
 fresh sample (design review, F3). The loop keeps it as the paper's equations run with
 capacitors, and the circuit takes the shared realisation of the section Two
@@ -405,7 +405,7 @@ the scatter.
 
 Every capacitor of the shared loop but C2 changes the record when it is off alone. C2
 alone only scales v, which the comparator does not see (test dsm-7.7). No ratio sets a
-zero, so mismatch costs little: the loop keeps its floor at a sigma of 1 % and loses
+zero, so mismatch costs little. The loop keeps its floor at a sigma of 1 % and loses
 1.6 dB at 2 %. An error of g alone, C2's input capacitor against phase B's DAC tap, moves
 the poles but not the zeros (`./dipsit dsm --realisation shared --mismatch`, run O):
 
@@ -435,12 +435,12 @@ the same gain.
 |---|---|---|
 | capacitance beside the integrating capacitor | 19.25 units beside Ci = 8 | 4 beside C1 = 16 in phase A, 2.41 beside C2 = 8 in phase B |
 | feedback factor at ss, 125 C, pair included | 0.290 | 0.788 in phase A, 0.746 in phase B |
-| noise gain sum(C_s)/Cin, pair included | 19.6 | 2.2 in phase A; phase B's noise is shaped by the first integrator |
+| noise gain sum(C_s)/Cin, pair included | 19.6 | 2.2 in phase A, phase B's noise shaped by the first integrator |
 | largest step of the output | 0.244 V | 0.334 V in phase A, 0.133 V in phase B, each from where its output starts |
 | settling error at 200 ns with today's OTA, worst point | 44.0 % at ss, 125 C | 134.0 % at ss, 125 C, phase A |
 
 The settling figures come from `./dipsit settle` (design description, section Settling
-of the integrating phases; design review, run P). The shared network's time constants
+of the integrating phases, and design review, run P). The shared network's time constants
 are far shorter, 64 ns in phase A and 45 ns in phase B at ss and 125 C against 178 ns.
 But phase A's step is larger, the sample capacitor and the OTA's own output starting at
 the common mode, and it jumps by 127 % through the large C1, so today's OTA, with 10.6 uA
