@@ -232,7 +232,7 @@ test settling-6.1 {each phase's feedback factor and load against the hand figure
     set ota {gm 100e-6 slew 10e-6 tail 15e-6 cin 0.1e-12 cout 0.3e-12 pole Inf cunit 0.5e-12}
     set cases [dipsit::settling::cases $net $loop $ota]
     lmap phase {a b} {
-        set m [dipsit::settling::model $ota [dict remove [dict get $cases $phase] open]]
+        set m [dipsit::settling::model $ota [dict get $cases $phase]]
         format "%.6f %.6f" [dict get $m beta] [expr {1e12 * [dict get $m load]}]
     }
 } -result {{0.792079 4.963366} {0.754272 3.282911}}

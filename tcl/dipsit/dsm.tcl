@@ -290,11 +290,12 @@ proc dipsit::dsm::resampled {o taps errors u noise a} {
         }]
     }
 
-    # Finite gain: with r of Ci on the summing node beside Ci and the input node's cp,
-    # the memory is (1 + A + cp)/(1 + A + r + cp) and the branches' gain A/(1 + A + r + cp).
-    # The input node keeps its charge from clock to clock, so cp takes nothing away.
+    # Ci, the unit of the weights, holds the charge q. The summing node is always this
+    # integrator's, so its input node carries its voltage x from clock to clock.
     set cp [expr {${-cp} / $ci}]
     set forget [expr {1 - ${-leak}}]
+    set q 0.0
+    set x 0.0
     for {set k -$order} {$k < 0} {incr k} {
         set v($k) 0.0
         set y($k) 0.0
@@ -326,26 +327,20 @@ proc dipsit::dsm::resampled {o taps errors u noise a} {
         }
 
         # integrator and OTA swing
-        if {$a == Inf} {
-            set x [expr {$forget * $v([expr {$n - 1}]) + $sum}]
-        } else {
-            set x [expr {($forget * (1 + $a + $cp) * $v([expr {$n - 1}]) + $a * $sum) / (1 + $a + $r + $cp)}]
-        }
-        if {abs($x) > ${-swing}} {
-            set x [expr {$x > 0 ? ${-swing} : -${-swing}}]
-            incr clipped
-        }
-        set v($n) $x
-        set high [expr {max($high, abs($x))}]
-        set step [expr {max($step, abs($x - $v([expr {$n - 1}])))}]
+        lassign [integrate 1.0 [expr {$forget * $q}] $r $sum $cp $x $a ${-swing}] out x clip
+        incr clipped $clip
+        set q [expr {$out - $x}]
+        set v($n) $out
+        set high [expr {max($high, abs($out))}]
+        set step [expr {max($step, abs($out - $v([expr {$n - 1}])))}]
 
         # comparator
-        set y($n) [expr {$x + [lindex $noise $n] >= 0 ? 1.0 : -1.0}]
-        lappend integrator $x
+        set y($n) [expr {$out + [lindex $noise $n] >= 0 ? 1.0 : -1.0}]
+        lappend integrator $out
         if {$n >= $warmup} {
             lappend bits $y($n)
-            set vv [expr {$vv + $x * $x}]
-            set yv [expr {$yv + $x * $y($n)}]
+            set vv [expr {$vv + $out * $out}]
+            set yv [expr {$yv + $out * $y($n)}]
         }
         unset v([expr {$n - $order}]) y([expr {$n - $order}])
     }
@@ -378,15 +373,14 @@ proc dipsit::dsm::shared {o errors u noise a} {
     foreach k {-2 -1} {
         set y($k) 0.0
     }
-    set held(a) 0.0
-    set held(b) 0.0
-    set e 0.0
-    set v 0.0
-    set x 0.0
-    set level 0.0
     foreach phase {a b} {
+        set held($phase) 0.0
+        set state($phase) 0.0
         dict set figures $phase [dict create swing 0.0 step 0.0 held 0.0 cm 0.0]
     }
+    set capacitor {a c1 b c2}
+    set x 0.0
+    set level 0.0
     set bits {}
     set integrator {}
     set first {}
@@ -395,40 +389,38 @@ proc dipsit::dsm::shared {o errors u noise a} {
     set clipped 0
     set total [llength $u]
     for {set n 0} {$n < $total} {incr n} {
-        # phase A: the input of two clocks ago on the set of its clock, and B2's phase-A taps
-        set k [expr {$n - 2}]
-        set set_name input_[expr {$k % 2}]
-        set inputs $cap($set_name)
-        set charge [expr {$k < 0 ? 0.0 : $cap($set_name) * [lindex $u $k]}]
-        foreach {name delay} {dac_a1 1 dac_a2 2} {
-            if {[info exists cap($name)]} {
-                set inputs [expr {$inputs + $cap($name)}]
-                set charge [expr {$charge + $sense($name) * $cap($name) * $y([expr {$n - $delay}])}]
+        foreach phase {a b} {
+            if {$phase eq "a"} {
+                # the input of two clocks ago on the set of its clock, and B2's phase-A taps
+                set k [expr {$n - 2}]
+                set set_name input_[expr {$k % 2}]
+                set inputs $cap($set_name)
+                set charge [expr {$k < 0 ? 0.0 : $cap($set_name) * [lindex $u $k]}]
+                foreach {name delay} {dac_a1 1 dac_a2 2} {
+                    if {[info exists cap($name)]} {
+                        set inputs [expr {$inputs + $cap($name)}]
+                        set charge [expr {$charge + $sense($name) * $cap($name) * $y([expr {$n - $delay}])}]
+                    }
+                }
+            } else {
+                # C2's input capacitor gives the e it sampled at the end of phase A
+                set inputs $inputs_b
+                set charge [expr {$cap(sample) * $state(a)}]
+                if {[info exists cap(dac_b)]} {
+                    set charge [expr {$charge + $sense(dac_b) * $cap(dac_b) * $y([expr {$n - 1}])}]
+                }
             }
+            set cf $cap([dict get $capacitor $phase])
+            lassign [integrate $cf [expr {$forget * $held($phase)}] $inputs $charge ${-cp} \
+                         [expr {${-short} ? 0.0 : $x}] $a ${-swing}] out x clip
+            incr clipped $clip
+            set held($phase) [expr {$cf * ($out - $x)}]
+            set figures [measure $figures $phase $out $state($phase) $level]
+            set state($phase) $out
+            set level $out
         }
-        set held(a) [expr {$forget * $held(a)}]
-        lassign [integrate $cap(c1) $held(a) $inputs $charge ${-cp} [expr {${-short} ? 0.0 : $x}] $a ${-swing}] \
-            out x clip
-        incr clipped $clip
-        set held(a) [expr {$cap(c1) * ($out - $x)}]
-        set figures [measure $figures a $out $e $level]
-        set e $out
-        set level $out
-        lappend first $e
-
-        # phase B: C2's input capacitor gives the e it sampled at the end of phase A
-        set charge [expr {$cap(sample) * $e}]
-        if {[info exists cap(dac_b)]} {
-            set charge [expr {$charge + $sense(dac_b) * $cap(dac_b) * $y([expr {$n - 1}])}]
-        }
-        set held(b) [expr {$forget * $held(b)}]
-        lassign [integrate $cap(c2) $held(b) $inputs_b $charge ${-cp} [expr {${-short} ? 0.0 : $x}] $a ${-swing}] \
-            out x clip
-        incr clipped $clip
-        set held(b) [expr {$cap(c2) * ($out - $x)}]
-        set figures [measure $figures b $out $v $level]
-        set v $out
-        set level $out
+        set v $state(b)
+        lappend first $state(a)
 
         # The comparator sees only the sign of v, so its noise is taken in units of v/g:
         # then g does not change the record.

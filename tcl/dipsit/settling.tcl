@@ -474,7 +474,8 @@ proc dipsit::settling::loop_options {net} {
 # share r of the integrator's last level away from it, r the others' part of the
 # node's capacitance. Without the short the OTA's output starts at the other
 # integrator's level. The steps are bounds: the loop's greatest changes summed.
-proc dipsit::settling::steps {net loop ota unit} {
+proc dipsit::settling::steps {net loop ota} {
+    set unit [dict get $ota cunit]
     set full_scale [dict get $net full_scale]
     set steps [dict create]
     dict for {phase network} [dict get $net phases] {
@@ -522,7 +523,7 @@ proc dipsit::settling::corners {root sizes args} {
         set runs {}
         foreach {name point} $points point_cases $cases {
             lappend runs [file join $run [string map {/ _} $name]] \
-                [deck $root $point [lmap case [dict values $point_cases] {dict remove $case open}] [dict get $net unit]]
+                [deck $root $point [dict values $point_cases] [dict get $net unit]]
         }
         set transients [dipsit::spice::batch $runs]
     }
@@ -549,8 +550,8 @@ proc dipsit::settling::corners {root sizes args} {
         foreach {name point} $points ota $otas point_cases $cases {
             incr k
             set case [dict get $point_cases $phase]
-            set m [model $ota [dict remove $case open]]
-            set open [model $ota [dict replace [dict remove $case open] step [dict get $case open]]]
+            set m [model $ota $case]
+            set open [model $ota [dict replace $case step [dict get $case open]]]
             set row [dict merge $ota $m [dict create open [dict get $open error_pct] step [dict get $case step]]]
             set open_text -
             if {$shared} {
@@ -584,10 +585,8 @@ proc dipsit::settling::corners {root sizes args} {
         lappend lines \
             "  The OTA's input and output are shorted to their common modes in the non-overlap, so" \
             "  a phase's output starts a share of its integrator's last level from it. open is the" \
-            "  error without the short, the output starting from the other integrator's level."
-    }
-    if {$shared} {
-        lappend lines "" "Worst phase at each point, by its error:" \
+            "  error without the short, the output starting from the other integrator's level." \
+            "" "Worst phase at each point, by its error:" \
             "  [join [lmap {name phase} $worst_phase {string cat $name " " [string toupper $phase]}] {, }]"
     }
     lappend lines "" \
@@ -598,10 +597,11 @@ proc dipsit::settling::corners {root sizes args} {
 }
 
 # cases NET LOOP OTA: each phase's network at one corner point in F, as the model and
-# the step bench take it, with its step in V with the OTA's nodes shorted and open
+# the step bench take it, with its step in V with the OTA's nodes shorted (step) and
+# open (open, which the model and the bench do not read)
 proc dipsit::settling::cases {net loop ota} {
     set unit [dict get $ota cunit]
-    set steps [steps $net $loop $ota $unit]
+    set steps [steps $net $loop $ota]
     set cases [dict create]
     dict for {phase network} [dict get $net phases] {
         dict set cases $phase [dict create ci [expr {[dict get $network ci] * $unit}] \
