@@ -5,7 +5,7 @@ export PDK_ROOT
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH    ?= tclsh
 
-.PHONY: all test test-tool check-sizes check-netlists check-generated tables plots views signoff clean
+.PHONY: all test test-tool check-sizes check-netlists check-generated check-closure closure tables plots views signoff clean
 
 all: views signoff
 
@@ -29,6 +29,21 @@ plots:
 	$(TCLSH) ./dipsit dsm --mismatch --plot doc/figures
 	$(TCLSH) ./dipsit dsm --levels --plot doc/figures
 	$(TCLSH) ./dipsit dsm --choices --plot doc/figures
+
+# the closure's report and the sizes file of its chosen point, about a minute
+closure:
+	$(TCLSH) ./dipsit closure --report design/dsm.report.md --sizes design/dsm.sizes.tcl
+
+# the committed report and sizes file against a fresh closure, their first lines aside
+check-closure:
+	rm -rf build/check/closure
+	mkdir -p build/check/closure
+	$(TCLSH) ./dipsit closure --report build/check/closure/dsm.report.md --sizes build/check/closure/dsm.sizes.tcl
+	for f in dsm.report.md dsm.sizes.tcl; do \
+	    tail -n +2 design/$$f > build/check/closure/$$f.committed; \
+	    tail -n +2 build/check/closure/$$f > build/check/closure/$$f.fresh; \
+	    diff build/check/closure/$$f.committed build/check/closure/$$f.fresh || exit 1; \
+	done
 
 check-generated:
 	rm -rf build/check

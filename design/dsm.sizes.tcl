@@ -1,4 +1,4 @@
-# Capacitor network of dipsit_dsm in each half, the first cut by hand (design description, section The capacitor network)
+# Written by `dipsit closure --sizes design/dsm.sizes.tcl` (tcl/dipsit/closure.tcl): dipsit_dsm's capacitors in each half at point S12
 
 # the loop's realisation, the unit capacitor, and the differential full scale Vrefp - Vrefn in V
 set realisation shared
@@ -8,14 +8,33 @@ set full_scale 0.9
 # Units of the unit capacitor. phase names the integrating phase whose summing node a
 # capacitor sits on, or which it serves as the integrating capacitor; on names the
 # clocks of an alternating set, and loads the phase whose output a capacitor loads while
-# it samples. dac_b is g b |m1| C2, a fraction of the unit: its ratio only moves the
-# loop's poles, not its zeros.
+# it samples.
 set sizes {
-    c1      {model cap_mim_m3_1 units 16      role integrating phase a}
-    input_0 {model cap_mim_m3_1 units 2       role input       phase a on even}
-    input_1 {model cap_mim_m3_1 units 2       role input       phase a on odd}
-    dac_a2  {model cap_mim_m3_1 units 2       role dac         phase a}
-    c2      {model cap_mim_m3_1 units 8       role integrating phase b}
-    sample  {model cap_mim_m3_1 units 2       role sample      phase b loads a}
-    dac_b   {model cap_mim_m3_1 units 0.40625 role dac         phase b}
+    c1      {model cap_mim_m3_1 units 16 role integrating phase a}
+    input_0 {model cap_mim_m3_1 units 2 role input phase a on even}
+    input_1 {model cap_mim_m3_1 units 2 role input phase a on odd}
+    dac_a2  {model cap_mim_m3_1 units 2 role dac phase a}
+    c2      {model cap_mim_m3_1 units 8 role integrating phase b}
+    sample  {model cap_mim_m3_1 units 2 role sample phase b loads a}
+    dac_b   {model cap_mim_m3_1 units 0.40625 role dac phase b}
+}
+
+# rms in V of a white source at the input, one value a clock, that gives the in-band
+# thermal and flicker noise of the closure at each corner point
+set noise_rms {
+    tt/-40  0.0002347
+    tt/27   0.0002589
+    tt/125  0.0002918
+    ss/-40  0.0002228
+    ss/27   0.0002454
+    ss/125  0.0002767
+    ff/-40  0.0002484
+    ff/27   0.0002754
+    ff/125  0.0003101
+    sf/-40  0.0002345
+    sf/27   0.0002602
+    sf/125  0.0002929
+    fs/-40  0.0002336
+    fs/27   0.0002572
+    fs/125  0.0002904
 }

@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 namespace eval commandtest {
-    variable steps {check-sizes check-netlists tables lookup ntf dsm settle help}
+    variable steps {check-sizes check-netlists tables lookup ntf dsm settle closure help}
 
     # the step of each entry of a usage text, in order
     proc entries {text} {
@@ -62,7 +62,7 @@ test command-1.5 {help, -h and --help as the step print the whole usage} -body {
     lassign [cases::dipsit help] code usage
     set same [lmap flag {-h --help} {string equal [lindex [cases::dipsit $flag] 1] $usage}]
     list $code [lsort -unique [commandtest::entries $usage]] $same \
-        [regexp {The closure of the modulator and\s+the OTA sizing from the tables are not built yet} $usage]
+        [regexp {The OTA sizing from the tables is\s+not built yet, so it has no step} $usage]
 } -result [list 0 [lsort -unique $commandtest::steps] {1 1} 1]
 
 namespace delete commandtest

@@ -340,3 +340,94 @@ proc dipsit::kit::check_netlist {file {kit ""}} {
     }
     return $findings
 }
+
+# card_values DEVICE W L KEYS ?KIT?: the values of KEYS on the model card of the bin
+# that holds one finger of W by L (um), as numbers
+proc dipsit::kit::card_values {device w l keys {kit ""}} {
+    variable models
+    if {$kit eq ""} {
+        variable default_kit
+        set kit $default_kit
+    }
+    set b [bins $device $kit]
+    set file [file join [root $kit] $models]
+    set entry [parse $file]
+    set model [dict get $b model]
+    set short [regsub {^sky130_fd_pr__} [string tolower $device] {}]
+    foreach {name value} [list W $w L $l] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "kit $kit: $short $name '$value' is not a size in um"
+        }
+    }
+    # the bins' edges in 5 nm counts, the size rounded onto that grid
+    set lc [expr {round($l * 200)}]
+    set wc [expr {round($w * 200)}]
+    foreach card [dict keys [dict get $entry cards]] {
+        if {![string match $model.* $card]} {
+            continue
+        }
+        set values [dict create]
+        foreach pair [dict get $entry texts $card] {
+            foreach {-> key value} [regexp -all -nocase -inline {(?:^|[\s+])([a-z0-9_]+)\s*=\s*(\S+)} [lindex $pair 1]] {
+                dict set values [string tolower $key] $value
+            }
+        }
+        set limits {}
+        foreach key {lmin lmax wmin wmax} sign {1 -1 1 -1} {
+            lappend limits [steps [metres [dict get $values $key] "$card $key"] $sign]
+        }
+        lassign $limits lmin lmax wmin wmax
+        if {$lc < $lmin || $lc >= $lmax || $wc < $wmin || $wc >= $wmax} {
+            continue
+        }
+        set result [dict create]
+        foreach key $keys {
+            if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {
+                error "kit $kit: $file: .model $card has no number $key"
+            }
+            dict set result $key [expr {double([dict get $values $key])}]
+        }
+        return $result
+    }
+    error "kit $kit: no bin of $short holds W $w um by L $l um"
+}
+
+# mim W L CAP ?KIT?: the capacitance in F of one sky130_fd_pr__cap_mim_m3_1 of W by L um
+# at the kit's capacitor setting CAP (nominal, high or low), by the kit's own equation
+# of area and perimeter with the setting's densities and edge bias
+proc dipsit::kit::mim {w l cap {kit ""}} {
+    set names {nominal typical high high low low}
+    if {![dict exists $names $cap]} {
+        error "kit: cap '$cap' is none of nominal, high and low"
+    }
+    set rescap [file join [root $kit] libs.tech combined rescap res_[dict get $names $cap]__cap_[dict get $names $cap]]
+    set resistors [file join [root $kit] libs.tech combined continuous models_resistors.spice]
+    set values [dict create]
+    foreach {file keys} [list $rescap.spice {tol_m3} ${rescap}__lin.spice {camimc cpmimc} $resistors {m3_dw}] {
+        if {![file readable $file]} {
+            error "kit: $file is missing"
+        }
+        set fh [open $file r]
+        set text [read $fh]
+        close $fh
+        foreach key $keys {
+            if {![regexp -line "^\\+\\s*$key\\s*=\\s*(\[-+0-9.eE\]+)(u?)" $text -> value micro]} {
+                error "kit: $file gives no $key"
+            }
+            # lengths in um, densities in F/um2 and F/um as the files give them
+            if {$key in {tol_m3 m3_dw} && $micro ne "u"} {
+                set value [expr {$value * 1e6}]
+            }
+            dict set values $key $value
+        }
+    }
+    foreach {name value} [list W $w L $l] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "kit: MIM $name '$value' is not a size in um"
+        }
+    }
+    set bias [expr {[dict get $values m3_dw] + [dict get $values tol_m3]}]
+    set wc [expr {$w + $bias}]
+    set lc [expr {$l + $bias}]
+    expr {[dict get $values camimc] * $wc * $lc + [dict get $values cpmimc] * 2 * ($wc + $lc)}
+}

@@ -90,20 +90,24 @@ proc dipsit::settling::rates {e i p} {
     }
 }
 
-# phase -gm S -slew A -tail A -beta B -load F -step V -pole RAD ?-feedthrough F? ?-time S?
+# phase -gm S -slew A -tail A -beta B -load F -step V -pole RAD ?-feedthrough F? ?-time S? ?-steps N?
 # The OTA's input is beta times the output's error, which starts at the step plus the
 # feedthrough. Its output current follows that input through current and the second
 # pole, and charges the effective load. While the input lies above slew/gm the OTA
 # slews; below it, it settles linearly with the bandwidth beta gm/load. The error is
 # integrated by fourth-order Runge-Kutta in a fixed count of steps, on through five
-# windows while the OTA still slews. Returns the slew time (Inf if it slews past the five
+# windows while the OTA still slews. The closure's search takes fewer steps. Returns the slew time (Inf if it slews past the five
 # windows), the error at -time in percent of the step, the linear time constant, the
 # slew rate and the largest step that does not slew.
 proc dipsit::settling::phase {args} {
     variable window
     variable steps
-    set o [options $args {-gm -slew -tail -beta -load -step -pole -feedthrough -time} \
-               [dict create -feedthrough 0 -time $window]]
+    set o [options $args {-gm -slew -tail -beta -load -step -pole -feedthrough -time -steps} \
+               [dict create -feedthrough 0 -time $window -steps $steps]]
+    set count [dict get $o -steps]
+    if {![string is integer -strict $count] || $count < 10} {
+        error "settling: step count '$count' is not a whole number of 10 or more"
+    }
     set p [dict create]
     foreach {key name high} {-gm gm Inf -slew "slew current" Inf -tail "tail current" Inf \
                                  -beta "feedback factor" 1 -load load Inf -step step Inf \
@@ -120,11 +124,11 @@ proc dipsit::settling::phase {args} {
     set linear [expr {$slew / $gm}]
     set e [expr {$step * (1 + $feedthrough)}]
     set i 0.0
-    set h [expr {$time / $steps}]
+    set h [expr {$time / $count}]
     set slewing [expr {$beta * $e > $linear}]
     set slew_time [expr {$slewing ? Inf : 0.0}]
     set error ""
-    for {set k 0} {$k < 5 * $steps && ($slewing || $error eq "")} {incr k} {
+    for {set k 0} {$k < 5 * $count && ($slewing || $error eq "")} {incr k} {
         lassign [rates $e $i $p] a1 b1
         lassign [rates [expr {$e + $h / 2 * $a1}] [expr {$i + $h / 2 * $b1}] $p] a2 b2
         lassign [rates [expr {$e + $h / 2 * $a2}] [expr {$i + $h / 2 * $b2}] $p] a3 b3
@@ -138,7 +142,7 @@ proc dipsit::settling::phase {args} {
             set slewing 0
         }
         set e $next
-        if {$k + 1 == $steps} {
+        if {$k + 1 == $count} {
             set error $e
         }
     }
@@ -265,14 +269,22 @@ proc dipsit::settling::ota {figures} {
     }
 }
 
-# model OTA CASE: the model in the network of CASE, the OTA's own capacitances added
-proc dipsit::settling::model {ota case} {
+# model OTA CASE ?TIME? ?STEPS?: the model in the network of CASE, the OTA's own
+# capacitances added, read TIME into the phase
+proc dipsit::settling::model {ota case {time ""} {steps ""}} {
+    variable window
+    if {$time eq ""} {
+        set time $window
+    }
+    if {$steps eq ""} {
+        set steps $dipsit::settling::steps
+    }
     set net [network -ci [dict get $case ci] -cs [expr {[dict get $case cs] + [dict get $ota cin]}] \
                  -cload [expr {[dict get $case cload] + [dict get $ota cout]}]]
     set result [phase -gm [dict get $ota gm] -slew [dict get $ota slew] -tail [dict get $ota tail] \
                     -beta [dict get $net beta] \
                     -load [dict get $net load] -step [dict get $case step] -pole [dict get $ota pole] \
-                    -feedthrough [dict get $net feedthrough]]
+                    -feedthrough [dict get $net feedthrough] -time $time -steps $steps]
     return [dict merge $net $result]
 }
 

@@ -851,3 +851,27 @@ proc dipsit::tables::rsh {table temp {quantity rsh}} {
     }
     return [num $sum]
 }
+
+# at_idw TABLE DEVICE L VDS VSB TEMP IDW: {vgs idw gmid gdsid ft} where ID/W equals IDW
+# (A/um), found by bisection on VGS, as ID/W rises with VGS
+proc dipsit::tables::at_idw {table device l vds vsb temp idw} {
+    numbers [list L $l VDS $vds VSB $vsb temperature $temp ID/W $idw]
+    set axis [dict get $table axes vgs]
+    set a [lindex $axis 1]
+    set b [lindex $axis end]
+    foreach {end vgs} [list least $a largest $b] {
+        set bound [dict get [at_vgs $table $device $l $vds $vsb $temp $vgs] idw]
+        if {($end eq "least" && $idw < $bound) || ($end eq "largest" && $idw > $bound)} {
+            error "ID/W $idw A/um is outside the table's [num $bound] A/um at VGS $vgs V ($device L $l um, $temp C)"
+        }
+    }
+    for {set n 0} {$n < 40} {incr n} {
+        set m [expr {0.5 * ($a + $b)}]
+        if {[dict get [at_vgs $table $device $l $vds $vsb $temp $m] idw] < $idw} {
+            set a $m
+        } else {
+            set b $m
+        }
+    }
+    at_vgs $table $device $l $vds $vsb $temp [expr {0.5 * ($a + $b)}]
+}

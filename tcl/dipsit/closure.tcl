@@ -1,0 +1,941 @@
+# Closure of the modulator: design points of both realisations against rows 2, 4, 5 and 6
+
+namespace eval dipsit::closure {
+    namespace export template points evaluate choose run
+
+    # the loops of a run by their options, and the folder of the package's parent
+    variable loops [dict create]
+    variable library [file dirname [file dirname [file normalize [info script]]]]
+
+    # The OTA that a design point would have: each role at a gm/ID set at tt and 27 C,
+    # its L from today's sizes, and its current density kept at every other point. The
+    # folding sources carry fold times the tail, so the slew current is (2 fold - 1)
+    # times the tail. The cascodes sit at the gm/ID of the device under them.
+    variable roles {
+        pair        {model nfet_01v8_lvt gmid 18 vds 0.3 vsb 0.2}
+        fold_source {model pfet_01v8_lvt gmid 14 vds 0.3 vsb 0}
+        sink        {model nfet_01v8_lvt gmid 14 vds 0.3 vsb 0}
+    }
+    variable fold 1
+
+    # The folding node's pole is held at three times the faster phase's closed-loop
+    # bandwidth, a target for the OTA sizing, and the output's own capacitance at 0.3 pF
+    # (design review F4).
+    variable pole_ratio 3
+    variable cout 0.3e-12
+
+    # Current outside the OTA's core: today's bias, CMFB and replica branches (design
+    # review F4), the bias current fed in, and about C V f of 3 pF of gates and wires at
+    # 1.2 V and 1 MHz for the comparator, the flip-flops, the phase logic and the switch
+    # drivers.
+    variable overhead 12e-6
+    variable ibias 1e-6
+    variable logic 4e-6
+
+    # Area beside the capacitors: today's dipsit_ota (design review, run A) and as much
+    # again for the switches, the comparator, the flip-flops and the wiring. A unit's pitch
+    # in the array is its side and 2 um for the MIM spacing and the top plate's wiring.
+    variable ota_area 11885
+    variable other_area 11885
+    variable pitch 2
+
+    # the phase integrates for 475 ns of its 500 ns, 25 ns kept for the non-overlap
+    variable phase_time 475e-9
+
+    # the settling search and the table: the model's step count, the current's range and
+    # resolution; the chosen point is checked again with the model's own count
+    variable search_steps 200
+    variable current_range {2e-6 400e-6}
+    variable resolution 1.01
+
+    # row 4 by budget: no point under 85 dB at the worst corner point, three record
+    # sigmas of 2.7 dB over the limit's 80 dB being 88 dB (design description, section
+    # Noise and gain budget)
+    variable sndr_floor 85
+    variable sndr_aim 88
+
+    # the signal of row 4 and today's OTA gain at its worst point (datasheet, run C)
+    variable level -6
+    variable gains {59.7 50}
+}
+
+proc dipsit::closure::number {args} {
+    dipsit::number closure {*}$args
+}
+
+# role_lengths FILE: the L of each role of dipsit_ota in its sizes file
+proc dipsit::closure::role_lengths {file} {
+    set sizes [dipsit::sizes::load $file]
+    set lengths [dict create]
+    dict for {name entry} $sizes {
+        if {[dict exists $entry role] && [dict exists $entry l] && ![dict exists $lengths [dict get $entry role]]} {
+            dict set lengths [dict get $entry role] [dict get $entry l]
+        }
+    }
+    return $lengths
+}
+
+# corner_points ROOT: the fifteen points of row 2, each with its table
+proc dipsit::closure::corner_points {root tables} {
+    set points {}
+    foreach {name point} [dipsit::settling::points $root] {
+        set file [file join $tables [lindex [split $name /] 0].tcl]
+        if {![file readable $file]} {
+            error "closure: no table $file"
+        }
+        lappend points $name $point
+    }
+    return $points
+}
+
+# template ROOT TABLES: the roles' current densities set at tt and 27 C, and at each
+# corner point their gm/ID and the pair's fT at that density, the unit's capacitance
+# for each unit side and the OTA's differential swing, 2 (VDD/2 - 2 * 2/(gm/ID)) of the
+# weaker stack
+proc dipsit::closure::template {root tables {ota_sizes ""}} {
+    variable roles
+    if {$ota_sizes eq ""} {
+        set ota_sizes [file join $root design ota.sizes.tcl]
+    }
+    set lengths [role_lengths $ota_sizes]
+    set loaded [dict create]
+    set points [corner_points $root $tables]
+    foreach {name point} $points {
+        set corner [lindex [split $name /] 0]
+        if {![dict exists $loaded $corner]} {
+            dict set loaded $corner [dipsit::tables::load [file join $tables $corner.tcl]]
+        }
+    }
+    if {![dict exists $loaded tt]} {
+        error "closure: the roles are set at tt, and there is no table of tt"
+    }
+    set density [dict create]
+    set roles_l [dict create]
+    dict for {role r} $roles {
+        if {![dict exists $lengths $role]} {
+            error "closure: $ota_sizes has no device of role $role"
+        }
+        dict set r l [dict get $lengths $role]
+        dict set roles_l $role $r
+        dict with r {
+            set found [dipsit::tables::lookup [dict get $loaded tt] $model $l $vds $vsb 27 $gmid]
+        }
+        dict set density $role [dict get $found idw]
+    }
+    set result [dict create]
+    foreach {name point} $points {
+        set table [dict get $loaded [lindex [split $name /] 0]]
+        set temp [dict get $point temp]
+        set p [dict create point $point]
+        dict for {role r} $roles_l {
+            dict with r {
+                set at [dipsit::tables::at_idw $table $model $l $vds $vsb $temp [dict get $density $role]]
+            }
+            dict set p $role [dict create gmid [dict get $at gmid] ft [dict get $at ft] \
+                                   idw [dict get $density $role] model [dict get $r model] l [dict get $r l] \
+                                   n [slope $table [dict get $r model] [dict get $r l] [dict get $r vds] $temp]]
+        }
+        set vdd [dict get $point vdd]
+        set stack [expr {2 * 2.0 / min([dict get $p sink gmid], [dict get $p fold_source gmid])}]
+        dict set p swing [expr {2 * ($vdd / 2 - $stack)}]
+        dict set result $name $p
+    }
+    return $result
+}
+
+# slope TABLE MODEL L VDS TEMP: the slope factor n from the table's largest gm/ID, which
+# is 1/(n kT/q) in weak inversion
+proc dipsit::closure::slope {table model l vds temp} {
+    set peak 0.0
+    foreach vgs {0.08 0.16 0.24 0.32} {
+        set peak [expr {max($peak, [dict get [dipsit::tables::at_vgs $table $model $l $vds 0 $temp $vgs] gmid])}]
+    }
+    expr {$dipsit::noise::charge / ([dipsit::noise::kt $temp] * $peak)}
+}
+
+# ota P TAIL COUT CUNIT FOLD: the OTA of a design point at one corner point for a tail
+# current, its folding sources carrying FOLD times the tail
+proc dipsit::closure::ota {p tail cout cunit fold} {
+    set pair [dict get $p pair]
+    set gm [expr {[dict get $pair gmid] * $tail / 2}]
+    set fold_current [expr {$fold * $tail}]
+    set sink_current [expr {$fold_current - $tail / 2}]
+    set gm_fold [expr {[dict get $p fold_source gmid] * $fold_current}]
+    set gm_sink [expr {[dict get $p sink gmid] * $sink_current}]
+    dict create gm $gm slew [expr {(2 * $fold - 1) * $tail}] tail $tail \
+        cin [expr {$gm / (2 * acos(-1) * [dict get $pair ft])}] cout $cout cunit $cunit \
+        nf [expr {1 + ($gm_fold + $gm_sink) / $gm}] \
+        currents [dict create pair [expr {$tail / 2}] fold_source $fold_current sink $sink_current] \
+        gms [dict create pair $gm fold_source $gm_fold sink $gm_sink]
+}
+
+# sizes POINT: the capacitor network of a design point in units, as a sizes file holds it
+proc dipsit::closure::sizes {point} {
+    set c [dict get $point c]
+    set m1 [expr {$c - 2}]
+    set m2 [expr {1 - $c}]
+    set cin [dict get $point cin]
+    set k [dict get $point k]
+    set b [expr {1.0 / $k}]
+    set ci [expr {$cin * $k}]
+    if {[dict get $point realisation] eq "resampled"} {
+        return [dict create \
+            ci        [dict create model cap_mim_m3_1 units $ci role integrating] \
+            input_0   [dict create model cap_mim_m3_1 units $cin role input on even] \
+            input_1   [dict create model cap_mim_m3_1 units $cin role input on odd] \
+            dac_1     [dict create model cap_mim_m3_1 units [expr {$b * abs($m1) * $ci}] role dac on {even odd}] \
+            dac_2     [dict create model cap_mim_m3_1 units [expr {$b * abs($m2) * $ci}] role dac on {even odd}] \
+            shaping_0 [dict create model cap_mim_m3_1 units $ci role shaping on {even odd}] \
+            shaping_1 [dict create model cap_mim_m3_1 units $ci role shaping on {even odd}]]
+    }
+    set c2 [expr {[dict get $point c2] * $ci}]
+    set g [dict get $point g]
+    dict create \
+        c1      [dict create model cap_mim_m3_1 units $ci role integrating phase a] \
+        input_0 [dict create model cap_mim_m3_1 units $cin role input phase a on even] \
+        input_1 [dict create model cap_mim_m3_1 units $cin role input phase a on odd] \
+        dac_a2  [dict create model cap_mim_m3_1 units [expr {$b * abs($m1 + $m2) * $ci}] role dac phase a] \
+        c2      [dict create model cap_mim_m3_1 units $c2 role integrating phase b] \
+        sample  [dict create model cap_mim_m3_1 units [expr {$g * $c2}] role sample phase b loads a] \
+        dac_b   [dict create model cap_mim_m3_1 units [expr {$g * $b * abs($m1) * $c2}] role dac phase b]
+}
+
+# network POINT: the phases' networks of a design point in units, as settling reads them
+proc dipsit::closure::network {point} {
+    set c [dict get $point c]
+    set m1 [expr {$c - 2}]
+    set m2 [expr {1 - $c}]
+    set sizes [sizes $point]
+    set label "design point [dict get $point name]"
+    set units [dipsit::settling::units $label $sizes]
+    if {[dict get $point realisation] eq "resampled"} {
+        set net [dipsit::settling::resampled_design $label $sizes $units $m1 $m2]
+    } else {
+        set net [dipsit::settling::shared_design $label $sizes $units $m1 $m2]
+        # the input set also gives phase A's DAC tap
+        if {[dict get $point merged]} {
+            dict set net phases a cs [expr {[dict get $net phases a cs] - [dict get $units dac_a2]}]
+        }
+    }
+    dict merge [dict create realisation [dict get $point realisation]] $net \
+        [dict create full_scale [dict get $point fs] units $units m [list $m1 $m2]]
+}
+
+# loop_options NET GAIN: the behavioural loop's options for a network at an OTA gain in dB
+proc dipsit::closure::loop_options {net gain} {
+    variable level
+    concat [dipsit::settling::loop_options $net] -m [list [dict get $net m]] -gain $gain -level $level
+}
+
+# loop NET GAIN: the behavioural loop of a network at an OTA gain, over seeds 1 to 20,
+# kept for the run
+proc dipsit::closure::loop {net gain} {
+    variable loops
+    set options [loop_options $net $gain]
+    if {![dict exists $loops $options]} {
+        dict set loops $options [dipsit::dsm::seeds $dipsit::dsm::count {*}$options]
+    }
+    dict get $loops $options
+}
+
+# prepare_loops LIST: the loops of a list of option sets, each in a tclsh of its own
+# side by side, as they take most of the closure's time
+proc dipsit::closure::prepare_loops {list} {
+    variable loops
+    variable library
+    set channels {}
+    foreach options [lsort -unique $list] {
+        if {[dict exists $loops $options]} {
+            continue
+        }
+        set script [list apply {{library count options} {
+            lappend ::auto_path $library
+            package require dipsit
+            puts [list [dipsit::dsm::seeds $count {*}$options]]
+        }} $library $dipsit::dsm::count $options]
+        lappend channels $options [open |[list [info nameofexecutable] << $script 2>@1] r]
+    }
+    foreach {options channel} $channels {
+        set text [read $channel]
+        if {[catch {close $channel} message]} {
+            error "closure: the loop with $options failed: $message"
+        }
+        if {[catch {lindex $text 0} result] || [catch {dict get $result median}]} {
+            error "closure: the loop with $options printed no figures: [string range $text 0 200]"
+        }
+        dict set loops $options $result
+    }
+}
+
+# state_swing LOOP: the largest swing of any state of the loop, in units of the full scale
+proc dipsit::closure::state_swing {loop} {
+    set swing [dict get $loop swing]
+    if {[dict exists $loop phases]} {
+        dict for {phase f} [dict get $loop phases] {
+            set swing [expr {max($swing, [dict get $f swing])}]
+        }
+    }
+    return $swing
+}
+
+# cases NET LOOP OTA: each phase's case of row 2 at one corner point, as settling has it
+proc dipsit::closure::cases {net loop ota} {
+    dipsit::settling::cases $net $loop $ota
+}
+
+# with_pole OTA CASES: the OTA with its pole at pole_ratio times the faster phase's
+# closed-loop bandwidth
+proc dipsit::closure::with_pole {ota cases} {
+    variable pole_ratio
+    set fastest 0.0
+    dict for {phase case} $cases {
+        set n [dipsit::settling::network -ci [dict get $case ci] -cs [expr {[dict get $case cs] + [dict get $ota cin]}] \
+                   -cload [expr {[dict get $case cload] + [dict get $ota cout]}]]
+        set fastest [expr {max($fastest, [dict get $n beta] * [dict get $ota gm] / [dict get $n load])}]
+    }
+    dict set ota pole [expr {$pole_ratio * $fastest}]
+}
+
+# settle POINTS NET LOOP TAIL COUT FOLD LIMIT PHASES ORDER: whether every corner point's phases
+# meet row 2's limit at a tail current, the corner points taken in ORDER so that the
+# last failure is tried first; returns {ok first_failure}
+proc dipsit::closure::settle {points net loop tail cout fold limit phases order} {
+    variable search_steps
+    foreach name $order {
+        set p [dict get $points $name]
+        set ota [ota $p $tail $cout [dict get $p cunit] $fold]
+        set cases [cases $net $loop $ota]
+        set ota [with_pole $ota $cases]
+        foreach phase $phases {
+            set m [dipsit::settling::model $ota [dict get $cases $phase] "" $search_steps]
+            if {[dict get $m error_pct] > $limit} {
+                return [list 0 $name]
+            }
+        }
+    }
+    return [list 1 ""]
+}
+
+# needed POINTS NET LOOP COUT FOLD LIMIT PHASES: the least tail current at which the PHASES
+# meet row 2's limit at every corner point, by bisection in ln of the current; Inf if
+# the range's top does not
+proc dipsit::closure::needed {points net loop cout fold limit phases} {
+    variable current_range
+    variable resolution
+    lassign $current_range low high
+    set order [dict keys $points]
+    lassign [settle $points $net $loop $high $cout $fold $limit $phases $order] ok failed
+    if {!$ok} {
+        return Inf
+    }
+    while {$high / $low > $resolution} {
+        set mid [expr {sqrt($low * $high)}]
+        lassign [settle $points $net $loop $mid $cout $fold $limit $phases $order] ok failed
+        if {$ok} {
+            set high $mid
+        } else {
+            set low $mid
+            set order [concat [list $failed] [lsearch -all -inline -not -exact $order $failed]]
+        }
+    }
+    return $high
+}
+
+# the design points: one axis changed at a time from each realisation's base, and the
+# variant whose input set also gives phase A's DAC tap
+proc dipsit::closure::points {} {
+    set shared {realisation shared fs 0.9 unit 16 cin 2 k 8 g 0.25 c2 0.5 c 0.375 fold 1 merged 0}
+    set resampled {realisation resampled fs 0.6 unit 16 cin 1 k 8 g 1 c2 1 c 0.375 fold 1 merged 0}
+    set points [list S0 $shared]
+    set i 0
+    foreach {key values} {fs {0.6 0.75} cin {1 3} k {4} g {0.5} c2 {0.25} c {0.25 0.5} unit {12 20} fold {0.75}} {
+        foreach value $values {
+            lappend points S[incr i] [dict replace $shared $key $value]
+        }
+    }
+    set i -1
+    foreach change {{} {cin 1} {unit 20 cin 1} {unit 12 cin 2}} {
+        lappend points V[incr i] [dict merge $shared {merged 1} $change]
+    }
+    set i -1
+    foreach change {{} {cin 2} {cin 4} {fs 0.9 cin 2}} {
+        lappend points P[incr i] [dict merge $resampled $change]
+    }
+    return $points
+}
+
+# caps NET CUNIT CIN_PAIR: one half's capacitances in F at a corner point, for noise,
+# with the summing nodes' capacitance beside the integrating capacitor, the pair's gate
+# included
+proc dipsit::closure::caps {net cunit cin_pair} {
+    set caps [dict create]
+    dict for {name value} [dict get $net units] {
+        dict set caps $name [expr {$value * $cunit}]
+    }
+    dict set caps input [dict get $caps input_0]
+    dict for {phase network} [dict get $net phases] {
+        set key [expr {$phase eq "integrating" ? "sum" : "sum_$phase"}]
+        dict set caps $key [expr {[dict get $network cs] * $cunit + $cin_pair}]
+    }
+    return $caps
+}
+
+# noise_phases NET OTA CUNIT: each phase's feedback factor and noise load, the modulator's
+# own loads without row 2's 2 pF
+proc dipsit::closure::noise_phases {net ota cunit} {
+    set phases [dict create]
+    dict for {phase network} [dict get $net phases] {
+        set n [dipsit::settling::network -ci [expr {[dict get $network ci] * $cunit}] \
+                   -cs [expr {[dict get $network cs] * $cunit + [dict get $ota cin]}] \
+                   -cload [expr {[dict get $network loads] * $cunit + [dict get $ota cout]}]]
+        dict set phases $phase [dict create beta [dict get $n beta] load [dict get $n load]]
+    }
+    return $phases
+}
+
+# template_devices P OTA: the OTA's pair, folding sources and sinks at one corner point,
+# each with its width from its current and density, for the flicker noise
+proc dipsit::closure::template_devices {p ota} {
+    set devices [dict create]
+    foreach role {pair fold_source sink} {
+        set r [dict get $p $role]
+        set w [expr {[dict get $ota currents $role] / [dict get $r idw]}]
+        set nf [expr {max(1, int(ceil($w / 10.0)))}]
+        foreach side {p n} {
+            dict set devices ${role}_$side [dict create model [dict get $r model] w $w l [dict get $r l] nf $nf \
+                                                 gmid [dict get $r gmid] gm [dict get $ota gms $role] n [dict get $r n]]
+        }
+    }
+    return $devices
+}
+
+# lines POINT NET LOOP P OTA: the four budget lines of a design point at one corner point
+# in dBFS, with the terms behind them
+proc dipsit::closure::lines {point net loop p ota cases} {
+    variable phase_time
+    variable level
+    set temp [dict get $p point temp]
+    set cunit [dict get $p cunit]
+    set fs [dict get $point fs]
+    set realisation [dict get $point realisation]
+    set caps [caps $net $cunit [dict get $ota cin]]
+    if {[dict get $point merged]} {
+        dict set caps dac_a2 0.0
+    }
+    set ktc [dipsit::noise::capacitors $realisation $caps $temp]
+    set white [dipsit::noise::phase_white $realisation $caps [noise_phases $net $ota $cunit] [dict get $ota nf] $temp]
+    set thermal [expr {[dipsit::noise::inband $ktc] + [dipsit::noise::inband $white]}]
+
+    # flicker: phase A's by sum/Cin, phase B's as a charge of phase B
+    set devices [template_devices $p $ota]
+    set plain [dipsit::noise::flicker $devices [dict get $ota gm] $temp]
+    set flicker_ota [tcl::mathop::+ {*}[dict values $plain]]
+    if {$realisation eq "shared"} {
+        set gb1 [expr {[dict get $caps sample] / [dict get $caps c2] * [dict get $caps input] / [dict get $caps c1]}]
+        set shaped [dipsit::noise::flicker $devices [dict get $ota gm] $temp 1]
+        set flicker [expr {$flicker_ota * pow([dict get $caps sum_a] / [dict get $caps input], 2)
+                           + [tcl::mathop::+ {*}[dict values $shaped]] * pow([dict get $caps sum_b] / [dict get $caps c2] / $gb1, 2)}]
+        set gain_a [expr {[dict get $caps sum_a] / [dict get $caps input]}]
+    } else {
+        set flicker [expr {$flicker_ota * pow([dict get $caps sum] / [dict get $caps input], 2)}]
+        set gain_a [expr {[dict get $caps sum] / [dict get $caps input]}]
+    }
+
+    # settling: what is left at the phase's end, counted as white, each clock at its
+    # largest step; phase B's reaches the input as a charge of phase B
+    set settling 0.0
+    dict for {phase case} $cases {
+        set m [dipsit::settling::model $ota $case $phase_time $dipsit::closure::search_steps]
+        set error [expr {[dict get $m error_pct] / 100 * [dict get $case step]}]
+        if {$phase eq "b"} {
+            set gb1 [expr {[dict get $caps sample] / [dict get $caps c2] * [dict get $caps input] / [dict get $caps c1]}]
+            set variance [expr {pow($error * [dict get $caps sample] / [dict get $caps c2] / $gb1, 2)}]
+            set settling [expr {$settling + $variance * [dipsit::noise::band 1]}]
+        } else {
+            set b1 [expr {$realisation eq "shared" ? [dict get $caps input] / [dict get $caps c1] : [dict get $caps input] / [dict get $caps ci]}]
+            set settling [expr {$settling + pow($error / $b1, 2) * [dipsit::noise::band 0]}]
+        }
+    }
+
+    set lines [dict create thermal [dipsit::noise::dbfs $thermal $fs] flicker [dipsit::noise::dbfs $flicker $fs] \
+                   quantisation [expr {$level - [dict get $loop median]}] settling [dipsit::noise::dbfs $settling $fs]]
+    set sum [dipsit::noise::budget $lines]
+    set rms [expr {sqrt($thermal + $flicker)}]
+    dict create lines $lines sum $sum sndr [expr {$level - $sum}] rms $rms \
+        ktc [dipsit::noise::dbfs [dipsit::noise::inband $ktc] $fs] white [dipsit::noise::dbfs [dipsit::noise::inband $white] $fs] \
+        flicker_ota $flicker_ota noise_gain $gain_a devices $plain
+}
+
+# area NET POINT: the MIM area of both halves and the core's estimate in um2
+proc dipsit::closure::area {net point} {
+    variable pitch
+    variable ota_area
+    variable other_area
+    set side [expr {[dict get $point unit] + $pitch}]
+    set cells 0.0
+    dict for {name units} [dict get $net units] {
+        # a fraction of the unit is drawn as one smaller plate in a cell of its own
+        set cells [expr {$cells + ceil($units)}]
+    }
+    set mim [expr {2 * $cells * $side * $side}]
+    dict create mim $mim core [expr {$mim + $ota_area + $other_area}]
+}
+
+# row_points LIMITS ROW: the corner points at which a row is judged, as corner/temp
+proc dipsit::closure::row_points {limits row} {
+    set temps [dict get [dipsit::spec::row $limits $row] temps]
+    set names {}
+    dict for {name corner} [dipsit::spec::corners $limits] {
+        foreach temp [expr {[llength $temps] ? $temps : [list [dict get $corner temp]]}] {
+            lappend names $name/$temp
+        }
+    }
+    return $names
+}
+
+# evaluate ROOT TEMPLATE NAME POINT: one design point at every corner point
+proc dipsit::closure::evaluate {root template name point} {
+    variable cout
+    variable overhead
+    variable ibias
+    variable logic
+    variable gains
+    set point [dict merge [dict create name $name fold $dipsit::closure::fold] $point]
+    set fold [dict get $point fold]
+    set limits [file join $root signoff dipsit.limits.toml]
+    set settle_limit [dict get [dipsit::spec::row $limits settling] max]
+    set current_limit [dict get [dipsit::spec::row $limits total_current] max]
+    set area_limit [dict get [dipsit::spec::row $limits core_area] max]
+    set sndr_limit [dict get [dipsit::spec::row $limits sndr] min]
+
+    foreach key {fs unit cin k} {
+        number $key [dict get $point $key] 0
+    }
+    if {[dict get $point unit] < 2 || [dict get $point unit] > 30} {
+        error "closure: design point $name: a MIM unit of [dict get $point unit] um lies outside 2 to 30 um"
+    }
+    set net [network $point]
+    set loop [loop $net [lindex $gains 0]]
+
+    # each corner point's unit
+    set points [dict create]
+    dict for {pname p} $template {
+        set w [dict get $point unit]
+        dict set p cunit [dipsit::kit::mim $w $w [dict get $p point cap]]
+        dict set points $pname $p
+    }
+
+    # row 2: each phase's current, then the OTA's
+    set phase_names [dict keys [dict get $net phases]]
+    set per_phase [dict create]
+    foreach phase $phase_names {
+        dict set per_phase $phase [needed $points $net $loop $cout $fold $settle_limit [list $phase]]
+    }
+    set tail [tcl::mathfunc::max {*}[dict values $per_phase]]
+    set result [dict create point $point net $net loop $loop per_phase $per_phase tail $tail]
+    if {$tail == Inf} {
+        return [dict merge $result [dict create meets {2 0 4 0 5 0 6 0}]]
+    }
+
+    # every corner point at that current
+    set rows [dict create]
+    dict for {pname p} $points {
+        set ota [ota $p $tail $cout [dict get $p cunit] $fold]
+        set cases [cases $net $loop $ota]
+        set ota [with_pole $ota $cases]
+        set errors [dict create]
+        dict for {phase case} $cases {
+            dict set errors $phase [dict get [dipsit::settling::model $ota $case "" $dipsit::closure::search_steps] error_pct]
+        }
+        set l [lines $point $net $loop $p $ota $cases]
+        dict set rows $pname [dict merge $l [dict create errors $errors ota $ota cases $cases \
+                                                  swing_ok [expr {[state_swing $loop] * [dict get $point fs] <= [dict get $p swing]}]]]
+    }
+
+    set total [expr {2 * $fold * $tail + $overhead + $ibias + $logic}]
+    set area [area $net $point]
+    set sndr [lmap pname [row_points $limits sndr] {list $pname [dict get $rows $pname sndr]}]
+    set pick [dipsit::worst::pick min [concat {*}$sndr]]
+    set errors [concat {*}[lmap {pname row} $rows {list $pname [tcl::mathfunc::max {*}[dict values [dict get $row errors]]]}]]
+    set settle_pick [dipsit::worst::pick max $errors]
+    set swing_ok [expr {[lsearch -exact [lmap {pname row} $rows {dict get $row swing_ok}] 0] < 0}]
+    set meets [dict create \
+        2 [expr {[dict get $settle_pick worst_value] <= $settle_limit && $swing_ok}] \
+        4 [expr {[dict get $pick worst_value] >= $dipsit::closure::sndr_floor && $swing_ok}] \
+        5 [expr {$total <= $current_limit * 1e-6}] \
+        6 [expr {[dict get $area core] <= $area_limit}]]
+    dict merge $result [dict create rows $rows total $total area $area sndr_pick $pick settle_pick $settle_pick \
+                            swing_ok $swing_ok meets $meets \
+                            margins [dict create 2 [expr {$settle_limit - [dict get $settle_pick worst_value]}] \
+                                         4 [expr {[dict get $pick worst_value] - $sndr_limit}] \
+                                         5 [expr {$current_limit - 1e6 * $total}] \
+                                         6 [expr {$area_limit - [dict get $area core]}]]]
+}
+
+# choose RESULTS: the best design point, by the rows it meets, then by its SNDR by budget
+# at its worst corner point, then by the least current
+proc dipsit::closure::choose {results} {
+    set best ""
+    set best_key ""
+    dict for {name r} $results {
+        set met [tcl::mathop::+ {*}[dict values [dict get $r meets]]]
+        set sndr [expr {[dict exists $r sndr_pick] ? [dict get $r sndr_pick worst_value] : -Inf}]
+        set key [list $met $sndr [expr {-[dict get $r tail]}]]
+        if {$best eq "" || [better $key $best_key]} {
+            set best $name
+            set best_key $key
+        }
+    }
+    if {$best eq ""} {
+        error "closure: no design point to choose from"
+    }
+    return $best
+}
+
+proc dipsit::closure::better {a b} {
+    foreach x $a y $b {
+        if {$x > $y} {
+            return 1
+        }
+        if {$x < $y} {
+            return 0
+        }
+    }
+    return 0
+}
+
+# requote LINES QUANTISATION: a row's SNDR by budget with another quantisation line
+proc dipsit::closure::requote {lines quantisation} {
+    variable level
+    dict set lines quantisation $quantisation
+    expr {$level - [dipsit::noise::budget $lines]}
+}
+
+# allowed_cout ROOT TEMPLATE RESULT: the largest output capacitance of the OTA at which
+# the chosen tail current still meets row 2 at every corner point
+proc dipsit::closure::allowed_cout {template result limit} {
+    set point [dict get $result point]
+    set net [dict get $result net]
+    set loop [dict get $result loop]
+    set points [dict create]
+    dict for {name p} $template {
+        set w [dict get $point unit]
+        dict set p cunit [dipsit::kit::mim $w $w [dict get $p point cap]]
+        dict set points $name $p
+    }
+    set phases [dict keys [dict get $net phases]]
+    set low 0.0
+    set high 5e-12
+    if {[lindex [settle $points $net $loop [dict get $result tail] $high [dict get $point fold] $limit $phases [dict keys $points]] 0]} {
+        return $high
+    }
+    for {set n 0} {$n < 12} {incr n} {
+        set mid [expr {0.5 * ($low + $high)}]
+        if {[lindex [settle $points $net $loop [dict get $result tail] $mid [dict get $point fold] $limit $phases [dict keys $points]] 0]} {
+            set low $mid
+        } else {
+            set high $mid
+        }
+    }
+    return $low
+}
+
+# run ROOT ?-tables DIR? ?-ota FILE?: every design point, the chosen one and its targets.
+# Returns the lines to print and the figures.
+proc dipsit::closure::run {root args} {
+    variable gains
+    variable level
+    variable overhead
+    variable ibias
+    variable logic
+    variable cout
+    variable roles
+    variable pole_ratio
+    set o [dict merge [dict create -tables [file join $root tables] -ota [file join $root design ota.sizes.tcl]] $args]
+    set limits [file join $root signoff dipsit.limits.toml]
+    set settle_limit [dict get [dipsit::spec::row $limits settling] max]
+    set current_limit [dict get [dipsit::spec::row $limits total_current] max]
+    set template [template $root [dict get $o -tables] [dict get $o -ota]]
+
+    # the loops side by side, then every point
+    set points [points]
+    set options {}
+    foreach {name point} $points {
+        lappend options [loop_options [network [dict merge [dict create name $name] $point]] [lindex $gains 0]]
+    }
+    prepare_loops $options
+    set results [dict create]
+    foreach {name point} $points {
+        dict set results $name [evaluate $root $template $name $point]
+    }
+
+    # the built point among the main ones, the paper's best among its own
+    set main [dict filter $results key S* P*]
+    set chosen [choose $main]
+    set paper [choose [dict filter $results key P*]]
+    set r [dict get $results $chosen]
+    set point [dict get $r point]
+
+    # the chosen point's gain: the least of the gains at which row 4 still holds by budget
+    set net [dict get $r net]
+    prepare_loops [lmap gain $gains {loop_options $net $gain}]
+    set worst [dict get $r sndr_pick worst]
+    set gain_rows {}
+    foreach gain $gains {
+        set quantisation [expr {$level - [dict get [loop $net $gain] median]}]
+        lappend gain_rows $gain [requote [dict get $r rows $worst lines] $quantisation]
+    }
+    set gain_target [lindex $gains 0]
+    foreach {gain sndr} $gain_rows {
+        if {$sndr >= $dipsit::closure::sndr_floor && $gain < $gain_target} {
+            set gain_target $gain
+        }
+    }
+
+    # the chosen point at the model's own step count
+    set full [dict create]
+    dict for {pname row} [dict get $r rows] {
+        dict for {phase case} [dict get $row cases] {
+            dict set full $pname $phase [dict create error_pct [dict get [dipsit::settling::model [dict get $row ota] $case] error_pct]]
+        }
+    }
+    lassign [dipsit::settling::worst max $full] full_pick
+
+    # targets at the worst corner point of row 4
+    set row [dict get $r rows $worst]
+    set ota [dict get $row ota]
+    set temp [dict get $template $worst point temp]
+    set white_density [expr {sqrt(8 * [dipsit::noise::kt $temp] * $dipsit::noise::gamma * [dict get $ota nf] / [dict get $ota gm])}]
+    set flicker_budget [dict get $dipsit::noise::lines_budget flicker]
+    set gain_a [tcl::mathfunc::max {*}[lmap {pname row} [dict get $r rows] {dict get $row noise_gain}]]
+    set flicker_target [expr {sqrt(pow(10, $flicker_budget / 10.0) * pow([dict get $point fs], 2) / 2) / $gain_a}]
+    set flicker_ota [tcl::mathfunc::max {*}[lmap {pname row} [dict get $r rows] {dict get $row flicker_ota}]]
+    set tail [dict get $r tail]
+    set core [expr {2 * [dict get $point fold] * $tail}]
+    set allowed [allowed_cout $template $r $settle_limit]
+    set targets [dict create gain $gain_target white_nv [expr {1e9 * $white_density}] \
+                     flicker_uv [expr {1e6 * $flicker_target}] flicker_now_uv [expr {1e6 * sqrt($flicker_ota)}] \
+                     slew_ua [expr {1e6 * (2 * [dict get $point fold] - 1) * $tail}] tail_ua [expr {1e6 * $tail}] \
+                     core_ua [expr {1e6 * $core}] cout_pf [expr {1e12 * $allowed}] \
+                     overhead_ua [expr {$current_limit - 1e6 * ($core + $ibias + $logic)}]]
+    foreach phase [dict keys [dict get $net phases]] {
+        dict set targets gm_$phase [expr {1e6 * [least_gm $template [dict get $r per_phase $phase]]}]
+    }
+
+    set figures [dict create results $results chosen $chosen paper $paper targets $targets gain_rows $gain_rows \
+                     full_pick $full_pick template $template]
+    return [list [report_lines $figures $limits] $figures]
+}
+
+# least_gm TEMPLATE TAIL: the pair's least gm over the corner points at a tail current
+proc dipsit::closure::least_gm {template tail} {
+    set least Inf
+    dict for {pname p} $template {
+        set least [expr {min($least, [dict get $p pair gmid] * $tail / 2)}]
+    }
+    return $least
+}
+
+# describe POINT: a design point's axes in a few words
+proc dipsit::closure::describe {point} {
+    if {[dict get $point realisation] eq "resampled"} {
+        return [format "resampled, FS %g V, unit %g um, Cin %g, Ci %g Cin" [dict get $point fs] \
+                    [dict get $point unit] [dict get $point cin] [dict get $point k]]
+    }
+    format "shared%s, FS %g V, unit %g um, Cin %g, C1 %g Cin, C2 %g C1, g %g, c %g, fold %g" \
+        [expr {[dict get $point merged] ? " with one input and DAC set" : ""}] [dict get $point fs] \
+        [dict get $point unit] [dict get $point cin] [dict get $point k] [dict get $point c2] \
+        [dict get $point g] [dict get $point c] [dict get $point fold]
+}
+
+# point_row NAME R: one line of the table of design points
+proc dipsit::closure::point_row {name r} {
+    set point [dict get $r point]
+    set met [join [lmap {row ok} [dict get $r meets] {expr {$ok ? $row : "-"}}] " "]
+    set per [lmap phase {a b} {
+        expr {[dict exists $r per_phase $phase] ? [format %.1f [expr {1e6 * [dict get $r per_phase $phase]}]] :
+              ($phase eq "a" ? [format %.1f [expr {1e6 * [dict get $r per_phase integrating]}]] : "")}
+    }]
+    if {![dict exists $r rows]} {
+        return [format "  %-3s %-9s %4s %5s %4s %6s %6s %7s %7s %6s %7s %7s %-13s %6s %6s %6s %6s  %s" $name \
+                    [dict get $point realisation] [dict get $point fs] [dict get $point unit] [dict get $point cin] \
+                    - - {*}$per - - - - - - - - $met]
+    }
+    set worst [dict get $r sndr_pick worst]
+    set row [dict get $r rows $worst]
+    set ss [dict get $r rows ss/125]
+    set betas [lmap {phase b} [dict get $ss cases] {
+        set n [dipsit::settling::network -ci [dict get $b ci] -cs [expr {[dict get $b cs] + [dict get $ss ota cin]}] \
+                   -cload [expr {[dict get $b cload] + [dict get $ss ota cout]}]]
+        format %.3f [dict get $n beta]
+    }]
+    lassign [concat $betas {""}] beta_a beta_b
+    format "  %-3s %-9s %4s %5s %4s %6.3f %6s %7s %7s %6.1f %7.0f %7.1f %-13s %6.1f %6.1f %6.1f %6.1f  %s" $name \
+        [dict get $point realisation] [dict get $point fs] [dict get $point unit] [dict get $point cin] \
+        [expr {1e12 * [dict get $point cin] * [dipsit::kit::mim [dict get $point unit] [dict get $point unit] nominal]}] \
+        "$beta_a[expr {$beta_b ne "" ? "/$beta_b" : ""}]" {*}$per [expr {1e6 * [dict get $r total]}] \
+        [dict get $r area core] [dict get $r sndr_pick worst_value] $worst \
+        {*}[lmap key {thermal flicker quantisation settling} {expr {max(-999.9, [dict get $row lines $key])}}] $met
+}
+
+# report_lines FIGURES LIMITS: the closure's printout
+proc dipsit::closure::report_lines {figures limits} {
+    variable roles
+    variable pole_ratio
+    variable cout
+    variable overhead
+    variable ibias
+    variable logic
+    variable gains
+    set results [dict get $figures results]
+    set template [dict get $figures template]
+    set tt [dict get $template tt/27]
+    set lines [list "Closure of dipsit_dsm at the fifteen corner points" "" \
+        [format "OTA of a design point: the pair %s at gm/ID %g and L %g um, the folding sources %s and the sinks %s at gm/ID %g and %g," \
+             [dict get $roles pair model] [dict get $roles pair gmid] [dict get $tt pair l] \
+             [dict get $roles fold_source model] [dict get $roles sink model] [dict get $roles fold_source gmid] \
+             [dict get $roles sink gmid]] \
+        [format "L %g and %g um, set at tt and 27 C and kept at their densities; the folding node's pole at %g times the" \
+             [dict get $tt fold_source l] [dict get $tt sink l] $pole_ratio] \
+        [format "faster phase's bandwidth; %g pF of output capacitance. Beside the core: %g uA of overhead, %g uA of bias and" \
+             [expr {1e12 * $cout}] [expr {1e6 * $overhead}] [expr {1e6 * $ibias}]] \
+        [format "%g uA for the comparator, the flip-flops and the phase logic. The loop runs at %g dB of OTA gain." \
+             [expr {1e6 * $logic}] [lindex $gains 0]] \
+        "" \
+        [format "  %-3s %-9s %4s %5s %4s %6s %6s %7s %7s %6s %7s %7s %-13s %6s %6s %6s %6s  %s" point real FS unit Cin Cin \
+             beta "tail A" "tail B" total area SNDR "worst point" thermal flicker quant settle rows] \
+        [format "  %-3s %-9s %4s %5s %4s %6s %6s %7s %7s %6s %7s %7s %-13s %6s %6s %6s %6s  %s" "" "" V um units pF \
+             "ss 125" uA uA uA um2 dB "of row 4" dBFS dBFS dBFS dBFS met]]
+    dict for {name r} $results {
+        lappend lines [point_row $name $r]
+    }
+    lappend lines "" \
+        "  Cin is in units and in pF at tt, beta each phase's feedback factor at ss and 125 C with the pair's gate," \
+        "  tail A and tail B the OTA's tail current that row 2 needs in each phase at every corner point, total the" \
+        "  block's current, area the MIM array of both halves with the OTA and as much again for the rest. SNDR is" \
+        "  the budget's at -6 dBFS at the worst corner point of row 4, with its four lines there. rows met lists the" \
+        "  rows of 2, 4, 5 and 6 that the point meets; row 4 counts as met at 85 dB by budget, three record sigmas" \
+        "  over its limit, and rows 2 and 4 ask the loop's swing to fit the OTA's at every point."
+
+    foreach {label key} {"Chosen point" chosen "The paper's realisation, best point" paper} {
+        set name [dict get $figures $key]
+        set r [dict get $results $name]
+        lappend lines "" "$label $name: [describe [dict get $r point]]"
+        lappend lines [format "  rows met: %s%s" [join [lmap {row ok} [dict get $r meets] {
+            format "%s %s (margin %s)" $row [expr {$ok ? "yes" : "no"}] [margin $row [dict get $r margins $row]]
+        }] ", "] [expr {[dict get $r swing_ok] ? "" : "; the loop's swing does not fit the OTA's"}]]
+        if {![dict exists $r rows]} {
+            continue
+        }
+        lappend lines [format "  SNDR by budget %.1f dB at %s, at best %.1f dB at %s; row 2's worst error %.4f %% at %s" \
+                           [dict get $r sndr_pick worst_value] [dict get $r sndr_pick worst] \
+                           [dict get $r sndr_pick best_value] [dict get $r sndr_pick best] \
+                           [dict get $r settle_pick worst_value] [dict get $r settle_pick worst]]
+        lappend lines [format "  %-8s %7s %7s %7s %7s %7s %7s %7s %8s" point thermal kT/C white flicker quant settle SNDR "rms in"]
+        lappend lines [format "  %-8s %7s %7s %7s %7s %7s %7s %7s %8s" "" dBFS dBFS dBFS dBFS dBFS dBFS dB uV]
+        dict for {pname row} [dict get $r rows] {
+            lappend lines [format "  %-8s %7.1f %7.1f %7.1f %7.1f %7.1f %7.1f %7.1f %8.2f" $pname \
+                               [dict get $row lines thermal] [dict get $row ktc] [dict get $row white] \
+                               [dict get $row lines flicker] [dict get $row lines quantisation] \
+                               [expr {max(-999.9, [dict get $row lines settling])}] [dict get $row sndr] \
+                               [expr {1e6 * [dict get $row rms]}]]
+        }
+    }
+
+    set t [dict get $figures targets]
+    set r [dict get $results [dict get $figures chosen]]
+    set full [dict get $figures full_pick]
+    lappend lines "" "Targets of the OTA sizing at the chosen point [dict get $figures chosen]:" \
+        [format "  gain at least %g dB (SNDR by budget at the worst point: %s)" [dict get $t gain] \
+             [join [lmap {gain sndr} [dict get $figures gain_rows] {format "%.1f dB at %g dB" $sndr $gain}] ", "]] \
+        [format "  white noise at most %.1f nV/rtHz at the input, the template's noise factor at the worst point" [dict get $t white_nv]] \
+        [format "  flicker noise at most %.2f uV rms in bins 2 to 8 at the input, to keep its line at %g dBFS (the template gives %.2f uV)" \
+             [dict get $t flicker_uv] [dict get $dipsit::noise::lines_budget flicker] [dict get $t flicker_now_uv]] \
+        [format "  gm of the pair at least %.0f uS for phase A and %.0f uS for phase B at every corner point" \
+             [dict get $t gm_a] [expr {[dict exists $t gm_b] ? [dict get $t gm_b] : 0}]] \
+        [format "  tail %.1f uA, slew current %.1f uA, core current %.1f uA from vdd" \
+             [dict get $t tail_ua] [dict get $t slew_ua] [dict get $t core_ua]] \
+        [format "  output capacitance at most %.2f pF, and at most %.1f uA of overhead in row 5's %s uA" \
+             [dict get $t cout_pf] [dict get $t overhead_ua] [dict get [dipsit::spec::row $limits total_current] max]] \
+        [format "  row 2 with the model's own step count: %.4f %% at %s in phase %s" [dict get $full worst_value] \
+             [dict get $full worst] [string toupper [dict get $full phase]]]
+    return $lines
+}
+
+# margin ROW VALUE: a row's margin with its unit
+proc dipsit::closure::margin {row value} {
+    switch -- $row {
+        2 {format "%.4f %%" $value}
+        4 {format "%.1f dB" $value}
+        5 {format "%.1f uA" $value}
+        6 {format "%.0f um2" $value}
+    }
+}
+
+# sizes_text COMMAND FIGURES: the chosen point as a sizes file, with the input-referred
+# noise of each corner point for the benches
+proc dipsit::closure::sizes_text {command figures} {
+    set r [dict get $figures results [dict get $figures chosen]]
+    set point [dict get $r point]
+    set unit [dict get $point unit]
+    set lines [list "# Written by `$command` (tcl/dipsit/closure.tcl): dipsit_dsm's capacitors in each half at point [dict get $figures chosen]" \
+        "" "# the loop's realisation, the unit capacitor, and the differential full scale Vrefp - Vrefn in V" \
+        "set realisation [dict get $point realisation]" "set unit {model cap_mim_m3_1 w $unit l $unit}" \
+        "set full_scale [dict get $point fs]" "" \
+        "# Units of the unit capacitor. phase names the integrating phase whose summing node a" \
+        "# capacitor sits on, or which it serves as the integrating capacitor; on names the" \
+        "# clocks of an alternating set, and loads the phase whose output a capacitor loads while" \
+        "# it samples." "set sizes \{"]
+    set sizes [sizes $point]
+    set width [tcl::mathfunc::max {*}[lmap name [dict keys $sizes] {string length $name}]]
+    dict for {name entry} $sizes {
+        set text [lmap {key value} $entry {
+            list $key [expr {$key eq "units" ? [format %g $value] : $value}]
+        }]
+        lappend lines [format "    %-*s {%s}" $width $name [join [concat {*}$text] " "]]
+    }
+    lappend lines "\}" "" \
+        "# rms in V of a white source at the input, one value a clock, that gives the in-band" \
+        "# thermal and flicker noise of the closure at each corner point" "set noise_rms \{"
+    dict for {pname row} [dict get $r rows] {
+        set rms [expr {[dict get $row rms] / sqrt([dipsit::noise::band 0])}]
+        lappend lines [format "    %-7s %.4g" $pname $rms]
+    }
+    lappend lines "\}" ""
+    join $lines \n
+}
+
+# report_text COMMAND LINES FIGURES: the closure's report in Markdown
+proc dipsit::closure::report_text {command lines figures} {
+    set results [dict get $figures results]
+    set chosen [dict get $figures chosen]
+    set r [dict get $results $chosen]
+    set paper [dict get $figures paper]
+    set all [dict filter $results script {name result} {
+        expr {[tcl::mathop::+ {*}[dict values [dict get $result meets]]] == 4}
+    }]
+    set unmet [lmap {row ok} [dict get $r meets] {expr {$ok ? [continue] : $row}}]
+    set text [list "<!-- Written by `$command` (tcl/dipsit/closure.tcl) -->" \
+        "# dipsit_dsm: the closure" "" \
+        "The closure sizes the modulator's capacitors and the OTA's current in both realisations at" \
+        "the fifteen corner points (design description, section How the tool sizes the readout)." \
+        "Each design point changes one axis from its realisation's base. The printout below is" \
+        "the tool's own, and the verdict under it is drawn from the same figures." "" \
+        "## Verdict" ""]
+    if {[dict size $all]} {
+        lappend text "Points [join [dict keys $all] {, }] meet rows 2, 4, 5 and 6 together."
+    } else {
+        lappend text "No design point meets rows 2, 4, 5 and 6 together."
+    }
+    lappend text "The chosen point $chosen is [describe [dict get $r point]]." \
+        [format "It meets %s and misses %s. Its SNDR by budget is %.1f dB at %s, its block current %.1f uA." \
+             [join [lmap {row ok} [dict get $r meets] {expr {$ok ? "row $row" : [continue]}}] ", "] \
+             [expr {[llength $unmet] ? [join [lmap row $unmet {string cat "row " $row}] ", "] : "no row"}] \
+             [dict get $r sndr_pick worst_value] [dict get $r sndr_pick worst] [expr {1e6 * [dict get $r total]}]] \
+        "" [format "The paper's realisation at its best point, %s, reads %.1f dB by budget at %s. This is the" \
+                $paper [dict get $results $paper sndr_pick worst_value] [dict get $results $paper sndr_pick worst]] \
+        "second attempt of row 4's route in that realisation, after its first cut's 69.6 dB SQNR alone" \
+        "(Study of the reference paper's loop, section Row 4's route in the paper's realisation)." \
+        "" "## Printout" "" "```" {*}$lines "```" ""
+    join $text \n
+}
