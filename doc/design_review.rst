@@ -9,7 +9,7 @@ the second, C1 to C5 from the review of the integrator change, F1 to F5 from the
 of the closure's feasibility) and from what the work
 itself turned up (T1 to T4 and T7 from the device tables, T5 and T6 from the modulator
 equations, T8 to T10 from the behavioural loop, T11 from the settling model, T12 from
-the command line). The design they lead to is the one that the design description gives.
+the command line, T13 and T14 from the closure). The design they lead to is the one that the design description gives.
 This table tracks what the project has done about each finding.
 
 Severity follows the reviews' own words. A finding is *blocking* when it alone keeps a
@@ -104,6 +104,19 @@ Run Q
    231 tests, 33 of them in tests/dsm.test, 42 in tests/ntf.test, 32 in
    tests/settling.test and 3 in tests/transient.test.
 
+Run R
+   ``make closure`` on commit fefce2d: ``./dipsit closure`` writing design/dsm.report.md
+   and design/dsm.sizes.tcl, 22 design points of both realisations at the fifteen corner
+   points from the committed tables, in 48 s on this machine's two cores.
+
+Run S
+   ``make test`` and ``make check-closure`` on commit fefce2d, inside .ci/run on a clean
+   clone with an empty HOME: 251 tests, 11 of them in tests/noise.test and 9 in
+   tests/closure.test, and the committed report and sizes file equal to a fresh
+   closure. Signoff prints the closure's stretch rows against today's OTA: 59.74 dB of
+   gain against at least 50 dB, 4.08 uV of in-band noise against at most 1.63 uV and
+   38.6 nV/rtHz against at most 13.2 nV/rtHz, the worst at fs.
+
 Probe S2
    ``tclsh doc/probes/s2_leak.tcl``: a behavioural n = 2 loop at c = 0.5 (the reviews'
    example; the own m of doc/study.md has c = 0.375) with a leaky integrator, and the
@@ -186,8 +199,9 @@ Findings
        cannot be built (F3). The shared realisation has no B3 capacitors, and the
        paper's realisation counts B3's noise unshaped.
      - Test of each capacitor's share against a hand calculation; closure table.
-     - The design description no longer claims a shaped B3 (F3). Open: the noise
-       referral is not built (the closure).
+     - Answered. noise-1.0 and noise-1.1 hold each kind of capacitor against the hand
+       figure, the paper's B3 counted unshaped at 8 times the input set's kT/C for each
+       set. The closure prints every point's kT/C (run R).
    * - R6
      - Rows 2, 4, 5 and 6 may not close together: Ci of 5 pF asks a 70 uA tail against
        row 5's 60 uA.
@@ -195,7 +209,10 @@ Findings
      - A closure table at every corner point before the OTA is resized and before the
        modulator is drawn; if nothing closes, the out-of-reach route.
      - ``dipsit closure`` in design/dsm.report.md.
-     - Open: not built (the closure).
+     - Answered, and the rows do not close (run R). No design point meets rows 2, 4, 5
+       and 6 together. The chosen point S12 meets rows 2, 4 (85.2 dB by budget at fs,
+       125 C) and 6, and needs 103.2 uA against row 5's 60 uA. Rows 4 and 5 stay
+       listed.
    * - R7
      - Alternating capacitor sets with 0.1 % mismatch fold fs/2 noise into the band
        (SNR 74.4 dB from this alone).
@@ -220,7 +237,10 @@ Findings
        records against hand figures (2.1 is miss 11), and spectrum-2.2 holds the mean
        noise of 50 records within -0.18 dB (white) and -0.30 dB (shaped). At the own m
        one record scatters by 4.1 dB (run J), more than the 2.7 dB of white noise, as
-       the noise sits in bins 7 and 8. Open: the budget as a sum (the closure).
+       the noise sits in bins 7 and 8. The closure sums the budget's lines at every
+       point and counts row 4 as met at 85 dB by budget at its worst corner point, the
+       plan's floor for one record's scatter; no point reaches the 88 dB aim within row
+       5 (run R).
    * - R9
      - trnoise cannot be seeded in ngspice 45, so a gate record would change at every
        CI run.
@@ -346,7 +366,10 @@ Findings
        lower excess noise and chopping, then the out-of-reach route.
      - Closure table with the OTA's white noise per point; noise.tcl against a hand
        calculation; the transistor-level SNDR bench.
-     - Open: not built (the closure).
+     - Answered in the closure (run R). noise-2.0 holds phase A's white noise against
+       2 kT gamma nf beta/C_L times (sum(C_s)/Cin)^2 (T13). At the chosen point it reads
+       -96.7 dBFS at ss and 125 C with a noise gain of 2.56, the pair's gate included.
+       Open: the transistor-level SNDR bench.
    * - C2
      - The CDS residue was taken with sum(C_s) = Ci, but the network has 19 Cu, 2.4 Ci:
        59.7 dB puts a zero at 391 Hz. Two loops from the same equations disagree by
@@ -356,7 +379,9 @@ Findings
        reconciled on one seeded record before the closure uses them.
      - Test that two loops (or a loop and a transient) agree within 3 dB on one seeded
        record; zero positions against the hand formula.
-     - Open: not built (the closure).
+     - Not needed. The shared realisation is chosen (run R). Its zeros stay on the real
+       axis with a finite gain (F1), so no CDS is built. The loop and an ngspice
+       transient of the shared integrators give the same record (transient-1.0, run Q).
    * - C3
      - The fallback with native followers leaves the cascodes at 65 to 68 dB
        (A = 1803 at ff, 125 C), about 74 dB of SNDR from quantisation alone.
@@ -364,7 +389,9 @@ Findings
      - The fallback adds gain boosting to about 87 dB at the worst point, its current
        and area in the closure.
      - Closure table prints the fallback's gain, current and area at fifteen points.
-     - Open: not built (the closure).
+     - Not needed. The shared realisation is chosen and needs no gain boosting. Its
+       gain target is 50 dB, the least gain tried at which row 4 still holds by budget
+       (run R).
    * - C4
      - Chopping only the pair leaves about half the flicker noise: the sinks give 34 to
        43 % of it, so 2.1 to 3.0 uV remain.
@@ -372,13 +399,21 @@ Findings
      - Chop the whole OTA, or give the sinks and sources the area for 20 dB less
        flicker; the closure carries each device's share.
      - noise.tcl per-device flicker against .noise at one point.
-     - Open: not built (the closure).
+     - Answered in the closure, which carries each device of its OTA (run R). noise-3.0
+       holds each device of dipsit_ota at tt and 27 C against ngspice. The nfets lie 13 to
+       18 % over and the folding sources 2.3 times over (miss 16). The flicker target at
+       the chosen point is 1.63 uV in the band, against 2.66 uV of the closure's OTA and
+       2.75 to 4.08 uV of today's (datasheet, run C).
    * - C5
      - The budget lines summed to -92.1 dBFS, a mean of 86.1 dB, under the 88 dB aim.
      - serious
      - Thermal -97 dBFS and the other three -103 dBFS each, summing to -94.6 dBFS.
      - Test of the closure's budget sum against the hand figure.
-     - Open: not built (the closure).
+     - Answered. noise-4.0 holds the sum of the four lines at -94.6 dBFS. The closure
+       sums each point's own lines. At the chosen point's worst corner point, fs and
+       125 C, they read -92.2 dBFS thermal, -99.4 dBFS flicker and -102.6 dBFS
+       quantisation, with settling far under, 85.2 dB by budget (run R). Only the
+       settling line meets its share.
    * - F1
      - The paper's realisation cannot meet rows 2, 4 and 5 together. B3 puts two Ci on
        the summing node, so the feedback factor is at most 1/3, and the OTA's noise
@@ -396,16 +431,20 @@ Findings
        0.788 and 0.746, noise gain 19.6 against 2.2, median SQNR at 59.7 dB 69.6 dB
        against 95.8 dB. Attempts one and two of the paper's realisation read 69.6 dB and
        75.0 dB (Study of the reference paper's loop, section Two realisations). Open:
-       rows 2, 4 and 5 themselves, as the closure, the OTA sizing and the modulator are
-       not built.
+       rows 2, 4 and 5 themselves. With kT/C and the OTA's noise the closure reads the
+       paper's realisation at 65.0 dB by budget at its best point P0, its second attempt
+       at row 4 as the closure counts it, and the shared one at 85.2 dB (run R).
    * - F2
      - The first-cut network's kT/C alone misses the budget: about 13 kT/Cin at a
        0.59 pF unit and FS 0.6 V, 79.8 dB at ss and 125 C.
      - serious
      - FS raised to about 0.9 V, the input capacitor set by the closure.
      - noise.tcl against a hand calculation at one point for each capacitor.
-     - The shared first cut takes FS 0.9 V and an input capacitor of two units, about
-       1 pF. Open: the noise referral is not built (the closure).
+     - Answered (run R). noise-1.0 holds each kind of capacitor against the hand figure
+       and closure-1.2 the base point's kT/C line, -95.0 dBFS at ss and 125 C. The
+       chosen point keeps FS 0.9 V and two units of input, and its kT/C alone reads
+       -94.5 dBFS at fs and 125 C, over the thermal line of -97 dBFS. Three units
+       (point S4) read -96.7 dBFS at 132.5 uA.
    * - F3
      - One sample of v cannot serve both B3 taps. Giving its charge to the summing node
        empties the capacitor, so B3's kT/C is unshaped, 72.8 dB from B3 alone.
@@ -424,8 +463,9 @@ Findings
        divider CMFB stays.
      - OTA sizing prints overhead current and output capacitance against the closure's
        targets.
-     - Open: not built (the OTA sizing from the tables). The settling model counts the
-       output capacitance in where each phase starts (run P).
+     - The closure gives the targets (run R). At the chosen point's tail of 57.5 uA
+       the output capacitance may be at most 0.32 pF, and row 5 leaves no overhead,
+       -31.2 uA. Open: the OTA sizing from the tables.
    * - F5
      - Judging row 2 at the smallest feedback factor picks the wrong phase in a shared
        design, and a 2 pF load fixed on the OTA's output starts each phase from the
@@ -568,6 +608,26 @@ Findings
        tables.
      - command-1.0 to command-1.5.
      - Answered (run N).
+   * - T13
+     - The plan has the OTA's white noise behave like kT/(beta C_L) at the summing node.
+       That is the variance at the OTA's output. The summing node, whose error the
+       integrating capacitor keeps, holds beta^2 of it, 2 kT gamma nf beta/C_L for both
+       halves.
+     - minor
+     - noise.tcl refers the summing node's variance by sum(C_s)/Cin, and phase A's
+       output error, which C2's input capacitor samples, through phase B.
+     - noise-2.0.
+     - Answered (run R).
+   * - T14
+     - The closure takes each phase's current from the settling model, which reads
+       phase A of the shared network up to 53 % high against the ngspice step (miss
+       15). Phase A needs the most current at every point, so the closure's currents
+       may be too high.
+     - serious
+     - None yet. Row 2's bench of each phase, with the OTA sized from the tables, is to
+       judge the chosen point.
+     - Miss 15; run R.
+     - Open.
 
 Misses
 ------
@@ -575,9 +635,9 @@ Misses
 These are cases of the project's own tests, probes and faults that fail or that the
 design survives. They are listed here and do not fail CI.
 
-1. Four tests hold a listed miss and pass while the miss stands: spectrum-2.1,
-   dsm-3.1, dsm-4.0 and settling-5.1 (misses 11 to 15). Every other test passes
-   (run Q).
+1. Five tests hold a listed miss and pass while the miss stands: spectrum-2.1,
+   dsm-3.1, dsm-4.0, settling-5.1 and noise-3.0 (misses 11 to 16). Every other test
+   passes (run S).
 2. Probe S2 has no tests of its own, and its SNDR arithmetic is not compared with a
    hand calculation. Its figures show the trend of case S2 only. The tested loop gives
    the case at the own m: a leak of 1.03e-3 reads 77.0 dB against 77.9 dB by hand
@@ -640,3 +700,20 @@ design survives. They are listed here and do not fail CI.
     over row 2's limit with today's OTA, so the verdict does not change, but the model
     does not yet predict the error of these networks to 20 %. The cause is not found.
     The test expects these misses with miss 14 and fails on any other.
+16. Test noise-3.0 holds each device's in-band flicker noise against a .noise run of
+    dipsit_ota at tt and 27 C. The tool takes the kit's weak-inversion term, which bounds
+    the kit's model from above, and the nfets read 13 % to 18 % over ngspice. The
+    folding sources, pfets nearer strong inversion, read 1.33 uV against 0.58 uV, 2.3
+    times over. They give 5 to 8 % of the OTA's flicker (C4), so the closure's flicker
+    line is about 0.5 dB high. The test expects this miss and fails on any other.
+17. The closure does not sweep the split of B2's m1 tap between the phases. Every other
+    split puts y[n-1] into phase A, where the comparator is still deciding it, and the
+    settling model reads the built split only. The variant with one input and DAC set
+    (points V0 to V3) makes the input z^-1, and its loop is not built, so its
+    quantisation line is the built loop's, whose NTF it shares. V3 meets rows 2, 4 and
+    6 at 62.5 uA, the least current of any point that meets row 4 by budget (run R).
+18. The closure's OTA is a template: each role's gm/ID, the folding node's pole at three
+    times the faster phase's bandwidth, 0.3 pF of output capacitance and today's 12 uA of
+    overhead. The pole and the output capacitance are targets for the OTA sizing, not
+    figures of a sized OTA, and the OTA's swing is 2 (VDD/2 - 4/(gm/ID)) from the
+    cascoded stacks' gm/ID.

@@ -54,8 +54,9 @@ Other figures of the same cell, not rows of the specification:
 | wiring capacitance | 981.2 fF | layout | C |
 
 The OTA's gain and in-band noise do not yet meet what the modulator asks of them (design
-review, cases S1 and S2). The closure table will set those targets before the OTA is
-resized.
+review, cases S1 and S2). The closure sets its targets (design description, section
+The closure), and signoff prints them as stretch rows: 50 dB of gain, which it meets,
+1.63 uV of in-band noise and 13.2 nV/rtHz, which it misses.
 
 ### Benches
 

@@ -237,8 +237,9 @@ give about half of its in-band flicker noise. Neither is built.
 
 ## The capacitor network
 
-The modulator's capacitors are a first cut by hand in design/dsm.sizes.tcl, at a full
-scale Vrefp - Vrefn of 0.9 V, until the closure sets them. The unit is a 16 um square
+The modulator's capacitors are in design/dsm.sizes.tcl, which the closure writes for its
+chosen point (section The closure). The chosen network is the first cut by hand, at a
+full scale Vrefp - Vrefn of 0.9 V. The unit is a 16 um square
 sky130_fd_pr__cap_mim_m3_1 of 0.52 pF at tt, 0.46 pF at ff and 0.59 pF at ss with the
 corners' capacitor settings (design review, run L). Each half of the differential
 circuit holds:
@@ -315,6 +316,68 @@ is 9.3 % off, 2.9 % in ngspice. Phase A is the worse at every one of the fifteen
 constant of 178 ns, is 44.0 % off there, 42.4 % in ngspice. Row 2 asks at most 0.1 %.
 The OTA as it stands slews too slowly for either, and the OTA sizing from the tables
 is to settle that with the closure's current.
+
+## The closure
+
+`dipsit closure` (`make closure`) sizes the modulator before the OTA is resized and
+before the modulator is drawn. It takes design points of both realisations, each with
+one axis changed from its realisation's base, and runs each at the fifteen corner points
+from the committed tables. The axes are the full scale, the input capacitor in units,
+C1 over Cin (which sets b), C2 over C1, g, c, the unit's side and the folding current.
+The variant whose input set also gives phase A's DAC tap is printed beside them.
+
+For a design point the closure does the following at every corner point:
+
+1. It builds the OTA that the point would have. The pair (gm/ID 18 at tt and 27 C),
+   the folding sources and the sinks (gm/ID 14) keep the current densities that give
+   those figures at tt, so their gm/ID at every other point comes from the tables. The
+   pair's gate capacitance, gm/(2 pi fT), sits on the summing node.
+2. It finds the least tail current at which each phase meets row 2 at every corner
+   point, by the settling model with the loop's largest steps, and takes the larger.
+3. It sums the budget's four lines (section Noise and gain budget). Thermal is kT/C and
+   the OTA's white noise, flicker comes from each device of its OTA, quantisation from
+   the behavioural loop at 59.7 dB of OTA gain, and settling is the error left at the
+   end of a 475 ns phase, counted as white noise.
+4. It adds up the block's current (the OTA's core, 12 uA of overhead, 1 uA of bias and
+   4 uA for the comparator and the logic) and the area, the MIM array of both halves
+   with today's OTA and as much again for the rest.
+
+A point meets row 4 when its SNDR by budget is 85 dB or more at the worst corner point
+of row 4, three record sigmas over the limit. The best point meets the most rows, then
+has the highest SNDR, then the least current. Run R of the design review gives these
+figures:
+
+| Point | Network | Tail current | Block current | SNDR by budget, worst point | Rows met |
+|---|---|---|---|---|---|
+| S12, chosen | shared, the first cut, folding current 0.75 of the tail | 57.5 uA | 103.2 uA | 85.2 dB, fs and 125 C | 2, 4, 6 |
+| S0 | the same, folding current equal to the tail | 39.8 uA | 96.6 uA | 84.4 dB | 2, 6 |
+| S3 | one unit of input | 22.4 uA | 61.8 uA | 81.7 dB | 2, 6 |
+| V3 | one input and DAC set, 12 um unit | 22.8 uA | 62.5 uA | 85.4 dB | 2, 4, 6 |
+| P0 | resampled, the paper's first cut | 72.2 uA | 161.3 uA | 65.0 dB | 6 |
+
+No point meets rows 2, 4, 5 and 6 together. Phase A needs the most current at every
+point. Its step jumps through the large C1, and the OTA slews for most of the window.
+The settling model reads that phase up to 53 % high against ngspice (design review,
+miss 15 and T14), so these currents may be pessimistic. Row 2's own bench of each phase
+is to tell. The chosen point's network is the first cut, so design/dsm.sizes.tcl did
+not change its capacitors. It now also holds the closure's input-referred noise of each
+corner point, for the benches.
+
+For the OTA sizing the closure sets these targets at the chosen point. Their gain and
+noise are stretch rows of signoff/dipsit.toml.
+
+| Target | Value |
+|---|---|
+| DC gain | 50 dB, the least gain tried at which row 4 still holds by budget |
+| white noise at the input | 13.2 nV/rtHz |
+| flicker noise at the input, bins 2 to 8 | 1.63 uV rms |
+| pair gm | 429 uS for phase A, 154 uS for phase B |
+| tail and slew current | 57.5 uA and 28.7 uA |
+| output capacitance | 0.32 pF |
+
+design/dsm.report.md holds the whole table, the chosen point at every corner point and
+the paper's realisation at its best point. `make check-closure`, which CI runs, writes
+them afresh and compares.
 
 ## Cells
 
@@ -434,8 +497,8 @@ and nothing a later step makes flows back into an earlier one.
 4. Closure. One table at each of the fifteen corner points holds the full scale, the
    ratios, the capacitors and their area, the feedback factor, gm and current for row 2,
    thermal and flicker noise, the finite-gain error, the SNDR by budget, and which of
-   rows 2, 4, 5 and 6 the point meets. It sets the OTA's gain and noise targets. Not
-   built yet.
+   rows 2, 4, 5 and 6 the point meets. It sets the OTA's gain and noise targets
+   (section The closure).
 5. OTA sizing. The tool takes gm/ID and L per role from the tables and the current from
    the settling model at the worst corner point. It finds the widths at each of the
    fifteen points and keeps the largest. Every device's VDS is checked against its VDSsat at each point. The tool
@@ -450,8 +513,8 @@ and nothing a later step makes flows back into an earlier one.
 7. Noise. Each capacitor's kT/C at the corner's temperature is referred to the input
    along its own charge path. The OTA's white and flicker noise reach the input
    multiplied by sum(C_s) over the input capacitor, about 2.2 in the shared
-   realisation's phase A. The result is one input-referred rms a corner point, injected
-   into the transient benches. Not built yet.
+   realisation's phase A. The result is one input-referred rms a corner point, which the
+   closure writes into design/dsm.sizes.tcl for the transient benches.
 
 ## Noise and gain budget
 
@@ -465,20 +528,32 @@ The budget is a sum of four lines, each as power relative to full scale in the b
 | settling | -103 dBFS |
 | sum | -94.6 dBFS |
 
-At -6 dBFS that is a mean SNDR of 88.6 dB. The closure computes the sum, and a test is to
-hold it against this figure.
+At -6 dBFS that is a mean SNDR of 88.6 dB. The closure computes each design point's own
+lines and their sum, and a test holds the sum of these four against -94.6 dBFS. At the
+chosen point's worst corner point, fs and 125 C, the lines read -92.2, -99.4, -102.6 and
+far under -103 dBFS, 85.2 dB by budget (run R). Only the settling line meets its share.
+kT/C alone reads -94.5 dBFS there.
+
+Each switched capacitor is charged and emptied through switches once each a clock, and
+each time leaves kT/C on it, so in both halves it puts 4 kT C of charge variance a clock
+into its integrator. Phase A's charge meets C1 as the input's does and is referred by
+Cin squared. Phase B's reaches v as g b1 times the input does, through the first
+integrator, so it is shaped and more than 40 dB down in the band. As an example, two
+units of input and two of DAC tap at ss and 125 C, 1.18 pF each, give 8 kT/Cin, or
+-95.0 dBFS in the band at FS 0.9 V.
 
 The OTA's white noise is the first threat. It is sampled at the integrating phase's
 closed-loop bandwidth and reaches the input with the summing node's capacitance over the
-input capacitor, so it behaves like kT over the feedback factor times the load and does
-not fall with more gm at a fixed load. In the paper's realisation that gain is about 19
+input capacitor. At the summing node, whose error the integrating capacitor keeps, it
+is 2 kT gamma nf beta/C_L for both halves, beta squared times the output's
+kT/(beta C_L) (design review, T13), and it does not fall with more gm at a fixed load. In the paper's realisation that gain is about 19
 and today's OTA comes to about -78 dBFS in the band at ss (design review, C1), 19 dB over
 its line. That is the noise gain that made us change the realisation (design review,
 F1). In the shared realisation the gain is about 2.2 in phase A, and phase B's noise
-enters after the first integrator, so it is shaped. The closure is to give the figure
-at each corner point. If no point closes, row 4 stays listed with its best figure after
-three recorded attempts, and the limit is not changed. The study records the paper's
-realisation as the first two.
+enters after the first integrator, so it is shaped. At the chosen point it reads
+-96.7 dBFS at ss and 125 C with a noise gain of 2.56, the pair's gate included. Row 4
+stays listed with its best figure, and the limit is not changed. The study records the
+paper's realisation as the first two attempts, and the closure is the third.
 
 The OTA's flicker noise is 2.75 to 4.08 uV rms over 488 to 1953 Hz after extraction
 (datasheet, run C). After the paper's gain of 19 that is about -79 dBFS at the input
@@ -525,7 +600,6 @@ at one extreme against transistors at the other.
 
 ## What is not built yet
 
-The closure table, the OTA sized from the tables, row 2's settling bench of each phase,
-the noise referral, the comparator, the flip-flops, the phase bench,
+The OTA sized from the tables, row 2's settling bench of each phase, the comparator, the flip-flops, the phase bench,
 the modulator block and its layout, the guard-ring query and the PTAT front end with
 its trim. signoff/pending names each with its reason.

@@ -93,11 +93,12 @@ band of 1953 Hz (OSR 256); an unshaped quantizer leaves -24.08 dB. The chosen
 m = (-1.625, 0.625) puts the poles at 0.1875 +- 0.5830j, radius 0.612372, with the NTF
 peaking at 2.7446 at 252.5 kHz.
 
-This is the equations' choice only. The B2 capacitors add up to (3 - 2c) Cu, so a larger
-c puts less capacitance on the summing node. The closure table (design description,
-section How the tool sizes the readout) weighs that noise gain against the swing and the SQNR at -6 dBFS of the behavioural
-loop, and may move c. The section The floor below gives the loop's SQNR for each c; the
-closure does not exist yet.
+This is the equations' choice only. In the paper's realisation the B2 capacitors add up
+to (3 - 2c) Cu, so a larger c puts less capacitance on the summing node. In the shared
+realisation phase A's DAC tap is b (m1 + m2) C1 for every c, and c moves only phase B's.
+The closure (design description, section The closure) reads c = 0.25 and 0.5 at 84.4 and
+84.2 dB by budget against 84.4 dB at c = 0.375, so the own m stays (design review,
+run R).
 
 ## Own m for order 3
 
@@ -209,9 +210,8 @@ run J):
 ![SQNR of each c](figures/dsm_choices.png)
 
 Only c = 0.125 reaches the floor with these seeds, and a median of 20 records moves by
-about 1 dB from one set of seeds to the next. The closure will choose c with the swing
-and the noise gain beside these figures, since the B2 capacitors add up to (3 - 2c) Cu on
-the summing node.
+about 1 dB from one set of seeds to the next. The closure keeps c = 0.375 (section Own m
+for order 2).
 
 ### Capacitor mismatch
 
@@ -304,7 +304,8 @@ overloads at full scale.
 With a leak e in the integrator's memory the NTF numerator becomes
 1 - (2 - e) z^-1 + z^-2, flat at e/k in the band for a quantizer gain k. The second
 review's case S2, e = 1.03e-3, reads 77.0 dB at the own m against 77.9 dB by that
-formula (test dsm-4.3). The closure carries the leak of each corner point.
+formula (test dsm-4.3). The closure runs the loop at the OTA's gain of 59.7 dB and at
+50 dB, its gain target.
 
 ## Two realisations
 
