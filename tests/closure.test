@@ -65,7 +65,7 @@ test closure-1.2 {the kT/C line of the base point at ss and 125 C against the ha
 } -result {1 -95.0 -Inf -102.0}
 
 test closure-1.3 {the least current of phase A meets row 2 at every corner point, and 2 % less does not} -body {
-    set points [dict map {name p} [closuretest::template] {dict set p cunit [dipsit::kit::mim 16 16 [dict get $p point cap]]}]
+    set points [dipsit::closure::with_unit [closuretest::template] 16]
     set net [dipsit::closure::network $closuretest::base]
     set tail [dipsit::closure::needed $points $net $closuretest::loop 0.3e-12 1 0.1 a]
     set order [dict keys $points]

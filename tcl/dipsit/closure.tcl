@@ -278,11 +278,6 @@ proc dipsit::closure::state_swing {loop} {
     return $swing
 }
 
-# cases NET LOOP OTA: each phase's case of row 2 at one corner point, as settling has it
-proc dipsit::closure::cases {net loop ota} {
-    dipsit::settling::cases $net $loop $ota
-}
-
 # with_pole OTA CASES: the OTA with its pole at pole_ratio times the faster phase's
 # closed-loop bandwidth
 proc dipsit::closure::with_pole {ota cases} {
@@ -304,7 +299,7 @@ proc dipsit::closure::settle {points net loop tail cout fold limit phases order}
     foreach name $order {
         set p [dict get $points $name]
         set ota [ota $p $tail $cout [dict get $p cunit] $fold]
-        set cases [cases $net $loop $ota]
+        set cases [dipsit::settling::cases $net $loop $ota]
         set ota [with_pole $ota $cases]
         foreach phase $phases {
             set m [dipsit::settling::model $ota [dict get $cases $phase] "" $search_steps]
@@ -481,6 +476,13 @@ proc dipsit::closure::area {net point} {
     dict create mim $mim core [expr {$mim + $ota_area + $other_area}]
 }
 
+# with_unit TEMPLATE SIDE: each corner point with the capacitance of a square MIM unit
+proc dipsit::closure::with_unit {template side} {
+    dict map {name p} $template {
+        dict set p cunit [dipsit::kit::mim $side $side [dict get $p point cap]]
+    }
+}
+
 # row_points LIMITS ROW: the corner points at which a row is judged, as corner/temp
 proc dipsit::closure::row_points {limits row} {
     set temps [dict get [dipsit::spec::row $limits $row] temps]
@@ -517,13 +519,7 @@ proc dipsit::closure::evaluate {root template name point} {
     set net [network $point]
     set loop [loop $net [lindex $gains 0]]
 
-    # each corner point's unit
-    set points [dict create]
-    dict for {pname p} $template {
-        set w [dict get $point unit]
-        dict set p cunit [dipsit::kit::mim $w $w [dict get $p point cap]]
-        dict set points $pname $p
-    }
+    set points [with_unit $template [dict get $point unit]]
 
     # row 2: each phase's current, then the OTA's
     set phase_names [dict keys [dict get $net phases]]
@@ -541,7 +537,7 @@ proc dipsit::closure::evaluate {root template name point} {
     set rows [dict create]
     dict for {pname p} $points {
         set ota [ota $p $tail $cout [dict get $p cunit] $fold]
-        set cases [cases $net $loop $ota]
+        set cases [dipsit::settling::cases $net $loop $ota]
         set ota [with_pole $ota $cases]
         set errors [dict create]
         dict for {phase case} $cases {
@@ -611,18 +607,13 @@ proc dipsit::closure::requote {lines quantisation} {
     expr {$level - [dipsit::noise::budget $lines]}
 }
 
-# allowed_cout ROOT TEMPLATE RESULT: the largest output capacitance of the OTA at which
+# allowed_cout TEMPLATE RESULT LIMIT: the largest output capacitance of the OTA at which
 # the chosen tail current still meets row 2 at every corner point
 proc dipsit::closure::allowed_cout {template result limit} {
     set point [dict get $result point]
     set net [dict get $result net]
     set loop [dict get $result loop]
-    set points [dict create]
-    dict for {name p} $template {
-        set w [dict get $point unit]
-        dict set p cunit [dipsit::kit::mim $w $w [dict get $p point cap]]
-        dict set points $name $p
-    }
+    set points [with_unit $template [dict get $point unit]]
     set phases [dict keys [dict get $net phases]]
     set low 0.0
     set high 5e-12
@@ -645,12 +636,8 @@ proc dipsit::closure::allowed_cout {template result limit} {
 proc dipsit::closure::run {root args} {
     variable gains
     variable level
-    variable overhead
     variable ibias
     variable logic
-    variable cout
-    variable roles
-    variable pole_ratio
     set o [dict merge [dict create -tables [file join $root tables] -ota [file join $root design ota.sizes.tcl]] $args]
     set limits [file join $root signoff dipsit.limits.toml]
     set settle_limit [dict get [dipsit::spec::row $limits settling] max]
