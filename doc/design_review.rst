@@ -117,6 +117,12 @@ Run S
    gain against at least 50 dB, 4.08 uV of in-band noise against at most 1.63 uV and
    38.6 nV/rtHz against at most 13.2 nV/rtHz, the worst at fs.
 
+Run T
+   ``make test`` and ``make check-closure`` after the closure's mend, inside .ci/run on
+   a clean clone with an empty HOME: 252 tests, 12 of them in tests/noise.test. The
+   mend referred phase B's settling error from v by 1/(g b1), where it had been g
+   times too small, and ``make closure`` printed run R's figures unchanged.
+
 Probe S2
    ``tclsh doc/probes/s2_leak.tcl``: a behavioural n = 2 loop at c = 0.5 (the reviews'
    example; the own m of doc/study.md has c = 0.375) with a leaky integrator, and the
@@ -637,7 +643,7 @@ design survives. They are listed here and do not fail CI.
 
 1. Five tests hold a listed miss and pass while the miss stands: spectrum-2.1,
    dsm-3.1, dsm-4.0, settling-5.1 and noise-3.0 (misses 11 to 16). Every other test
-   passes (run S).
+   passes (run T).
 2. Probe S2 has no tests of its own, and its SNDR arithmetic is not compared with a
    hand calculation. Its figures show the trend of case S2 only. The tested loop gives
    the case at the own m: a leak of 1.03e-3 reads 77.0 dB against 77.9 dB by hand

@@ -51,7 +51,9 @@ test closure-1.2 {the kT/C line of the base point at ss and 125 C against the ha
     set p [closuretest::at ss/125]
     set net [dipsit::closure::network $closuretest::base]
     set ota [dipsit::closure::ota $p 40e-6 0.3e-12 [dict get $p cunit] 1]
-    set l [dipsit::closure::lines $closuretest::base $net $closuretest::loop $p $ota {}]
+    set cases [dipsit::settling::cases $net $closuretest::loop $ota]
+    set ota [dipsit::closure::with_pole $ota $cases]
+    set l [dipsit::closure::lines $closuretest::base $net $closuretest::loop $p $ota $cases]
 
     # hand: Cin and dac_a2 of 2 units each, plain; C2's input of 2 units and dac_b of
     # 0.40625 units through the first integrator, over (g b1 C2)^2 = (1/4 x 1/8 x 8 units)^2
@@ -60,9 +62,9 @@ test closure-1.2 {the kT/C line of the base point at ss and 125 C against the ha
     set plain [expr {4 * $kt * 4 * $u / pow(2 * $u, 2) * 14 / 4096.0}]
     set shaped [expr {4 * $kt * 2.40625 * $u / pow(0.25 * 0.125 * 8 * $u, 2) * [dipsit::noise::band 1]}]
     set hand [expr {10 * log10(($plain + $shaped) / (0.81 / 2))}]
-    list [expr {abs([dict get $l ktc] - $hand) < 0.01}] [format %.1f $hand] [dict get $l lines settling] \
+    list [expr {abs([dict get $l ktc] - $hand) < 0.01}] [format %.1f $hand] [expr {[dict get $l lines settling] < -150}] \
         [format %.1f [dict get $l lines quantisation]]
-} -result {1 -95.0 -Inf -102.0}
+} -result {1 -95.0 1 -102.0}
 
 test closure-1.3 {the least current of phase A meets row 2 at every corner point, and 2 % less does not} -body {
     set points [dipsit::closure::with_unit [closuretest::template] 16]

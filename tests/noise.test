@@ -104,6 +104,17 @@ test noise-2.0 {the OTA's white noise of phase A against the hand figure, phase 
         [dict get $w ota_a_sampled shaped]
 } -result {1 0 1 1}
 
+# hand: e is worth C1/Cin = 8 of the input and v 1/(g b1) = 32; a summing-node error
+# sum_a/Cin and sum_b/(g b1 C2)
+test noise-2.2 {each phase's paths to the input against the hand figures, and a garbled realisation fails} -body {
+    set u $noisetest::unit
+    set caps [dict merge $noisetest::shared [dict create sum_a [expr {4 * $u}] sum_b [expr {2.40625 * $u}]]]
+    set r [dipsit::noise::referral shared $caps]
+    list [format %.4f [dict get $r a output]] [format %.4f [dict get $r b output]] [format %.4f [dict get $r a node]] \
+        [format %.4f [dict get $r b node]] [dict get $r a shaped] [dict get $r b shaped] \
+        [catch {dipsit::noise::referral folded $caps} m] $m
+} -result {8.0000 32.0000 2.0000 9.6250 0 1 1 {noise: realisation 'folded' is neither resampled nor shared}}
+
 test noise-2.1 {the white noise does not move with gm: a feedback factor past 1 and a zero load fail} -body {
     set out {}
     lappend out [catch {dipsit::noise::white -beta 1.01 -load 1e-12 -nf 2 -temp 27} m] $m

@@ -48,13 +48,13 @@ namespace eval dipsit::closure {
     variable current_range {2e-6 400e-6}
     variable resolution 1.01
 
-    # row 4 by budget: no point under 85 dB at the worst corner point, three record
-    # sigmas of 2.7 dB over the limit's 80 dB being 88 dB (design description, section
-    # Noise and gain budget)
+    # row 4 by budget: the plan takes no point under 85 dB at the worst corner point for
+    # one record's scatter of 2.7 dB, and aims at a mean of 88 dB (design description,
+    # section Noise and gain budget)
     variable sndr_floor 85
-    variable sndr_aim 88
 
-    # the signal of row 4 and today's OTA gain at its worst point (datasheet, run C)
+    # the signal of row 4, and the OTA gains the loop runs at: today's at its worst
+    # point (datasheet, run C) and a lower one for the gain target
     variable level -6
     variable gains {59.7 50}
 }
@@ -88,10 +88,9 @@ proc dipsit::closure::corner_points {root tables} {
     return $points
 }
 
-# template ROOT TABLES: the roles' current densities set at tt and 27 C, and at each
-# corner point their gm/ID and the pair's fT at that density, the unit's capacitance
-# for each unit side and the OTA's differential swing, 2 (VDD/2 - 2 * 2/(gm/ID)) of the
-# weaker stack
+# template ROOT TABLES ?OTA_SIZES?: the roles' current densities set at tt and 27 C,
+# and at each corner point their gm/ID and fT at that density and the OTA's
+# differential swing, 2 (VDD/2 - 2 * 2/(gm/ID)) of the weaker stack
 proc dipsit::closure::template {root tables {ota_sizes ""}} {
     variable roles
     if {$ota_sizes eq ""} {
@@ -404,7 +403,7 @@ proc dipsit::closure::template_devices {p ota} {
     return $devices
 }
 
-# lines POINT NET LOOP P OTA: the four budget lines of a design point at one corner point
+# lines POINT NET LOOP P OTA CASES: the four budget lines of a design point at one corner point
 # in dBFS, with the terms behind them
 proc dipsit::closure::lines {point net loop p ota cases} {
     variable phase_time
@@ -421,36 +420,22 @@ proc dipsit::closure::lines {point net loop p ota cases} {
     set white [dipsit::noise::phase_white $realisation $caps [noise_phases $net $ota $cunit] [dict get $ota nf] $temp]
     set thermal [expr {[dipsit::noise::inband $ktc] + [dipsit::noise::inband $white]}]
 
-    # flicker: phase A's by sum/Cin, phase B's as a charge of phase B
+    # flicker and the error left at each phase's end, counted as white at the phase's
+    # largest step every clock, along each phase's path to the input
+    set paths [dipsit::noise::referral $realisation $caps]
     set devices [template_devices $p $ota]
     set plain [dipsit::noise::flicker $devices [dict get $ota gm] $temp]
     set flicker_ota [tcl::mathop::+ {*}[dict values $plain]]
-    if {$realisation eq "shared"} {
-        set gb1 [expr {[dict get $caps sample] / [dict get $caps c2] * [dict get $caps input] / [dict get $caps c1]}]
-        set shaped [dipsit::noise::flicker $devices [dict get $ota gm] $temp 1]
-        set flicker [expr {$flicker_ota * pow([dict get $caps sum_a] / [dict get $caps input], 2)
-                           + [tcl::mathop::+ {*}[dict values $shaped]] * pow([dict get $caps sum_b] / [dict get $caps c2] / $gb1, 2)}]
-        set gain_a [expr {[dict get $caps sum_a] / [dict get $caps input]}]
-    } else {
-        set flicker [expr {$flicker_ota * pow([dict get $caps sum] / [dict get $caps input], 2)}]
-        set gain_a [expr {[dict get $caps sum] / [dict get $caps input]}]
-    }
-
-    # settling: what is left at the phase's end, counted as white, each clock at its
-    # largest step; phase B's reaches the input as a charge of phase B
+    set flicker 0.0
     set settling 0.0
-    dict for {phase case} $cases {
-        set m [dipsit::settling::model $ota $case $phase_time $dipsit::closure::search_steps]
-        set error [expr {[dict get $m error_pct] / 100 * [dict get $case step]}]
-        if {$phase eq "b"} {
-            set gb1 [expr {[dict get $caps sample] / [dict get $caps c2] * [dict get $caps input] / [dict get $caps c1]}]
-            set variance [expr {pow($error * [dict get $caps sample] / [dict get $caps c2] / $gb1, 2)}]
-            set settling [expr {$settling + $variance * [dipsit::noise::band 1]}]
-        } else {
-            set b1 [expr {$realisation eq "shared" ? [dict get $caps input] / [dict get $caps c1] : [dict get $caps input] / [dict get $caps ci]}]
-            set settling [expr {$settling + pow($error / $b1, 2) * [dipsit::noise::band 0]}]
-        }
+    dict for {phase path} $paths {
+        set per_device [expr {[dict get $path shaped] ? [dipsit::noise::flicker $devices [dict get $ota gm] $temp 1] : $plain}]
+        set flicker [expr {$flicker + [tcl::mathop::+ {*}[dict values $per_device]] * pow([dict get $path node], 2)}]
+        set m [dipsit::settling::model $ota [dict get $cases $phase] $phase_time $dipsit::closure::search_steps]
+        set error [expr {[dict get $m error_pct] / 100 * [dict get $cases $phase step] * [dict get $path output]}]
+        set settling [expr {$settling + $error * $error * [dipsit::noise::band [dict get $path shaped]]}]
     }
+    set gain_a [dict get [lindex [dict values $paths] 0] node]
 
     set lines [dict create thermal [dipsit::noise::dbfs $thermal $fs] flicker [dipsit::noise::dbfs $flicker $fs] \
                    quantisation [expr {$level - [dict get $loop median]}] settling [dipsit::noise::dbfs $settling $fs]]
@@ -801,8 +786,8 @@ proc dipsit::closure::report_lines {figures limits} {
         "  tail A and tail B the OTA's tail current that row 2 needs in each phase at every corner point, total the" \
         "  block's current, area the MIM array of both halves with the OTA and as much again for the rest. SNDR is" \
         "  the budget's at -6 dBFS at the worst corner point of row 4, with its four lines there. rows met lists the" \
-        "  rows of 2, 4, 5 and 6 that the point meets; row 4 counts as met at 85 dB by budget, three record sigmas" \
-        "  over its limit, and rows 2 and 4 ask the loop's swing to fit the OTA's at every point."
+        "  rows of 2, 4, 5 and 6 that the point meets; row 4 counts as met at 85 dB by budget, the plan's floor for" \
+        "  one record's scatter, and rows 2 and 4 ask the loop's swing to fit the OTA's at every point."
 
     foreach {label key} {"Chosen point" chosen "The paper's realisation, best point" paper} {
         set name [dict get $figures $key]

@@ -1,7 +1,7 @@
 # Noise of the modulator referred to its input: kT/C, the OTA's white and flicker noise
 
 namespace eval dipsit::noise {
-    namespace export kt band capacitors white phase_white flicker_density flicker lines budget dbfs
+    namespace export kt band capacitors white referral phase_white flicker_density flicker budget dbfs inband
 
     variable boltzmann 1.380649e-23
     variable charge 1.602176634e-19
@@ -114,33 +114,46 @@ proc dipsit::noise::white {args} {
     expr {2 * [kt [dict get $o -temp]] * $gamma * $nf * $beta / $load}
 }
 
-# phase_white REALISATION CAPS PHASES NF TEMP: the OTA's white noise referred to the
-# input, as {name {variance V2 shaped 0|1}}. PHASES gives each phase's feedback factor
-# beta and noise load, and CAPS the summing nodes' capacitance beside the integrating
-# capacitor (sum_a, sum_b or sum, the pair's gate included). An error v_x left on the
-# summing node stays on the integrating capacitor as sum v_x, so phase A's is referred
-# by sum_a/Cin. Phase B's reaches v like a charge of phase B, and so does the v_x
-# that C2's input capacitor takes from phase A's output.
-proc dipsit::noise::phase_white {realisation caps phases nf temp} {
-    set result [dict create]
-    set variance [dict create]
-    dict for {phase p} $phases {
-        dict set variance $phase [white -beta [dict get $p beta] -load [dict get $p load] -nf $nf -temp $temp]
-    }
+# referral REALISATION CAPS: for each phase, what a voltage on its summing node and one on
+# its integrator's output are worth at the differential input, and whether the first
+# integrator shapes them. CAPS holds the summing nodes' capacitance beside the
+# integrating capacitor (sum_a, sum_b or sum, the pair's gate included). An error v_x
+# left on a summing node stays on the integrating capacitor as sum v_x. Phase A's output
+# is e, worth 1/b1 of the input; phase B's is v, worth g b1 of it one clock of e later.
+proc dipsit::noise::referral {realisation caps} {
     switch -- $realisation {
         shared {
             lassign [farads $caps {input c1 c2 sample sum_a sum_b}] cin c1 c2 sample sum_a sum_b
             set gb1 [expr {$sample / $c2 * $cin / $c1}]
-            dict set result ota_a [dict create variance [expr {pow($sum_a / $cin, 2) * [dict get $variance a]}] shaped 0]
-            dict set result ota_a_sampled [dict create variance [expr {pow($sample / $c2 / $gb1, 2) * [dict get $variance a]}] shaped 1]
-            dict set result ota_b [dict create variance [expr {pow($sum_b / $c2 / $gb1, 2) * [dict get $variance b]}] shaped 1]
+            return [dict create \
+                a [dict create node [expr {$sum_a / $cin}] output [expr {$c1 / $cin}] shaped 0] \
+                b [dict create node [expr {$sum_b / $c2 / $gb1}] output [expr {1 / $gb1}] shaped 1]]
         }
         resampled {
-            lassign [farads $caps {input sum}] cin sum
-            dict set result ota [dict create variance [expr {pow($sum / $cin, 2) * [dict get $variance integrating]}] shaped 0]
+            lassign [farads $caps {input ci sum}] cin ci sum
+            return [dict create integrating [dict create node [expr {$sum / $cin}] output [expr {$ci / $cin}] shaped 0]]
         }
         default {
             error "noise: realisation '$realisation' is neither resampled nor shared"
+        }
+    }
+}
+
+# phase_white REALISATION CAPS PHASES NF TEMP: the OTA's white noise referred to the
+# input, as {name {variance V2 shaped 0|1}}. PHASES gives each phase's feedback factor
+# beta and noise load. Each phase's summing-node error is referred by referral, and in
+# the shared realisation C2's input capacitor also takes phase A's v_x into v, g times.
+proc dipsit::noise::phase_white {realisation caps phases nf temp} {
+    set result [dict create]
+    set paths [referral $realisation $caps]
+    dict for {phase path} $paths {
+        set p [dict get $phases $phase]
+        set variance [white -beta [dict get $p beta] -load [dict get $p load] -nf $nf -temp $temp]
+        dict set result ota_$phase [dict create variance [expr {pow([dict get $path node], 2) * $variance}] \
+                                        shaped [dict get $path shaped]]
+        if {$phase eq "a"} {
+            set g [expr {[dict get $caps sample] / [dict get $caps c2]}]
+            dict set result ota_a_sampled [dict create variance [expr {pow($g * [dict get $paths b output], 2) * $variance}] shaped 1]
         }
     }
     return $result

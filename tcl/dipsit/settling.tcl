@@ -96,9 +96,10 @@ proc dipsit::settling::rates {e i p} {
 # pole, and charges the effective load. While the input lies above slew/gm the OTA
 # slews; below it, it settles linearly with the bandwidth beta gm/load. The error is
 # integrated by fourth-order Runge-Kutta in a fixed count of steps, on through five
-# windows while the OTA still slews. The closure's search takes fewer steps. Returns the slew time (Inf if it slews past the five
-# windows), the error at -time in percent of the step, the linear time constant, the
-# slew rate and the largest step that does not slew.
+# windows while the OTA still slews; the closure's search takes fewer steps. Returns the
+# slew time (Inf if it slews past the five windows), the error at -time in percent of
+# the step, the linear time constant, the slew rate and the largest step that does not
+# slew.
 proc dipsit::settling::phase {args} {
     variable window
     variable steps

@@ -54,8 +54,8 @@ faster phase's bandwidth; 0.3 pF of output capacitance. Beside the core: 12 uA o
   tail A and tail B the OTA's tail current that row 2 needs in each phase at every corner point, total the
   block's current, area the MIM array of both halves with the OTA and as much again for the rest. SNDR is
   the budget's at -6 dBFS at the worst corner point of row 4, with its four lines there. rows met lists the
-  rows of 2, 4, 5 and 6 that the point meets; row 4 counts as met at 85 dB by budget, three record sigmas
-  over its limit, and rows 2 and 4 ask the loop's swing to fit the OTA's at every point.
+  rows of 2, 4, 5 and 6 that the point meets; row 4 counts as met at 85 dB by budget, the plan's floor for
+  one record's scatter, and rows 2 and 4 ask the loop's swing to fit the OTA's at every point.
 
 Chosen point S12: shared, FS 0.9 V, unit 16 um, Cin 2, C1 8 Cin, C2 0.5 C1, g 0.25, c 0.375, fold 0.75
   rows met: 2 yes (margin 0.0083 %), 4 yes (margin 5.2 dB), 5 no (margin -43.2 uA), 6 yes (margin 4846 um2)
