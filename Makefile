@@ -5,7 +5,7 @@ export PDK_ROOT
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH    ?= tclsh
 
-.PHONY: all test test-tool check-sizes check-netlists check-generated check-closure closure tables plots views signoff clean
+.PHONY: all test test-tool check-sizes check-netlists check-generated check-closure closure probe tables plots views signoff clean
 
 all: views signoff
 
@@ -33,6 +33,11 @@ plots:
 # the closure's report and the sizes file of its chosen point, about a minute
 closure:
 	$(TCLSH) ./dipsit closure --report design/dsm.report.md --sizes design/dsm.sizes.tcl
+
+# the model against the ngspice step near row 2's limit, and ngspice's figures for the
+# tests, about a minute and a half; not part of CI
+probe:
+	$(TCLSH) ./dipsit settle --probe tests/cases/settle_probe.tcl --figures tests/cases/settle_probe_ngspice.tcl
 
 # the committed report and sizes file against a fresh closure, their first lines aside
 check-closure:

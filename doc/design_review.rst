@@ -6,7 +6,8 @@ case, how serious it is, the fix or the reason for none, the test or run that an
 it, and where it stands today. The findings come from the design reviews of the
 readout's plan (R1 to R15 and three minor notes N1 to N3 from the first, S1 and S2 from
 the second, C1 to C5 from the review of the integrator change, F1 to F5 from the review
-of the closure's feasibility) and from what the work
+of the closure's feasibility, V1 to V5 from the review of the closure at row 5, and M1
+and M2 from the same review's probe of the settling model) and from what the work
 itself turned up (T1 to T4 and T7 from the device tables, T5 and T6 from the modulator
 equations, T8 to T10 from the behavioural loop, T11 from the settling model, T12 from
 the command line, T13 and T14 from the closure). The design they lead to is the one that the design description gives.
@@ -123,6 +124,30 @@ Run T
    mend referred phase B's settling error from v by 1/(g b1), where it had been g
    times too small, and ``make closure`` printed run R's figures unchanged.
 
+Run U
+   ``make probe`` on the settling model's mend: ``./dipsit settle --probe
+   tests/cases/settle_probe.tcl --figures tests/cases/settle_probe_ngspice.tcl``. The
+   chosen point's network at a 6 um unit with today's dipsit_ota at tt and 27 C, the
+   model and the ngspice step at biases of 1.0, 1.2, 1.4 and 1.7 uA, and each phase's
+   least bias for 0.1 % by a search of the bias in both, in 72 s. It wrote the committed
+   ngspice figures that tests settling-7.0 to settling-7.2 read.
+
+Run V
+   ``make closure`` with the settling model's mend and the template's own second pole:
+   run R's 22 design points again, in 43 s. design/dsm.report.md and
+   design/dsm.sizes.tcl are regenerated.
+
+Run W
+   ``./dipsit settle --transient`` and ``./dipsit settle --sizes
+   design/dsm.resampled.sizes.tcl --transient`` with the mended model and bench: run P
+   again.
+
+Run X
+   ``make test`` and ``make check-closure`` with the settling model's mend, inside
+   .ci/run on a clean clone with an empty HOME: 263 tests, 41 of them in
+   tests/settling.test, 10 in tests/closure.test and 35 in tests/tables.test, and the
+   committed report and sizes file equal to a fresh closure.
+
 Probe S2
    ``tclsh doc/probes/s2_leak.tcl``: a behavioural n = 2 loop at c = 0.5 (the reviews'
    example; the own m of doc/study.md has c = 0.375) with a leaky integrator, and the
@@ -215,10 +240,10 @@ Findings
      - A closure table at every corner point before the OTA is resized and before the
        modulator is drawn; if nothing closes, the out-of-reach route.
      - ``dipsit closure`` in design/dsm.report.md.
-     - Answered, and the rows do not close (run R). No design point meets rows 2, 4, 5
-       and 6 together. The chosen point S12 meets rows 2, 4 (85.2 dB by budget at fs,
-       125 C) and 6, and needs 103.2 uA against row 5's 60 uA. Rows 4 and 5 stay
-       listed.
+     - Answered, and the rows do not close (runs R and V). No design point meets rows
+       2, 4, 5 and 6 together. The chosen point S12 meets rows 2, 4 (85.2 dB by budget
+       at fs, 125 C) and 6, and needs 103.6 uA against row 5's 60 uA (run V; 103.2 uA
+       in run R). Rows 4 and 5 stay listed.
    * - R7
      - Alternating capacitor sets with 0.1 % mismatch fold fs/2 noise into the band
        (SNR 74.4 dB from this alone).
@@ -328,7 +353,8 @@ Findings
      - Settling model against an ngspice step at every corner.
      - Answered: settling-5.1 holds the model against the ngspice step at each of the
        five corners in three cases (run M), and run L compares the two at all fifteen
-       points. Its one miss is miss 14.
+       points. Its miss 14 is closed with the bench's mend (M2), and run W compares
+       the two at all fifteen points again.
    * - N2
      - The SNDR record with k = 5 has no harmonic in the band, so row 4 sees noise
        only.
@@ -469,9 +495,9 @@ Findings
        divider CMFB stays.
      - OTA sizing prints overhead current and output capacitance against the closure's
        targets.
-     - The closure gives the targets (run R). At the chosen point's tail of 57.5 uA
-       the output capacitance may be at most 0.32 pF, and row 5 leaves no overhead,
-       -31.2 uA. Open: the OTA sizing from the tables.
+     - The closure gives the targets (runs R and V). At the chosen point's tail of
+       57.8 uA the output capacitance may be at most 0.31 pF, and row 5 leaves no
+       overhead, -31.6 uA (run V). Open: the OTA sizing from the tables.
    * - F5
      - Judging row 2 at the smallest feedback factor picks the wrong phase in a shared
        design, and a 2 pF load fixed on the OTA's output starts each phase from the
@@ -625,15 +651,109 @@ Findings
      - noise-2.0.
      - Answered (run R).
    * - T14
-     - The closure takes each phase's current from the settling model, which reads
+     - The closure takes each phase's current from the settling model, which read
        phase A of the shared network up to 53 % high against the ngspice step (miss
        15). Phase A needs the most current at every point, so the closure's currents
-       may be too high.
+       might have been too high.
      - serious
-     - None yet. Row 2's bench of each phase, with the OTA sized from the tables, is to
-       judge the chosen point.
-     - Miss 15; run R.
-     - Open.
+     - The bench's operating point is mended (M2), and the model reads the OTA's own
+       second pole (M1).
+     - settling-5.1 with no misses; settling-7.0 and settling-7.1; runs U, V and W.
+     - Answered. With the mended bench phase A reads 0.5 % to 16 % over ngspice at the
+       fifteen points of run W (125.3 % against 107.9 % at ss and 125 C), still far
+       over row 2's limit, and near the limit the model agrees within 5 % (run U). The
+       closure's currents rise by 0.5 % to 20 % from run R to run V. Open: row 2's bench
+       of each phase with the OTA sized from the tables.
+   * - M1
+     - The model's second pole, taken from the folding node's admittance, is not the
+       OTA's non-dominant pole. The admittance holds the output's load reflected
+       through the cascode, so the pole fell from 17 to 6 MHz as the bias rose from
+       1.0 to 1.7 uA, and the model's error rose with the current while ngspice's fell.
+       Near row 2's limit it was up to 500 times optimistic.
+     - blocking
+     - The model reads the OTA's transconductance into a shorted output, the open-loop
+       transfer times the output admittance, over a sweep. At each phase's crossover it
+       takes the second pole whose lag equals that transconductance's phase, and the
+       input's and output's capacitance there. The closure's template takes the pole of
+       its devices: the folding node's capacitance and the cascode's transcapacitance
+       over the cascode's gm + gmbs, and the pair's transcapacitance over its gm, from
+       one operating point at each corner point. Both searches for a least current
+       refuse a case whose error rises with the current, the closure's to a tenth of
+       the limit or more.
+     - settling-7.0 (the model within a factor of 1.5 of ngspice at each probe bias and
+       phase), settling-7.1 (each phase's least bias within 10 %), settling-7.3 (the
+       pole against the hand figure from the phase margin, and the devices' delays),
+       settling-7.4 to settling-7.6 (the search in both orders, a rising error refused,
+       a range that does not bracket the limit), closure-1.1 (the template's pole by
+       hand), closure-3.2 (a rising error refused in both orders); runs U and V.
+     - Answered. Run U: the model reads 0.98 to 1.05 times ngspice's error at the four
+       biases and both phases, and both find 1.317 uA for phase A and 1.184 uA for phase
+       B. The pole at 1.0 uA is 56.6 MHz by the transconductance's phase at the unity
+       frequency, 57.2 MHz by hand from the phase margin and 58.3 MHz by the devices'
+       delays (settling-7.3). In run V point S12 at the folding current of 0.75 rings at
+       ff and 125 C with a 38 MHz pole, and its error there wobbles under 0.0004 % as the
+       current moves, under the closure's floor for a refusal.
+   * - M2
+     - Even without the second pole the model's time constant in phase B was about 10 %
+       short of ngspice's, 26.5 ns against 29.2 ns at 1.4 uA, which made phase B's
+       error at 200 ns about 2 times low and its least bias 19 % low.
+     - serious
+     - The cause was the bench. Its MIM unit, there only to read the unit's value, had
+       a floating plate, so ngspice found no operating point by stepping and took a
+       transient one. That left each step case's summing nodes at 0.46 to 0.58 V
+       instead of 0.75 V and the pair's tail in triode. The plate is now held by a
+       source, and the tool fails any run whose log shows a transient operating point.
+       tests/noise.test's bench had the same floating plate and is mended the same way.
+       Also tried, and each too small to explain it at 1.4 uA: the pair's input
+       capacitance read from the input admittance instead of cgg, 10 % more and 2 % on
+       the time constant; the output capacitance at the crossover instead of at 1 MHz,
+       no change; and the transconductance's magnitude at the crossover, 0.1 % less.
+     - tables-5.5 (a log with a transient operating point fails), settling-5.1 and
+       settling-7.0; run U.
+     - Answered. With the bench mended ngspice's residual in phase B decays with 24.2 ns
+       at 1.4 uA, and the model's error lies within 2.1 % of ngspice's in phase B at every
+       probe bias (run U).
+   * - V1
+     - A search that keeps only cheaper changes cannot leave a base that misses row 4,
+       so the one-set family wins before any two-set point is tried.
+     - serious
+     - Each family starts from its least-current point that meets rows 2, 4 and 6, or
+       first steps along the axis that gains most SNDR per uA, within 60 points.
+     - None yet.
+     - Open: the closure at row 5.
+   * - V2
+     - The 20 % asked of the closure's current against ngspice allows more current than
+       row 5's margin.
+     - serious
+     - A point is kept only if row 5 holds with each tail raised by the model's
+       tolerance near the limit, at least 10 %.
+     - None yet.
+     - Open: the closure at row 5. Run U gives the model within the search's 0.5 % of
+       ngspice's least bias at the probe.
+   * - V3
+     - The closure moves capacitor ratios continuously, and phase B's DAC tap of every
+       point in run R is a fraction of a unit, 0.40625 units at S12.
+     - blocking
+     - Drawn capacitors: whole units, or one smaller MIM for a tap under one unit, with
+       m, c, the pole radii and the quantisation line rebuilt from the drawn values.
+     - None yet.
+     - Open: drawn capacitors and the one-set variant.
+   * - V4
+     - A flicker target handed to the OTA sizing cannot be met by it, as more pair area
+       raises the summing node's capacitance and the noise gain with it.
+     - serious
+     - The closure sizes each device's area for its own flicker line, with the pair's
+       gate in beta and in the noise gain, and hands the areas on.
+     - None yet.
+     - Open: the closure at row 5.
+   * - V5
+     - A CMFB amplifier sized to put the sinks' gate pole at the CM loop's bandwidth
+       rings and settles in about twice the time.
+     - serious
+     - The sinks' gate pole at twice the CM crossover or more, with the divider tap's
+       pole at the highest sheet resistance, and the phase margin printed.
+     - None yet.
+     - Open: the closure at row 5 and the OTA sizing.
 
 Misses
 ------
@@ -641,9 +761,9 @@ Misses
 These are cases of the project's own tests, probes and faults that fail or that the
 design survives. They are listed here and do not fail CI.
 
-1. Five tests hold a listed miss and pass while the miss stands: spectrum-2.1,
-   dsm-3.1, dsm-4.0, settling-5.1 and noise-3.0 (misses 11 to 16). Every other test
-   passes (run T).
+1. Four tests hold a listed miss and pass while the miss stands: spectrum-2.1,
+   dsm-3.1, dsm-4.0 and noise-3.0 (misses 11 to 13 and 16). settling-5.1 held misses 14
+   and 15 until the bench's mend and now holds none. Every other test passes (run X).
 2. Probe S2 has no tests of its own, and its SNDR arithmetic is not compared with a
    hand calculation. Its figures show the trend of case S2 only. The tested loop gives
    the case at the own m: a leak of 1.03e-3 reads 77.0 dB against 77.9 dB by hand
@@ -685,27 +805,19 @@ design survives. They are listed here and do not fail CI.
 13. Test dsm-3.1 holds the fold of the paper's alternating m2 sets, 0.1 % apart, within
     3 dB of design review R7's 74.4 dB. It reads 85.65 dB (T9). The test expects the
     miss and fails if the figure comes within 3 dB.
-14. Test settling-5.1 holds the settling model's slew time and error at 200 ns within
-    20 % of the ngspice step at the five corners in three cases of the paper's network. At tt the design case's
-    step lies 12 % over the slew threshold, and the model slews 27.1 ns where ngspice
-    slews 21.5 ns, 26 % long (run M). Its error, 32.2 % against 32.5 %, agrees. Run L
-    shows the same at the fifteen points: the error at 200 ns agrees within 4.6 %
-    everywhere, but the slew time misses 20 % at five points whose step lies 6 % to
-    23 % over the threshold (tt and ss at 27 C, ff at -40 C and 27 C, fs at 27 C; at ff
-    and 27 C the model slews 16.2 ns and ngspice not at all). Near the threshold the
-    slew time hangs on the exact shape of the pair's steering. The test expects this
-    miss with those of miss 15 and fails on any other.
-15. Test settling-5.1 also holds the two phases of the shared first cut against the
-    ngspice step at the five corners, and eleven comparisons miss by more than 20 %.
-    Phase A jumps by more than its step through the large C1 and slews for most of the
-    window. The model reads 104 % to 121 % at 200 ns and ngspice 74 % to 108 %. At ss
-    and fs the model is 53 % and 50 % high and its slew time 23 % and 21 % long.
-    Phase B's error stays under 2.3 % in ngspice, and the model places it at 0.17 % to
-    9.0 % (0.18 % against 1.11 % at tt, 9.0 % against 2.2 % at ss), with the slew time
-    60 % and 55 % long at ss and fs. Run P shows the same at the fifteen points. Both phases stay far
-    over row 2's limit with today's OTA, so the verdict does not change, but the model
-    does not yet predict the error of these networks to 20 %. The cause is not found.
-    The test expects these misses with miss 14 and fails on any other.
+14. Closed. Test settling-5.1 held the model's slew time at tt in the paper's design
+    case 26 % long against the ngspice step (run M), and run L showed the same at five
+    of the fifteen points. The bench found its operating point by a transient (M2),
+    and the pair was not biased as the model's figures said. With the bench mended the
+    model slews 21.0 ns where ngspice slews 21.5 ns, and the test holds every case at
+    the five corners within 20 %: the largest deviation is 6.4 % in slew time and
+    14.0 % in error (run X).
+15. Closed. Test settling-5.1 also held the two phases of the shared first cut against
+    the ngspice step, and eleven comparisons missed by more than 20 % (runs P and Q).
+    The cause was the bench's operating point (M2). With the bench mended phase A reads
+    1.04 to 1.14 times ngspice at the five corners and phase B 1.04 to 1.09 times, and
+    at the fifteen points phase A 1.00 to 1.16 times and phase B 0.84 to 1.12 times
+    (run W).
 16. Test noise-3.0 holds each device's in-band flicker noise against a .noise run of
     dipsit_ota at tt and 27 C. The tool takes the kit's weak-inversion term, which bounds
     the kit's model from above, and the nfets read 13 % to 18 % over ngspice. The
@@ -717,9 +829,12 @@ design survives. They are listed here and do not fail CI.
     settling model reads the built split only. The variant with one input and DAC set
     (points V0 to V3) makes the input z^-1, and its loop is not built, so its
     quantisation line is the built loop's, whose NTF it shares. V3 meets rows 2, 4 and
-    6 at 62.5 uA, the least current of any point that meets row 4 by budget (run R).
-18. The closure's OTA is a template: each role's gm/ID, the folding node's pole at three
-    times the faster phase's bandwidth, 0.3 pF of output capacitance and today's 12 uA of
-    overhead. The pole and the output capacitance are targets for the OTA sizing, not
-    figures of a sized OTA, and the OTA's swing is 2 (VDD/2 - 4/(gm/ID)) from the
-    cascoded stacks' gm/ID.
+    6 at 62.5 uA in run R and 68.5 uA in run V, the least current of any point that
+    meets row 4 by budget.
+18. The closure's OTA is a template: each role's gm/ID, 0.3 pF of output capacitance and
+    today's 12 uA of overhead. The output capacitance is a target for the OTA sizing,
+    not a figure of a sized OTA, and the OTA's swing is 2 (VDD/2 - 4/(gm/ID)) from the
+    cascoded stacks' gm/ID. The second pole comes from the template's own devices at
+    their densities, with today's widths and fingers per role, but the pair's input
+    capacitance is its cgg from the tables, about 10 % under the input admittance that
+    the settling model reads from dipsit_ota (M2).

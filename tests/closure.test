@@ -16,7 +16,7 @@ namespace eval closuretest {
         variable root
         variable template
         if {![info exists template]} {
-            set template [dipsit::closure::template $root [file join $root tables]]
+            set template [dipsit::closure::template $root [file join $root tables] "" build/tests/closure]
         }
         return $template
     }
@@ -39,20 +39,23 @@ test closure-1.0 {the base point's network is the committed sizes file's, unit f
 } -result {c1 1 input_0 1 input_1 1 dac_a2 1 c2 1 sample 1 dac_b 1}
 
 # hand: gm = 15 x 20 uA, slew (2 x 0.75 - 1) x 40 uA, Cgg = gm/(2 pi fT),
-# nf = 1 + (10 x 30 uA + 12 x 10 uA)/300 uS
-test closure-1.1 {the OTA of a design point against the hand calculation} -body {
-    set p {pair {gmid 15 ft 1e8} fold_source {gmid 10} sink {gmid 12}}
+# nf = 1 + (10 x 30 uA + 12 x 10 uA)/300 uS. The pole's delay per ampere of the tail:
+# the folding node 0.75 x 30 + 0.5 x 2 + 0.25 x (10 + 2 + 4) = 27.5 nF/A over the
+# cascode's 0.25 x (14 + 2) = 4 S/A, and the pair's 5 nF/A over 18 S/A, 7.153 ns.
+test closure-1.1 {the OTA of a design point and its second pole against the hand calculation} -body {
+    set p {pair {gmid 15 ft 1e8} fold_source {gmid 10} sink {gmid 12} delays {
+        fold_source {cdd 20e-9 capbd 10e-9} pair {cdd 1e-9 capbd 1e-9 cdg 5e-9 gm 18}
+        pcascode {css 10e-9 capbs 2e-9 cds 4e-9 gm 14 gmbs 2}}}
     set ota [dipsit::closure::ota $p 40e-6 0.3e-12 0.5e-12 0.75]
     list [format %.4g [dict get $ota gm]] [format %.4g [dict get $ota slew]] [format %.4g [dict get $ota cin]] \
-        [format %.4g [dict get $ota nf]] [format %.4g [dict get $ota currents sink]]
-} -result {0.0003 2e-05 4.775e-13 2.4 1e-05}
+        [format %.4g [dict get $ota nf]] [format %.4g [dict get $ota currents sink]] [format %.4g [dict get $ota pole]]
+} -result {0.0003 2e-05 4.775e-13 2.4 1e-05 1.398e+08}
 
 test closure-1.2 {the kT/C line of the base point at ss and 125 C against the hand calculation} -body {
     set p [closuretest::at ss/125]
     set net [dipsit::closure::network $closuretest::base]
     set ota [dipsit::closure::ota $p 40e-6 0.3e-12 [dict get $p cunit] 1]
     set cases [dipsit::settling::cases $net $closuretest::loop $ota]
-    set ota [dipsit::closure::with_pole $ota $cases]
     set l [dipsit::closure::lines $closuretest::base $net $closuretest::loop $p $ota $cases]
 
     # hand: Cin and dac_a2 of 2 units each, plain; C2's input of 2 units and dac_b of
@@ -115,5 +118,13 @@ test closure-3.1 {a unit past the MIM's 30 um and a full scale of 0 fail} -body 
     lappend out [catch {dipsit::closure::evaluate $closuretest::root [closuretest::template] X [dict replace $closuretest::base unit 31]} m] $m
     lappend out [catch {dipsit::closure::evaluate $closuretest::root [closuretest::template] X [dict replace $closuretest::base fs x]} m] $m
 } -result {1 {closure: design point X: a MIM unit of 31 um lies outside 2 to 30 um} 1 {closure: fs 'x' is not a number}}
+
+test closure-3.2 {an error that rises with the current is refused naming its point and phase, in both orders, unless it stays under the floor} -body {
+    set out {}
+    foreach list {{{40e-6 0.05} {20e-6 0.30}} {{20e-6 0.05} {40e-6 0.30}} {{40e-6 0.30} {20e-6 0.05}} {{20e-6 0.001} {40e-6 0.002}}} {
+        lappend out [catch {dipsit::closure::monotone [dict create {ss/125 a} $list] 0.01} m] $m
+    }
+    return $out
+} -result {0 {} 1 {the error of phase A at ss/125 rises from 0.05 % at 20 uA to 0.3 % at 40 uA} 1 {the error of phase A at ss/125 rises from 0.05 % at 20 uA to 0.3 % at 40 uA} 0 {}}
 
 cleanupTests

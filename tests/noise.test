@@ -33,7 +33,7 @@ namespace eval noisetest {
             "efb fb 0 outn outp 1" "rfb fb fbl 1e12" "cfb fbl 0 1" "vac ac 0 dc 0 ac 1" \
             "eip inp 0 vol='vcmi + 0.5*v(fbl) + 0.5*v(ac)'" "ein inn 0 vol='vcmi - 0.5*v(fbl) - 0.5*v(ac)'" \
             "cl1 outp 0 2p" "cl2 outn 0 2p" "xdut inp inn outp outn vcm ibias vdd vss dipsit_ota" \
-            "xunit cu 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16" ".control" "op" \
+            "xunit cu 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16" "vcu cu 0 0" ".control" "op" \
             "let cunit = @c.xunit.c1\[capacitance\]" "print cunit"
         set devices {xm1 nfet xm2 nfet xmp1 pfet xmp2 pfet xmn1 nfet xmn2 nfet}
         foreach {name kind} $devices {

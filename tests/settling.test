@@ -44,6 +44,7 @@ namespace eval settletest {
     proc misses {} {
         lassign [runs] cases results
         set off {}
+        set largest {slew_time 0.0 error_pct 0.0}
         foreach corner {tt ss ff sf fs} figures $results {
             set ota [dipsit::settling::ota $figures]
             set i 0
@@ -59,10 +60,14 @@ namespace eval settletest {
                     }
                     if {$b == 0 || abs($a - $b) > 0.2 * $b} {
                         lappend off [list $corner $name $quantity]
+                    } else {
+                        dict set largest $quantity [expr {max([dict get $largest $quantity], abs($a / $b - 1))}]
                     }
                 }
             }
         }
+        puts [format "settling-5.1: largest deviation of the slew time %.1f %%, of the error %.1f %%" \
+                  [expr {100 * [dict get $largest slew_time]}] [expr {100 * [dict get $largest error_pct]}]]
         return $off
     }
 }
@@ -173,14 +178,11 @@ test settling-4.5 {dipsit settle with a missing sizes file exits 2} -body {
 
 # The model against ngspice (second simulation)
 
-# Miss 14 of the design review: at tt the design step lies just past the slew threshold,
-# where the slew time hangs on the exact shape of the pair's steering. Miss 15: the two
-# phases of the shared first cut, whose phase A jumps by more than its step through the
-# large C1 and whose phase B keeps an error under 2.3 % that the model places apart from
-# ngspice's.
-test settling-5.1 {slew time and error at 200 ns within 20 % of the ngspice step, but for the listed misses} -body {
+# Until run U the bench's operating point was found by a transient, which left the
+# summing nodes off their common mode; misses 14 and 15 of the design review were that.
+test settling-5.1 {slew time and error at 200 ns within 20 % of the ngspice step at every corner} -body {
     settletest::misses
-} -result {{tt design slew_time} {tt phase_b error_pct} {ss phase_a slew_time} {ss phase_a error_pct} {ss phase_b slew_time} {ss phase_b error_pct} {ff phase_b error_pct} {sf phase_b error_pct} {fs phase_a slew_time} {fs phase_a error_pct} {fs phase_b slew_time} {fs phase_b error_pct}}
+} -result {}
 
 test settling-5.2 {the cases: none slews in linear, slewing slews for most of the window at every corner} -body {
     lassign [settletest::runs] cases results
@@ -273,5 +275,141 @@ test settling-6.4 {a garbled realisation, a missing one, a phase without its net
 test settling-6.5 {dipsit settle with a sizes file that lacks a phase's network exits 2} -body {
     cases::dipsit settle --sizes [cases::path dsm_sizes_shared_no_c2.tcl]
 } -match glob -result {2 {dipsit settle: error: sizes file *dsm_sizes_shared_no_c2.tcl: phase b has 0 integrating capacitors, not one}}
+
+# The model near row 2's limit
+
+namespace eval settletest {
+    # the probe and ngspice's figures of it, run U of the design review
+    variable probe [cases::path settle_probe.tcl]
+    variable measured [cases::path settle_probe_ngspice.tcl]
+
+    # the model at each bias of the probe, run once
+    proc probe_model {} {
+        variable root
+        variable probe
+        variable probe_model
+        if {![info exists probe_model]} {
+            set settings [dipsit::settling::probe_settings $root $probe]
+            set probe_model [dipsit::settling::probe_errors $root $settings [dict get $settings biases] \
+                                 [file join $root build tests probe model] model]
+        }
+        return $probe_model
+    }
+
+    # a made-up error of phases a and b at a bias, falling as 1/bias^4 from 1 % at 1 uA for
+    # a and at 1.5 uA for b, or rising for phase b when RISE is set
+    proc made_up {rise asked} {
+        lmap pair $asked {
+            lassign $pair phase bias
+            set scale [expr {$phase eq "a" ? 1e-6 : 1.5e-6}]
+            expr {$rise && $phase eq "b" ? 0.01 * $bias / $scale : pow($scale / $bias, 4)}
+        }
+    }
+}
+
+# The probe's networks come from the chosen point of run R at a 6 um unit, today's OTA
+# biased from 1.0 to 1.7 uA at tt and 27 C. Run U gave 0.98 to 1.05 times ngspice.
+test settling-7.0 {near the limit the model's error at 200 ns lies within a factor of 1.5 of ngspice's at every bias and phase} -body {
+    set errors [dipsit::sizes::read_variable $settletest::measured errors "probe figures"]
+    set out {}
+    foreach {bias row} $errors model [settletest::probe_model] {
+        dict for {phase value} $row {
+            set ratio [expr {[dict get $model $phase] / $value}]
+            if {$ratio > 1.5 || $ratio < 1 / 1.5} {
+                lappend out [list $bias $phase [format %.3f $ratio]]
+            }
+        }
+    }
+    return $out
+} -result {}
+
+test settling-7.1 {each phase's least bias for 0.1 % by the model lies within 10 % of ngspice's} -body {
+    set settings [dipsit::settling::probe_settings $settletest::root $settletest::probe]
+    set measured [dipsit::sizes::read_variable $settletest::measured least "probe figures"]
+    set evaluate [list apply {{root settings asked} {
+        set biases [lsort -unique -real [lmap pair $asked {lindex $pair 1}]]
+        set found [dipsit::settling::probe_errors $root $settings $biases [file join $root build tests probe least] model]
+        lmap pair $asked {
+            lassign $pair phase bias
+            dict get [lindex $found [lsearch -exact -real $biases $bias]] $phase
+        }
+    }} $settletest::root $settings]
+    lassign [dict get $settings range] low high
+    set model [dipsit::settling::least {a b} $low $high 0.1 $evaluate]
+    dict map {phase bias} $model {
+        expr {abs($bias / [dict get $measured $phase] - 1) < 0.1}
+    }
+} -result {a 1 b 1}
+
+test settling-7.2 {the committed ngspice figures against a fresh step at 1.4 uA, within 1 %} -body {
+    set settings [dipsit::settling::probe_settings $settletest::root $settletest::probe]
+    set errors [dipsit::sizes::read_variable $settletest::measured errors "probe figures"]
+    set fresh [lindex [dipsit::settling::probe_errors $settletest::root $settings {1.4e-6} \
+                           [file join $settletest::root build tests probe fresh] ngspice] 0]
+    dict map {phase value} [dict get $errors 1.4e-6] {
+        expr {abs([dict get $fresh $phase] / $value - 1) < 0.01}
+    }
+} -result {a 1 b 1}
+
+# Hand, from the open-loop gain with 2 pF on each output at 1 uA: unity at 8.32 MHz with
+# a phase of -98.3 degrees, so 81.7 degrees of margin. The output's own pole lies near
+# 10 kHz and takes 90 degrees, which leaves 8.3 degrees to the second pole:
+# 8.32 MHz / tan(8.3 degrees) = 57 MHz. The tool reads the transconductance's phase.
+test settling-7.3 {the second pole at the unity frequency against the hand figure from the phase margin, and the devices' delays} -body {
+    set ota [dict get [lindex [settletest::probe_model] 0] ota]
+    set unity [dict get $ota unity]
+    set hand [expr {$unity / tan(-[dict get $ota unity_phase] - acos(-1) / 2)}]
+    lassign [dipsit::settling::interpolate [dict get $ota response] $unity] gm phase
+    set tool [expr {$unity / tan(-$phase)}]
+    set device [expr {[dict get $ota device_pole] / (2 * acos(-1))}]
+    puts "settling-7.3: hand [format %.1f [expr {$hand / 1e6}]] MHz, tool [format %.1f [expr {$tool / 1e6}]] MHz,\
+          devices [format %.1f [expr {$device / 1e6}]] MHz"
+    list [expr {abs($tool / $hand - 1) < 0.03}] [expr {abs($device / $tool - 1) < 0.05}]
+} -result {1 1}
+
+# hand: 0.1 % at 10^(1/4) times the scale, 1.778 uA for a and 2.667 uA for b
+test settling-7.4 {the least bias of each phase, with the phases given in both orders} -body {
+    lmap order {{a b} {b a}} {
+        dict map {phase bias} [dipsit::settling::least $order 0.5e-6 4e-6 0.1 {settletest::made_up 0}] {
+            set hand [expr {($phase eq "a" ? 1e-6 : 1.5e-6) * pow(10, 0.25)}]
+            expr {$bias >= $hand && $bias < 1.005 * $hand}
+        }
+    }
+} -result {{a 1 b 1} {b 1 a 1}}
+
+test settling-7.5 {a phase whose error rises with the bias is refused, naming the phase} -body {
+    dipsit::settling::least {a b} 0.5e-6 4e-6 0.1 [list apply {{asked} {
+        lmap pair $asked e [settletest::made_up 0 $asked] {
+            lassign $pair phase bias
+            expr {$phase eq "b" && $bias > 1e-6 && $bias < 4e-6 ? 100.0 : $e}
+        }
+    }}]
+} -returnCodes error -match glob -result {settling: the error of phase B does not fall as the bias rises: *}
+
+test settling-7.6 {a range whose ends do not bracket the limit fails} -body {
+    dipsit::settling::least {a b} 0.5e-6 4e-6 0.1 {settletest::made_up 1}
+} -returnCodes error -match glob -result {settling: phase B reads 0.003333 % at 0.5 uA and 0.02667 % at 4 uA, which do not bracket the limit of 0.1 %}
+
+test settling-7.7 {a probe file without biases, with a corner point of no row and with a phase lacking its step fails} -body {
+    set out {}
+    foreach {name text} {
+        probe_no_biases {set point tt/27; set unit {6 6}; set cases {a {ci 1e-12 cs 1e-13 cload 2e-12 step 0.1}}; set range {1e-6 2e-6}}
+        probe_point {set point tt/60; set unit {6 6}; set cases {a {ci 1e-12 cs 1e-13 cload 2e-12 step 0.1}}; set biases 1e-6; set range {1e-6 2e-6}}
+        probe_step {set point tt/27; set unit {6 6}; set cases {a {ci 1e-12 cs 1e-13 cload 2e-12}}; set biases 1e-6; set range {1e-6 2e-6}}
+    } {
+        set file [file join [temporaryDirectory] $name.tcl]
+        set fh [open $file w]
+        puts $fh $text
+        close $fh
+        catch {dipsit::settling::probe_settings $settletest::root $file} message
+        file delete $file
+        lappend out [string map [list $file FILE] $message]
+    }
+    return $out
+} -result {{probe file FILE: it sets no `biases`} {probe file FILE: tt/60 is no corner point of row 2} {probe file FILE: phase a has no step}}
+
+test settling-7.8 {a response whose crossover lies outside the sweep fails} -body {
+    dipsit::settling::interpolate {{1e5 1e-4 0 1e-13 1e-13} {1e9 1e-4 -1 1e-13 1e-13}} 2e9
+} -returnCodes error -result {settling: the crossover 2e+09 Hz lies outside the sweep, 100000 to 1e+09 Hz}
 
 cleanupTests

@@ -481,4 +481,8 @@ test tables-5.4 {a missing log fails} -body {
     dipsit::tables::check_log somerun [file join $tabletest::tmp none.log]
 } -returnCodes error -match glob -result {ngspice in somerun: no log */none.log}
 
+test tables-5.5 {a log whose operating point was found by a transient fails naming the run} -body {
+    dipsit::tables::check_log somerun [cases::path ngspice_log_transient_op.txt]
+} -returnCodes error -result {ngspice in somerun: the operating point was found by a transient (Note: Transient op started)}
+
 cleanupTests

@@ -14,14 +14,12 @@ namespace eval dipsit::closure {
     variable roles {
         pair        {model nfet_01v8_lvt gmid 18 vds 0.3 vsb 0.2}
         fold_source {model pfet_01v8_lvt gmid 14 vds 0.3 vsb 0}
+        pcascode    {model pfet_01v8_lvt gmid 14 vds 0.3 vsb 0.3}
         sink        {model nfet_01v8_lvt gmid 14 vds 0.3 vsb 0}
     }
     variable fold 1
 
-    # The folding node's pole is held at three times the faster phase's closed-loop
-    # bandwidth, a target for the OTA sizing, and the output's own capacitance at 0.3 pF
-    # (design review F4).
-    variable pole_ratio 3
+    # the output's own capacitance, a target for the OTA sizing (design review F4)
     variable cout 0.3e-12
 
     # Current outside the OTA's core: today's bias, CMFB and replica branches (design
@@ -63,16 +61,16 @@ proc dipsit::closure::number {args} {
     dipsit::number closure {*}$args
 }
 
-# role_lengths FILE: the L of each role of dipsit_ota in its sizes file
-proc dipsit::closure::role_lengths {file} {
+# role_devices FILE: the first device of each role of dipsit_ota in its sizes file
+proc dipsit::closure::role_devices {file} {
     set sizes [dipsit::sizes::load $file]
-    set lengths [dict create]
+    set devices [dict create]
     dict for {name entry} $sizes {
-        if {[dict exists $entry role] && [dict exists $entry l] && ![dict exists $lengths [dict get $entry role]]} {
-            dict set lengths [dict get $entry role] [dict get $entry l]
+        if {[dict exists $entry role] && [dict exists $entry l] && ![dict exists $devices [dict get $entry role]]} {
+            dict set devices [dict get $entry role] $entry
         }
     }
-    return $lengths
+    return $devices
 }
 
 # corner_points ROOT: the fifteen points of row 2, each with its table
@@ -88,15 +86,16 @@ proc dipsit::closure::corner_points {root tables} {
     return $points
 }
 
-# template ROOT TABLES ?OTA_SIZES?: the roles' current densities set at tt and 27 C,
-# and at each corner point their gm/ID and fT at that density and the OTA's
-# differential swing, 2 (VDD/2 - 2 * 2/(gm/ID)) of the weaker stack
-proc dipsit::closure::template {root tables {ota_sizes ""}} {
+# template ROOT TABLES ?OTA_SIZES? ?RUN?: the roles' current densities set at tt and
+# 27 C, and at each corner point their gm/ID and fT at that density, the OTA's
+# differential swing, 2 (VDD/2 - 2 * 2/(gm/ID)) of the weaker stack, and the second
+# pole's delays from one operating point of the devices run in the folder RUN
+proc dipsit::closure::template {root tables {ota_sizes ""} {run build/closure}} {
     variable roles
     if {$ota_sizes eq ""} {
         set ota_sizes [file join $root design ota.sizes.tcl]
     }
-    set lengths [role_lengths $ota_sizes]
+    set devices [role_devices $ota_sizes]
     set loaded [dict create]
     set points [corner_points $root $tables]
     foreach {name point} $points {
@@ -111,10 +110,10 @@ proc dipsit::closure::template {root tables {ota_sizes ""}} {
     set density [dict create]
     set roles_l [dict create]
     dict for {role r} $roles {
-        if {![dict exists $lengths $role]} {
+        if {![dict exists $devices $role]} {
             error "closure: $ota_sizes has no device of role $role"
         }
-        dict set r l [dict get $lengths $role]
+        dict set r l [dict get $devices $role l]
         dict set roles_l $role $r
         dict with r {
             set found [dipsit::tables::lookup [dict get $loaded tt] $model $l $vds $vsb 27 $gmid]
@@ -130,8 +129,9 @@ proc dipsit::closure::template {root tables {ota_sizes ""}} {
             dict with r {
                 set at [dipsit::tables::at_idw $table $model $l $vds $vsb $temp [dict get $density $role]]
             }
-            dict set p $role [dict create gmid [dict get $at gmid] ft [dict get $at ft] \
+            dict set p $role [dict create gmid [dict get $at gmid] ft [dict get $at ft] vgs [dict get $at vgs] \
                                    idw [dict get $density $role] model [dict get $r model] l [dict get $r l] \
+                                   vds [dict get $r vds] vsb [dict get $r vsb] \
                                    n [slope $table [dict get $r model] [dict get $r l] [dict get $r vds] $temp]]
         }
         set vdd [dict get $point vdd]
@@ -139,7 +139,82 @@ proc dipsit::closure::template {root tables {ota_sizes ""}} {
         dict set p swing [expr {2 * ($vdd / 2 - $stack)}]
         dict set result $name $p
     }
-    return $result
+    delays $root $result $devices [file normalize [file join $root $run poles]]
+}
+
+# delays ROOT TEMPLATE DEVICES RUN: each corner point of TEMPLATE with the figures per
+# ampere of the devices at the folding node, from one ngspice operating point of the
+# pair, a folding source and a cascode at their densities. Each device takes today's
+# width and fingers of its role in DEVICES, as a capacitance per ampere at a density
+# hardly depends on the width.
+proc dipsit::closure::delays {root template devices run} {
+    set runs {}
+    set names {}
+    dict for {name p} $template {
+        set point [dict get $p point]
+        set vdd [dict get $point vdd]
+        set lines [dipsit::spice::header $point]
+        lappend lines "vdd vdd 0 $vdd"
+        set controls {}
+        foreach role {pair fold_source pcascode} {
+            set r [dict get $p $role]
+            dict with r {}
+            set device [dict get $devices $role]
+            set size "w=[dict get $device w] l=[dict get $device l] nf=[dict get $device nf]"
+            if {[string match nfet* $model]} {
+                set source $vsb
+                set gate [expr {$vsb + $vgs}]
+                set drain [expr {$vsb + $vds}]
+                set body 0
+            } else {
+                set source [expr {$vdd - $vsb}]
+                set gate [expr {$source - $vgs}]
+                set drain [expr {$source - $vds}]
+                set body vdd
+            }
+            lappend lines "vs_$role s_$role 0 $source" "vg_$role g_$role 0 $gate" "vd_$role d_$role 0 $drain" \
+                "x_$role d_$role g_$role s_$role $body sky130_fd_pr__$model $size"
+            foreach q {id gm gmbs cdd capbd css capbs cds cdg} {
+                lappend controls "let ${role}_$q = abs(@m.x_$role.msky130_fd_pr__$model\[$q\])" "print ${role}_$q"
+            }
+        }
+        lappend lines ".control" "op" {*}$controls ".endc" ".end" ""
+        lappend runs [file join $run [string map {/ _} $name]] [join $lines \n]
+        lappend names $name
+    }
+    set results [dipsit::spice::batch $runs]
+    foreach name $names figures $results {
+        set per [dict create]
+        foreach role {pair fold_source pcascode} {
+            set id [dict get $figures ${role}_id]
+            if {$id <= 0} {
+                error "closure: the $role carried no current at $name"
+            }
+            foreach q {gm gmbs cdd capbd css capbs cds cdg} {
+                dict set per $role $q [expr {[dict get $figures ${role}_$q] / $id}]
+            }
+        }
+        dict set template $name delays $per
+    }
+    return $template
+}
+
+# pole P FOLD: the second pole in rad/s of the template at a corner point, its folding
+# sources carrying FOLD times the tail. The delay is the folding node's capacitance
+# and the cascode's transcapacitance from source to drain over the cascode's gm + gmbs,
+# and the pair's transcapacitance from gate to drain over its gm. At a fixed density
+# each term scales with the current, so the pole does not depend on the tail.
+proc dipsit::closure::pole {p fold} {
+    if {$fold <= 0.5} {
+        error "closure: a folding current of $fold of the tail leaves the cascodes no current"
+    }
+    dict with p delays {}
+    set cascode [expr {$fold - 0.5}]
+    set node [expr {$fold * ([dict get $fold_source cdd] + [dict get $fold_source capbd]) \
+                        + 0.5 * ([dict get $pair cdd] + [dict get $pair capbd]) \
+                        + $cascode * ([dict get $pcascode css] + [dict get $pcascode capbs] + [dict get $pcascode cds])}]
+    set conductance [expr {$cascode * ([dict get $pcascode gm] + [dict get $pcascode gmbs])}]
+    expr {1 / ($node / $conductance + [dict get $pair cdg] / [dict get $pair gm])}
 }
 
 # slope TABLE MODEL L VDS TEMP: the slope factor n from the table's largest gm/ID, which
@@ -153,7 +228,7 @@ proc dipsit::closure::slope {table model l vds temp} {
 }
 
 # ota P TAIL COUT CUNIT FOLD: the OTA of a design point at one corner point for a tail
-# current, its folding sources carrying FOLD times the tail
+# current, its folding sources carrying FOLD times the tail, with its second pole
 proc dipsit::closure::ota {p tail cout cunit fold} {
     set pair [dict get $p pair]
     set gm [expr {[dict get $pair gmid] * $tail / 2}]
@@ -161,7 +236,7 @@ proc dipsit::closure::ota {p tail cout cunit fold} {
     set sink_current [expr {$fold_current - $tail / 2}]
     set gm_fold [expr {[dict get $p fold_source gmid] * $fold_current}]
     set gm_sink [expr {[dict get $p sink gmid] * $sink_current}]
-    dict create gm $gm slew [expr {(2 * $fold - 1) * $tail}] tail $tail \
+    dict create gm $gm slew [expr {(2 * $fold - 1) * $tail}] tail $tail pole [pole $p $fold] \
         cin [expr {$gm / (2 * acos(-1) * [dict get $pair ft])}] cout $cout cunit $cunit \
         nf [expr {1 + ($gm_fold + $gm_sink) / $gm}] \
         currents [dict create pair [expr {$tail / 2}] fold_source $fold_current sink $sink_current] \
@@ -277,54 +352,50 @@ proc dipsit::closure::state_swing {loop} {
     return $swing
 }
 
-# with_pole OTA CASES: the OTA with its pole at pole_ratio times the faster phase's
-# closed-loop bandwidth
-proc dipsit::closure::with_pole {ota cases} {
-    variable pole_ratio
-    set fastest 0.0
-    dict for {phase case} $cases {
-        set n [dipsit::settling::network -ci [dict get $case ci] -cs [expr {[dict get $case cs] + [dict get $ota cin]}] \
-                   -cload [expr {[dict get $case cload] + [dict get $ota cout]}]]
-        set fastest [expr {max($fastest, [dict get $n beta] * [dict get $ota gm] / [dict get $n load])}]
-    }
-    dict set ota pole [expr {$pole_ratio * $fastest}]
-}
-
 # settle POINTS NET LOOP TAIL COUT FOLD LIMIT PHASES ORDER: whether every corner point's phases
 # meet row 2's limit at a tail current, the corner points taken in ORDER so that the
-# last failure is tried first; returns {ok first_failure}
+# last failure is tried first; returns {ok first_failure errors}, errors the
+# {point phase error} that were found
 proc dipsit::closure::settle {points net loop tail cout fold limit phases order} {
     variable search_steps
+    set errors {}
     foreach name $order {
         set p [dict get $points $name]
         set ota [ota $p $tail $cout [dict get $p cunit] $fold]
         set cases [dipsit::settling::cases $net $loop $ota]
-        set ota [with_pole $ota $cases]
         foreach phase $phases {
             set m [dipsit::settling::model $ota [dict get $cases $phase] "" $search_steps]
+            lappend errors [list $name $phase [dict get $m error_pct]]
             if {[dict get $m error_pct] > $limit} {
-                return [list 0 $name]
+                return [list 0 $name $errors]
             }
         }
     }
-    return [list 1 ""]
+    return [list 1 "" $errors]
 }
 
 # needed POINTS NET LOOP COUT FOLD LIMIT PHASES: the least tail current at which the PHASES
 # meet row 2's limit at every corner point, by bisection in ln of the current; Inf if
-# the range's top does not
+# the range's top does not. The bisection holds only if each error falls as the current
+# rises, so a point and phase whose error rises between two currents tried is refused.
+# A rise that stays under a tenth of the limit cannot move the crossing and passes: a
+# second pole near the crossover rings, and the error read at one instant then wobbles
+# with the current far under the limit.
 proc dipsit::closure::needed {points net loop cout fold limit phases} {
     variable current_range
     variable resolution
     lassign $current_range low high
     set order [dict keys $points]
-    lassign [settle $points $net $loop $high $cout $fold $limit $phases $order] ok failed
+    set tried [dict create]
+    lassign [settle $points $net $loop $high $cout $fold $limit $phases $order] ok failed errors
     if {!$ok} {
         return Inf
     }
+    set tried [record $tried $high $errors]
     while {$high / $low > $resolution} {
         set mid [expr {sqrt($low * $high)}]
-        lassign [settle $points $net $loop $mid $cout $fold $limit $phases $order] ok failed
+        lassign [settle $points $net $loop $mid $cout $fold $limit $phases $order] ok failed errors
+        set tried [record $tried $mid $errors]
         if {$ok} {
             set high $mid
         } else {
@@ -332,7 +403,39 @@ proc dipsit::closure::needed {points net loop cout fold limit phases} {
             set order [concat [list $failed] [lsearch -all -inline -not -exact $order $failed]]
         }
     }
+    monotone $tried [expr {$limit / 10}]
     return $high
+}
+
+# record TRIED CURRENT ERRORS: TRIED with the errors found at a current, by point and phase
+proc dipsit::closure::record {tried current errors} {
+    foreach e $errors {
+        lassign $e name phase error
+        dict lappend tried [list $name $phase] [list $current $error]
+    }
+    return $tried
+}
+
+# monotone TRIED FLOOR: an error naming the first point and phase whose error rises with
+# the current among the currents tried, to FLOOR or more
+proc dipsit::closure::monotone {tried floor} {
+    dict for {key list} $tried {
+        lassign $key name phase
+        set previous ""
+        foreach pair [lsort -real -index 0 $list] {
+            lassign $pair current error
+            if {$previous ne ""} {
+                lassign $previous low_current low_error
+                if {$error > $low_error * (1 + 1e-6) && $error >= $floor} {
+                    return -code error -errorcode {DIPSIT CLOSURE MONOTONE} \
+                        [format "the error of phase %s at %s rises from %.4g %% at %.4g uA to %.4g %% at %.4g uA" \
+                             [string toupper $phase] $name $low_error [expr {1e6 * $low_current}] $error \
+                             [expr {1e6 * $current}]]
+                }
+            }
+            set previous $pair
+        }
+    }
 }
 
 # the design points: one axis changed at a time from each realisation's base, and the
@@ -509,11 +612,17 @@ proc dipsit::closure::evaluate {root template name point} {
     # row 2: each phase's current, then the OTA's
     set phase_names [dict keys [dict get $net phases]]
     set per_phase [dict create]
+    set refused ""
     foreach phase $phase_names {
-        dict set per_phase $phase [needed $points $net $loop $cout $fold $settle_limit [list $phase]]
+        try {
+            dict set per_phase $phase [needed $points $net $loop $cout $fold $settle_limit [list $phase]]
+        } trap {DIPSIT CLOSURE MONOTONE} message {
+            dict set per_phase $phase Inf
+            lappend refused $message
+        }
     }
     set tail [tcl::mathfunc::max {*}[dict values $per_phase]]
-    set result [dict create point $point net $net loop $loop per_phase $per_phase tail $tail]
+    set result [dict create point $point net $net loop $loop per_phase $per_phase tail $tail refused $refused]
     if {$tail == Inf} {
         return [dict merge $result [dict create meets {2 0 4 0 5 0 6 0}]]
     }
@@ -523,7 +632,6 @@ proc dipsit::closure::evaluate {root template name point} {
     dict for {pname p} $points {
         set ota [ota $p $tail $cout [dict get $p cunit] $fold]
         set cases [dipsit::settling::cases $net $loop $ota]
-        set ota [with_pole $ota $cases]
         set errors [dict create]
         dict for {phase case} $cases {
             dict set errors $phase [dict get [dipsit::settling::model $ota $case "" $dipsit::closure::search_steps] error_pct]
@@ -753,7 +861,6 @@ proc dipsit::closure::point_row {name r} {
 # report_lines FIGURES LIMITS: the closure's printout
 proc dipsit::closure::report_lines {figures limits} {
     variable roles
-    variable pole_ratio
     variable cout
     variable overhead
     variable ibias
@@ -762,15 +869,22 @@ proc dipsit::closure::report_lines {figures limits} {
     set results [dict get $figures results]
     set template [dict get $figures template]
     set tt [dict get $template tt/27]
+    set poles {}
+    foreach fold {1 0.75} {
+        set list [lmap p [dict values $template] {expr {[pole $p $fold] / (2e6 * acos(-1))}}]
+        lappend poles [format "%.0f to %.0f MHz at a folding current of %g tail" \
+                           [tcl::mathfunc::min {*}$list] [tcl::mathfunc::max {*}$list] $fold]
+    }
     set lines [list "Closure of dipsit_dsm at the fifteen corner points" "" \
-        [format "OTA of a design point: the pair %s at gm/ID %g and L %g um, the folding sources %s and the sinks %s at gm/ID %g and %g," \
+        [format "OTA of a design point: the pair %s at gm/ID %g and L %g um, the folding sources and cascodes %s and the sinks %s" \
              [dict get $roles pair model] [dict get $roles pair gmid] [dict get $tt pair l] \
-             [dict get $roles fold_source model] [dict get $roles sink model] [dict get $roles fold_source gmid] \
-             [dict get $roles sink gmid]] \
-        [format "L %g and %g um, set at tt and 27 C and kept at their densities; the folding node's pole at %g times the" \
-             [dict get $tt fold_source l] [dict get $tt sink l] $pole_ratio] \
-        [format "faster phase's bandwidth; %g pF of output capacitance. Beside the core: %g uA of overhead, %g uA of bias and" \
-             [expr {1e12 * $cout}] [expr {1e6 * $overhead}] [expr {1e6 * $ibias}]] \
+             [dict get $roles fold_source model] [dict get $roles sink model]] \
+        [format "at gm/ID %g, %g and %g and L %g, %g and %g um, set at tt and 27 C and kept at their densities. The second" \
+             [dict get $roles fold_source gmid] [dict get $roles pcascode gmid] [dict get $roles sink gmid] \
+             [dict get $tt fold_source l] [dict get $tt pcascode l] [dict get $tt sink l]] \
+        "pole comes from one operating point of the pair, a folding source and a cascode at each corner point:" \
+        "[join $poles { and }]. [format %g [expr {1e12 * $cout}]] pF of output capacitance." \
+        [format "Beside the core: %g uA of overhead, %g uA of bias and" [expr {1e6 * $overhead}] [expr {1e6 * $ibias}]] \
         [format "%g uA for the comparator, the flip-flops and the phase logic. The loop runs at %g dB of OTA gain." \
              [expr {1e6 * $logic}] [lindex $gains 0]] \
         "" \
@@ -780,6 +894,11 @@ proc dipsit::closure::report_lines {figures limits} {
              "ss 125" uA uA uA um2 dB "of row 4" dBFS dBFS dBFS dBFS met]]
     dict for {name r} $results {
         lappend lines [point_row $name $r]
+    }
+    dict for {name r} $results {
+        foreach message [dict get $r refused] {
+            lappend lines "  $name refused: $message"
+        }
     }
     lappend lines "" \
         "  Cin is in units and in pF at tt, beta each phase's feedback factor at ss and 125 C with the pair's gate," \
@@ -803,14 +922,14 @@ proc dipsit::closure::report_lines {figures limits} {
                            [dict get $r sndr_pick worst_value] [dict get $r sndr_pick worst] \
                            [dict get $r sndr_pick best_value] [dict get $r sndr_pick best] \
                            [dict get $r settle_pick worst_value] [dict get $r settle_pick worst]]
-        lappend lines [format "  %-8s %7s %7s %7s %7s %7s %7s %7s %8s" point thermal kT/C white flicker quant settle SNDR "rms in"]
-        lappend lines [format "  %-8s %7s %7s %7s %7s %7s %7s %7s %8s" "" dBFS dBFS dBFS dBFS dBFS dBFS dB uV]
+        lappend lines [format "  %-8s %7s %7s %7s %7s %7s %7s %7s %8s %6s" point thermal kT/C white flicker quant settle SNDR "rms in" pole]
+        lappend lines [format "  %-8s %7s %7s %7s %7s %7s %7s %7s %8s %6s" "" dBFS dBFS dBFS dBFS dBFS dBFS dB uV MHz]
         dict for {pname row} [dict get $r rows] {
-            lappend lines [format "  %-8s %7.1f %7.1f %7.1f %7.1f %7.1f %7.1f %7.1f %8.2f" $pname \
+            lappend lines [format "  %-8s %7.1f %7.1f %7.1f %7.1f %7.1f %7.1f %7.1f %8.2f %6.0f" $pname \
                                [dict get $row lines thermal] [dict get $row ktc] [dict get $row white] \
                                [dict get $row lines flicker] [dict get $row lines quantisation] \
                                [expr {max(-999.9, [dict get $row lines settling])}] [dict get $row sndr] \
-                               [expr {1e6 * [dict get $row rms]}]]
+                               [expr {1e6 * [dict get $row rms]}] [expr {[dict get $row ota pole] / (2e6 * acos(-1))}]]
         }
     }
 

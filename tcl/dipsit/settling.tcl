@@ -17,8 +17,13 @@ namespace eval dipsit::settling {
     # the input common mode of the benches, as in benches/ota_ac.sp
     variable vcmi 0.75
 
-    # the admittance probes read the OTA's nodes at this frequency
+    # The admittance probes read the OTA's nodes at this frequency, and the open-loop
+    # sweep runs from the first to the second frequency at the count a decade.
     variable probe 1e6
+    variable sweep {1e5 1e9 10}
+
+    # the OTA's bias current fed in, as the cell's benches take it
+    variable bias 1e-6
 
     # half the differential input that steers the pair fully, in the slew probe
     variable overdrive 0.2
@@ -122,6 +127,12 @@ proc dipsit::settling::phase {args} {
     set feedthrough [number feedthrough [dict get $o -feedthrough] 0]
     dict with p {}
 
+    # at least two steps to the second pole's time constant, as the integration
+    # goes unstable past 2.8
+    if {$pole != Inf} {
+        set count [expr {max($count, int(ceil(2 * $time * $pole)))}]
+    }
+
     set linear [expr {$slew / $gm}]
     set e [expr {$step * (1 + $feedthrough)}]
     set i 0.0
@@ -154,43 +165,52 @@ proc dipsit::settling::phase {args} {
 
 # Benches of dipsit_ota
 
-# deck ROOT POINT CASES UNIT ?KIT?: one ngspice run at a corner point. Instance x0 sits
-# at the input common mode with 2 pF on each output. Its operating point gives the
-# pair's gm and input capacitance and the tail and folding currents. Three probes,
-# each a differential pair of sources run alone, read the folding node's admittance,
-# the output's admittance, and the transconductance from the input to the output.
-# Each of CASES {ci cs cload step} then gets its own OTA in the integrating phase,
-# ideal capacitors in each half, and a step on the bottom plates of cs. UNIT {w l} is a
-# MIM capacitor whose value at the point is printed as cunit.
-proc dipsit::settling::deck {root point cases unit {kit ""}} {
+# deck ROOT POINT CASES UNIT ?KIT? ?BIAS?: one ngspice run at a corner point, the OTAs
+# fed BIAS. Instance x0 sits at the input common mode with 2 pF on each output. Its
+# operating point gives the pair's gm and the tail and folding currents, and the
+# devices at the folding node their capacitances. Three probes, each a differential
+# pair of sources run alone, read the folding node's admittance at one frequency, and
+# over the sweep the output's admittance and the input's, and the transfer from the
+# input to the output. Each of CASES {ci cs cload step} then gets its own OTA in the
+# integrating phase, ideal capacitors in each half, and a step on the bottom plates of
+# cs. UNIT {w l} is a MIM capacitor whose value at the point is printed as cunit.
+proc dipsit::settling::deck {root point cases unit {kit ""} {bias ""}} {
     variable t0
     variable edge
     variable length
     variable tstep
     variable vcmi
     variable probe
+    variable sweep
     variable overdrive
+    if {$bias eq ""} {
+        set bias $dipsit::settling::bias
+    }
+    number "bias current" $bias 0
     set ota [file join $root cells dipsit_ota.spice]
     if {![file readable $ota]} {
         error "settling: $ota is missing"
     }
     lassign $unit w l
+
+    # The unit's far plate is held by a source. Left floating it makes the matrix
+    # singular, and ngspice then takes a transient operating point that leaves the
+    # summing nodes of the step cases far from their common mode.
     set lines [dipsit::spice::header $point $kit]
     lappend lines ".include $ota" \
         "vdd vdd 0 {vdd}" "vss vss 0 0" "vcm vcm 0 {vdd/2}" "vcmi cmi 0 $vcmi" \
-        "xunit cu 0 sky130_fd_pr__cap_mim_m3_1 w=$w l=$l" \
-        "ib0 vdd ibias0 1u" "cl0p outp0 0 2p" "cl0n outn0 0 2p" \
+        "xunit cu 0 sky130_fd_pr__cap_mim_m3_1 w=$w l=$l" "vcu cu 0 0" \
+        "ib0 vdd ibias0 $bias" "cl0p outp0 0 2p" "cl0n outn0 0 2p" \
         "ifoldp 0 x0.fn dc 0 ac 1" "ifoldn 0 x0.fp dc 0 ac 1 180" \
         "ioutp 0 outp0 dc 0 ac 1" "ioutn 0 outn0 dc 0 ac 1 180" \
         "vinp ip0 cmi dc 0 ac 0.5" "vinn in0 cmi dc 0 ac 0.5 180" \
         "x0 ip0 in0 outp0 outn0 vcm ibias0 vdd vss dipsit_ota" \
-        "ibs vdd ibiass 1u" "vsip ips cmi $overdrive" "vsin cmi ins $overdrive" \
+        "ibs vdd ibiass $bias" "vsip ips cmi $overdrive" "vsin cmi ins $overdrive" \
         "vsop vcm outps 0" "vson vcm outns 0" \
         "xs ips ins outps outns vcm ibiass vdd vss dipsit_ota"
 
     # One integrator half each side; Ci closes the loop from the opposite output. The
-    # summing nodes take their level from vcmi through 1 Gohm. Through 1 Tohm, ngspice's
-    # gmin of 1e-12 S to ground held them near half of vcmi, and at -40 C the pair was off.
+    # summing nodes take their level from vcmi through 1 Gohm.
     set i 0
     foreach case $cases {
         incr i
@@ -200,7 +220,7 @@ proc dipsit::settling::deck {root point cases unit {kit ""}} {
         set half [expr {[dict get $case step] * [dict get $case ci] / [dict get $case cs] / 2}]
         set rise [expr {$t0 + $edge}]
         lappend lines \
-            "ib$i vdd ibias$i 1u" \
+            "ib$i vdd ibias$i $bias" \
             "vsp$i bp$i 0 pwl(0 $vcmi $t0 $vcmi $rise [expr {$vcmi + $half}])" \
             "vsn$i bn$i 0 pwl(0 $vcmi $t0 $vcmi $rise [expr {$vcmi - $half}])" \
             "csp$i bp$i xp$i [dict get $case cs]" "csn$i bn$i xn$i [dict get $case cs]" \
@@ -210,34 +230,56 @@ proc dipsit::settling::deck {root point cases unit {kit ""}} {
             "x$i xp$i xn$i outp$i outn$i vcm ibias$i vdd vss dipsit_ota"
     }
 
+    # operating point
     set n msky130_fd_pr__nfet_01v8_lvt
     set p msky130_fd_pr__pfet_01v8_lvt
     lappend lines ".control" "op" \
-        "let gm = @m.x0.xm1.$n\[gm\]" "let cin = @m.x0.xm1.$n\[cgg\]" \
+        "let gm = @m.x0.xm1.$n\[gm\]" "let cgg = @m.x0.xm1.$n\[cgg\]" \
         "let itail = abs(@m.x0.xm0.$n\[id\])" "let ifold = abs(@m.x0.xmp1.$p\[id\])" \
         "let cunit = @c.xunit.c1\[capacitance\]" \
         "let islew = abs(i(vsop) - i(vson))" \
-        "print gm" "print cin" "print itail" "print ifold" "print cunit" "print islew"
+        "let gcas = @m.x0.xmp3.$p\[gm\] + @m.x0.xmp3.$p\[gmbs\]" \
+        "let cnode = @m.x0.xmp1.$p\[cdd\] + @m.x0.xmp1.$p\[capbd\] + @m.x0.xm1.$n\[cdd\] + @m.x0.xm1.$n\[capbd\] + @m.x0.xmp3.$p\[css\] + @m.x0.xmp3.$p\[capbs\]" \
+        "let cds_cas = abs(@m.x0.xmp3.$p\[cds\])" "let cdg_pair = abs(@m.x0.xm1.$n\[cdg\])" \
+        "print gm" "print cgg" "print itail" "print ifold" "print cunit" "print islew" \
+        "print gcas" "print cnode" "print cds_cas" "print cdg_pair"
+
+    # the folding node's admittance at one frequency, then the sweeps of the output
+    # and the input
+    lassign $sweep from to count
+    set probes [list fold "lin 1 $probe $probe" out "dec $count $from $to" in "dec $count $from $to"]
     set sources {fold {ifoldp ifoldn} out {ioutp ioutn} in {vinp vinn}}
-    dict for {probe_name own} $sources {
+    dict for {probe_name analysis} $probes {
         dict for {other names} $sources {
             foreach name $names {
                 lappend lines "alter @$name\[acmag\]=[expr {$other eq $probe_name ? ($other eq "in" ? 0.5 : 1) : 0}]"
             }
         }
-        lappend lines "ac lin 1 $probe $probe"
+        lappend lines "ac $analysis"
     }
     lappend lines \
         "let yfold = 2 / (ac1.v(x0.fn) - ac1.v(x0.fp))" \
         "let gfold = real(yfold)" "let cfold = imag(yfold) / (2 * pi * $probe)" \
+        "print gfold" "print cfold" \
+        "let w = 2 * pi * real(ac3.frequency)" \
         "let yout = 2 / (ac2.v(outp0) - ac2.v(outn0))" \
-        "let cout = imag(yout) / (2 * pi * $probe) - 2e-12" \
-        "let gmout = abs((ac3.v(outp0) - ac3.v(outn0)) * yout)" \
-        "print gfold" "print cfold" "print cout" "print gmout"
+        "let transfer = (ac3.v(outp0) - ac3.v(outn0)) * yout" \
+        "let gm_f = mag(transfer)" "let phase_f = cph(transfer)" \
+        "let cin_f = imag(-2 * ac3.vinp#branch) / w" \
+        "let cout_f = imag(yout) / w - 2e-12" \
+        "let gain_f = db(ac3.v(outp0) - ac3.v(outn0))" "let voltage_phase = cph(ac3.v(outp0) - ac3.v(outn0))" \
+        "meas ac unity when gain_f=0" "meas ac unity_phase find voltage_phase when gain_f=0"
+    for {set k 0} {$k < [llength [frequencies]]} {incr k} {
+        foreach name {gm phase cin cout} {
+            lappend lines "let ${name}_$k = ${name}_f\[$k\]" "print ${name}_$k"
+        }
+    }
+
+    # the step of each case
     if {[llength $cases]} {
         set end [expr {$t0 + $length}]
         lappend lines "tran $tstep $end 0 $tstep" \
-            "let threshold = op1.islew / ac3.gmout"
+            "let threshold = op1.islew / ac3.gm_f\[0\]"
         for {set i 1} {$i <= [llength $cases]} {incr i} {
             lappend lines \
                 "let vd$i = v(outp$i) - v(outn$i)" "let vid$i = v(xp$i) - v(xn$i)" \
@@ -255,23 +297,108 @@ proc dipsit::settling::deck {root point cases unit {kit ""}} {
     return [join $lines \n]
 }
 
-# the OTA's figures at one point as the model takes them. The transconductance is the
-# one to the output, so the loss in the folding node's conductances is counted.
+# frequencies: the open-loop sweep's frequencies in Hz, as ngspice steps them
+proc dipsit::settling::frequencies {} {
+    variable sweep
+    lassign $sweep from to count
+    set points [expr {round($count * log10(double($to) / $from))}]
+    set list {}
+    for {set k 0} {$k <= $points} {incr k} {
+        lappend list [expr {$from * 10 ** (double($k) / $count)}]
+    }
+    return $list
+}
+
+# ota FIGURES: the OTA at one point as the model takes it. gm is the transconductance
+# to the output at the sweep's lowest frequency, so the loss in the folding node's
+# conductances is counted. response holds the sweep: the transconductance's magnitude
+# and phase, and the input's and the output's capacitance, from which the model reads
+# each case at its own crossover. fold_pole is the folding node's admittance, a figure
+# only. device_pole sums three delays of the devices: the folding node's capacitance
+# over the cascode's gm + gmbs, and the transcapacitances that lag the cascode's drain
+# current behind its source and the pair's behind its gate. unity is the open-loop
+# gain's unity frequency with 2 pF on each output, and unity_phase its phase there.
 proc dipsit::settling::ota {figures} {
-    foreach name {gm cin itail ifold islew gfold cfold cout gmout cunit} {
+    set names {gm cgg itail ifold islew gfold cfold cunit gcas cnode cds_cas cdg_pair unity unity_phase}
+    set frequencies [frequencies]
+    for {set k 0} {$k < [llength $frequencies]} {incr k} {
+        lappend names gm_$k phase_$k cin_$k cout_$k
+    }
+    foreach name $names {
         if {![dict exists $figures $name]} {
             error "settling: the run printed no $name"
         }
-        number $name [dict get $figures $name] 0
+        if {![string match *phase* $name]} {
+            number $name [dict get $figures $name] 0
+        } else {
+            number $name [dict get $figures $name]
+        }
+    }
+    set response {}
+    set k 0
+    foreach f $frequencies {
+        lappend response [list $f [dict get $figures gm_$k] [dict get $figures phase_$k] \
+                              [dict get $figures cin_$k] [dict get $figures cout_$k]]
+        incr k
     }
     dict with figures {
-        return [dict create gm $gmout slew $islew tail $itail cin $cin cout $cout \
-                    pole [expr {$gfold / $cfold}] cunit $cunit]
+        return [dict create gm $gm_0 slew $islew tail $itail cin $cin_0 cout $cout_0 cgg $cgg \
+                    fold_pole [expr {$gfold / $cfold}] \
+                    device_pole [expr {1 / (($cnode + $cds_cas) / $gcas + $cdg_pair / $gm)}] \
+                    unity $unity unity_phase $unity_phase cunit $cunit response $response]
+    }
+}
+
+# crossover OTA NET0: the OTA's figures at the crossover of the phase whose network
+# without the OTA is NET0 {ci cs cload}. The crossover beta gm/load is found again
+# with the input's and the output's capacitance read there, and the second pole is
+# the one whose lag equals the transconductance's phase at it.
+proc dipsit::settling::crossover {ota net0} {
+    set response [dict get $ota response]
+    set gm [dict get $ota gm]
+    set cin [dict get $ota cin]
+    set cout [dict get $ota cout]
+    set f 0.0
+    for {set n 0} {$n < 20} {incr n} {
+        dict with net0 {
+            set net [network -ci $ci -cs [expr {$cs + $cin}] -cload [expr {$cload + $cout}]]
+        }
+        set next [expr {[dict get $net beta] * $gm / [dict get $net load] / (2 * acos(-1))}]
+        lassign [interpolate $response $next] gm_f phase cin cout
+        if {abs($next - $f) <= 1e-6 * $next} {
+            break
+        }
+        set f $next
+    }
+    set lag [expr {-$phase}]
+    if {$lag >= acos(-1) / 2} {
+        error "settling: the OTA's phase lags [format %.1f [expr {$lag * 180 / acos(-1)}]] degrees at\
+               the crossover [format %.3g $next] Hz"
+    }
+    set pole [expr {$lag <= 0 ? Inf : 2 * acos(-1) * $next / tan($lag)}]
+    dict create crossover $next lag $lag pole $pole cin $cin cout $cout
+}
+
+# interpolate RESPONSE F: the sweep's figures at F, linear in log F between its points
+proc dipsit::settling::interpolate {response f} {
+    set first [lindex $response 0 0]
+    set last [lindex $response end 0]
+    if {!($f >= $first && $f <= $last)} {
+        error "settling: the crossover [format %.3g $f] Hz lies outside the sweep, [format %g $first] to [format %g $last] Hz"
+    }
+    foreach low [lrange $response 0 end-1] high [lrange $response 1 end] {
+        set a [lindex $low 0]
+        set b [lindex $high 0]
+        if {$f <= $b} {
+            set x [expr {log($f / $a) / log($b / $a)}]
+            return [lmap u [lrange $low 1 end] v [lrange $high 1 end] {expr {$u + $x * ($v - $u)}}]
+        }
     }
 }
 
 # model OTA CASE ?TIME? ?STEPS?: the model in the network of CASE, the OTA's own
-# capacitances added, read TIME into the phase
+# capacitances added, read TIME into the phase. An OTA with a response is read at the
+# case's crossover; one without takes its own pole and capacitances.
 proc dipsit::settling::model {ota case {time ""} {steps ""}} {
     variable window
     if {$time eq ""} {
@@ -280,13 +407,18 @@ proc dipsit::settling::model {ota case {time ""} {steps ""}} {
     if {$steps eq ""} {
         set steps $dipsit::settling::steps
     }
+    set at [dict create]
+    if {[dict exists $ota response]} {
+        set at [crossover $ota [dict filter $case key ci cs cload]]
+        set ota [dict merge $ota $at]
+    }
     set net [network -ci [dict get $case ci] -cs [expr {[dict get $case cs] + [dict get $ota cin]}] \
                  -cload [expr {[dict get $case cload] + [dict get $ota cout]}]]
     set result [phase -gm [dict get $ota gm] -slew [dict get $ota slew] -tail [dict get $ota tail] \
                     -beta [dict get $net beta] \
                     -load [dict get $net load] -step [dict get $case step] -pole [dict get $ota pole] \
                     -feedthrough [dict get $net feedthrough] -time $time -steps $steps]
-    return [dict merge $net $result]
+    return [dict merge $net $result [dict create pole [dict get $ota pole]] $at]
 }
 
 # measured FIGURES I: slew time and error at the window of step case I in the run
@@ -555,9 +687,9 @@ proc dipsit::settling::corners {root sizes args} {
                               [dict get $network loads]] \
             [format "  largest change %.3f of the full scale at b = %g, the greatest over seeds 1 to %d" \
                  [dict get $f step] [dict get $net b] [dict get $o -count]] \
-            [format "  %-8s %7s %7s %7s %6s %6s %6s %7s %7s %7s %7s %7s %7s %8s" point gm slew pole beta load \
+            [format "  %-8s %7s %7s %7s %7s %6s %6s %6s %7s %7s %7s %7s %7s %7s %8s" point gm slew pole fold beta load \
                  jump step threshold tau "slew" error "open" [expr {[dict get $o -transient] ? "ngspice" : ""}]] \
-            [format "  %-8s %7s %7s %7s %6s %6s %6s %7s %7s %7s %7s %7s %7s %8s" "" uS uA MHz "" pF % V V ns ns % % \
+            [format "  %-8s %7s %7s %7s %7s %6s %6s %6s %7s %7s %7s %7s %7s %7s %8s" "" uS uA MHz MHz "" pF % V V ns ns % % \
                  [expr {[dict get $o -transient] ? "ns, %" : ""}]]
         set k -1
         foreach {name point} $points ota $otas point_cases $cases {
@@ -570,9 +702,10 @@ proc dipsit::settling::corners {root sizes args} {
             if {$shared} {
                 set open_text [format %.3f [dict get $open error_pct]]
             }
-            set text [format "  %-8s %7.1f %7.2f %7.1f %6.3f %6.2f %6.1f %7.4f %7.3f %7.1f %7.1f %7.3f %7s" $name \
+            set text [format "  %-8s %7.1f %7.2f %7.1f %7.1f %6.3f %6.2f %6.1f %7.4f %7.3f %7.1f %7.1f %7.3f %7s" $name \
                           [expr {1e6 * [dict get $ota gm]}] [expr {1e6 * [dict get $ota slew]}] \
-                          [expr {[dict get $ota pole] / (2e6 * acos(-1))}] \
+                          [expr {[dict get $m pole] / (2e6 * acos(-1))}] \
+                          [expr {[dict get $ota fold_pole] / (2e6 * acos(-1))}] \
                           [dict get $m beta] [expr {1e12 * [dict get $m load]}] \
                           [expr {100 * [dict get $m feedthrough]}] [dict get $case step] [dict get $m threshold] \
                           [expr {1e9 * [dict get $m tau]}] [expr {1e9 * [dict get $m slew_time]}] \
@@ -589,11 +722,13 @@ proc dipsit::settling::corners {root sizes args} {
 
     lassign [worst $sense $figures] pick worst_phase
     lappend lines "" \
-        "  gm is the OTA's transconductance to its output, slew its differential slew current and" \
-        "  pole the folding node's. jump is the output's first move through Ci against the step," \
-        "  step the phase's largest move from where its output starts, threshold the largest" \
-        "  step that does not slew, tau the linear time constant, and error the error 200 ns into" \
-        "  the phase in percent of the step."
+        "  gm is the OTA's transconductance to its output and slew its differential slew current." \
+        "  pole is the second pole whose lag equals the transconductance's phase at the phase's" \
+        "  crossover, and fold the folding node's admittance at 1 MHz, a figure only, as it holds" \
+        "  the output's load through the cascode. jump is the output's first move through Ci" \
+        "  against the step, step the phase's largest move from where its output starts," \
+        "  threshold the largest step that does not slew, tau the linear time constant, and error" \
+        "  the error 200 ns into the phase in percent of the step."
     if {$shared} {
         lappend lines \
             "  The OTA's input and output are shorted to their common modes in the non-overlap, so" \
@@ -642,4 +777,184 @@ proc dipsit::settling::worst {sense figures} {
     set pick [dipsit::worst::pick $sense $errors]
     dict set pick phase [dict get $worst_phase [dict get $pick worst]]
     return [list $pick $worst_phase]
+}
+
+# Probe of the model near row 2's limit
+
+# probe_settings ROOT FILE: a probe's corner point, unit, phase networks, biases and
+# search range, with the corner point's figures as corner
+proc dipsit::settling::probe_settings {root file} {
+    set settings [dict create]
+    foreach name {point unit cases biases range} {
+        dict set settings $name [dipsit::sizes::read_variable $file $name "probe file"]
+    }
+    set points [points $root]
+    if {![dict exists $points [dict get $settings point]]} {
+        error "probe file $file: [dict get $settings point] is no corner point of row 2"
+    }
+    dict set settings corner [dict get $points [dict get $settings point]]
+    if {[llength [dict get $settings unit]] != 2} {
+        error "probe file $file: the unit is not a width and a length"
+    }
+    foreach value [concat [dict get $settings unit] [dict get $settings biases] [dict get $settings range]] {
+        number "probe file $file: value" $value 0
+    }
+    lassign [dict get $settings range] low high
+    if {[llength [dict get $settings range]] != 2 || $low <= 0 || $high <= $low} {
+        error "probe file $file: the range is not a least and a greatest bias"
+    }
+    dict for {phase case} [dict get $settings cases] {
+        foreach key {ci cs cload step} {
+            if {[catch {dict get $case $key} value]} {
+                error "probe file $file: phase $phase has no $key"
+            }
+            number "probe file $file: phase $phase $key" $value 0
+        }
+    }
+    return $settings
+}
+
+# probe_errors ROOT SETTINGS BIASES RUN MODE: at each bias, each phase's error at 200 ns
+# by the model from the OTA's own run at that bias (MODE model), or by ngspice's step
+# (MODE ngspice), with the OTA's figures beside
+proc dipsit::settling::probe_errors {root settings biases run mode} {
+    if {$mode ni {model ngspice}} {
+        error "settling: probe mode '$mode' is neither model nor ngspice"
+    }
+    set cases [dict get $settings cases]
+    set runs {}
+    set k 0
+    foreach bias $biases {
+        lappend runs [file join $run [incr k]] [deck $root [dict get $settings corner] \
+            [expr {$mode eq "ngspice" ? [dict values $cases] : {}}] [dict get $settings unit] "" $bias]
+    }
+    lmap figures [dipsit::spice::batch $runs] {
+        set ota [ota $figures]
+        set errors [dict create]
+        set i 0
+        dict for {phase case} $cases {
+            incr i
+            set m [model $ota $case]
+            dict set errors $phase [expr {$mode eq "model" ? [dict get $m error_pct]
+                                          : [dict get [measured $figures $i] error_pct]}]
+            dict set errors pole_$phase [dict get $m pole]
+        }
+        dict merge $errors [dict create ota $ota]
+    }
+}
+
+# least PHASES LOW HIGH LIMIT EVALUATE ?RESOLUTION?: each phase's least bias from LOW to
+# HIGH at which its error meets LIMIT, by bisection in ln of the bias, the phases side
+# by side. EVALUATE, called with a list of {phase bias}, returns their errors. A phase
+# whose error does not fall as the bias rises is refused.
+proc dipsit::settling::least {phases low high limit evaluate {resolution 1.005}} {
+    set asked {}
+    foreach phase $phases {
+        lappend asked [list $phase $low] [list $phase $high]
+    }
+    set bounds [dict create]
+    foreach {at_low at_high} [{*}$evaluate $asked] phase $phases {
+        if {!($at_low > $limit && $at_high <= $limit)} {
+            error [format "settling: phase %s reads %.4g %% at %.4g uA and %.4g %% at %.4g uA, which do not\
+                           bracket the limit of %g %%" [string toupper $phase] $at_low [expr {1e6 * $low}] \
+                       $at_high [expr {1e6 * $high}] $limit]
+        }
+        dict set bounds $phase [list $low $at_low $high $at_high]
+    }
+    while {1} {
+        set open [lmap phase $phases {
+            lassign [dict get $bounds $phase] a - b -
+            expr {$b / $a > $resolution ? $phase : [continue]}
+        }]
+        if {![llength $open]} {
+            break
+        }
+        set asked [lmap phase $open {
+            lassign [dict get $bounds $phase] a - b -
+            list $phase [expr {sqrt($a * $b)}]
+        }]
+        foreach pair $asked error [{*}$evaluate $asked] {
+            lassign $pair phase mid
+            lassign [dict get $bounds $phase] a at_a b at_b
+            if {$error > $at_a || $error < $at_b} {
+                error [format "settling: the error of phase %s does not fall as the bias rises: %.4g %% at %.4g uA,\
+                               %.4g %% at %.4g uA and %.4g %% at %.4g uA" [string toupper $phase] $at_a \
+                           [expr {1e6 * $a}] $error [expr {1e6 * $mid}] $at_b [expr {1e6 * $b}]]
+            }
+            dict set bounds $phase [expr {$error <= $limit ? [list $a $at_a $mid $error] : [list $mid $error $b $at_b]}]
+        }
+    }
+    dict map {phase bound} $bounds {lindex $bound 2}
+}
+
+# probe ROOT FILE ?-run DIR? ?-ngspice 0|1?: the model against ngspice's step at each
+# bias of a probe file, and each phase's least bias for row 2's limit by the model and,
+# with -ngspice, by ngspice. Returns lines and the figures.
+proc dipsit::settling::probe {root file args} {
+    set o [dict merge [dict create -run build/probe -ngspice 1] $args]
+    set settings [probe_settings $root $file]
+    set run [file normalize [file join $root [dict get $o -run]]]
+    set limit [dict get [dipsit::spec::row [file join $root signoff dipsit.limits.toml] settling] max]
+    set phases [dict keys [dict get $settings cases]]
+    set biases [dict get $settings biases]
+    lassign [dict get $settings range] low high
+    set modes [expr {[dict get $o -ngspice] ? {model ngspice} : {model}}]
+    set figures [dict create]
+    foreach mode $modes {
+        dict set figures $mode errors [probe_errors $root $settings $biases [file join $run $mode] $mode]
+        set evaluate [list apply {{root settings run mode asked} {
+            set biases [lsort -unique -real [lmap pair $asked {lindex $pair 1}]]
+            set found [dipsit::settling::probe_errors $root $settings $biases $run $mode]
+            lmap pair $asked {
+                lassign $pair phase bias
+                dict get [lindex $found [lsearch -exact -real $biases $bias]] $phase
+            }
+        }} $root $settings [file join $run $mode least] $mode]
+        dict set figures $mode least [least $phases $low $high $limit $evaluate]
+    }
+
+    set lines [list [format "Probe %s at %s, a %s um unit, row 2's limit %g %%" [file tail $file] \
+                         [dict get $settings point] [join [dict get $settings unit] " x "] $limit] "" \
+                   [format "  %6s %5s %7s %7s %9s %9s %6s" bias phase pole device model ngspice ratio] \
+                   [format "  %6s %5s %7s %7s %9s %9s %6s" uA "" MHz MHz % % ""]]
+    foreach bias $biases model_row [dict get $figures model errors] \
+        ngspice_row [expr {[dict exists $figures ngspice] ? [dict get $figures ngspice errors] : [lrepeat [llength $biases] {}]}] {
+        foreach phase $phases {
+            set measured [expr {[dict exists $ngspice_row $phase] ? [dict get $ngspice_row $phase] : ""}]
+            lappend lines [format "  %6.2f %5s %7.1f %7.1f %9.4f %9s %6s" [expr {1e6 * $bias}] [string toupper $phase] \
+                               [expr {[dict get $model_row pole_$phase] / (2e6 * acos(-1))}] \
+                               [expr {[dict get $model_row ota device_pole] / (2e6 * acos(-1))}] \
+                               [dict get $model_row $phase] \
+                               [expr {$measured eq "" ? "-" : [format %.4f $measured]}] \
+                               [expr {$measured eq "" ? "-" : [format %.3f [expr {[dict get $model_row $phase] / $measured}]]}]]
+        }
+    }
+    lappend lines "" "Least bias for row 2's limit, found to 0.5 %:"
+    foreach phase $phases {
+        set text [format "  phase %s: model %.3f uA" [string toupper $phase] [expr {1e6 * [dict get $figures model least $phase]}]]
+        if {[dict exists $figures ngspice]} {
+            set measured [dict get $figures ngspice least $phase]
+            append text [format ", ngspice %.3f uA, the model %+.1f %%" [expr {1e6 * $measured}] \
+                             [expr {100 * ([dict get $figures model least $phase] / $measured - 1)}]]
+        }
+        lappend lines $text
+    }
+    lappend lines "" \
+        "  pole is the model's second pole at each phase's crossover, device the delays of the devices" \
+        "  at the folding node added, and the error is read 200 ns into the phase in percent of the step."
+    return [list $lines $figures]
+}
+
+# probe_text COMMAND BIASES FIGURES: ngspice's figures of a probe as a test input
+proc dipsit::settling::probe_text {command biases figures} {
+    set lines [list "# Written by `$command` (tcl/dipsit/settling.tcl)" "" \
+                   "# ngspice's error 200 ns into each phase, in percent of the step, at each bias in A" "set errors \{"]
+    foreach bias $biases row [dict get $figures ngspice errors] {
+        lappend lines "    $bias {[join [lmap phase [dict keys [dict get $figures ngspice least]] {
+            format "%s %.5g" $phase [dict get $row $phase]
+        }] " "]}"
+    }
+    lappend lines "\}" "" "# ngspice's least bias in A at which each phase meets row 2's limit" \
+        "set least {[join [lmap {phase bias} [dict get $figures ngspice least] {format "%s %.5g" $phase $bias}] " "]}" ""
+    join $lines \n
 }

@@ -179,7 +179,9 @@ proc dipsit::tables::run_ngspice {run} {
 }
 
 # check_log RUN LOG: an error naming RUN when the ngspice log LOG is missing, holds an
-# error or does not show the hsa mode taken
+# error, shows an operating point found by a transient, or does not show the hsa mode
+# taken. ngspice takes a transient operating point when the stepping fails, and it
+# leaves a node that only a large resistor holds wherever the transient ended.
 proc dipsit::tables::check_log {run log} {
     variable hsa_note
     if {![file readable $log]} {
@@ -192,6 +194,9 @@ proc dipsit::tables::check_log {run log} {
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error|\serror:} $line]} {
             error "ngspice in $run: $line"
+        }
+        if {[string match "*Transient op started*" $line]} {
+            error "ngspice in $run: the operating point was found by a transient ($line)"
         }
         if {[string trimright $line] eq $hsa_note} {
             set taken 1

@@ -1,0 +1,12 @@
+# Written by `dipsit settle --probe tests/cases/settle_probe.tcl --figures tests/cases/settle_probe_ngspice.tcl` (tcl/dipsit/settling.tcl)
+
+# ngspice's error 200 ns into each phase, in percent of the step, at each bias in A
+set errors {
+    1.0e-6 {a 0.5652 b 0.24292}
+    1.2e-6 {a 0.18357 b 0.090193}
+    1.4e-6 {a 0.064846 b 0.03547}
+    1.7e-6 {a 0.013792 b 0.0095896}
+}
+
+# ngspice's least bias in A at which each phase meets row 2's limit
+set least {a 1.317e-06 b 1.1836e-06}

@@ -56,7 +56,7 @@ Other figures of the same cell, not rows of the specification:
 The OTA's gain and in-band noise do not yet meet what the modulator asks of them (design
 review, cases S1 and S2). The closure sets its targets (design description, section
 The closure), and signoff prints them as stretch rows: 50 dB of gain, which it meets,
-1.63 uV of in-band noise and 13.2 nV/rtHz, which it misses.
+1.63 uV of in-band noise and 13.1 nV/rtHz, which it misses.
 
 ### Benches
 

@@ -286,10 +286,11 @@ the current it can and slews. `dipsit settle` models each integrating phase in t
    share of the largest swing, a bound. The same without the short, the OTA's output
    starting from the other integrator's level, is printed beside it.
 3. The OTA's output current follows its input by a tanh of the pair, with the slope gm
-   to the output, clipped at the slew current. It reaches the output through the
-   folding node's pole.
-4. The error is integrated in 2000 Runge-Kutta steps over the 200 ns of row 2. The slew
-   time ends where the OTA's input falls to the slew current over gm.
+   to the output, clipped at the slew current. It reaches the output through the OTA's
+   second pole.
+4. The error is integrated in 2000 Runge-Kutta steps over the 200 ns of row 2, or more
+   where the second pole's time constant would get fewer than two steps. The slew time
+   ends where the OTA's input falls to the slew current over gm.
 
 The worst phase at each point is the one with the larger error, and the worst point is
 picked from those by row 2's limit.
@@ -301,21 +302,61 @@ from its cascode. The differential current is then 2 I_P - I_tail, 8.8 uA at tt 
 operating point. A probe with the input overdriven by 0.4 V reads 10.2 uA (run L), and
 the model takes the probe's value.
 
-The model's numbers for dipsit_ota come from one ngspice run a corner point: the
-operating point (gm, pair capacitance, currents), the overdriven probe (slew current)
-and three AC probes at 1 MHz (the folding node's and the output's admittance, and the
-transconductance to the output, which is 5 % under the pair's gm at tt because the
-folding node's conductances take part of the signal).
+The model's numbers for dipsit_ota come from one ngspice run a corner point. The
+operating point gives the currents, and the overdriven probe the slew current. An AC
+sweep from 100 kHz to 1 GHz reads the OTA's open-loop transfer with 2 pF on each
+output, its output admittance and its input admittance. The transfer times the output
+admittance is the transconductance into a shorted output, 5 % under the pair's gm at tt
+because the folding node's conductances take part of the signal. Its phase is the
+OTA's excess phase. The model reads each phase at its own crossover, beta gm over the
+load, and takes there the input's and the output's capacitance and the second pole
+whose lag equals that phase. The pair's input capacitance read in this way is about
+10 % over its cgg, as its gate-drain capacitance sees the folding node move.
+
+The second pole of dipsit_ota is not the folding node's alone. At 1.4 uA of bias and tt,
+27 C the folding node's capacitance over the cascode's gm + gmbs is 1.37 ns. The
+cascode's drain current lags its source by its transcapacitance, 0.64 ns, and the pair's
+drain current lags its gate in the same way, 0.35 ns. Together they make 2.37 ns, a pole
+at 67 MHz, where the transconductance's phase gives 66 MHz. The admittance of the
+folding node at 1 MHz is printed as a figure only. It holds the output's load reflected
+through the cascode and reads 13 MHz there.
 
 As an example, at ss and 125 C today's OTA has 116 uS to its output and a second pole at
-5.6 MHz. In phase A of the shared network its time constant is 64 ns, but the step of
-0.334 V with a jump of 127 % through the large C1 slews for 384 ns at 10.6 uA into
-5.84 pF, so the step is still 134 % off at 200 ns, where ngspice reads 94 %. Phase B
-is 9.3 % off, 2.9 % in ngspice. Phase A is the worse at every one of the fifteen points
-(run P of the design review). The paper's first-cut network, beta 0.29 and a time
-constant of 178 ns, is 44.0 % off there, 42.4 % in ngspice. Row 2 asks at most 0.1 %.
-The OTA as it stands slews too slowly for either, and the OTA sizing from the tables
-is to settle that with the closure's current.
+46 MHz. In phase A of the shared network its time constant is 64 ns, but the step of
+0.334 V with a jump of 127 % through the large C1 slews for 380 ns at 10.1 uA into
+5.85 pF, so the step is still 125 % off at 200 ns, where ngspice reads 108 %. Phase B
+is 2.9 % off, 2.6 % in ngspice. Phase A is the worse at every one of the fifteen points
+(run W of the design review). The paper's first-cut network, beta 0.29 and a time
+constant of 178 ns, is 42.5 % off there, 42.0 % in ngspice. Row 2 asks at most 0.1 %. The OTA as it stands slews too
+slowly, and the OTA sizing from the tables is to settle that with the closure's current.
+
+### The model near row 2's limit
+
+A probe holds the model to ngspice where row 2 decides, at errors near 0.1 %. It takes
+the chosen point's network at a 6 um unit, so that today's OTA settles near the limit
+at 1 to 2 uA of bias, at tt and 27 C (tests/cases/settle_probe.tcl). `make probe` runs
+the model and the ngspice step at four biases and searches each phase's least bias for
+0.1 % in both. Run U of the design review gives:
+
+| Bias | Phase A, model | Phase A, ngspice | Phase B, model | Phase B, ngspice |
+|---|---|---|---|---|
+| 1.0 uA | 0.595 % | 0.565 % | 0.244 % | 0.243 % |
+| 1.2 uA | 0.187 % | 0.184 % | 0.091 % | 0.090 % |
+| 1.4 uA | 0.064 % | 0.065 % | 0.036 % | 0.035 % |
+| 1.7 uA | 0.014 % | 0.014 % | 0.0098 % | 0.0096 % |
+
+Both searches find 1.317 uA for phase A and 1.184 uA for phase B, to the search's
+0.5 %. The tests hold the model within a factor of 1.5 of these errors and its least
+bias within 10 %, and they rerun the bench at 1.4 uA against the committed figures.
+
+Two things had kept the model from this. Its second pole was the folding node's
+admittance, which rises with the output's load and made the model worse as the
+current rose (design review, M1). The step bench's MIM unit, which only reads the
+unit's value, had a floating plate, so ngspice found no operating point, fell back on
+a transient one and left the summing nodes 0.17 to 0.29 V under their common mode. The
+pair's tail then sat in triode, so the bench's OTA was not the one whose figures the
+model took (design review, M2). The plate is now held, and a run whose log shows a
+transient operating point fails.
 
 ## The closure
 
@@ -329,11 +370,20 @@ The variant whose input set also gives phase A's DAC tap is printed beside them.
 For a design point the closure does the following at every corner point:
 
 1. It builds the OTA that the point would have. The pair (gm/ID 18 at tt and 27 C),
-   the folding sources and the sinks (gm/ID 14) keep the current densities that give
-   those figures at tt, so their gm/ID at every other point comes from the tables. The
-   pair's gate capacitance, gm/(2 pi fT), sits on the summing node.
+   the folding sources, the cascodes and the sinks (gm/ID 14) keep the current
+   densities that give those figures at tt, so their gm/ID at every other point comes
+   from the tables. The pair's gate capacitance, gm/(2 pi fT), sits on the summing
+   node. The second pole comes from one ngspice operating point of a pair device, a
+   folding source and a cascode at their densities at each corner point, as the sum
+   of the three delays of section Settling of the integrating phases. At a fixed
+   density each delay holds whatever the current, so the pole depends on the corner
+   point and the folding current only, 39 to 79 MHz with the folding sources at the
+   tail and 36 to 72 MHz at 0.75 of it.
 2. It finds the least tail current at which each phase meets row 2 at every corner
    point, by the settling model with the loop's largest steps, and takes the larger.
+   The search bisects the current, which holds only while each error falls as the
+   current rises. A point and phase whose error rises between two currents tried, to
+   a tenth of the limit or more, is refused and named.
 3. It sums the budget's four lines (section Noise and gain budget). Thermal is kT/C and
    the OTA's white noise, flicker comes from each device of its OTA, quantisation from
    the behavioural loop at 59.7 dB of OTA gain, and settling is the error left at the
@@ -344,24 +394,23 @@ For a design point the closure does the following at every corner point:
 
 A point meets row 4 when its SNDR by budget is 85 dB or more at the worst corner point
 of row 4, the plan's floor for one record's scatter of 2.7 dB. The best point meets the most rows, then
-has the highest SNDR, then the least current. Run R of the design review gives these
+has the highest SNDR, then the least current. Run V of the design review gives these
 figures:
 
 | Point | Network | Tail current | Block current | SNDR by budget, worst point | Rows met |
 |---|---|---|---|---|---|
-| S12, chosen | shared, the first cut, folding current 0.75 of the tail | 57.5 uA | 103.2 uA | 85.2 dB, fs and 125 C | 2, 4, 6 |
-| S0 | the same, folding current equal to the tail | 39.8 uA | 96.6 uA | 84.4 dB | 2, 6 |
-| S3 | one unit of input | 22.4 uA | 61.8 uA | 81.7 dB | 2, 6 |
-| V3 | one input and DAC set, 12 um unit | 22.8 uA | 62.5 uA | 85.4 dB | 2, 4, 6 |
-| P0 | resampled, the paper's first cut | 72.2 uA | 161.3 uA | 65.0 dB | 6 |
+| S12, chosen | shared, the first cut, folding current 0.75 of the tail | 57.8 uA | 103.6 uA | 85.2 dB, fs and 125 C | 2, 4, 6 |
+| S0 | the same, folding current equal to the tail | 43.5 uA | 103.9 uA | 84.4 dB | 2, 6 |
+| S3 | one unit of input | 27.8 uA | 72.7 uA | 81.7 dB | 2, 6 |
+| V3 | one input and DAC set, 12 um unit | 25.8 uA | 68.5 uA | 85.3 dB | 2, 4, 6 |
+| P0 | resampled, the paper's first cut | 88.3 uA | 193.6 uA | 65.2 dB | 6 |
 
 No point meets rows 2, 4, 5 and 6 together. Phase A needs the most current at every
 point. Its step jumps through the large C1, and the OTA slews for most of the window.
-The settling model reads that phase up to 53 % high against ngspice (design review,
-miss 15 and T14), so these currents may be pessimistic. Row 2's own bench of each phase
-is to tell. The chosen point's network is the first cut, so design/dsm.sizes.tcl did
-not change its capacitors. It now also holds the closure's input-referred noise of each
-corner point, for the benches.
+Run R, with the second pole at three times the faster phase's bandwidth, read 0.5 % to
+20 % less tail current (S12 57.5 uA, V3 22.8 uA). The chosen point's network is the first
+cut, so design/dsm.sizes.tcl did not change its capacitors. It also holds the
+closure's input-referred noise of each corner point, for the benches.
 
 For the OTA sizing the closure sets these targets at the chosen point. Their gain and
 noise are stretch rows of signoff/dipsit.toml.
@@ -369,11 +418,11 @@ noise are stretch rows of signoff/dipsit.toml.
 | Target | Value |
 |---|---|
 | DC gain | 50 dB, the least gain tried at which row 4 still holds by budget |
-| white noise at the input | 13.2 nV/rtHz |
+| white noise at the input | 13.1 nV/rtHz |
 | flicker noise at the input, bins 2 to 8 | 1.63 uV rms |
-| pair gm | 429 uS for phase A, 154 uS for phase B |
-| tail and slew current | 57.5 uA and 28.7 uA |
-| output capacitance | 0.32 pF |
+| pair gm | 431 uS for phase A, 175 uS for phase B |
+| tail and slew current | 57.8 uA and 28.9 uA |
+| output capacitance | 0.31 pF |
 
 design/dsm.report.md holds the whole table, the chosen point at every corner point and
 the paper's realisation at its best point. `make check-closure`, which CI runs, writes
@@ -531,7 +580,7 @@ The budget is a sum of four lines, each as power relative to full scale in the b
 At -6 dBFS that is a mean SNDR of 88.6 dB. The closure computes each design point's own
 lines and their sum, and a test holds the sum of these four against -94.6 dBFS. At the
 chosen point's worst corner point, fs and 125 C, the lines read -92.2, -99.4, -102.6 and
-far under -103 dBFS, 85.2 dB by budget (run R). Only the settling line meets its share.
+far under -103 dBFS, 85.2 dB by budget (runs R and V). Only the settling line meets its share.
 kT/C alone reads -94.5 dBFS there.
 
 Each switched capacitor is charged and emptied through switches once each a clock, and

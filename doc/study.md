@@ -98,7 +98,7 @@ to (3 - 2c) Cu, so a larger c puts less capacitance on the summing node. In the 
 realisation phase A's DAC tap is b (m1 + m2) C1 for every c, and c moves only phase B's.
 The closure (design description, section The closure) reads c = 0.25 and 0.5 at 84.4 and
 84.2 dB by budget against 84.4 dB at c = 0.375, so the own m stays (design review,
-run R).
+runs R and V).
 
 ## Own m for order 3
 
