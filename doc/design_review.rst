@@ -269,8 +269,8 @@ Findings
        noise of 50 records within -0.18 dB (white) and -0.30 dB (shaped). At the own m
        one record scatters by 4.1 dB (run J), more than the 2.7 dB of white noise, as
        the noise sits in bins 7 and 8. The closure sums the budget's lines at every
-       point and counts row 4 as met at 85 dB by budget at its worst corner point, the
-       plan's floor for one record's scatter; no point reaches the 88 dB aim within row
+       point and counts row 4 as met at 85 dB by budget at its worst corner point, about
+       two of one record's scatters over the limit; no point reaches the 88 dB aim within row
        5 (run R).
    * - R9
      - trnoise cannot be seeded in ngspice 45, so a gate record would change at every
@@ -641,8 +641,8 @@ Findings
      - command-1.0 to command-1.5.
      - Answered (run N).
    * - T13
-     - The plan has the OTA's white noise behave like kT/(beta C_L) at the summing node.
-       That is the variance at the OTA's output. The summing node, whose error the
+     - The usual estimate of the OTA's white noise at the summing node, kT/(beta C_L),
+       is the variance at the OTA's output. The summing node, whose error the
        integrating capacitor keeps, holds beta^2 of it, 2 kT gamma nf beta/C_L for both
        halves.
      - minor

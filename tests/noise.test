@@ -175,7 +175,7 @@ test noise-3.2 {a device outside the kit's bins and a garbled gm/ID fail} -body 
 } -result {1 {kit sky130A: no bin of pfet_01v8_lvt holds W 5 um by L 0.2 um} 1 {noise: gm/ID 'x' is not a number}}
 
 # Design review C5: -97, -103, -103 and -103 dBFS sum to -94.6 dBFS
-test noise-4.0 {the budget's sum of the plan's four lines against the hand figure} -body {
+test noise-4.0 {the budget's sum of its four lines against the hand figure} -body {
     format %.1f [dipsit::noise::budget $dipsit::noise::lines_budget]
 } -result -94.6
 

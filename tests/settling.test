@@ -326,14 +326,8 @@ test settling-7.0 {near the limit the model's error at 200 ns lies within a fact
 test settling-7.1 {each phase's least bias for 0.1 % by the model lies within 10 % of ngspice's} -body {
     set settings [dipsit::settling::probe_settings $settletest::root $settletest::probe]
     set measured [dipsit::sizes::read_variable $settletest::measured least "probe figures"]
-    set evaluate [list apply {{root settings asked} {
-        set biases [lsort -unique -real [lmap pair $asked {lindex $pair 1}]]
-        set found [dipsit::settling::probe_errors $root $settings $biases [file join $root build tests probe least] model]
-        lmap pair $asked {
-            lassign $pair phase bias
-            dict get [lindex $found [lsearch -exact -real $biases $bias]] $phase
-        }
-    }} $settletest::root $settings]
+    set evaluate [list dipsit::settling::probe_asked $settletest::root $settings \
+                      [file join $settletest::root build tests probe least] model]
     lassign [dict get $settings range] low high
     set model [dipsit::settling::least {a b} $low $high 0.1 $evaluate]
     dict map {phase bias} $model {

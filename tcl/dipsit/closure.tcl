@@ -46,9 +46,9 @@ namespace eval dipsit::closure {
     variable current_range {2e-6 400e-6}
     variable resolution 1.01
 
-    # row 4 by budget: the plan takes no point under 85 dB at the worst corner point for
-    # one record's scatter of 2.7 dB, and aims at a mean of 88 dB (design description,
-    # section Noise and gain budget)
+    # row 4 by budget: no point under 85 dB at the worst corner point, about two of one
+    # record's 2.7 dB scatters over row 4's 80 dB, where the design aims at a mean of
+    # 88 dB (design description, section How SNDR is measured)
     variable sndr_floor 85
 
     # the signal of row 4, and the OTA gains the loop runs at: today's at its worst
@@ -200,10 +200,9 @@ proc dipsit::closure::delays {root template devices run} {
 }
 
 # pole P FOLD: the second pole in rad/s of the template at a corner point, its folding
-# sources carrying FOLD times the tail. The delay is the folding node's capacitance
-# and the cascode's transcapacitance from source to drain over the cascode's gm + gmbs,
-# and the pair's transcapacitance from gate to drain over its gm. At a fixed density
-# each term scales with the current, so the pole does not depend on the tail.
+# sources carrying FOLD times the tail, from the delays of its devices per ampere of
+# the tail. At a fixed density each term scales with the current, so the pole does not
+# depend on the tail.
 proc dipsit::closure::pole {p fold} {
     if {$fold <= 0.5} {
         error "closure: a folding current of $fold of the tail leaves the cascodes no current"
@@ -212,9 +211,10 @@ proc dipsit::closure::pole {p fold} {
     set cascode [expr {$fold - 0.5}]
     set node [expr {$fold * ([dict get $fold_source cdd] + [dict get $fold_source capbd]) \
                         + 0.5 * ([dict get $pair cdd] + [dict get $pair capbd]) \
-                        + $cascode * ([dict get $pcascode css] + [dict get $pcascode capbs] + [dict get $pcascode cds])}]
-    set conductance [expr {$cascode * ([dict get $pcascode gm] + [dict get $pcascode gmbs])}]
-    expr {1 / ($node / $conductance + [dict get $pair cdg] / [dict get $pair gm])}
+                        + $cascode * ([dict get $pcascode css] + [dict get $pcascode capbs])}]
+    dipsit::settling::delay_pole $node [expr {$cascode * [dict get $pcascode cds]}] \
+        [expr {$cascode * ([dict get $pcascode gm] + [dict get $pcascode gmbs])}] \
+        [expr {0.5 * [dict get $pair cdg]}] [expr {0.5 * [dict get $pair gm]}]
 }
 
 # slope TABLE MODEL L VDS TEMP: the slope factor n from the table's largest gm/ID, which
@@ -905,7 +905,7 @@ proc dipsit::closure::report_lines {figures limits} {
         "  tail A and tail B the OTA's tail current that row 2 needs in each phase at every corner point, total the" \
         "  block's current, area the MIM array of both halves with the OTA and as much again for the rest. SNDR is" \
         "  the budget's at -6 dBFS at the worst corner point of row 4, with its four lines there. rows met lists the" \
-        "  rows of 2, 4, 5 and 6 that the point meets; row 4 counts as met at 85 dB by budget, the plan's floor for" \
+        "  rows of 2, 4, 5 and 6 that the point meets; row 4 counts as met at 85 dB by budget, the closure's floor for" \
         "  one record's scatter, and rows 2 and 4 ask the loop's swing to fit the OTA's at every point."
 
     foreach {label key} {"Chosen point" chosen "The paper's realisation, best point" paper} {

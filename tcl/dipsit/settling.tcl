@@ -344,9 +344,17 @@ proc dipsit::settling::ota {figures} {
     dict with figures {
         return [dict create gm $gm_0 slew $islew tail $itail cin $cin_0 cout $cout_0 cgg $cgg \
                     fold_pole [expr {$gfold / $cfold}] \
-                    device_pole [expr {1 / (($cnode + $cds_cas) / $gcas + $cdg_pair / $gm)}] \
+                    device_pole [delay_pole $cnode $cds_cas $gcas $cdg_pair $gm] \
                     unity $unity unity_phase $unity_phase cunit $cunit response $response]
     }
+}
+
+# delay_pole NODE CDS GCAS CDG GM: the second pole in rad/s of a folded cascode from
+# the delays of its devices. The folding node's capacitance NODE and the cascode's
+# transcapacitance CDS from source to drain act over the cascode's gm + gmbs GCAS, and
+# the pair's transcapacitance CDG from gate to drain over its gm GM.
+proc dipsit::settling::delay_pole {node cds gcas cdg gm} {
+    expr {1 / (($node + $cds) / $gcas + $cdg / $gm)}
 }
 
 # crossover OTA NET0: the OTA's figures at the crossover of the phase whose network
@@ -843,6 +851,17 @@ proc dipsit::settling::probe_errors {root settings biases run mode} {
     }
 }
 
+# probe_asked ROOT SETTINGS RUN MODE ASKED: the errors of a list of {phase bias}, one run
+# a bias, as least asks them
+proc dipsit::settling::probe_asked {root settings run mode asked} {
+    set biases [lsort -unique -real [lmap pair $asked {lindex $pair 1}]]
+    set found [probe_errors $root $settings $biases $run $mode]
+    lmap pair $asked {
+        lassign $pair phase bias
+        dict get [lindex $found [lsearch -exact -real $biases $bias]] $phase
+    }
+}
+
 # least PHASES LOW HIGH LIMIT EVALUATE ?RESOLUTION?: each phase's least bias from LOW to
 # HIGH at which its error meets LIMIT, by bisection in ln of the bias, the phases side
 # by side. EVALUATE, called with a list of {phase bias}, returns their errors. A phase
@@ -902,15 +921,8 @@ proc dipsit::settling::probe {root file args} {
     set figures [dict create]
     foreach mode $modes {
         dict set figures $mode errors [probe_errors $root $settings $biases [file join $run $mode] $mode]
-        set evaluate [list apply {{root settings run mode asked} {
-            set biases [lsort -unique -real [lmap pair $asked {lindex $pair 1}]]
-            set found [dipsit::settling::probe_errors $root $settings $biases $run $mode]
-            lmap pair $asked {
-                lassign $pair phase bias
-                dict get [lindex $found [lsearch -exact -real $biases $bias]] $phase
-            }
-        }} $root $settings [file join $run $mode least] $mode]
-        dict set figures $mode least [least $phases $low $high $limit $evaluate]
+        dict set figures $mode least [least $phases $low $high $limit \
+                                          [list dipsit::settling::probe_asked $root $settings [file join $run $mode least] $mode]]
     }
 
     set lines [list [format "Probe %s at %s, a %s um unit, row 2's limit %g %%" [file tail $file] \

@@ -56,7 +56,7 @@ Beside the core: 12 uA of overhead, 1 uA of bias and
   tail A and tail B the OTA's tail current that row 2 needs in each phase at every corner point, total the
   block's current, area the MIM array of both halves with the OTA and as much again for the rest. SNDR is
   the budget's at -6 dBFS at the worst corner point of row 4, with its four lines there. rows met lists the
-  rows of 2, 4, 5 and 6 that the point meets; row 4 counts as met at 85 dB by budget, the plan's floor for
+  rows of 2, 4, 5 and 6 that the point meets; row 4 counts as met at 85 dB by budget, the closure's floor for
   one record's scatter, and rows 2 and 4 ask the loop's swing to fit the OTA's at every point.
 
 Chosen point S12: shared, FS 0.9 V, unit 16 um, Cin 2, C1 8 Cin, C2 0.5 C1, g 0.25, c 0.375, fold 0.75

@@ -393,7 +393,8 @@ For a design point the closure does the following at every corner point:
    with today's OTA and as much again for the rest.
 
 A point meets row 4 when its SNDR by budget is 85 dB or more at the worst corner point
-of row 4, the plan's floor for one record's scatter of 2.7 dB. The best point meets the most rows, then
+of row 4, about two of one record's 2.7 dB scatters over the limit (section How SNDR is
+measured). The best point meets the most rows, then
 has the highest SNDR, then the least current. Run V of the design review gives these
 figures:
 
