@@ -6,7 +6,7 @@ case, how serious it is, the fix or the reason for none, the test or run that an
 it, and where it stands today. The findings come from the design reviews of the
 readout's plan (R1 to R15 and three minor notes N1 to N3 from the first, S1 and S2 from
 the second, C1 to C5 from the review of the integrator change, F1 to F5 from the review
-of the closure's feasibility, V1 to V5 from the review of the closure at row 5, and M1
+of the closure's feasibility, V1 to V5 and the minor note V6 from the review of the closure at row 5, and M1
 and M2 from the same review's probe of the settling model) and from what the work
 itself turned up (T1 to T4 and T7 from the device tables, T5 and T6 from the modulator
 equations, T8 to T10 from the behavioural loop, T11 from the settling model, T12 from
@@ -148,6 +148,25 @@ Run X
    tests/settling.test, 10 in tests/closure.test and 35 in tests/tables.test, and the
    committed report and sizes file equal to a fresh closure.
 
+Run Y
+   .ci/run on a clean clone of commit 6bfab6a with an empty HOME: 263 tests passed,
+   the committed report and sizes file equal to a fresh closure, DRC, LVS and
+   extraction of dipsit_ota passed, SIGNOFF OPEN with every failure on
+   signoff/pending, in 637 s.
+
+Run Z
+   ``./dipsit ntf --realisation shared --sets 1`` and ``./dipsit dsm --realisation shared
+   --b 0.125 --g 0.25 --c2 0.5 --gain 59.7`` with ``--sets 1`` and with ``--b1 0.125``,
+   one tclsh each, on the working tree after commit 6bfab6a: the one-set variant of the
+   shared loop derived and run beside the two-set loop over seeds 1 to 20 (Study of the
+   reference paper's loop, section The one-set variant).
+
+Run AA
+   ``make closure`` with drawn capacitors and the one-set variant's own loop: run V's
+   22 design points again, each corner point with the network and the loop of its
+   capacitor setting, in 69 s on this machine's eight cores. design/dsm.report.md and
+   design/dsm.sizes.tcl are regenerated.
+
 Probe S2
    ``tclsh doc/probes/s2_leak.tcl``: a behavioural n = 2 loop at c = 0.5 (the reviews'
    example; the own m of doc/study.md has c = 0.375) with a leaky integrator, and the
@@ -240,10 +259,10 @@ Findings
      - A closure table at every corner point before the OTA is resized and before the
        modulator is drawn; if nothing closes, the out-of-reach route.
      - ``dipsit closure`` in design/dsm.report.md.
-     - Answered, and the rows do not close (runs R and V). No design point meets rows
-       2, 4, 5 and 6 together. The chosen point S12 meets rows 2, 4 (85.2 dB by budget
-       at fs, 125 C) and 6, and needs 103.6 uA against row 5's 60 uA (run V; 103.2 uA
-       in run R). Rows 4 and 5 stay listed.
+     - Answered, and the rows do not close (runs R, V and AA). No design point meets
+       rows 2, 4, 5 and 6 together. The chosen point S12 meets rows 2, 4 (85.1 dB by
+       budget at fs, 125 C) and 6, and needs 102.3 uA against row 5's 60 uA (run AA;
+       103.6 uA in run V, 103.2 uA in run R). Rows 4 and 5 stay listed.
    * - R7
      - Alternating capacitor sets with 0.1 % mismatch fold fs/2 noise into the band
        (SNR 74.4 dB from this alone).
@@ -495,9 +514,9 @@ Findings
        divider CMFB stays.
      - OTA sizing prints overhead current and output capacitance against the closure's
        targets.
-     - The closure gives the targets (runs R and V). At the chosen point's tail of
-       57.8 uA the output capacitance may be at most 0.31 pF, and row 5 leaves no
-       overhead, -31.6 uA (run V). Open: the OTA sizing from the tables.
+     - The closure gives the targets (runs R, V and AA). At the chosen point's tail of
+       56.9 uA the output capacitance may be at most 0.31 pF, and row 5 leaves no
+       overhead, -30.3 uA (run AA). Open: the OTA sizing from the tables.
    * - F5
      - Judging row 2 at the smallest feedback factor picks the wrong phase in a shared
        design, and a 2 pF load fixed on the OTA's output starts each phase from the
@@ -734,10 +753,19 @@ Findings
      - The closure moves capacitor ratios continuously, and phase B's DAC tap of every
        point in run R is a fraction of a unit, 0.40625 units at S12.
      - blocking
-     - Drawn capacitors: whole units, or one smaller MIM for a tap under one unit, with
-       m, c, the pole radii and the quantisation line rebuilt from the drawn values.
-     - None yet.
-     - Open: drawn capacitors and the one-set variant.
+     - Drawn capacitors: whole units, and what is left of a unit as one square plate of
+       its own, valued by the kit's MIM equation at each capacitor setting. m, c, b,
+       b1, g, the pole radii and the loop are rebuilt from the drawn values at each
+       setting, and the sizes file holds each capacitor's count or plate.
+     - sizes-4.0 and sizes-4.1 (a fraction given as a count is refused, naming it, and
+       a plate just past the kit's 2 to 30 um); settling-6.0 and settling-6.6 (the
+       plate, m, c and the radius by hand at nominal and high); closure-1.0, closure-1.5
+       and closure-1.7 (the committed quantisation line against the loop at the drawn
+       values, median of 20 seeds); run AA.
+     - Answered. S12's dac_b is a plate of 10.14 um, 0.40631 units at nominal, 0.40840
+       at high and 0.40321 at low, with c of 0.37476, 0.36640 and 0.38717 and median
+       SQNRs of 96.4, 97.0 and 96.8 dB. S12 reads 85.1 dB by budget and 102.3 uA
+       against 85.2 dB and 103.6 uA in run V (run AA).
    * - V4
      - A flicker target handed to the OTA sizing cannot be met by it, as more pair area
        raises the summing node's capacitance and the noise gain with it.
@@ -754,6 +782,17 @@ Findings
        pole at the highest sheet resistance, and the phase margin printed.
      - None yet.
      - Open: the closure at row 5 and the OTA sizing.
+   * - V6
+     - In the one-set variant the input's common mode must equal the reference's, or
+       each phase A puts Cin (vref_cm - u_cm) on the summing nodes.
+     - minor
+     - The sizes file names one common mode that the benches apply to the input and
+       the reference, and the design description gives what a difference does.
+     - settling-6.0 reads the common mode and settling-6.4 refuses a sizes file that
+       names none; the figure is a hand calculation at the chosen point's capacitors.
+     - Answered for the sizes and the description: 10 mV of difference moves the
+       pair's common mode 6.1 mV off vcmi, reached with a time constant of about five
+       clocks. No modulator bench applies it yet.
 
 Misses
 ------
@@ -826,11 +865,11 @@ design survives. They are listed here and do not fail CI.
     line is about 0.5 dB high. The test expects this miss and fails on any other.
 17. The closure does not sweep the split of B2's m1 tap between the phases. Every other
     split puts y[n-1] into phase A, where the comparator is still deciding it, and the
-    settling model reads the built split only. The variant with one input and DAC set
-    (points V0 to V3) makes the input z^-1, and its loop is not built, so its
-    quantisation line is the built loop's, whose NTF it shares. V3 meets rows 2, 4 and
-    6 at 62.5 uA in run R and 68.5 uA in run V, the least current of any point that
-    meets row 4 by budget.
+    settling model reads the built split only. The one-set variant (points V0 to V3)
+    now runs its own loop, with the input at z^-1 (run AA). V3 meets rows 2, 4 and 6 at
+    68.5 uA in runs V and AA, the least current of any point that meets row 4 by
+    budget, but the closure does not choose a one-set point while the brief's two
+    input sets are kept.
 18. The closure's OTA is a template: each role's gm/ID, 0.3 pF of output capacitance and
     today's 12 uA of overhead. The output capacitance is a target for the OTA sizing,
     not a figure of a sized OTA, and the OTA's swing is 2 (VDD/2 - 4/(gm/ID)) from the

@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 namespace eval closuretest {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable base {realisation shared fs 0.9 unit 16 cin 2 k 8 g 0.25 c2 0.5 c 0.375 fold 1 merged 0 name S0}
+    variable base {realisation shared fs 0.9 unit 16 cin 2 k 8 g 0.25 c2 0.5 c 0.375 fold 1 sets 2 name S0}
 
     # the shared loop's figures, as the behavioural loop gives them at the first cut
     variable loop {median 96.0 swing 0.19 step 0.10 phases {a {swing 0.39 step 0.19 held 0.40 cm 0.39}
@@ -28,15 +28,27 @@ namespace eval closuretest {
     }
 }
 
-test closure-1.0 {the base point's network is the committed sizes file's, unit for unit} -body {
-    set sizes [dipsit::closure::sizes $closuretest::base]
+test closure-1.0 {the base point's network as drawn is the committed sizes file's, capacitor for capacitor} -body {
+    set drawn [dipsit::closure::draw [dipsit::closure::sizes $closuretest::base] 16]
     set file [dipsit::sizes::load [file join $closuretest::root design dsm.sizes.tcl]]
     set out {}
     dict for {name entry} $file {
-        lappend out $name [expr {abs([dict get $sizes $name units] - [dict get $entry units]) < 1e-12}]
+        lappend out $name [expr {[dict get $drawn $name] eq $entry}]
     }
     return $out
 } -result {c1 1 input_0 1 input_1 1 dac_a2 1 c2 1 sample 1 dac_b 1}
+
+# Hand: a side of 10.14 um gives 0.406309 units at nominal (settling-6.0), 12.615 um
+# 0.624992 and 14.955 um 0.875; 0.01 units would need a side of 1.463 um. The area of
+# both halves at a 2 um pitch: 2 ((3 + 1 + 6) 18^2 + 12.14^2 + 14.615^2 + 16.955^2).
+test closure-1.5 {whole units stay counts, what is left of a unit becomes one plate of its own, and a rest under the smallest plate fails} -body {
+    set sizes {a {model cap_mim_m3_1 units 3.0 role x} b {model cap_mim_m3_1 units 0.40625 role y}
+        c {model cap_mim_m3_1 units 1.625 role z} d {model cap_mim_m3_1 units 6.875 role w}}
+    set drawn [dipsit::closure::draw $sizes 16]
+    set area [dipsit::closure::area $drawn {unit 16}]
+    list $drawn [format %.2f [dict get $area mim]] \
+        [catch {dipsit::closure::draw {e {model cap_mim_m3_1 units 2.01 role v}} 16} m] $m
+} -result {{a {model cap_mim_m3_1 units 3 role x} b {model cap_mim_m3_1 w 10.14 l 10.14 role y} c {model cap_mim_m3_1 units 1 w 12.615 l 12.615 role z} d {model cap_mim_m3_1 units 6 w 14.955 l 14.955 role w}} 7776.90 1 {closure: e of 2.01 units: kit: a MIM of 5.225e-15 F needs a side of 1.463 um, outside the kit's 2 to 30 um}}
 
 # hand: gm = 15 x 20 uA, slew (2 x 0.75 - 1) x 40 uA, Cgg = gm/(2 pi fT),
 # nf = 1 + (10 x 30 uA + 12 x 10 uA)/300 uS. The pole's delay per ampere of the tail:
@@ -53,17 +65,18 @@ test closure-1.1 {the OTA of a design point and its second pole against the hand
 
 test closure-1.2 {the kT/C line of the base point at ss and 125 C against the hand calculation} -body {
     set p [closuretest::at ss/125]
-    set net [dipsit::closure::network $closuretest::base]
+    set net [dipsit::closure::network $closuretest::base high]
     set ota [dipsit::closure::ota $p 40e-6 0.3e-12 [dict get $p cunit] 1]
     set cases [dipsit::settling::cases $net $closuretest::loop $ota]
     set l [dipsit::closure::lines $closuretest::base $net $closuretest::loop $p $ota $cases]
 
     # hand: Cin and dac_a2 of 2 units each, plain; C2's input of 2 units and dac_b of
-    # 0.40625 units through the first integrator, over (g b1 C2)^2 = (1/4 x 1/8 x 8 units)^2
+    # 0.408401 units at ss's high setting (settling-6.6) through the first integrator,
+    # over (g b1 C2)^2 = (1/4 x 1/8 x 8 units)^2
     set u [dict get $p cunit]
     set kt [expr {1.380649e-23 * 398.15}]
     set plain [expr {4 * $kt * 4 * $u / pow(2 * $u, 2) * 14 / 4096.0}]
-    set shaped [expr {4 * $kt * 2.40625 * $u / pow(0.25 * 0.125 * 8 * $u, 2) * [dipsit::noise::band 1]}]
+    set shaped [expr {4 * $kt * 2.408401 * $u / pow(0.25 * 0.125 * 8 * $u, 2) * [dipsit::noise::band 1]}]
     set hand [expr {10 * log10(($plain + $shaped) / (0.81 / 2))}]
     list [expr {abs([dict get $l ktc] - $hand) < 0.01}] [format %.1f $hand] [expr {[dict get $l lines settling] < -150}] \
         [format %.1f [dict get $l lines quantisation]]
@@ -71,13 +84,54 @@ test closure-1.2 {the kT/C line of the base point at ss and 125 C against the ha
 
 test closure-1.3 {the least current of phase A meets row 2 at every corner point, and 2 % less does not} -body {
     set points [dipsit::closure::with_unit [closuretest::template] 16]
-    set net [dipsit::closure::network $closuretest::base]
-    set tail [dipsit::closure::needed $points $net $closuretest::loop 0.3e-12 1 0.1 a]
+    set nets [dipsit::closure::networks $closuretest::base {nominal high low}]
+    set loops [dict map {cap net} $nets {set closuretest::loop}]
+    set tail [dipsit::closure::needed $points $nets $loops 0.3e-12 1 0.1 a]
     set order [dict keys $points]
     list [expr {$tail < 400e-6}] \
-        [lindex [dipsit::closure::settle $points $net $closuretest::loop $tail 0.3e-12 1 0.1 a $order] 0] \
-        [lindex [dipsit::closure::settle $points $net $closuretest::loop [expr {$tail / 1.02}] 0.3e-12 1 0.1 a $order] 0]
+        [lindex [dipsit::closure::settle $points $nets $loops $tail 0.3e-12 1 0.1 a $order] 0] \
+        [lindex [dipsit::closure::settle $points $nets $loops [expr {$tail / 1.02}] 0.3e-12 1 0.1 a $order] 0]
 } -result {1 1 0}
+
+# Hand: one input set of 2 units over C1 = 16 gives b1 = b = 1/8 and puts 2 units on
+# phase A's node, where the two-set point puts 4; phase B is the same, and so is the
+# kT/C of phase B, while phase A's is half the two-set point's.
+test closure-1.6 {the one-set point: its network, its loop's options and its kT/C against the two-set point's} -body {
+    set one [dict replace $closuretest::base sets 1 name V0]
+    set net [dipsit::closure::network $one]
+    set two [dipsit::closure::network $closuretest::base]
+    set caps [dipsit::closure::caps $net 0.5e-12 0.1e-12]
+    set caps_two [dipsit::closure::caps $two 0.5e-12 0.1e-12]
+    set ktc [dipsit::noise::capacitors shared $caps 27 1]
+    set ktc_two [dipsit::noise::capacitors shared $caps_two 27]
+    list [dict keys [dict get $net units]] [dict get $net phases a cs] [dict get $two phases a cs] \
+        [expr {[dict get $net phases b] eq [dict get $two phases b]}] [dict get $net b1] [dict get $net b] \
+        [lrange [dipsit::closure::loop_options $net 59.7] end-7 end] \
+        [format %.6f [expr {[dict get $ktc input variance] / ([dict get $ktc_two input variance] + [dict get $ktc_two dac_a2 variance])}]]
+} -result {{c1 input c2 sample dac_b} 2.0 4.0 1 0.125 0.125 {-c2 0.5 -sets 1 -gain 59.7 -level -6} 0.500000}
+
+# Design review V3: the committed report's quantisation line at the chosen point's tt and
+# 27 C is the loop's median over seeds 1 to 20 at the drawn values, m1 of settling-6.0.
+test closure-1.7 {the chosen point's quantisation line in the committed report is the loop at the drawn values} -body {
+    set fh [open [file join $closuretest::root design dsm.report.md]]
+    set text [read $fh]
+    close $fh
+    set lines [split $text \n]
+    set row [lsearch -inline -glob [lrange $lines [lsearch -glob $lines "Chosen point*"] end] "  tt/27 *"]
+    set quantisation [lindex $row 5]
+    set net [dipsit::closure::network [dict replace $closuretest::base fold 0.75 name S12]]
+    set hand {-m {-1.625238 0.625238} -b 0.125 -b1 0.125 -realisation shared -g 0.25 -c2 0.5 -gain 59.7 -level -6}
+    set options [dipsit::closure::loop_options $net 59.7]
+    set same [expr {[llength $options] == [llength $hand]}]
+    foreach {key value} $hand {
+        set given [dict get $options $key]
+        foreach x $value y $given {
+            set same [expr {$same && ([string is double -strict $x] ? abs($x - $y) < 1e-6 : $x eq $y)}]
+        }
+    }
+    set median [dict get [dipsit::dsm::seeds 20 {*}$hand] median]
+    list $same [format %.1f [expr {-6 - $median}]] $quantisation
+} -result {1 -102.4 -102.4}
 
 test closure-1.4 {a role's density found back at tt gives its gm/ID, and a density past the table fails} -body {
     set table [dipsit::tables::load [file join $closuretest::root tables tt.tcl]]

@@ -438,4 +438,43 @@ test dsm-7.9 {the command: the shared loop prints each phase, its mismatch sweep
         [lindex [cases::dipsit dsm --realisation shared --a3 1] 0]
 } -result {0 1 1 {mismatch g} -2 2 2}
 
+# The one-set variant: its capacitor gives u[n-1] and y[n-2] in phase A, so fed the record
+# one clock late it is the two-set loop, bit for bit, at infinite gain and b1 = b.
+test dsm-8.0 {the one-set loop fed the record one clock late gives the two-set loop's bits exactly, seeds 1 to 20} -body {
+    set two [dipsit::dsm::resolve -realisation shared -b 0.125 -b1 0.125]
+    set one [dipsit::dsm::resolve -realisation shared -b 0.125 -sets 1]
+    set none {c1 0 c2 0 input_0 0 input_1 0 input 0 dac_a2 0 sample 0 dac_b 0}
+    set out {}
+    for {set seed 1} {$seed <= 20} {incr seed} {
+        lassign [dipsit::dsm::stimulus $seed -6] phase u noise
+        set bits_two [dict get [dipsit::dsm::shared $two $none $u $noise Inf] bits]
+        set bits_one [dict get [dipsit::dsm::shared $one $none [concat 0.0 [lrange $u 0 end-1]] $noise Inf] bits]
+        lappend out [expr {$bits_one eq $bits_two}]
+    }
+    list [dict get $one -b1] [lsort -unique $out]
+} -result {0.125 1}
+
+# The same record not delayed must differ, or the test above could not fail.
+test dsm-8.1 {the one-set loop fed the same record as the two-set loop gives other bits} -body {
+    set two [dipsit::dsm::resolve -realisation shared -b 0.125 -b1 0.125]
+    set one [dipsit::dsm::resolve -realisation shared -b 0.125 -sets 1]
+    set none {c1 0 c2 0 input_0 0 input_1 0 input 0 dac_a2 0 sample 0 dac_b 0}
+    lassign [dipsit::dsm::stimulus 1 -6] phase u noise
+    expr {[dict get [dipsit::dsm::shared $two $none $u $noise Inf] bits] eq [dict get [dipsit::dsm::shared $one $none $u $noise Inf] bits]}
+} -result 0
+
+test dsm-8.2 {the one-set variant refuses a split other than m1, a b1 other than -b (m1 + m2), a tap of the wrong sign and a third set} -body {
+    set out {}
+    foreach {options pattern} {
+        {-realisation shared -sets 1 -split 0.625}        {dsm: the one-set variant takes the split m1 = -1.625, not 0.625}
+        {-realisation shared -sets 1 -b 0.125 -b1 0.25}   {dsm: the one-set variant's b1 is -b (m1 + m2) = 0.125, not 0.25}
+        {-realisation shared -sets 1 -m {-1 1}}           {dsm: the one-set variant needs b (m1 + m2) under 0, not 0}
+        {-realisation shared -sets 3}                     {dsm: sets '3' is neither 1 nor 2}
+        {-sets 1}                                         {dsm: -sets goes with the shared realisation}
+    } {
+        lappend out [catch {dipsit::dsm::run {*}$options} message] [string match $pattern $message]
+    }
+    set out
+} -result {1 1 1 1 1 1 1 1 1 1}
+
 cleanupTests

@@ -92,6 +92,27 @@ test noise-1.3 {a missing capacitor, a garbled one and an empty input capacitor 
     lappend out [catch {dipsit::noise::kt -300} m] $m
 } -result {1 {noise: no capacitance sample} 1 {noise: capacitance dac_b '1p' is not a number} 1 {noise: capacitance input must be more than 0} 1 {noise: realisation 'folded' is neither resampled nor shared} 1 {noise: temperature -300 lies outside -273.15 to Inf}}
 
+# Hand: with one input set phase A has only Cin, 4 kT Cin/Cin^2 = 4 kT/Cin, and phase B
+# is the two-set loop's, over (g b1 C2)^2 = (1/4 x 1/8 x 8 units)^2.
+test noise-1.4 {the one-set variant's kT/C against the hand figure, one input set fewer than the two-set loop} -body {
+    set u $noisetest::unit
+    set kt $noisetest::kt
+    set one [dipsit::noise::capacitors shared [dict remove $noisetest::shared dac_a2] 125 1]
+    set two [dipsit::noise::capacitors shared $noisetest::shared 125]
+    set hand_a [expr {4 * $kt / (2 * $u)}]
+    set hand_b [expr {4 * $kt * 2.40625 * $u / pow(0.25 * 0.125 * 8 * $u, 2)}]
+    list [dict keys $one] [expr {abs([dict get $one input variance] / $hand_a - 1) < 1e-12}] \
+        [expr {abs(([dict get $one sample variance] + [dict get $one dac_b variance]) / $hand_b - 1) < 1e-12}] \
+        [expr {abs(([dipsit::noise::inband $two] - [dipsit::noise::inband $one]) / ($hand_a * [dipsit::noise::band 0]) - 1) < 1e-12}]
+} -result {{input sample dac_b} 1 1 1}
+
+test noise-1.5 {one input set with a dac_a2, with the paper's realisation or with three sets fails} -body {
+    set out {}
+    lappend out [catch {dipsit::noise::capacitors shared $noisetest::shared 27 1} m] $m
+    lappend out [catch {dipsit::noise::capacitors resampled $noisetest::resampled 27 1} m] $m
+    lappend out [catch {dipsit::noise::capacitors shared $noisetest::shared 27 3} m] $m
+} -result {1 {noise: dac_a2 goes with two input sets} 1 {noise: sets '1' does not go with the resampled realisation} 1 {noise: sets '3' does not go with the shared realisation}}
+
 # Design review C1. The summing node keeps beta^2 of the output's kT/(beta C_L), so the
 # hand figure is 2 kT gamma nf beta / C_L for both halves, times (sum(C_s)/Cin)^2.
 test noise-2.0 {the OTA's white noise of phase A against the hand figure, phase B's shaped} -body {

@@ -308,7 +308,7 @@ test ntf-7.2 {shared NTF and STF equal the resampled ones at g = 1 and 0.5, spli
 } -result {{NTF 1 STF 1} {NTF 1 STF 1} {NTF 1 STF 1} {NTF 1 STF 1} {NTF 1 STF 1} {NTF 1 STF 1}}
 
 test ntf-7.3 {a phase-B DAC tap built without g fails the check at g = 0.5, passes at g = 1} -body {
-    set wrong [dipsit::ntf::derive_shared {{b s} 1}]
+    set wrong [dipsit::ntf::derive_shared 2 {{b s} 1}]
     list [dict get $wrong factor] [dipsit::ntf::shared_check 0.5 s $wrong] [dipsit::ntf::shared_check 0.5 -1.625 $wrong] \
         [dipsit::ntf::shared_check 1 s $wrong]
 } -result {{} {NTF 0 STF 0} {NTF 0 STF 0} {NTF 1 STF 1}}
@@ -344,7 +344,7 @@ test ntf-7.6 {shared: garbled options and an unknown one fail with a message} -b
         lappend result $msg
     }
     set result
-} -result {1 {shared: -g '0' is not a positive number} {shared: -g '-1' is not a positive number} {shared: -g 'x' is not a positive number} {shared: -e1 '1' is not a leak from 0 to under 1} {shared: -e2 '-0.1' is not a leak from 0 to under 1} {shared: -m '-1 x' is not a list of 2 finite numbers} {shared: -m '-1' is not a list of 2 finite numbers} {shared: -split 'NaN' is not a finite number} {shared: unknown option '-c', the options are -g, -split, -e1, -e2, -m, -b and -b1} {shared: options come in pairs, not '-b 1 -g'}}
+} -result {1 {shared: -g '0' is not a positive number} {shared: -g '-1' is not a positive number} {shared: -g 'x' is not a positive number} {shared: -e1 '1' is not a leak from 0 to under 1} {shared: -e2 '-0.1' is not a leak from 0 to under 1} {shared: -m '-1 x' is not a list of 2 finite numbers} {shared: -m '-1' is not a list of 2 finite numbers} {shared: -split 'NaN' is not a finite number} {shared: unknown option '-c', the options are -g, -split, -e1, -e2, -m, -b, -b1 and -sets} {shared: options come in pairs, not '-b 1 -g'}}
 
 test ntf-7.7 {shared report: the verdicts and the zeros of both realisations} -body {
     set lines [dipsit::ntf::shared_report -g 0.5]
@@ -361,5 +361,49 @@ test ntf-7.8 {dipsit ntf --realisation shared: the verdicts and zeros, exit 0; o
         [lindex [cases::dipsit ntf --realisation shared --order 3] 0] [lindex [cases::dipsit ntf --order 2 --g 1] 0] \
         [lindex [cases::dipsit ntf --realisation folded] 0]
 } -result {0 1 1 2 2 2 2 2}
+
+# One-set variant
+
+test ntf-8.0 {hand calculation: one set, D with s in place of m1, NTF (1 - z^-1)^2, STF b1 z^-1; at s = m1 the two-set D with leaks} -body {
+    set one [dipsit::ntf::derive_shared 1]
+    set two [dipsit::ntf::derive_shared 2]
+    set parts [lmap part {D NTF STF} {
+        dipsit::poly::print [dipsit::poly::substitute [dipsit::ntf::divide_out [dict get $one $part] g] {e1 0 e2 0}]
+    }]
+    list [dict get $one factor] {*}$parts \
+        [dipsit::poly::equal [dipsit::poly::substitute [dict get $one D] {s m1}] [dipsit::poly::substitute [dict get $two D] {s m1}]]
+} -result {g {1 - (2 + b s) z^-1 + (1 - b m2) z^-2} {1 - 2 z^-1 + z^-2} {b1 z^-1} 1}
+
+test ntf-8.1 {one set: NTF equal to the resampled one and STF equal to it advanced one clock, g 1 and 0.5, m1 a number or a symbol; the STF unadvanced fails} -body {
+    set one [dipsit::ntf::derive_shared 1]
+    set checks [lmap {g split} {1 -1.625 0.5 -1.625 1 m1 0.5 m1 0.5 s} {
+        dipsit::ntf::shared_check $g $split $one
+    }]
+    set two [dipsit::ntf::derive_shared 2]
+    dict set two sets 1
+    dict set one sets 2
+    lappend checks [dipsit::ntf::shared_check 0.5 m1 $two] [dipsit::ntf::shared_check 0.5 m1 $one]
+} -result {{NTF 1 STF 1} {NTF 1 STF 1} {NTF 1 STF 1} {NTF 1 STF 1} {NTF 1 STF 1} {NTF 1 STF 0} {NTF 1 STF 0}}
+
+test ntf-8.2 {one set: b1 set to -b (m1 + m2) (hand: 0.125 at b = 0.125), the split m1; other sets, splits and b1 refused} -body {
+    set opts [dipsit::ntf::shared_options {-sets 1 -b 0.125}]
+    set result [list [dict get $opts -b1] [dict get $opts -split] \
+        [dict get [dipsit::ntf::shared_options {-sets 1 -b 0.125 -b1 0.125}] -b1]]
+    foreach words {{-sets 3} {-sets x} {-sets 1 -split 0.625} {-sets 1 -b1 0.5} {-sets 1 -m {-1 1}}} {
+        catch {dipsit::ntf::shared_options $words} msg
+        lappend result $msg
+    }
+    catch {dipsit::ntf::derive_shared 3} msg
+    lappend result $msg
+} -result {0.125 -1.625 0.125 {shared: -sets '3' is neither 1 nor 2} {shared: -sets 'x' is neither 1 nor 2} {shared: the one-set variant takes the split m1 = -1.625, not 0.625} {shared: the one-set variant's b1 is -b (m1 + m2) = 1, not 0.5} {shared: the one-set variant needs b (m1 + m2) under 0, not 0} {ntf: sets '3' is neither 1 nor 2}}
+
+test ntf-8.3 {dipsit ntf --sets 1: phase A and the verdicts, exit 0; with the resampled realisation or a garbled value exit 2} -body {
+    lassign [cases::dipsit ntf --realisation shared --sets 1 --g 0.5] code out
+    set verdict {NTF equal, STF equal to the resampled STF advanced by one clock}
+    list $code [expr {[string first {e[n] = (1 - e1) e[n-1] + b1 (u[n-1] - y[n-2])} $out] >= 0}] \
+        [regexp -all "g = 0.5, s = m1 (= -1.625|a symbol) +$verdict\n" $out] \
+        [lindex [cases::dipsit ntf --realisation resampled --sets 1] 0] [lindex [cases::dipsit ntf --order 2 --sets 1] 0] \
+        [lindex [cases::dipsit ntf --realisation shared --sets 3] 0]
+} -result {0 1 2 2 2 2}
 
 cleanupTests

@@ -156,13 +156,22 @@ test settling-3.6 {a second pole of 0 fails} -body {
 
 # The network of the sizes file
 
-test settling-4.1 {the paper's realisation: 19.25 units beside Ci = 8, ratios 1/8, a3 = 1} -body {
-    dipsit::settling::design [file join $settletest::root design dsm.resampled.sizes.tcl]
-} -result {realisation resampled phases {integrating {ci 8 cs 19.25 loads 0.0}} b1 0.125 b 0.125 a3 1.0 unit {16 16} full_scale 0.6}
+# Hand: dac_1 is one unit and a plate of 12.615 um, dac_2 that plate alone. At nominal the
+# plate is 2 fF/um2 x 12.59^2 + 0.19 fF/um x 4 x 12.59 = 326.585 fF and the unit
+# 2 x 15.975^2 + 0.19 x 4 x 15.975 = 522.542 fF, so the plate is 0.624992 units. Then
+# b = (dac_1 - dac_2)/Ci = 1/8, m1 = -dac_1/(b Ci) = -1.624992 and c = 2 + m1.
+test settling-4.1 {the paper's realisation: 19.25 units beside Ci = 8, ratios 1/8, a3 = 1, m and c from the drawn taps} -body {
+    set net [dipsit::settling::design [file join $settletest::root design dsm.resampled.sizes.tcl]]
+    list [dict get $net realisation] [dict get $net phases integrating ci] \
+        {*}[lmap key {cs loads} {format %.5f [dict get $net phases integrating $key]}] \
+        {*}[lmap key {b1 b a3 c} {format %.5f [dict get $net $key]}] [lmap x [dict get $net m] {format %.5f $x}] \
+        [dict get $net unit] [dict get $net full_scale] [dict get $net common_mode]
+} -result {resampled 8 19.24998 0.00000 0.12500 0.12500 1.00000 0.37501 {-1.62499 0.62499} {16 16} 0.6 0.6}
 
-test settling-4.2 {a dac_2 off the ratio of the own m fails} -body {
+# Hand: dac_2 is a plate of 14.955 um, 0.875 units, so b = 0.75/8 and m1 = -2.1667.
+test settling-4.2 {drawn taps that put c = 2 + m1 under 0 fail} -body {
     dipsit::settling::design [cases::path dsm_sizes_dac2_off.tcl]
-} -returnCodes error -match glob -result {sizes file *: dac_1 and dac_2 are not in the ratio of the own m (-1.625, 0.625)}
+} -returnCodes error -match glob -result {sizes file *: the drawn taps give m1 = -2.1663, so c = -0.166304, and the loop's poles lie inside the unit circle only for c from 0 to 1}
 
 test settling-4.3 {a capacitor on the node at a clock neither even nor odd fails} -body {
     dipsit::settling::design [cases::path dsm_sizes_on_third.tcl]
@@ -220,14 +229,31 @@ test settling-5.5 {a step case whose output did not move fails} -body {
 
 # Hand: phase A has C1 = 16 and one input set of 2 with dac_a2 = 2 on its node, and the
 # sample capacitor of 2 on its output; phase B has C2 = 8 with sample 2 and dac_b on its
-# node. b1 = b = 2/16, g = 2/8, C2/C1 = 1/2, and dac_b = g b |m1| C2 = 0.40625.
-test settling-6.0 {the shared sizes file: each phase's network and the ratios against its units} -body {
-    dipsit::settling::design [file join $settletest::root design dsm.sizes.tcl]
-} -result {realisation shared phases {a {ci 16 cs 4.0 loads 2.0} b {ci 8 cs 2.40625 loads 0.0}} b1 0.125 b 0.125 g 0.25 c2 0.5 unit {16 16} full_scale 0.9}
+# node. b1 = b = 2/16, g = 2/8 and C2/C1 = 1/2. dac_b is a plate of 10.14 um:
+# 2 fF/um2 x 10.115^2 + 0.19 fF/um x 4 x 10.115 = 212.314 fF over the unit's 522.542 fF,
+# 0.406309 units, so m1 = -dac_b/(b sample) = -1.625238 and c = 0.374762.
+test settling-6.0 {the shared sizes file: each phase's network, the ratios, m and c against its drawn values} -body {
+    set net [dipsit::settling::design [file join $settletest::root design dsm.sizes.tcl]]
+    list [dict get $net realisation] [dict get $net phases a] [dict get $net phases b ci] \
+        [format %.6f [dict get $net phases b cs]] {*}[lmap key {b1 b g c2 c} {format %.6f [dict get $net $key]}] \
+        [lmap x [dict get $net m] {format %.6f $x}] [dict get $net sets] [dict get $net unit] \
+        [dict get $net full_scale] [dict get $net common_mode]
+} -result {shared {ci 16 cs 4.0 loads 2.0} 8 2.406309 0.125000 0.125000 0.250000 0.500000 0.374762 {-1.625238 0.625238} 2 {16 16} 0.9 0.6}
+
+# Hand at the high setting (ss): 2.231 fF/um2, 0.35 fF/um and an edge of -0.0705 um give
+# the plate 2.231 x 10.0695^2 + 0.35 x 4 x 10.0695 = 240.310 fF and the unit
+# 2.231 x 15.9295^2 + 0.35 x 4 x 15.9295 = 588.415 fF, 0.408401 units; m1 = -1.633603,
+# c = 0.366397 and the poles' radius sqrt(c) = 0.605308.
+test settling-6.6 {the drawn dac_b at the high setting against the kit's MIM equation by hand, with m, c and the radius} -body {
+    set net [dipsit::settling::design [file join $settletest::root design dsm.sizes.tcl] high]
+    set c [dict get $net c]
+    list [format %.6f [expr {[dict get $net phases b cs] - 2}]] [format %.6f [lindex [dict get $net m] 0]] \
+        [format %.6f $c] [format %.6f [expr {sqrt($c)}]]
+} -result {0.408401 -1.633603 0.366397 0.605308}
 
 # Hand at a unit of 0.5 pF, the pair's 0.1 pF and the OTA's 0.3 pF of output: phase A
 # beta = 8/(8 + 2 + 0.1) = 0.792079, load 2 + 1 + 0.3 + 8 x 2.1/10.1 = 4.963366 pF; phase B
-# beta = 4/(4 + 1.203125 + 0.1) = 0.754272, load 2 + 0.3 + 4 x 1.303125/5.303125 = 3.282911 pF.
+# beta = 4/(4 + 1.203155 + 0.1) = 0.754268, load 2 + 0.3 + 4 x 1.303155/5.303155 = 3.282928 pF.
 test settling-6.1 {each phase's feedback factor and load against the hand figures at one point} -body {
     set net [dipsit::settling::design [file join $settletest::root design dsm.sizes.tcl]]
     set loop {step 1 phases {a {swing 2 step 1 held 3 cm 2} b {swing 1 step 0.5 held 1 cm 1}}}
@@ -237,7 +263,7 @@ test settling-6.1 {each phase's feedback factor and load against the hand figure
         set m [dipsit::settling::model $ota [dict get $cases $phase]]
         format "%.6f %.6f" [dict get $m beta] [expr {1e12 * [dict get $m load]}]
     }
-} -result {{0.792079 4.963366} {0.754272 3.282911}}
+} -result {{0.792079 4.963366} {0.754268 3.282928}}
 
 # Hand, full scale 0.9 V: phase A's node holds 2 pF, the OTA's 0.3 pF and the sample's
 # 1 pF, 3.3 pF. Shorted, the step is 0.9 (1 + 1.3/3.3 x 2) = 1.609091 V; open,
@@ -263,14 +289,15 @@ test settling-6.3 {the worst phase is picked by error, unequal errors in both or
     }
 } -result {{p2 a 0.7 b p1} {p2 a 0.7 b p1}}
 
-test settling-6.4 {a garbled realisation, a missing one, a phase without its network and a network off the own m fail} -body {
+test settling-6.4 {a garbled realisation, a missing one, a phase without its network, a fraction drawn as a count, c under 0 and no common mode fail} -body {
     lmap name {dsm_sizes_realisation_folded.tcl dsm_sizes_no_realisation.tcl dsm_sizes_shared_no_c2.tcl
-        dsm_sizes_shared_dac_b_off.tcl dsm_sizes_shared_dac_a1.tcl dsm_sizes_shared_loads_c.tcl} {
+        dsm_sizes_shared_dac_b_off.tcl dsm_sizes_shared_dac_b_large.tcl dsm_sizes_shared_dac_a1.tcl
+        dsm_sizes_shared_loads_c.tcl dsm_sizes_no_common_mode.tcl} {
         catch {dipsit::settling::design [cases::path $name]} message
         regsub {^sizes file \S+: } $message {} message
         set message
     }
-} -result {{realisation 'folded' is neither resampled nor shared} {it sets no `realisation`} {phase b has 0 integrating capacitors, not one} {dac_b is not g b |m1| C2 = 0.40625 units of the own m (-1.625, 0.625)} {dac_a1 puts y[n-1] on phase A, but the network is built with the split s = m1} {capacitor sample loads phase 'c', not a or b}}
+} -result {{realisation 'folded' is neither resampled nor shared} {it sets no `realisation`} {phase b has 0 integrating capacitors, not one} {capacitor dac_b: '0.5' units is not a whole count of 1 or more, and a fraction of the unit is drawn as a plate of its own with w and l} {the drawn taps give m1 = -4, so c = -2, and the loop's poles lie inside the unit circle only for c from 0 to 1} {dac_a1 puts y[n-1] on phase A, but the network is built with the split s = m1} {capacitor sample loads phase 'c', not a or b} {it sets no `common_mode`}}
 
 test settling-6.5 {dipsit settle with a sizes file that lacks a phase's network exits 2} -body {
     cases::dipsit settle --sizes [cases::path dsm_sizes_shared_no_c2.tcl]

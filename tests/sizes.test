@@ -109,4 +109,22 @@ ota_xmn3_w_empty.spice 13 1 {xmn3  outn  ncas  sn    vss sky130_fd_pr__nfet_01v8
 ota_xmn3_w8u.spice 13 1 {xmn3  outn  ncas  sn    vss sky130_fd_pr__nfet_01v8_lvt w=8u l=1 nf=2}
 ota_xmcn_three_nodes.spice 38 1 {xmcn  cmfb  cmfb  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1}}
 
+# A capacitor of the modulator: whole units, a plate of its own, or both
+
+# Hand at nominal, 2 fF/um2, 0.19 fF/um and an edge of -0.025 um: the unit is 522.542 fF,
+# a plate of 10.14 um 212.314 fF, of 2 um 9.302 fF and of 30 um 1819.78 fF.
+test sizes-4.0 {a capacitor is its whole count, a plate valued by the kit, or both; the plate at both ends of the kit's range} -body {
+    set unit [dipsit::kit::mim 16 16 nominal]
+    lmap entry {{units 3} {w 10.14 l 10.14} {units 1 w 10.14 l 10.14} {w 2 l 2} {w 30 l 30}} {
+        format %.6f [dipsit::sizes::capacitor f x [dict merge {model cap_mim_m3_1} $entry] {16 16} nominal]
+    }
+} -result {3.000000 0.406309 1.406309 0.017802 3.482555}
+
+test sizes-4.1 {a fraction drawn as a count, a count of 0, a plate just past either end of the range, off the grid or without l, and neither fail, each naming the capacitor} -body {
+    lmap entry {{units 2.5} {units 0} {w 1.995 l 2} {w 30.005 l 30} {w 10.002 l 10} {w 10} {role dac}} {
+        catch {dipsit::sizes::capacitor f dac_b [dict merge {model cap_mim_m3_1} $entry] {16 16} nominal} message
+        set message
+    }
+} -result {{sizes file f: capacitor dac_b: '2.5' units is not a whole count of 1 or more, and a fraction of the unit is drawn as a plate of its own with w and l} {sizes file f: capacitor dac_b: '0' units is not a whole count of 1 or more, and a fraction of the unit is drawn as a plate of its own with w and l} {sizes file f: capacitor dac_b: w 1.995 um lies outside the kit's 2 to 30 um} {sizes file f: capacitor dac_b: w 30.005 um lies outside the kit's 2 to 30 um} {sizes file f: capacitor dac_b: w: size 10.002 um is not on the kit's 5 nm grid} {sizes file f: capacitor dac_b has no l} {sizes file f: capacitor dac_b has no units and no w and l}}
+
 cleanupTests

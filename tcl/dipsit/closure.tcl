@@ -22,6 +22,11 @@ namespace eval dipsit::closure {
     # the output's own capacitance, a target for the OTA sizing (design review F4)
     variable cout 0.3e-12
 
+    # The input's and the reference's common mode, mid-supply at 1.2 V. With one input
+    # set they must be equal, or each phase A puts Cin times their difference on the
+    # summing nodes (design description, section The one-set variant and its common mode).
+    variable common_mode 0.6
+
     # Current outside the OTA's core: today's bias, CMFB and replica branches (design
     # review F4), the bias current fed in, and about C V f of 3 pF of gates and wires at
     # 1.2 V and 1 MHz for the comparator, the flip-flops, the phase logic and the switch
@@ -264,41 +269,87 @@ proc dipsit::closure::sizes {point} {
     }
     set c2 [expr {[dict get $point c2] * $ci}]
     set g [dict get $point g]
-    dict create \
-        c1      [dict create model cap_mim_m3_1 units $ci role integrating phase a] \
-        input_0 [dict create model cap_mim_m3_1 units $cin role input phase a on even] \
-        input_1 [dict create model cap_mim_m3_1 units $cin role input phase a on odd] \
-        dac_a2  [dict create model cap_mim_m3_1 units [expr {$b * abs($m1 + $m2) * $ci}] role dac phase a] \
+    set sizes [dict create c1 [dict create model cap_mim_m3_1 units $ci role integrating phase a]]
+    if {[dict get $point sets] == 1} {
+        dict set sizes input [dict create model cap_mim_m3_1 units $cin role input phase a]
+    } else {
+        dict set sizes input_0 [dict create model cap_mim_m3_1 units $cin role input phase a on even]
+        dict set sizes input_1 [dict create model cap_mim_m3_1 units $cin role input phase a on odd]
+        dict set sizes dac_a2 [dict create model cap_mim_m3_1 units [expr {$b * abs($m1 + $m2) * $ci}] role dac phase a]
+    }
+    dict merge $sizes [dict create \
         c2      [dict create model cap_mim_m3_1 units $c2 role integrating phase b] \
         sample  [dict create model cap_mim_m3_1 units [expr {$g * $c2}] role sample phase b loads a] \
-        dac_b   [dict create model cap_mim_m3_1 units [expr {$g * $b * abs($m1) * $c2}] role dac phase b]
+        dac_b   [dict create model cap_mim_m3_1 units [expr {$g * $b * abs($m1) * $c2}] role dac phase b]]
 }
 
-# network POINT: the phases' networks of a design point in units, as settling reads them
-proc dipsit::closure::network {point} {
-    set c [dict get $point c]
-    set m1 [expr {$c - 2}]
-    set m2 [expr {1 - $c}]
-    set sizes [sizes $point]
-    set label "design point [dict get $point name]"
-    set units [dipsit::settling::units $label $sizes]
-    if {[dict get $point realisation] eq "resampled"} {
-        set net [dipsit::settling::resampled_design $label $sizes $units $m1 $m2]
-    } else {
-        set net [dipsit::settling::shared_design $label $sizes $units $m1 $m2]
-        # the input set also gives phase A's DAC tap
-        if {[dict get $point merged]} {
-            dict set net phases a cs [expr {[dict get $net phases a cs] - [dict get $units dac_a2]}]
+# draw SIZES SIDE: the capacitors of SIZES as they are drawn with a square unit of SIDE
+# um: the whole units of each, and what is left of a unit as one square plate of its own
+# whose capacitance at the kit's nominal setting comes nearest to it
+proc dipsit::closure::draw {sizes side} {
+    set unit [dipsit::kit::mim $side $side nominal]
+    dict map {name entry} $sizes {
+        set units [dict get $entry units]
+        set count [expr {round($units)}]
+        if {abs($units - $count) > 1e-9 * max(1, $count)} {
+            set count [expr {int(floor($units))}]
         }
+        set drawn [dict create model [dict get $entry model]]
+        if {$count >= 1} {
+            dict set drawn units $count
+        }
+        set rest [expr {$units - $count}]
+        if {$rest > 1e-9 * max(1, $count)} {
+            if {[catch {dipsit::kit::mim_side [expr {$rest * $unit}] nominal} plate]} {
+                error "closure: $name of [format %g $units] units: $plate"
+            }
+            dict set drawn w $plate
+            dict set drawn l $plate
+        }
+        dict merge $drawn [dict remove $entry model units]
+    }
+}
+
+# network POINT ?CAP?: the phases' networks of a design point as drawn, in units at the
+# kit's capacitor setting CAP, as settling reads them, with the loop rebuilt from them
+proc dipsit::closure::network {point {cap nominal}} {
+    set side [dict get $point unit]
+    set drawn [draw [sizes $point] $side]
+    set label "design point [dict get $point name]"
+    set units [dipsit::settling::units $label $drawn [list $side $side] $cap]
+    if {[dict get $point realisation] eq "resampled"} {
+        set net [dipsit::settling::resampled_design $label $drawn $units]
+    } else {
+        set net [dipsit::settling::shared_design $label $drawn $units]
     }
     dict merge [dict create realisation [dict get $point realisation]] $net \
-        [dict create full_scale [dict get $point fs] units $units m [list $m1 $m2]]
+        [dict create full_scale [dict get $point fs] units $units drawn $drawn]
+}
+
+# networks POINT SETTINGS: the networks of a design point at each capacitor setting
+proc dipsit::closure::networks {point settings} {
+    set nets [dict create]
+    foreach cap $settings {
+        dict set nets $cap [network $point $cap]
+    }
+    return $nets
+}
+
+# settings TEMPLATE: the kit's capacitor settings of the corner points, in their order
+proc dipsit::closure::settings {template} {
+    set settings {}
+    dict for {name p} $template {
+        if {[dict get $p point cap] ni $settings} {
+            lappend settings [dict get $p point cap]
+        }
+    }
+    return $settings
 }
 
 # loop_options NET GAIN: the behavioural loop's options for a network at an OTA gain in dB
 proc dipsit::closure::loop_options {net gain} {
     variable level
-    concat [dipsit::settling::loop_options $net] -m [list [dict get $net m]] -gain $gain -level $level
+    concat [dipsit::settling::loop_options $net] -gain $gain -level $level
 }
 
 # loop NET GAIN: the behavioural loop of a network at an OTA gain, over seeds 1 to 20,
@@ -352,17 +403,19 @@ proc dipsit::closure::state_swing {loop} {
     return $swing
 }
 
-# settle POINTS NET LOOP TAIL COUT FOLD LIMIT PHASES ORDER: whether every corner point's phases
-# meet row 2's limit at a tail current, the corner points taken in ORDER so that the
-# last failure is tried first; returns {ok first_failure errors}, errors the
-# {point phase error} that were found
-proc dipsit::closure::settle {points net loop tail cout fold limit phases order} {
+# settle POINTS NETS LOOPS TAIL COUT FOLD LIMIT PHASES ORDER: whether every corner point's
+# phases meet row 2's limit at a tail current, each point with the network and loop of
+# its capacitor setting, the corner points taken in ORDER so that the last failure is
+# tried first; returns {ok first_failure errors}, errors the {point phase error} that
+# were found
+proc dipsit::closure::settle {points nets loops tail cout fold limit phases order} {
     variable search_steps
     set errors {}
     foreach name $order {
         set p [dict get $points $name]
+        set cap [dict get $p point cap]
         set ota [ota $p $tail $cout [dict get $p cunit] $fold]
-        set cases [dipsit::settling::cases $net $loop $ota]
+        set cases [dipsit::settling::cases [dict get $nets $cap] [dict get $loops $cap] $ota]
         foreach phase $phases {
             set m [dipsit::settling::model $ota [dict get $cases $phase] "" $search_steps]
             lappend errors [list $name $phase [dict get $m error_pct]]
@@ -374,27 +427,27 @@ proc dipsit::closure::settle {points net loop tail cout fold limit phases order}
     return [list 1 "" $errors]
 }
 
-# needed POINTS NET LOOP COUT FOLD LIMIT PHASES: the least tail current at which the PHASES
+# needed POINTS NETS LOOPS COUT FOLD LIMIT PHASES: the least tail current at which the PHASES
 # meet row 2's limit at every corner point, by bisection in ln of the current; Inf if
 # the range's top does not. The bisection holds only if each error falls as the current
 # rises, so a point and phase whose error rises between two currents tried is refused.
 # A rise that stays under a tenth of the limit cannot move the crossing and passes: a
 # second pole near the crossover rings, and the error read at one instant then wobbles
 # with the current far under the limit.
-proc dipsit::closure::needed {points net loop cout fold limit phases} {
+proc dipsit::closure::needed {points nets loops cout fold limit phases} {
     variable current_range
     variable resolution
     lassign $current_range low high
     set order [dict keys $points]
     set tried [dict create]
-    lassign [settle $points $net $loop $high $cout $fold $limit $phases $order] ok failed errors
+    lassign [settle $points $nets $loops $high $cout $fold $limit $phases $order] ok failed errors
     if {!$ok} {
         return Inf
     }
     set tried [record $tried $high $errors]
     while {$high / $low > $resolution} {
         set mid [expr {sqrt($low * $high)}]
-        lassign [settle $points $net $loop $mid $cout $fold $limit $phases $order] ok failed errors
+        lassign [settle $points $nets $loops $mid $cout $fold $limit $phases $order] ok failed errors
         set tried [record $tried $mid $errors]
         if {$ok} {
             set high $mid
@@ -439,10 +492,10 @@ proc dipsit::closure::monotone {tried floor} {
 }
 
 # the design points: one axis changed at a time from each realisation's base, and the
-# variant whose input set also gives phase A's DAC tap
+# variant with one input set, which also gives phase A's DAC tap
 proc dipsit::closure::points {} {
-    set shared {realisation shared fs 0.9 unit 16 cin 2 k 8 g 0.25 c2 0.5 c 0.375 fold 1 merged 0}
-    set resampled {realisation resampled fs 0.6 unit 16 cin 1 k 8 g 1 c2 1 c 0.375 fold 1 merged 0}
+    set shared {realisation shared fs 0.9 unit 16 cin 2 k 8 g 0.25 c2 0.5 c 0.375 fold 1 sets 2}
+    set resampled {realisation resampled fs 0.6 unit 16 cin 1 k 8 g 1 c2 1 c 0.375 fold 1 sets 2}
     set points [list S0 $shared]
     set i 0
     foreach {key values} {fs {0.6 0.75} cin {1 3} k {4} g {0.5} c2 {0.25} c {0.25 0.5} unit {12 20} fold {0.75}} {
@@ -452,7 +505,7 @@ proc dipsit::closure::points {} {
     }
     set i -1
     foreach change {{} {cin 1} {unit 20 cin 1} {unit 12 cin 2}} {
-        lappend points V[incr i] [dict merge $shared {merged 1} $change]
+        lappend points V[incr i] [dict merge $shared {sets 1} $change]
     }
     set i -1
     foreach change {{} {cin 2} {cin 4} {fs 0.9 cin 2}} {
@@ -469,7 +522,9 @@ proc dipsit::closure::caps {net cunit cin_pair} {
     dict for {name value} [dict get $net units] {
         dict set caps $name [expr {$value * $cunit}]
     }
-    dict set caps input [dict get $caps input_0]
+    if {![dict exists $caps input]} {
+        dict set caps input [dict get $caps input_0]
+    }
     dict for {phase network} [dict get $net phases] {
         set key [expr {$phase eq "integrating" ? "sum" : "sum_$phase"}]
         dict set caps $key [expr {[dict get $network cs] * $cunit + $cin_pair}]
@@ -516,10 +571,7 @@ proc dipsit::closure::lines {point net loop p ota cases} {
     set fs [dict get $point fs]
     set realisation [dict get $point realisation]
     set caps [caps $net $cunit [dict get $ota cin]]
-    if {[dict get $point merged]} {
-        dict set caps dac_a2 0.0
-    }
-    set ktc [dipsit::noise::capacitors $realisation $caps $temp]
+    set ktc [dipsit::noise::capacitors $realisation $caps $temp [expr {$realisation eq "shared" ? [dict get $net sets] : 2}]]
     set white [dipsit::noise::phase_white $realisation $caps [noise_phases $net $ota $cunit] [dict get $ota nf] $temp]
     set thermal [expr {[dipsit::noise::inband $ktc] + [dipsit::noise::inband $white]}]
 
@@ -549,18 +601,23 @@ proc dipsit::closure::lines {point net loop p ota cases} {
         flicker_ota $flicker_ota noise_gain $gain_a devices $plain
 }
 
-# area NET POINT: the MIM area of both halves and the core's estimate in um2
-proc dipsit::closure::area {net point} {
+# area DRAWN POINT: the MIM area of both halves and the core's estimate in um2, a plate
+# of its own in a cell of its own
+proc dipsit::closure::area {drawn point} {
     variable pitch
     variable ota_area
     variable other_area
     set side [expr {[dict get $point unit] + $pitch}]
-    set cells 0.0
-    dict for {name units} [dict get $net units] {
-        # a fraction of the unit is drawn as one smaller plate in a cell of its own
-        set cells [expr {$cells + ceil($units)}]
+    set half 0.0
+    dict for {name entry} $drawn {
+        if {[dict exists $entry units]} {
+            set half [expr {$half + [dict get $entry units] * $side * $side}]
+        }
+        if {[dict exists $entry w]} {
+            set half [expr {$half + ([dict get $entry w] + $pitch) * ([dict get $entry l] + $pitch)}]
+        }
     }
-    set mim [expr {2 * $cells * $side * $side}]
+    set mim [expr {2 * $half}]
     dict create mim $mim core [expr {$mim + $ota_area + $other_area}]
 }
 
@@ -601,11 +658,16 @@ proc dipsit::closure::evaluate {root template name point} {
     foreach key {fs unit cin k} {
         number $key [dict get $point $key] 0
     }
-    if {[dict get $point unit] < 2 || [dict get $point unit] > 30} {
-        error "closure: design point $name: a MIM unit of [dict get $point unit] um lies outside 2 to 30 um"
+    lassign $dipsit::kit::mim_range low high
+    if {[dict get $point unit] < $low || [dict get $point unit] > $high} {
+        error "closure: design point $name: a MIM unit of [dict get $point unit] um lies outside $low to $high um"
     }
+
+    # the drawn network and its loop at nominal and at each capacitor setting
     set net [network $point]
     set loop [loop $net [lindex $gains 0]]
+    set nets [networks $point [settings $template]]
+    set loops [dict map {cap at} $nets {loop $at [lindex $gains 0]}]
 
     set points [with_unit $template [dict get $point unit]]
 
@@ -615,14 +677,15 @@ proc dipsit::closure::evaluate {root template name point} {
     set refused ""
     foreach phase $phase_names {
         try {
-            dict set per_phase $phase [needed $points $net $loop $cout $fold $settle_limit [list $phase]]
+            dict set per_phase $phase [needed $points $nets $loops $cout $fold $settle_limit [list $phase]]
         } trap {DIPSIT CLOSURE MONOTONE} message {
             dict set per_phase $phase Inf
             lappend refused $message
         }
     }
     set tail [tcl::mathfunc::max {*}[dict values $per_phase]]
-    set result [dict create point $point net $net loop $loop per_phase $per_phase tail $tail refused $refused]
+    set result [dict create point $point net $net loop $loop nets $nets loops $loops per_phase $per_phase tail $tail \
+                    refused $refused]
     if {$tail == Inf} {
         return [dict merge $result [dict create meets {2 0 4 0 5 0 6 0}]]
     }
@@ -630,19 +693,22 @@ proc dipsit::closure::evaluate {root template name point} {
     # every corner point at that current
     set rows [dict create]
     dict for {pname p} $points {
+        set cap [dict get $p point cap]
+        set at [dict get $nets $cap]
+        set at_loop [dict get $loops $cap]
         set ota [ota $p $tail $cout [dict get $p cunit] $fold]
-        set cases [dipsit::settling::cases $net $loop $ota]
+        set cases [dipsit::settling::cases $at $at_loop $ota]
         set errors [dict create]
         dict for {phase case} $cases {
             dict set errors $phase [dict get [dipsit::settling::model $ota $case "" $dipsit::closure::search_steps] error_pct]
         }
-        set l [lines $point $net $loop $p $ota $cases]
+        set l [lines $point $at $at_loop $p $ota $cases]
         dict set rows $pname [dict merge $l [dict create errors $errors ota $ota cases $cases \
-                                                  swing_ok [expr {[state_swing $loop] * [dict get $point fs] <= [dict get $p swing]}]]]
+                                                  swing_ok [expr {[state_swing $at_loop] * [dict get $point fs] <= [dict get $p swing]}]]]
     }
 
     set total [expr {2 * $fold * $tail + $overhead + $ibias + $logic}]
-    set area [area $net $point]
+    set area [area [dict get $net drawn] $point]
     set sndr [lmap pname [row_points $limits sndr] {list $pname [dict get $rows $pname sndr]}]
     set pick [dipsit::worst::pick min [concat {*}$sndr]]
     set errors [concat {*}[lmap {pname row} $rows {list $pname [tcl::mathfunc::max {*}[dict values [dict get $row errors]]]}]]
@@ -704,18 +770,18 @@ proc dipsit::closure::requote {lines quantisation} {
 # the chosen tail current still meets row 2 at every corner point
 proc dipsit::closure::allowed_cout {template result limit} {
     set point [dict get $result point]
-    set net [dict get $result net]
-    set loop [dict get $result loop]
+    set nets [dict get $result nets]
+    set loops [dict get $result loops]
     set points [with_unit $template [dict get $point unit]]
-    set phases [dict keys [dict get $net phases]]
+    set phases [dict keys [dict get $result net phases]]
     set low 0.0
     set high 5e-12
-    if {[lindex [settle $points $net $loop [dict get $result tail] $high [dict get $point fold] $limit $phases [dict keys $points]] 0]} {
+    if {[lindex [settle $points $nets $loops [dict get $result tail] $high [dict get $point fold] $limit $phases [dict keys $points]] 0]} {
         return $high
     }
     for {set n 0} {$n < 12} {incr n} {
         set mid [expr {0.5 * ($low + $high)}]
-        if {[lindex [settle $points $net $loop [dict get $result tail] $mid [dict get $point fold] $limit $phases [dict keys $points]] 0]} {
+        if {[lindex [settle $points $nets $loops [dict get $result tail] $mid [dict get $point fold] $limit $phases [dict keys $points]] 0]} {
             set low $mid
         } else {
             set high $mid
@@ -741,7 +807,10 @@ proc dipsit::closure::run {root args} {
     set points [points]
     set options {}
     foreach {name point} $points {
-        lappend options [loop_options [network [dict merge [dict create name $name] $point]] [lindex $gains 0]]
+        set nets [networks [dict merge [dict create name $name] $point] [concat nominal [settings $template]]]
+        foreach net [dict values $nets] {
+            lappend options [loop_options $net [lindex $gains 0]]
+        }
     }
     prepare_loops $options
     set results [dict create]
@@ -756,10 +825,11 @@ proc dipsit::closure::run {root args} {
     set r [dict get $results $chosen]
     set point [dict get $r point]
 
-    # the chosen point's gain: the least of the gains at which row 4 still holds by budget
-    set net [dict get $r net]
-    prepare_loops [lmap gain $gains {loop_options $net $gain}]
+    # the chosen point's gain: the least of the gains at which row 4 still holds by budget,
+    # its worst point's loop at each
     set worst [dict get $r sndr_pick worst]
+    set net [dict get $r nets [dict get $template $worst point cap]]
+    prepare_loops [lmap gain $gains {loop_options $net $gain}]
     set gain_rows {}
     foreach gain $gains {
         set quantisation [expr {$level - [dict get [loop $net $gain] median]}]
@@ -823,7 +893,7 @@ proc dipsit::closure::describe {point} {
                     [dict get $point unit] [dict get $point cin] [dict get $point k]]
     }
     format "shared%s, FS %g V, unit %g um, Cin %g, C1 %g Cin, C2 %g C1, g %g, c %g, fold %g" \
-        [expr {[dict get $point merged] ? " with one input and DAC set" : ""}] [dict get $point fs] \
+        [expr {[dict get $point sets] == 1 ? " with one input and DAC set" : ""}] [dict get $point fs] \
         [dict get $point unit] [dict get $point cin] [dict get $point k] [dict get $point c2] \
         [dict get $point g] [dict get $point c] [dict get $point fold]
 }
@@ -856,6 +926,34 @@ proc dipsit::closure::point_row {name r} {
         "$beta_a[expr {$beta_b ne "" ? "/$beta_b" : ""}]" {*}$per [expr {1e6 * [dict get $r total]}] \
         [dict get $r area core] [dict get $r sndr_pick worst_value] $worst \
         {*}[lmap key {thermal flicker quantisation settling} {expr {max(-999.9, [dict get $row lines $key])}}] $met
+}
+
+# drawn_lines R: a design point's capacitors as drawn, and the loop rebuilt from them at
+# each capacitor setting
+proc dipsit::closure::drawn_lines {r} {
+    set parts {}
+    dict for {name entry} [dict get $r net drawn] {
+        if {![dict exists $entry w]} {
+            lappend parts "$name [dict get $entry units]"
+        } else {
+            set count [expr {[dict exists $entry units] ? "[dict get $entry units] and a" : "a"}]
+            lappend parts [format "%s %s plate of %s by %s um (%.5f)" $name $count [dict get $entry w] \
+                               [dict get $entry l] [dict get $r net units $name]]
+        }
+    }
+    set lines [list "  drawn, in units: [join $parts {, }]" \
+                   [format "  %-8s %9s %9s %8s %8s %8s %8s %8s %6s" setting m1 m2 c radius b b1 g SQNR]]
+    dict for {cap net} [dict get $r nets] {
+        lassign [dict get $net m] m1 m2
+        set g -
+        if {[dict exists $net g]} {
+            set g [format %.5f [dict get $net g]]
+        }
+        lappend lines [format "  %-8s %9.5f %9.5f %8.5f %8.5f %8.5f %8.5f %8s %6.1f" $cap $m1 $m2 [dict get $net c] \
+                           [expr {sqrt([dict get $net c])}] [dict get $net b] [dict get $net b1] $g \
+                           [dict get $r loops $cap median]]
+    }
+    return $lines
 }
 
 # report_lines FIGURES LIMITS: the closure's printout
@@ -906,7 +1004,11 @@ proc dipsit::closure::report_lines {figures limits} {
         "  block's current, area the MIM array of both halves with the OTA and as much again for the rest. SNDR is" \
         "  the budget's at -6 dBFS at the worst corner point of row 4, with its four lines there. rows met lists the" \
         "  rows of 2, 4, 5 and 6 that the point meets; row 4 counts as met at 85 dB by budget, the closure's floor for" \
-        "  one record's scatter, and rows 2 and 4 ask the loop's swing to fit the OTA's at every point."
+        "  one record's scatter, and rows 2 and 4 ask the loop's swing to fit the OTA's at every point." \
+        "  Each capacitor is drawn as whole units and, for what is left of a unit, one square plate of its" \
+        "  own, valued by the kit's MIM equation at each capacitor setting of the corners. Each corner point" \
+        "  takes the loop rebuilt from the drawn values at its setting, and the chosen point below gives its" \
+        "  m, c, the poles' radius sqrt(c), b, b1, g and the loop's median SQNR over seeds 1 to 20 at each."
 
     foreach {label key} {"Chosen point" chosen "The paper's realisation, best point" paper} {
         set name [dict get $figures $key]
@@ -914,7 +1016,8 @@ proc dipsit::closure::report_lines {figures limits} {
         lappend lines "" "$label $name: [describe [dict get $r point]]"
         lappend lines [format "  rows met: %s%s" [join [lmap {row ok} [dict get $r meets] {
             format "%s %s (margin %s)" $row [expr {$ok ? "yes" : "no"}] [margin $row [dict get $r margins $row]]
-        }] ", "] [expr {[dict get $r swing_ok] ? "" : "; the loop's swing does not fit the OTA's"}]]
+        }] ", "] [expr {[dict get $r swing_ok] ? "" : "; the loop's swing does not fit the OTA's"}]] \
+            {*}[drawn_lines $r]
         if {![dict exists $r rows]} {
             continue
         }
@@ -966,6 +1069,7 @@ proc dipsit::closure::margin {row value} {
 # sizes_text COMMAND FIGURES: the chosen point as a sizes file, with the input-referred
 # noise of each corner point for the benches
 proc dipsit::closure::sizes_text {command figures} {
+    variable common_mode
     set r [dict get $figures results [dict get $figures chosen]]
     set point [dict get $r point]
     set unit [dict get $point unit]
@@ -973,17 +1077,16 @@ proc dipsit::closure::sizes_text {command figures} {
         "" "# the loop's realisation, the unit capacitor, and the differential full scale Vrefp - Vrefn in V" \
         "set realisation [dict get $point realisation]" "set unit {model cap_mim_m3_1 w $unit l $unit}" \
         "set full_scale [dict get $point fs]" "" \
-        "# Units of the unit capacitor. phase names the integrating phase whose summing node a" \
-        "# capacitor sits on, or which it serves as the integrating capacitor; on names the" \
-        "# clocks of an alternating set, and loads the phase whose output a capacitor loads while" \
-        "# it samples." "set sizes \{"]
-    set sizes [sizes $point]
+        "# the common mode in V of the input and of the reference that the benches apply" \
+        "set common_mode $common_mode" "" \
+        "# Each capacitor is a whole count of units, one plate of its own of w by l um, or both" \
+        "# in parallel. phase names the integrating phase whose summing node a capacitor sits on," \
+        "# or which it serves as the integrating capacitor; on names the clocks of an alternating" \
+        "# set, and loads the phase whose output a capacitor loads while it samples." "set sizes \{"]
+    set sizes [dict get $r net drawn]
     set width [tcl::mathfunc::max {*}[lmap name [dict keys $sizes] {string length $name}]]
     dict for {name entry} $sizes {
-        set text [lmap {key value} $entry {
-            list $key [expr {$key eq "units" ? [format %g $value] : $value}]
-        }]
-        lappend lines [format "    %-*s {%s}" $width $name [join [concat {*}$text] " "]]
+        lappend lines [format "    %-*s {%s}" $width $name [join $entry " "]]
     }
     lappend lines "\}" "" \
         "# rms in V of a white source at the input, one value a clock, that gives the in-band" \

@@ -25,7 +25,7 @@ namespace eval dipsit::dsm {
     variable shaping_taps {2 {1 -1} 3 {2 -3 1}}
 
     # options that only one realisation takes
-    variable own_options {resampled {-a3 -scheme} shared {-g -split -c2 -short}}
+    variable own_options {resampled {-a3 -scheme} shared {-g -split -c2 -short -sets}}
 
     # ratio errors of g in the shared loop's mismatch sweep
     variable g_errors {-0.02 -0.01 -0.005 0 0.005 0.01 0.02}
@@ -95,7 +95,7 @@ proc dipsit::dsm::own {order} {
 proc dipsit::dsm::resolve {args} {
     variable own_options
     set o [dict create -realisation resampled -order 2 -m "" -b1 "" -b 1 -level -6 -swing Inf -seed 1 \
-        -sigma 0 -errors {} -leak 0 -gain Inf -cp 0 -a3 1 -scheme own -g 1 -split "" -c2 1 -short 1]
+        -sigma 0 -errors {} -leak 0 -gain Inf -cp 0 -a3 1 -scheme own -g 1 -split "" -c2 1 -short 1 -sets 2]
     if {[llength $args] % 2} {
         error "dsm: options come in pairs: $args"
     }
@@ -133,6 +133,29 @@ proc dipsit::dsm::resolve {args} {
     if {$realisation eq "shared" && [dict get $o -split] eq ""} {
         dict set o -split [lindex [dict get $o -m] 0]
     }
+    if {$realisation eq "shared"} {
+        set o [one_set $o [dict exists $args -b1]]
+    }
+    return $o
+}
+
+# The variant with one input set per half: its capacitor samples u in phase B and gives
+# Cin (u[n-1] - Vref y[n-2]) in phase A, so it is phase A's DAC tap too. That fixes b1 at
+# -b (m1 + m2) and the split at m1. GIVEN says whether -b1 was given.
+proc dipsit::dsm::one_set {o given} {
+    set sets [dict get $o -sets]
+    if {$sets ni {1 2}} {
+        error "dsm: sets '$sets' is neither 1 nor 2"
+    }
+    if {$sets == 2} {
+        return $o
+    }
+    lassign [dict get $o -m] m1 m2
+    foreach x [list $m1 $m2 [dict get $o -b] [dict get $o -split]] name {"weight m" "weight m" b split} {
+        number $name $x
+    }
+    dict set o -b1 [dipsit::ntf::one_set_b1 dsm [dict get $o -m] [dict get $o -b] [dict get $o -split] \
+                        [expr {$given ? [dict get $o -b1] : ""}]]
     return $o
 }
 
@@ -148,17 +171,24 @@ proc dipsit::dsm::describe {args} {
 }
 
 # the capacitors of a shared loop over C1, with the sign of the charge that each gives.
-# A tap of weight 0 has no capacitor.
+# A tap of weight 0 has no capacitor. The one-set variant's input capacitor gives u with
+# the sign 1 and y[n-2] with the sign -1.
 proc dipsit::dsm::shared_network {o} {
     lassign [dict get $o -m] m1 m2
     set b [dict get $o -b]
     set g [dict get $o -g]
     set s [dict get $o -split]
     set c2 [dict get $o -c2]
-    set network [dict create c1 {1.0 1} c2 [list $c2 1] input_0 [list [dict get $o -b1] 1] \
-        input_1 [list [dict get $o -b1] 1] sample [list [expr {$g * $c2}] 1]]
-    foreach {name weight} [list dac_a1 [expr {$b * ($m1 - $s)}] dac_a2 [expr {$b * ($m2 + $s)}] \
-                               dac_b [expr {$g * $c2 * $b * $s}]] {
+    set network [dict create c1 {1.0 1} c2 [list $c2 1] sample [list [expr {$g * $c2}] 1]]
+    if {[dict get $o -sets] == 1} {
+        dict set network input [list [dict get $o -b1] 1]
+        set taps [list dac_b [expr {$g * $c2 * $b * $s}]]
+    } else {
+        dict set network input_0 [list [dict get $o -b1] 1]
+        dict set network input_1 [list [dict get $o -b1] 1]
+        set taps [list dac_a1 [expr {$b * ($m1 - $s)}] dac_a2 [expr {$b * ($m2 + $s)}] dac_b [expr {$g * $c2 * $b * $s}]]
+    }
+    foreach {name weight} $taps {
         if {$weight != 0} {
             dict set network $name [list [expr {abs($weight)}] [expr {$weight > 0 ? 1 : -1}]]
         }
@@ -188,11 +218,6 @@ proc dipsit::dsm::integrate {cf held inputs charge cp x0 a swing} {
 
 # one run: 96 warm-up clocks, then the record of 4096 bits
 proc dipsit::dsm::run {args} {
-    variable warmup
-    variable bin
-    variable dither
-    set points $dipsit::spectrum::points
-
     set o [resolve {*}$args]
     set order [dict get $o -order]
     set m [dict get $o -m]
@@ -231,14 +256,7 @@ proc dipsit::dsm::run {args} {
 
     # The seed draws the sine's phase and the comparator's noise first and the
     # capacitor errors last, so that both realisations see the same record.
-    set pi [expr {acos(-1)}]
-    set total [expr {$warmup + $points}]
-    expr {srand($seed)}
-    set phase [expr {2 * $pi * rand()}]
-    set noise {}
-    for {set n 0} {$n < $total} {incr n} {
-        lappend noise [expr {$dither * [gauss]}]
-    }
+    lassign [stimulus $seed [dict get $o -level]] phase u noise
     set errors [dict create]
     foreach name $names {
         dict set errors $name [expr {[dict get $o -sigma] * [gauss]}]
@@ -250,11 +268,6 @@ proc dipsit::dsm::run {args} {
         dict set errors $name [number "error of $name" $value -0.5 0.5]
     }
 
-    set amplitude [expr {pow(10, [dict get $o -level] / 20.0)}]
-    set u {}
-    for {set n 0} {$n < $total} {incr n} {
-        lappend u [expr {$amplitude * sin(2 * $pi * $bin * ($n - $warmup) / $points + $phase)}]
-    }
     set gain [dict get $o -gain]
     set a [expr {$gain == Inf ? Inf : pow(10, $gain / 20.0)}]
     if {[dict get $o -realisation] eq "shared"} {
@@ -264,6 +277,29 @@ proc dipsit::dsm::run {args} {
     }
     dict set result phase $phase
     return $result
+}
+
+# stimulus SEED LEVEL: the sine's phase, the input of every clock at LEVEL in dBFS and
+# the comparator's noise, drawn from the seed, which is left to draw the capacitor errors
+proc dipsit::dsm::stimulus {seed level} {
+    variable warmup
+    variable bin
+    variable dither
+    set points $dipsit::spectrum::points
+    set pi [expr {acos(-1)}]
+    set total [expr {$warmup + $points}]
+    expr {srand($seed)}
+    set phase [expr {2 * $pi * rand()}]
+    set noise {}
+    for {set n 0} {$n < $total} {incr n} {
+        lappend noise [expr {$dither * [gauss]}]
+    }
+    set amplitude [expr {pow(10, $level / 20.0)}]
+    set u {}
+    for {set n 0} {$n < $total} {incr n} {
+        lappend u [expr {$amplitude * sin(2 * $pi * $bin * ($n - $warmup) / $points + $phase)}]
+    }
+    list $phase $u $noise
 }
 
 # the paper's realisation: one integrator sums B1, B2 and B3 every clock
@@ -353,6 +389,7 @@ proc dipsit::dsm::resampled {o taps errors u noise a} {
 # The shared realisation: one OTA integrates e on C1 in phase A and v on C2 in phase B.
 #   e[n] = e[n-1] + b1 u[n-2] + b ((m1 - s) y[n-1] + (m2 + s) y[n-2])
 #   v[n] = v[n-1] + g e[n] + g b s y[n-1]
+# With one input set, phase A takes b1 (u[n-1] - y[n-2]) instead.
 # C1 floats holding its charge while the OTA serves C2, and the other way round. Unless
 # the OTA's input is shorted in the non-overlap, its node carries its voltage from one
 # phase into the next. Each phase's output starts from the level that the OTA held at
@@ -390,7 +427,13 @@ proc dipsit::dsm::shared {o errors u noise a} {
     set total [llength $u]
     for {set n 0} {$n < $total} {incr n} {
         foreach phase {a b} {
-            if {$phase eq "a"} {
+            if {$phase eq "a" && ${-sets} == 1} {
+                # the input of one clock ago and the bit of two on the one input set
+                set k [expr {$n - 1}]
+                set inputs $cap(input)
+                set charge [expr {$k < 0 ? 0.0 : $cap(input) * [lindex $u $k]}]
+                set charge [expr {$charge - $cap(input) * $y([expr {$n - 2}])}]
+            } elseif {$phase eq "a"} {
                 # the input of two clocks ago on the set of its clock, and B2's phase-A taps
                 set k [expr {$n - 2}]
                 set set_name input_[expr {$k % 2}]

@@ -8,6 +8,8 @@ namespace eval dipsit::kit {
     variable parsed {}
     # models file and device -> bins dict
     variable limits {}
+    # the side of sky130_fd_pr__cap_mim_m3_1 in um that the kit's device generator draws
+    variable mim_range {2 30}
 }
 
 # root ?KIT?: the kit's folder under PDK_ROOT.
@@ -392,10 +394,10 @@ proc dipsit::kit::card_values {device w l keys {kit ""}} {
     error "kit $kit: no bin of $short holds W $w um by L $l um"
 }
 
-# mim W L CAP ?KIT?: the capacitance in F of one sky130_fd_pr__cap_mim_m3_1 of W by L um
-# at the kit's capacitor setting CAP (nominal, high or low), by the kit's own equation
-# of area and perimeter with the setting's densities and edge bias
-proc dipsit::kit::mim {w l cap {kit ""}} {
+# mim_values CAP ?KIT?: the densities camimc in F/um2 and cpmimc in F/um of
+# sky130_fd_pr__cap_mim_m3_1 at the kit's capacitor setting CAP (nominal, high or low),
+# and its edge bias in um, as the kit's files give them
+proc dipsit::kit::mim_values {cap {kit ""}} {
     set names {nominal typical high high low low}
     if {![dict exists $names $cap]} {
         error "kit: cap '$cap' is none of nominal, high and low"
@@ -421,13 +423,54 @@ proc dipsit::kit::mim {w l cap {kit ""}} {
             dict set values $key $value
         }
     }
+    dict create camimc [dict get $values camimc] cpmimc [dict get $values cpmimc] \
+        bias [expr {[dict get $values m3_dw] + [dict get $values tol_m3]}]
+}
+
+# mim W L CAP ?KIT?: the capacitance in F of one sky130_fd_pr__cap_mim_m3_1 of W by L um
+# at the kit's capacitor setting CAP, by the kit's own equation of area and perimeter
+proc dipsit::kit::mim {w l cap {kit ""}} {
+    set values [mim_values $cap $kit]
     foreach {name value} [list W $w L $l] {
         if {![string is double -strict $value] || $value <= 0} {
             error "kit: MIM $name '$value' is not a size in um"
         }
     }
-    set bias [expr {[dict get $values m3_dw] + [dict get $values tol_m3]}]
-    set wc [expr {$w + $bias}]
-    set lc [expr {$l + $bias}]
+    set wc [expr {$w + [dict get $values bias]}]
+    set lc [expr {$l + [dict get $values bias]}]
     expr {[dict get $values camimc] * $wc * $lc + [dict get $values cpmimc] * 2 * ($wc + $lc)}
+}
+
+# mim_side C CAP ?KIT?: the side in um, on the kit's 5 nm grid, of the square
+# sky130_fd_pr__cap_mim_m3_1 whose capacitance at the setting CAP comes nearest to C in F.
+# The side must lie within the kit generator's 2 to 30 um.
+proc dipsit::kit::mim_side {c cap {kit ""}} {
+    variable mim_range
+    if {![string is double -strict $c] || !($c > 0) || $c == Inf} {
+        error "kit: MIM capacitance '$c' is not a capacitance in F"
+    }
+    set values [mim_values $cap $kit]
+    dict with values {}
+
+    # camimc x^2 + 4 cpmimc x = C with x the side plus the bias
+    set x [expr {(-4 * $cpmimc + sqrt(16 * $cpmimc * $cpmimc + 4 * $camimc * $c)) / (2 * $camimc)}]
+    set steps [expr {($x - $bias) / 0.005}]
+    set best ""
+    foreach count [list [expr {int(floor($steps))}] [expr {int(ceil($steps))}]] {
+        if {$count <= 0} {
+            continue
+        }
+        set side [format %.3f [expr {$count * 0.005}]]
+        set miss [expr {abs([mim $side $side $cap $kit] - $c)}]
+        if {$best eq "" || $miss < $best_miss} {
+            set best $side
+            set best_miss $miss
+        }
+    }
+    lassign $mim_range low high
+    if {$best eq "" || $best < $low || $best > $high} {
+        error [format "kit: a MIM of %.4g F needs a side of %.3f um, outside the kit's %g to %g um" $c \
+                   [expr {$x - $bias}] $low $high]
+    }
+    return [string trimright [string trimright $best 0] .]
 }

@@ -59,24 +59,37 @@ proc dipsit::noise::farads {caps names} {
     return $values
 }
 
-# capacitors REALISATION CAPS TEMP: each switched capacitor's kT/C referred to the
+# capacitors REALISATION CAPS TEMP ?SETS?: each switched capacitor's kT/C referred to the
 # differential input, as {name {variance V2 shaped 0|1}}. CAPS holds one half's
 # capacitances in F. A capacitor is charged and emptied through switches once each a
 # clock, kT/C each time, in both halves, so it puts 4 kT C of charge variance into its
 # integrator a clock. Phase A's charge meets C1 as the input's does and is referred by
 # Cin^2. Phase B's reaches v through C2 as g b1 times the input does, one clock of e
-# later, so it is referred by (g b1 C2)^2 and shaped by the first integrator. The paper's
-# B3 needs a fresh sample of v for each tap (design review F3), so both sets count in
-# full and unshaped.
-proc dipsit::noise::capacitors {realisation caps temp} {
+# later, so it is referred by (g b1 C2)^2 and shaped by the first integrator. With one
+# input set (SETS 1) the input capacitor is phase A's DAC tap too, and there is no
+# dac_a2. The paper's B3 needs a fresh sample of v for each tap (design review F3), so
+# both sets count in full and unshaped.
+proc dipsit::noise::capacitors {realisation caps temp {sets 2}} {
     set kt [kt $temp]
     set result [dict create]
+    if {$sets ni {1 2} || ($sets == 1 && $realisation ne "shared")} {
+        error "noise: sets '$sets' does not go with the $realisation realisation"
+    }
     switch -- $realisation {
         shared {
-            lassign [farads $caps {input dac_a2 c1 c2 sample dac_b}] cin dac_a2 c1 c2 sample dac_b
+            if {$sets == 1} {
+                if {[dict exists $caps dac_a2]} {
+                    error "noise: dac_a2 goes with two input sets"
+                }
+                lassign [farads $caps {input c1 c2 sample dac_b}] cin c1 c2 sample dac_b
+                set phase_a [list input $cin]
+            } else {
+                lassign [farads $caps {input dac_a2 c1 c2 sample dac_b}] cin dac_a2 c1 c2 sample dac_b
+                set phase_a [list input $cin dac_a2 $dac_a2]
+            }
             set b1 [expr {$cin / $c1}]
             set g [expr {$sample / $c2}]
-            foreach {name c} [list input $cin dac_a2 $dac_a2] {
+            foreach {name c} $phase_a {
                 dict set result $name [dict create variance [expr {4 * $kt * $c / ($cin * $cin)}] shaped 0]
             }
             foreach {name c} [list sample $sample dac_b $dac_b] {

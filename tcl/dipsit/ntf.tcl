@@ -857,6 +857,9 @@ proc dipsit::ntf::report {n args} {
 # One OTA integrates twice a clock: phase A on C1 takes the input and the bit taps, phase
 # B on C2 takes phase A's output at the ratio g and its own share s of the m1 tap. Each
 # equation is a linear form, a dict from signal to polynomial, whose terms add to zero.
+# The one-set variant's input capacitor samples u in phase B and meets y[n-2]'s reference
+# in phase A, so phase A takes u one clock earlier and only the tap b (m2 + s) y[n-2].
+# It holds for s = m1, which leaves phase A no y[n-1].
 
 proc dipsit::ntf::form_combine {first p second q} {
     set result {}
@@ -902,14 +905,23 @@ proc dipsit::ntf::leaky_step {leak} {
 
 # The comparator's decision does not change when v is scaled, so the model refers its
 # error to v/g. Phase B's DAC tap is built g times so that g divides out; TAP is that
-# tap's coefficient as built.
-proc dipsit::ntf::derive_shared {{tap {{b g s} 1}}} {
-    set taps [dipsit::poly::collect {{1 {m1 1 s -1}} {2 {m2 1 s 1}}}]
+# tap's coefficient as built. SETS is 2, or 1 for the one-set variant.
+proc dipsit::ntf::derive_shared {{sets 2} {tap {{b g s} 1}}} {
+    if {$sets ni {1 2}} {
+        error "ntf: sets '$sets' is neither 1 nor 2"
+    }
+    if {$sets == 1} {
+        set input [dipsit::poly::zpow 1 {b1 -1}]
+        set taps [dipsit::poly::collect {{2 {m2 1 s 1}}}]
+    } else {
+        set input [dipsit::poly::zpow 2 {b1 -1}]
+        set taps [dipsit::poly::collect {{1 {m1 1 s -1}} {2 {m2 1 s 1}}}]
+    }
     set first [leaky_step e1]
     set second [leaky_step e2]
 
     # phase A, phase B and the comparator times g
-    set phase_a [dict create e $first u [dipsit::poly::zpow 2 {b1 -1}] y [dipsit::poly::scale $taps {b -1}]]
+    set phase_a [dict create e $first u $input y [dipsit::poly::scale $taps {b -1}]]
     set phase_b [dict create v $second e [dipsit::poly::polynomial {{g -1}}] \
         y [dipsit::poly::scale [dipsit::poly::zpow 1 $tap] -1]]
     set comparator [dict create v [dipsit::poly::polynomial 1] y [dipsit::poly::polynomial {{g -1}}] \
@@ -920,7 +932,7 @@ proc dipsit::ntf::derive_shared {{tap {{b g s} 1}}} {
     if {[lsort [dict keys $loop]] ne {q u y}} {
         error "ntf: the shared loop leaves the signals [dict keys $loop], not q, u and y"
     }
-    set result [dict create phase_a $phase_a phase_b $phase_b comparator $comparator \
+    set result [dict create sets $sets phase_a $phase_a phase_b $phase_b comparator $comparator \
         D [dict get $loop y] \
         NTF [dipsit::poly::scale [dict get $loop q] -1] \
         STF [dipsit::poly::scale [dict get $loop u] -1]]
@@ -949,7 +961,8 @@ proc dipsit::ntf::finite {value} {
 }
 
 # shared NTF and STF against the resampled ones at a3 = 1, e1 = e2 = 0, as
-# {NTF equal STF equal}; SPLIT a number or a symbol
+# {NTF equal STF equal}; SPLIT a number or a symbol. The one-set loop takes the split m1,
+# so m1 is SPLIT in both loops there, and its STF is compared one clock later.
 proc dipsit::ntf::shared_check {g split {loop ""}} {
     if {![finite $g] || $g <= 0} {
         error "shared: -g '$g' is not a positive number"
@@ -961,12 +974,20 @@ proc dipsit::ntf::shared_check {g split {loop ""}} {
         set loop [derive_shared]
     }
     set bindings [dict create g $g s $split e1 0 e2 0]
+    set fixed {a3 1}
+    if {[dict get $loop sets] == 1} {
+        dict set bindings m1 $split
+        dict set fixed m1 $split
+    }
     set shared [dict map {part p} [dict filter $loop key D NTF STF] {
         dipsit::poly::substitute $p $bindings
     }]
     set resampled [dict map {part p} [dict filter [derive 2] key D NTF STF] {
-        dipsit::poly::substitute $p {a3 1}
+        dipsit::poly::substitute $p $fixed
     }]
+    if {[dict get $loop sets] == 1} {
+        dict set shared STF [dipsit::poly::mul [dict get $shared STF] [dipsit::poly::zpow 1]]
+    }
 
     # no division, so N/D against N/D cross-multiplied
     set result {}
@@ -978,9 +999,27 @@ proc dipsit::ntf::shared_check {g split {loop ""}} {
     return $result
 }
 
+# one_set_b1 PREFIX M B SPLIT B1: the one-set variant's b1 = -b (m1 + m2), fixed by its
+# one capacitor, with the errors' PREFIX. The variant takes the split m1, and B1, when
+# given, must equal it.
+proc dipsit::ntf::one_set_b1 {prefix m b split b1} {
+    lassign $m m1 m2
+    if {$split != $m1} {
+        error "$prefix: the one-set variant takes the split m1 = $m1, not $split"
+    }
+    set fixed [expr {-$b * ($m1 + $m2)}]
+    if {$fixed <= 0} {
+        error "$prefix: the one-set variant needs b (m1 + m2) under 0, not [format %g [expr {-$fixed}]]"
+    }
+    if {$b1 ne "" && abs($b1 - $fixed) > 1e-12 * $fixed} {
+        error "$prefix: the one-set variant's b1 is -b (m1 + m2) = [format %g $fixed], not $b1"
+    }
+    return $fixed
+}
+
 # numbers of the options, the split m1 unless given
 proc dipsit::ntf::shared_options {arguments} {
-    set names {-g -split -e1 -e2 -m -b -b1}
+    set names {-g -split -e1 -e2 -m -b -b1 -sets}
     if {[llength $arguments] % 2} {
         error "shared: options come in pairs, not '$arguments'"
     }
@@ -991,7 +1030,7 @@ proc dipsit::ntf::shared_options {arguments} {
         }
         dict set given $name $value
     }
-    set opts [dict merge {-g 1 -e1 1e-3 -e2 1e-3 -b 1 -b1 1} $given]
+    set opts [dict merge {-g 1 -e1 1e-3 -e2 1e-3 -b 1 -b1 1 -sets 2} $given]
 
     set g [dict get $opts -g]
     if {![finite $g] || $g <= 0} {
@@ -1022,8 +1061,18 @@ proc dipsit::ntf::shared_options {arguments} {
     if {![finite [dict get $opts -split]]} {
         error "shared: -split '[dict get $opts -split]' is not a finite number"
     }
+
+    # one set: the split m1 and b1 = -b (m1 + m2)
+    set sets [dict get $opts -sets]
+    if {$sets ni {1 2}} {
+        error "shared: -sets '$sets' is neither 1 nor 2"
+    }
+    if {$sets == 1} {
+        set b1 [expr {[dict exists $given -b1] ? [dict get $opts -b1] : ""}]
+        dict set opts -b1 [one_set_b1 shared [dict get $opts -m] [dict get $opts -b] [dict get $opts -split] $b1]
+    }
     return [dict map {name value} $opts {
-        lmap v $value {expr {double($v)}}
+        lmap v $value {expr {$name eq "-sets" ? $v : double($v)}}
     }]
 }
 
@@ -1052,7 +1101,7 @@ proc dipsit::ntf::shared_study {args} {
         dipsit::poly::numbers [dipsit::poly::substitute $p $bindings]
     }}]
 
-    set loop [derive_shared]
+    set loop [derive_shared [dict get $opts -sets]]
     set shared [loop_figures [{*}$values [divide_out [dict get $loop D] g] $bindings] \
         [{*}$values [divide_out [dict get $loop NTF] g] $bindings]]
 
@@ -1064,9 +1113,14 @@ proc dipsit::ntf::shared_study {args} {
     return [dict create options $opts shared $shared resampled $resampled]
 }
 
-proc dipsit::ntf::verdict {check} {
+# ADVANCED: the STF was compared one clock later
+proc dipsit::ntf::verdict {check {advanced 0}} {
     return [join [lmap {part equal} $check {
-        string cat $part [expr {$equal ? " equal" : " not equal"}]
+        set text [string cat $part [expr {$equal ? " equal" : " not equal"}]]
+        if {$part eq "STF" && $advanced} {
+            append text " to the resampled STF advanced by one clock"
+        }
+        set text
     }] ", "]
 }
 
@@ -1094,21 +1148,31 @@ proc dipsit::ntf::shared_report {args} {
     variable osr
     set study [shared_study {*}$args]
     set opts [dict get $study options]
-    set loop [derive_shared]
+    set one [expr {[dict get $opts -sets] == 1}]
+    set loop [derive_shared [dict get $opts -sets]]
     set resampled [derive 2]
     set pi [expr {acos(-1)}]
 
     lappend lines "Shared realisation of order 2: one OTA integrates on C1 in phase A and on C2 in phase B" \
-        "  phase A     [equation [dict get $loop phase_a]]" \
-        "  phase B     [equation [dict get $loop phase_b]]" \
+        "  phase A     [equation [dict get $loop phase_a]]"
+    if {$one} {
+        lappend lines "              with s = m1 and b1 = -b (m1 + m2): e\[n\] = (1 - e1) e\[n-1\] + b1 (u\[n-1\] - y\[n-2\])"
+    }
+    lappend lines "  phase B     [equation [dict get $loop phase_b]]" \
         "  comparator  y = v/g + q" \
         "  symbols: g phase B's input ratio, s the share of m1 in phase B, e1 and e2 the leaks," \
-        "  b1, b, m1 and m2 as in the resampled realisation" \
-        "" \
+        "  b1, b, m1 and m2 as in the resampled realisation"
+    if {$one} {
+        lappend lines "  one input set: its capacitor samples u in phase B and meets y\[n-2\]'s reference in phase A"
+    }
+    lappend lines "" \
         "Phase B times 1 - (1 - e1) z^-1 with phase A put in leaves the factor [dict get $loop factor] on D and both" \
-        "numerators; divided out, beside the resampled realisation at a3 = 1:"
+        "numerators; divided out[expr {$one ? " at s = m1" : ""}], beside the resampled realisation at a3 = 1:"
     foreach {part label} {D "D" NTF "NTF numerator" STF "STF numerator"} {
         set shared [divide_out [dict get $loop $part] g]
+        if {$one} {
+            set shared [dipsit::poly::substitute $shared {s m1}]
+        }
         lappend lines [format "  %-14s %-20s %s" $label shared [dipsit::poly::print $shared]] \
             [format "  %-14s %-20s %s" "" "shared, e1 = e2 = 0" [dipsit::poly::print [dipsit::poly::substitute $shared {e1 0 e2 0}]]] \
             [format "  %-14s %-20s %s" "" resampled [dipsit::poly::print [dipsit::poly::substitute [dict get $resampled $part] {a3 1}]]]
@@ -1116,9 +1180,11 @@ proc dipsit::ntf::shared_report {args} {
 
     set g [dict get $opts -g]
     set split [dict get $opts -split]
+    set symbol [expr {$one ? "m1" : "s"}]
+    set named [expr {$one ? "s = m1" : "s"}]
     lappend lines "" "NTF and STF of the two against each other, cross-multiplied, at a3 = 1 and e1 = e2 = 0:" \
-        [format "  %-28s %s" [format "g = %.6g, s = %.6g" $g $split] [verdict [shared_check $g $split]]] \
-        [format "  %-28s %s" [format "g = %.6g, s a symbol" $g] [verdict [shared_check $g s]]]
+        [format "  %-28s %s" [format "g = %.6g, %s = %.6g" $g $named $split] [verdict [shared_check $g $split $loop] $one]] \
+        [format "  %-28s %s" [format "g = %.6g, %s a symbol" $g $named] [verdict [shared_check $g $symbol $loop] $one]]
 
     lappend lines "" [format "At g = %.6g, s = %.6g, e1 = %.6g, e2 = %.6g, m = %s, b = %.6g, b1 = %.6g:" \
         $g $split [dict get $opts -e1] [dict get $opts -e2] [format_list [dict get $opts -m]] \

@@ -448,14 +448,12 @@ proc dipsit::settling::measured {figures i} {
 
 # The integrating phases of the modulator
 
-# units FILE SIZES: the units of each capacitor of a sizes file
-proc dipsit::settling::units {file sizes} {
+# units FILE SIZES UNIT ?CAP?: each capacitor of a sizes file in units of the unit {W L}
+# at the kit's capacitor setting CAP
+proc dipsit::settling::units {file sizes unit {cap nominal}} {
     set units [dict create]
     dict for {name entry} $sizes {
-        if {![dict exists $entry units]} {
-            error "sizes file $file: capacitor $name has no units"
-        }
-        dict set units $name [number "units of $name" [dict get $entry units] 0]
+        dict set units $name [dipsit::sizes::capacitor $file $name $entry $unit $cap]
     }
     return $units
 }
@@ -486,47 +484,62 @@ proc dipsit::settling::summing {file sizes units phase} {
     tcl::mathfunc::max {*}[dict values $on]
 }
 
-# design FILE: the capacitor network of a sizes file in units. Each phase gives its
-# integrating capacitor ci, the most capacitance cs on its summing node in one clock,
-# and loads, what samples its output. The paper's realisation has one phase; the
-# shared realisation has phases a and b. With the ratios it builds with the own m, the
-# unit and the full scale.
-proc dipsit::settling::design {file} {
+# design FILE ?CAP?: the capacitor network of a sizes file in units of its unit at the
+# kit's capacitor setting CAP. Each phase gives its integrating capacitor ci, the most
+# capacitance cs on its summing node in one clock, and loads, what samples its output.
+# The paper's realisation has one phase; the shared realisation has phases a and b. The
+# loop's ratios and its m and c are rebuilt from the drawn values, and the network comes
+# with the unit, the full scale and the common mode of the input and the reference.
+proc dipsit::settling::design {file {cap nominal}} {
     set sizes [dipsit::sizes::load $file]
     set realisation [dipsit::sizes::read_variable $file realisation "sizes file"]
     set unit [dipsit::sizes::read_variable $file unit "sizes file"]
     set full_scale [dipsit::sizes::read_variable $file full_scale "sizes file"]
+    set common_mode [dipsit::sizes::read_variable $file common_mode "sizes file"]
     if {[catch {dict get $unit w} w] || [catch {dict get $unit l} l]} {
         error "sizes file $file: the unit has no w and l"
     }
     number "full scale" $full_scale 0
-    set units [units $file $sizes]
-    lassign [dict get [dipsit::dsm::own 2] m] m1 m2
+    number "common mode" $common_mode 0
+    set units [units $file $sizes [list $w $l] $cap]
     switch -- $realisation {
         resampled {
-            set net [resampled_design $file $sizes $units $m1 $m2]
+            set net [resampled_design $file $sizes $units]
         }
         shared {
-            set net [shared_design $file $sizes $units $m1 $m2]
+            set net [shared_design $file $sizes $units]
         }
         default {
             error "sizes file $file: realisation '$realisation' is neither resampled nor shared"
         }
     }
-    dict merge [dict create realisation $realisation] $net [dict create unit [list $w $l] full_scale $full_scale]
+    dict merge [dict create realisation $realisation] $net \
+        [dict create unit [list $w $l] full_scale $full_scale common_mode $common_mode]
 }
 
-proc dipsit::settling::resampled_design {file sizes units m1 m2} {
+# loop_weights FILE M1: m and c of the loop with m1 rebuilt from the drawn values and the sum
+# of m at -1, refused unless the poles at radius sqrt(c) lie inside the unit circle
+proc dipsit::settling::loop_weights {file m1} {
+    set c [expr {2 + $m1}]
+    if {!($c > 0 && $c < 1)} {
+        error [format "sizes file %s: the drawn taps give m1 = %.6g, so c = %.6g, and the loop's poles lie\
+                       inside the unit circle only for c from 0 to 1" $file $m1 $c]
+    }
+    dict create m [list $m1 [expr {-1 - $m1}]] c $c
+}
+
+proc dipsit::settling::resampled_design {file sizes units} {
     foreach name {ci input_0 input_1 dac_1 dac_2 shaping_0 shaping_1} {
         if {![dict exists $units $name]} {
             error "sizes file $file: no capacitor $name"
         }
     }
     set ci [dict get $units ci]
-    set b [expr {double([dict get $units dac_1]) / (abs($m1) * $ci)}]
-    if {abs([dict get $units dac_2] - $b * abs($m2) * $ci) > 1e-9 * $ci} {
-        error "sizes file $file: dac_1 and dac_2 are not in the ratio of the own m ($m1, $m2)"
+    set b [expr {double([dict get $units dac_1] - [dict get $units dac_2]) / $ci}]
+    if {$b <= 0} {
+        error "sizes file $file: dac_1 must hold more than dac_2, as b = (dac_1 - dac_2)/Ci"
     }
+    set weights [loop_weights $file [expr {-[dict get $units dac_1] / ($b * $ci)}]]
     foreach pair {{input_0 input_1} {shaping_0 shaping_1}} {
         lassign $pair first second
         if {[dict get $units $first] != [dict get $units $second]} {
@@ -534,14 +547,16 @@ proc dipsit::settling::resampled_design {file sizes units m1 m2} {
         }
     }
     set cs [summing $file $sizes $units ""]
-    return [dict create phases [dict create integrating [dict create ci $ci cs $cs loads 0.0]] \
+    return [dict merge [dict create phases [dict create integrating [dict create ci $ci cs $cs loads 0.0]] \
                 b1 [expr {double([dict get $units input_0]) / $ci}] b $b \
-                a3 [expr {double([dict get $units shaping_0]) / $ci}]]
+                a3 [expr {double([dict get $units shaping_0]) / $ci}]] $weights]
 }
 
 # The shared realisation as built takes the split s = m1: phase A has only the tap
-# b (m1 + m2) y[n-2], which leaves the comparator all of phase A to decide.
-proc dipsit::settling::shared_design {file sizes units m1 m2} {
+# b (m1 + m2) y[n-2], which leaves the comparator all of phase A to decide. With two
+# input sets the tap is dac_a2; with one, the input capacitor is the tap too and
+# b1 = b.
+proc dipsit::settling::shared_design {file sizes units} {
     set phases [dict create]
     foreach phase {a b} {
         set ci {}
@@ -574,27 +589,36 @@ proc dipsit::settling::shared_design {file sizes units m1 m2} {
         }
         dict set phases $phase [dict create ci [dict get $units [lindex $ci 0]] cs $cs loads $loads]
     }
-    foreach name {c1 c2 input_0 input_1 dac_a2 sample dac_b} {
+    if {[dict exists $units dac_a1]} {
+        error "sizes file $file: dac_a1 puts y\[n-1\] on phase A, but the network is built with the split s = m1"
+    }
+    set sets [expr {[dict exists $units input] ? 1 : 2}]
+    set names [expr {$sets == 1 ? {c1 c2 input sample dac_b} : {c1 c2 input_0 input_1 dac_a2 sample dac_b}}]
+    foreach name $names {
         if {![dict exists $units $name]} {
             error "sizes file $file: no capacitor $name"
         }
     }
-    if {[dict exists $units dac_a1]} {
-        error "sizes file $file: dac_a1 puts y\[n-1\] on phase A, but the network is built with the split s = m1"
-    }
-    if {[dict get $units input_0] != [dict get $units input_1]} {
-        error "sizes file $file: input_0 and input_1 differ"
+    foreach name {input_0 input_1 dac_a2} {
+        if {$sets == 1 && [dict exists $units $name]} {
+            error "sizes file $file: $name goes with two input sets, but input makes one"
+        }
     }
     set c1 [dict get $units c1]
     set c2 [dict get $units c2]
-    set b [expr {double([dict get $units dac_a2]) / (abs($m1 + $m2) * $c1)}]
-    set g [expr {double([dict get $units sample]) / $c2}]
-    if {abs([dict get $units dac_b] - $g * $b * abs($m1) * $c2) > 1e-9 * $c2} {
-        error "sizes file $file: dac_b is not g b |m1| C2 = [format %g [expr {$g * $b * abs($m1) * $c2}]] units\
-               of the own m ($m1, $m2)"
+    if {$sets == 1} {
+        set b1 [expr {double([dict get $units input]) / $c1}]
+        set b $b1
+    } else {
+        if {[dict get $units input_0] != [dict get $units input_1]} {
+            error "sizes file $file: input_0 and input_1 differ"
+        }
+        set b1 [expr {double([dict get $units input_0]) / $c1}]
+        set b [expr {double([dict get $units dac_a2]) / $c1}]
     }
-    return [dict create phases $phases b1 [expr {double([dict get $units input_0]) / $c1}] b $b g $g \
-                c2 [expr {double($c2) / $c1}]]
+    set g [expr {double([dict get $units sample]) / $c2}]
+    set weights [loop_weights $file [expr {-[dict get $units dac_b] / ($b * [dict get $units sample])}]]
+    return [dict merge [dict create phases $phases b1 $b1 b $b g $g c2 [expr {double($c2) / $c1}] sets $sets] $weights]
 }
 
 # points ROOT: the corner points of row 2, each corner at the row's temperatures
@@ -610,13 +634,17 @@ proc dipsit::settling::points {root} {
     return $points
 }
 
-# the behavioural loop's options for a network
+# the behavioural loop's options for a network; with one input set the loop takes b1
+# from b
 proc dipsit::settling::loop_options {net} {
-    set options [list -b [dict get $net b] -b1 [dict get $net b1]]
-    if {[dict get $net realisation] eq "shared"} {
-        return [concat $options -realisation shared -g [dict get $net g] -c2 [dict get $net c2]]
+    set options [list -m [dict get $net m] -b [dict get $net b]]
+    if {[dict get $net realisation] eq "resampled"} {
+        return [concat $options -b1 [dict get $net b1] -a3 [dict get $net a3]]
     }
-    concat $options -a3 [dict get $net a3]
+    if {[dict get $net sets] == 1} {
+        return [concat $options -realisation shared -g [dict get $net g] -c2 [dict get $net c2] -sets 1]
+    }
+    concat $options -b1 [dict get $net b1] -realisation shared -g [dict get $net g] -c2 [dict get $net c2]
 }
 
 # Each phase's step in V, the greatest over the seeds. In the paper's realisation the
@@ -659,10 +687,25 @@ proc dipsit::settling::steps {net loop ota} {
 # network runs beside it. Returns lines and a dict of the figures by point and phase.
 proc dipsit::settling::corners {root sizes args} {
     set o [dict merge [dict create -transient 0 -run build/settle -count $dipsit::dsm::count] $args]
-    set net [design $sizes]
-    set loop [dipsit::dsm::seeds [dict get $o -count] {*}[loop_options $net]]
     set points [points $root]
     set run [file normalize [file join $root [dict get $o -run]]]
+
+    # the network and its loop at each capacitor setting, as a plate of its own keeps
+    # its ratio to the unit only at one
+    set net [design $sizes]
+    set loop [dipsit::dsm::seeds [dict get $o -count] {*}[loop_options $net]]
+    set nets [dict create]
+    set loops [dict create [loop_options $net] $loop]
+    foreach {name point} $points {
+        set cap [dict get $point cap]
+        if {![dict exists $nets $cap]} {
+            dict set nets $cap [design $sizes $cap]
+            set options [loop_options [dict get $nets $cap]]
+            if {![dict exists $loops $options]} {
+                dict set loops $options [dipsit::dsm::seeds [dict get $o -count] {*}$options]
+            }
+        }
+    }
     set names {integrating "the integrating phase" a "phase A, e on C1" b "phase B, v on C2"}
 
     # the OTA at every point, then the step of each phase in the network of each point's unit
@@ -671,7 +714,10 @@ proc dipsit::settling::corners {root sizes args} {
         lappend runs [file join $run [string map {/ _} $name]] [deck $root $point {} [dict get $net unit]]
     }
     set otas [lmap figures [dipsit::spice::batch $runs] {ota $figures}]
-    set cases [lmap ota $otas {cases $net $loop $ota}]
+    set cases [lmap {name point} $points ota $otas {
+        set at [dict get $nets [dict get $point cap]]
+        cases $at [dict get $loops [loop_options $at]] $ota
+    }]
     if {[dict get $o -transient]} {
         set runs {}
         foreach {name point} $points point_cases $cases {

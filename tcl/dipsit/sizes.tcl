@@ -65,6 +65,41 @@ proc dipsit::sizes::load {file} {
     return $sizes
 }
 
+# capacitor FILE NAME ENTRY UNIT CAP ?KIT?: a capacitor of a sizes file in units of the
+# unit {W L} at the kit's capacitor setting CAP. It is drawn as a whole count of the unit
+# (units N), as one plate of its own (w and l in um) that the kit's MIM equation values,
+# or as both in parallel.
+proc dipsit::sizes::capacitor {file name entry unit cap {kit ""}} {
+    set where "sizes file $file: capacitor $name"
+    set value 0
+    if {[dict exists $entry units]} {
+        set value [dict get $entry units]
+        if {![string is integer -strict $value] || $value < 1} {
+            error "$where: '$value' units is not a whole count of 1 or more, and a fraction of\
+                   the unit is drawn as a plate of its own with w and l"
+        }
+    }
+    if {![dict exists $entry w] && ![dict exists $entry l]} {
+        if {![dict exists $entry units]} {
+            error "$where has no units and no w and l"
+        }
+        return $value
+    }
+    lassign $dipsit::kit::mim_range low high
+    foreach key {w l} {
+        if {![dict exists $entry $key]} {
+            error "$where has no $key"
+        }
+        set size [dict get $entry $key]
+        grid $size "$where: $key"
+        if {$size < $low || $size > $high} {
+            error "$where: $key $size um lies outside the kit's $low to $high um"
+        }
+    }
+    lassign $unit w l
+    expr {$value + [dipsit::kit::mim [dict get $entry w] [dict get $entry l] $cap $kit] / [dipsit::kit::mim $w $l $cap $kit]}
+}
+
 # kind MODEL: mos, res or cap.
 proc dipsit::sizes::kind {model} {
     switch -glob -- $model {

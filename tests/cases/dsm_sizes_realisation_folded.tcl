@@ -5,11 +5,13 @@ set realisation folded
 set unit {model cap_mim_m3_1 w 16 l 16}
 set full_scale 0.9
 
-# Units of the unit capacitor. phase names the integrating phase whose summing node a
-# capacitor sits on, or which it serves as the integrating capacitor; on names the
-# clocks of an alternating set, and loads the phase whose output a capacitor loads while
-# it samples. dac_b is g b |m1| C2, a fraction of the unit: its ratio only moves the
-# loop's poles, not its zeros.
+# the common mode in V of the input and of the reference
+set common_mode 0.6
+
+# Each capacitor is a whole count of units, one plate of its own of w by l um, or both
+# in parallel. phase names the integrating phase whose summing node a capacitor sits on,
+# or which it serves as the integrating capacitor; on names the clocks of an alternating
+# set, and loads the phase whose output a capacitor loads while it samples.
 set sizes {
     c1      {model cap_mim_m3_1 units 16      role integrating phase a}
     input_0 {model cap_mim_m3_1 units 2       role input       phase a on even}
@@ -17,5 +19,5 @@ set sizes {
     dac_a2  {model cap_mim_m3_1 units 2       role dac         phase a}
     c2      {model cap_mim_m3_1 units 8       role integrating phase b}
     sample  {model cap_mim_m3_1 units 2       role sample      phase b loads a}
-    dac_b   {model cap_mim_m3_1 units 0.40625 role dac         phase b}
+    dac_b   {model cap_mim_m3_1 w 10.14 l 10.14 role dac       phase b}
 }

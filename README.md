@@ -12,10 +12,10 @@ reference paper's equations as code, and draws the layout in Magic.
 | dipsit_ota: folded-cascode OTA with resistive-divider CMFB | hand netlist and sizes, benches of rows 1 and 3 and of input noise, Magic layout; DRC, LVS and extraction pass in signoff; rows 1 and 3 met after extraction at every corner point and over mismatch at tt (doc/datasheet.md) |
 | device tables at tt, ss, ff, sf and fs | nfet_01v8_lvt and pfet_01v8_lvt at three temperatures and three VSB, a switch table and the xhigh_po sheet resistance, in tables/; `dipsit lookup` reads them (doc/tables.md) |
 | kit limits | every size is refused outside the kit's model bins, in the tables, the sizes check and the netlist check |
-| modulator equations | `dipsit ntf` derives D, NTF and STF of the paper's loop for orders 2 and 3 beside the paper's equations, finds the poles and picks the own m. With `--realisation shared` it derives the loop of one OTA shared by two integrating phases and its zeros with leaks (doc/study.md) |
-| behavioural loop and SNDR method | `dipsit dsm` runs the loop capacitor by capacitor in the paper's realisation or the shared one, with each capacitor's mismatch, the OTA's finite gain and its input node's charge, and measures SQNR by the method of row 4. It sweeps mismatch, the B3 ratio or g, the input level and c (doc/study.md), and an ngspice transient of the shared loop checks it |
+| modulator equations | `dipsit ntf` derives D, NTF and STF of the paper's loop for orders 2 and 3 beside the paper's equations, finds the poles and picks the own m. With `--realisation shared` it derives the loop of one OTA shared by two integrating phases and its zeros with leaks, and with `--sets 1` its variant with one input set (doc/study.md) |
+| behavioural loop and SNDR method | `dipsit dsm` runs the loop capacitor by capacitor in the paper's realisation or the shared one with one or two input sets, with each capacitor's mismatch, the OTA's finite gain and its input node's charge, and measures SQNR by the method of row 4. It sweeps mismatch, the B3 ratio or g, the input level and c (doc/study.md), and an ngspice transient of the shared loop checks it |
 | settling model and worst corner | `dipsit settle` models each integrating phase of dipsit_ota in the modulator's capacitor network (design/dsm.sizes.tcl, the shared realisation's first cut by hand, and design/dsm.resampled.sizes.tcl, the paper's) at every corner point, beside an ngspice step on request, and picks the worst phase and point by the sense of row 2's limit. The model reads the OTA's second pole from its open-loop response, and a probe holds it to ngspice near row 2's limit (doc/design.md) |
-| noise referral and closure | `dipsit closure` refers each capacitor's kT/C and the OTA's white and flicker noise to the input in both realisations, finds the OTA current that row 2 needs in each phase, sums the budget's four lines at every corner point, and writes design/dsm.report.md and the chosen point's design/dsm.sizes.tcl (doc/design.md, section The closure). No design point meets rows 2, 4, 5 and 6 together |
+| noise referral and closure | `dipsit closure` refers each capacitor's kT/C and the OTA's white and flicker noise to the input in both realisations, finds the OTA current that row 2 needs in each phase, sums the budget's four lines at every corner point with the capacitors as they are drawn, whole units and a plate of its own for what is left of a unit, and writes design/dsm.report.md and the chosen point's design/dsm.sizes.tcl (doc/design.md, section The closure). No design point meets rows 2, 4, 5 and 6 together |
 | OTA sizing from the tables, modulator, PTAT | not built yet: signoff/pending lists each |
 
 signoff/pending is the one list of what is unmet or not built.

@@ -251,14 +251,60 @@ circuit holds:
 | dac_a2 | 2 | A | B2's tap b (m1 + m2) y[n-2] |
 | c2 | 8 | B | integrating capacitor of v |
 | sample | 2 | B | samples e in phase A, loading its output, and gives it in phase B |
-| dac_b | 0.40625 | B | B2's tap g b m1 y[n-1] |
+| dac_b | a plate of 10.14 um | B | B2's tap g b m1 y[n-1] |
 
 So b1 = b = 1/8, g = 1/4 and C2 = C1/2. The input capacitor of about 1 pF follows the
-kT/C line of the budget (design review, F2). dac_b is a fraction of the unit, as its ratio
-only moves the loop's poles. An error of 2 % in it or in g costs nothing within the
-scatter (study, section Two realisations). At -6 dBFS and 59.7 dB of OTA gain the
-behavioural loop swings e to 0.35 V and v to 0.17 V over seeds 1 to 20, under the OTA's
-differential swing of about 0.45 V (study, run O).
+kT/C line of the budget (design review, F2). An error of 2 % in dac_b or in g costs
+nothing within the scatter (study, section Two realisations). At -6 dBFS and 59.7 dB of
+OTA gain the behavioural loop swings e to 0.35 V and v to 0.17 V over seeds 1 to 20,
+under the OTA's differential swing of about 0.45 V (study, run O).
+
+### Drawn capacitors
+
+The loop asks for dac_b = g b |m1| C2 = 0.40625 units, which no count of units gives.
+Rounded to one unit the loop's median falls by about 3 dB (design review, V3). The tool
+therefore draws every capacitor as whole units and what is left of a unit as one square
+plate of its own. The plate's side is the one on the kit's 5 nm grid whose capacitance
+at the nominal setting comes nearest to the rest, by the kit's own equation of area and
+perimeter. The kit's generator draws 2 to 30 um, so a rest under about 0.018 of a 16 um
+unit cannot be drawn and is refused, naming its capacitor. The sizes file holds each
+capacitor as its count of units, its plate's w and l, or both.
+
+A small plate has more edge for its area than the unit, so its ratio to the unit moves
+with the kit's capacitor setting. The tool values it at each setting and rebuilds the
+loop from the drawn values, m1 = -dac_b C1/(dac_a2 sample) with the sum of m at -1, and
+c = 2 + m1. Each corner point takes the loop of its setting (run AA):
+
+| Setting, corners | dac_b, units | m1 | c | Poles' radius | Median SQNR, 59.7 dB |
+|---|---|---|---|---|---|
+| nominal, tt, sf, fs | 0.40631 | -1.62524 | 0.37476 | 0.61218 | 96.4 dB |
+| high, ss | 0.40840 | -1.63360 | 0.36640 | 0.60531 | 97.0 dB |
+| low, ff | 0.40321 | -1.61283 | 0.38717 | 0.62223 | 96.8 dB |
+
+The three medians lie within the scatter of one another. The own m's c of 0.375 reads
+96.6 dB in the same loop (run V).
+
+### The one-set variant and its common mode
+
+The variant V keeps one input capacitor per half. It samples u in phase B, and in phase
+A its input plate goes to the reference of y[n-2], so it gives Cin (u[n-1] - Vref y[n-2])
+and is phase A's DAC tap too. D and the NTF are the two-set loop's, the STF is z^-1 in
+place of z^-2, and b1 = b is fixed by the shared capacitor (study, section The one-set
+variant). The closure runs its points V0 to V3 with their own loop, one input set fewer
+in the kT/C line and one Cin less on phase A's summing node.
+
+The variant needs the input's common mode u_cm equal to the reference's vref_cm.
+Otherwise each phase A puts Cin (vref_cm - u_cm) on each summing node, as the capacitor
+was charged at u_cm and is emptied at vref_cm. This charge is common to both halves, so
+the bit does not see it, but the pair's input common mode does. With C1 floating between
+its phases and the OTA's inputs reset to vcmi in the non-overlap, the summing nodes
+settle to vcmi + Cin/(Cin + Cgate) (vref_cm - u_cm), and each clock takes away
+Cin + Cgate over C1 + Cin + Cgate of what is left. With the chosen point's capacitors
+drawn as V (Cin of 2 units, 1.05 pF at tt, C1 of 16 units) and the template pair's
+0.66 pF of gate at its 56.9 uA tail, 10 mV of difference is 10.5 fC a clock, and the
+pair's common mode settles 6.1 mV off vcmi with a time constant of about five clocks.
+The sizes file names the one common mode, 0.6 V, that the benches apply to the input
+and the reference.
 
 The paper's realisation at its first cut is kept in design/dsm.resampled.sizes.tcl as
 the record of the first attempt at row 4: Ci of 8 units, one input unit, B2 in eighths
@@ -365,7 +411,9 @@ before the modulator is drawn. It takes design points of both realisations, each
 one axis changed from its realisation's base, and runs each at the fifteen corner points
 from the committed tables. The axes are the full scale, the input capacitor in units,
 C1 over Cin (which sets b), C2 over C1, g, c, the unit's side and the folding current.
-The variant whose input set also gives phase A's DAC tap is printed beside them.
+The one-set variant is printed beside them. Each point's capacitors are drawn as in
+section Drawn capacitors, and each corner point takes the network and the loop rebuilt
+at its capacitor setting.
 
 For a design point the closure does the following at every corner point:
 
@@ -395,23 +443,29 @@ For a design point the closure does the following at every corner point:
 A point meets row 4 when its SNDR by budget is 85 dB or more at the worst corner point
 of row 4, about two of one record's 2.7 dB scatters over the limit (section How SNDR is
 measured). The best point meets the most rows, then
-has the highest SNDR, then the least current. Run V of the design review gives these
-figures:
+has the highest SNDR, then the least current. The one-set points are printed but not
+chosen, as the brief's structure, B1 = z^-2 u on two alternating sets, is kept while a
+two-set point can meet the rows. Run AA of the design review gives these figures:
 
 | Point | Network | Tail current | Block current | SNDR by budget, worst point | Rows met |
 |---|---|---|---|---|---|
-| S12, chosen | shared, the first cut, folding current 0.75 of the tail | 57.8 uA | 103.6 uA | 85.2 dB, fs and 125 C | 2, 4, 6 |
-| S0 | the same, folding current equal to the tail | 43.5 uA | 103.9 uA | 84.4 dB | 2, 6 |
-| S3 | one unit of input | 27.8 uA | 72.7 uA | 81.7 dB | 2, 6 |
-| V3 | one input and DAC set, 12 um unit | 25.8 uA | 68.5 uA | 85.3 dB | 2, 4, 6 |
-| P0 | resampled, the paper's first cut | 88.3 uA | 193.6 uA | 65.2 dB | 6 |
+| S12, chosen | shared, the first cut, folding current 0.75 of the tail | 56.9 uA | 102.3 uA | 85.1 dB, fs and 125 C | 2, 4, 6 |
+| S0 | the same, folding current equal to the tail | 43.0 uA | 103.0 uA | 84.4 dB | 2, 6 |
+| S3 | one unit of input | 27.6 uA | 72.1 uA | 81.8 dB | 2, 6 |
+| V3 | one input set, 12 um unit | 25.8 uA | 68.5 uA | 85.3 dB | 2, 4, 6 |
+| P0 | resampled, the paper's first cut | 88.3 uA | 193.6 uA | 65.1 dB | 2, 6 |
 
 No point meets rows 2, 4, 5 and 6 together. Phase A needs the most current at every
 point. Its step jumps through the large C1, and the OTA slews for most of the window.
-Run R, with the second pole at three times the faster phase's bandwidth, read 0.5 % to
-20 % less tail current (S12 57.5 uA, V3 22.8 uA). The chosen point's network is the first
-cut, so design/dsm.sizes.tcl did not change its capacitors. It also holds the
-closure's input-referred noise of each corner point, for the benches.
+Against run V, where dac_b was a fraction of the unit and the one-set points borrowed
+the two-set loop's quantisation line, the shared points move by at most 0.1 dB and
+2.5 uA with drawn capacitors and the one-set variant's own loop. The one-set points'
+area falls by the DAC set they no longer have. The paper's realisation moves more. P1
+and P3 lose 0.8 and 1.3 dB at ff, where their loop at the low setting's drawn taps reads
+a quantisation line 1.9 dB over nominal's. P0's swing now fits the OTA's at every
+setting, so it meets row 2. The chosen point's network is the first cut with dac_b
+drawn as a plate, and design/dsm.sizes.tcl also holds the closure's input-referred noise
+of each corner point, for the benches.
 
 For the OTA sizing the closure sets these targets at the chosen point. Their gain and
 noise are stretch rows of signoff/dipsit.toml.
@@ -419,11 +473,13 @@ noise are stretch rows of signoff/dipsit.toml.
 | Target | Value |
 |---|---|
 | DC gain | 50 dB, the least gain tried at which row 4 still holds by budget |
-| white noise at the input | 13.1 nV/rtHz |
-| flicker noise at the input, bins 2 to 8 | 1.63 uV rms |
-| pair gm | 431 uS for phase A, 175 uS for phase B |
-| tail and slew current | 57.8 uA and 28.9 uA |
+| white noise at the input | 13.2 nV/rtHz |
+| flicker noise at the input, bins 2 to 8 | 1.64 uV rms |
+| pair gm | 424 uS for phase A, 173 uS for phase B |
+| tail and slew current | 56.9 uA and 28.4 uA |
 | output capacitance | 0.31 pF |
+
+The stretch rows keep run V's 13.1 nV/rtHz and 1.63 uV, which are tighter.
 
 design/dsm.report.md holds the whole table, the chosen point at every corner point and
 the paper's realisation at its best point. `make check-closure`, which CI runs, writes
@@ -580,8 +636,8 @@ The budget is a sum of four lines, each as power relative to full scale in the b
 
 At -6 dBFS that is a mean SNDR of 88.6 dB. The closure computes each design point's own
 lines and their sum, and a test holds the sum of these four against -94.6 dBFS. At the
-chosen point's worst corner point, fs and 125 C, the lines read -92.2, -99.4, -102.6 and
-far under -103 dBFS, 85.2 dB by budget (runs R and V). Only the settling line meets its share.
+chosen point's worst corner point, fs and 125 C, the lines read -92.3, -99.4, -102.4 and
+far under -103 dBFS, 85.1 dB by budget (run AA). Only the settling line meets its share.
 kT/C alone reads -94.5 dBFS there.
 
 Each switched capacitor is charged and emptied through switches once each a clock, and

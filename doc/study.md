@@ -6,7 +6,8 @@ Multiple-Order Single-Bit Quantizer Based Over-Sampled Delta-Sigma Modulators"
 against it, and picks the feedback weights m that the modulator will use.
 `./dipsit ntf --order 2` and `./dipsit ntf --order 3` print the equations' figures,
 which come from run G at the end. `./dipsit dsm` runs the behavioural loop, whose
-figures come from run J, and the section Two realisations from run O.
+figures come from run J, and the section Two realisations from run O, but for its
+one-set variant, which comes from run Z.
 
 ## The loop
 
@@ -362,6 +363,59 @@ resampled loop with one leak e keeps its zeros on the unit circle and turns them
 
 A zero at 0.999 sits at about 160 Hz of the band's 1953 Hz, so it costs almost nothing.
 
+### The one-set variant
+
+The shared loop above takes the input on two alternating capacitor sets, as the paper
+does for its delay of two clocks. The one-set variant keeps a single input capacitor Cin
+per half. It samples u in phase B, and in phase A its input plate goes to the DAC
+reference of y[n-2], so it gives Cin (u[n-1] - Vref y[n-2]). That capacitor is then also
+phase A's DAC tap. With the leaks left out, the three ways of bringing in the input read:
+
+| Loop | Input branch | Input capacitors |
+|---|---|---|
+| paper, resampled | B1 = z^-2 u, eq. (1), summed with B2 and B3 into v | two sets on alternate clocks, each holding u for two clocks |
+| shared, two sets | phase A, e[n] = e[n-1] + b1 u[n-2] + b ((m1 - s) y[n-1] + (m2 + s) y[n-2]) | two sets on alternate clocks, beside phase A's DAC taps |
+| shared, one set | phase A, e[n] = e[n-1] + b1 (u[n-1] - y[n-2]) | one set, which is phase A's DAC tap too |
+
+Phase B stays v[n] = v[n-1] + g e[n] + g b s y[n-1]. Phase A of the variant has no
+y[n-1] term, so the split is s = m1. Its y[n-2] term is -b1, so b1 = -b (m1 + m2). For
+the own m, whose weights sum to -1, that is b1 = b. The input ratio is no longer free of
+the DAC's ratio. The shared first cut already has b1 = b = 1/8, so the variant keeps its
+capacitor ratios and drops the second input set and phase A's DAC tap.
+
+The NTF does not change. The change of v divided by g, d[n] = e[n] + b m1 y[n-1], still
+obeys the double integration d[n] - d[n-1] = X[n], and X[n] = b1 u[n-1] + b (m1 y[n-1] +
+m2 y[n-2]) keeps the two-set loop's bit terms. Only the input comes one clock sooner.
+So D and the NTF are the two-set loop's, and the STF numerator is b1 z^-1 where the
+two-set loop has b1 z^-2. In band the signal sees one clock less of delay and the same
+gain, STF(1) = 1.
+
+`./dipsit ntf --realisation shared --sets 1` derives the variant from its state
+equations (run Z). With g divided out and s = m1 its D is the two-set loop's, the leak
+term -b e1 m1 z^-2 included (test ntf-8.0). Cross-multiplied against the resampled loop
+at a3 = 1, its NTF is equal and its STF times z^-1 is equal, at g = 1 and 0.5 and with m1
+left a symbol (test ntf-8.1). The tool refuses any split other than m1 and any b1 other
+than -b (m1 + m2) for the variant (test ntf-8.2).
+
+The variant's input common mode must equal the reference's. Its capacitor samples u at
+u's common mode u_cm and is then switched to the reference, so unless the two are equal
+each phase A puts Cin (vref_cm - u_cm) on the summing node. The behavioural loop models
+the differential charge only and does not show this.
+
+`./dipsit dsm --realisation shared --sets 1` runs the variant in the behavioural loop.
+At the circuit's ratios, b = 1/8, g = 1/4 and C2 = C1/2, with 59.7 dB of OTA gain and the
+input node's capacitance left at 0, over seeds 1 to 20 (run Z):
+
+| Loop | Median | 5th percentile | Phase A swing of e |
+|---|---|---|---|
+| shared, two sets, b1 = 1/8 | 96.6 dB | 89.7 dB | 0.403 |
+| shared, one set | 97.0 dB | 91.8 dB | 0.405 |
+
+The swing is in units of the reference, 0.36 V at FS 0.9 V for both. The two loops agree
+within the scatter of a median of 20. Fed the same record, the two give other bits, as the
+variant takes the input one clock sooner. Fed the record one clock late, the variant gives
+the two-set loop's bits exactly at infinite gain, over seeds 1 to 20 (test dsm-8.0).
+
 ### The behavioural loops side by side
 
 `./dipsit dsm --realisation shared` runs the two state equations clock by clock with
@@ -492,6 +546,8 @@ tests/ntf.test:
 | the fold of alternating sets | the formula of the section Alternating sets in the paper's scheme | dsm-3.0 |
 | the floor, the leak | the steps of the section The floor, and e/k in band | dsm-4.1, dsm-4.3 |
 | the shared loop's D, NTF and STF | the resampled loop's, cross-multiplied, at g = 1 and 0.5 | ntf-7.2, ntf-7.3 |
+| the one-set variant's D, NTF and STF | the forms by hand, and the resampled loop's cross-multiplied, the STF one clock later | ntf-8.0, ntf-8.1 |
+| the one-set variant's bits | the two-set loop's on the record one clock later, seeds 1 to 20 | dsm-8.0 |
 | zeros with leaks | 1 - e1 and 1 - e2; acos(1 - e/2) for the resampled loop | ntf-7.4, ntf-7.5 |
 | the shared loop's bits | the resampled loop's on one seeded record, and its state equations clock by clock | dsm-7.0, dsm-7.1 |
 | a phase's charge balance | (1 + A + cp)/(1 + A + r + cp) by hand, and the charge carried on the input node | dsm-7.2 |
@@ -526,3 +582,8 @@ Run O
   the resampled loop alone, with `--gain 59.7 --cp 0.04` and with `--leak 1.46e-3`, and
   the shared loop with `--c2 0.5` at `--g` 0.25, 0.5 and 1, each alone and with
   `--gain 59.7 --cp 0.02`, and at g = 0.25 with those and `--short 0` or `--sigma 0.01`.
+
+Run Z
+: on the working tree after commit 6bfab6a, one tclsh each, `./dipsit ntf --realisation
+  shared --sets 1` and `./dipsit dsm --realisation shared --b 0.125 --g 0.25 --c2 0.5
+  --gain 59.7` with `--sets 1` and with `--b1 0.125`.
