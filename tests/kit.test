@@ -107,4 +107,29 @@ test kit-5.0 {the command exits 0 when clean, 1 on a finding, 2 on an error} -bo
     lappend r [catch {exec tclsh $cmd check-netlists none.spice} out] [lindex $::errorCode 2]
 } -match glob -result {0 {check-netlists = PASS (* files)} 1 1 {check-netlists = FAIL (1 findings)} 1 2}
 
+# A capacitance a little over that of a 10.14 um plate lies nearer it than 10.145 um,
+# and one a little under that of 10.145 um nearer the larger; both grid neighbours are
+# tried, not only the floor.
+test kit-6.0 {the MIM plate's side is the grid step nearest the capacitance, from either side, at each setting, and both ends of the range} -body {
+    set out {}
+    foreach cap {nominal high low} {
+        set low [dipsit::kit::mim 10.14 10.14 $cap]
+        set high [dipsit::kit::mim 10.145 10.145 $cap]
+        set step [expr {$high - $low}]
+        lappend out [dipsit::kit::mim_side [expr {$low + 0.1 * $step}] $cap] \
+            [dipsit::kit::mim_side [expr {$high - 0.1 * $step}] $cap]
+    }
+    lappend out [dipsit::kit::mim_side [dipsit::kit::mim 2 2 nominal] nominal] \
+        [dipsit::kit::mim_side [dipsit::kit::mim 30 30 nominal] nominal]
+} -result {10.14 10.145 10.14 10.145 10.14 10.145 2 30}
+
+test kit-6.1 {a MIM capacitance that is no capacitance, or needs a side past the kit's 2 to 30 um, fails} -body {
+    set out {}
+    foreach c [list x 0 -1e-15 [dipsit::kit::mim 1.995 1.995 nominal] [dipsit::kit::mim 30.005 30.005 nominal]] {
+        lappend out [catch {dipsit::kit::mim_side $c nominal} m] $m
+    }
+    lappend out [catch {dipsit::kit::mim_side 1e-12 medium} m] $m
+    return $out
+} -match glob -result {1 {kit: MIM capacitance 'x' is not a capacitance in F} 1 {kit: MIM capacitance '0' is not a capacitance in F} 1 {kit: MIM capacitance '-1e-15' is not a capacitance in F} 1 {kit: a MIM of * F needs a side of 1.995 um, outside the kit's 2 to 30 um} 1 {kit: a MIM of * F needs a side of 30.005 um, outside the kit's 2 to 30 um} 1 {kit: cap 'medium' is none of nominal, high and low}}
+
 cleanupTests

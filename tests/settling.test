@@ -299,6 +299,10 @@ test settling-6.4 {a garbled realisation, a missing one, a phase without its net
     }
 } -result {{realisation 'folded' is neither resampled nor shared} {it sets no `realisation`} {phase b has 0 integrating capacitors, not one} {capacitor dac_b: '0.5' units is not a whole count of 1 or more, and a fraction of the unit is drawn as a plate of its own with w and l} {the drawn taps give m1 = -4, so c = -2, and the loop's poles lie inside the unit circle only for c from 0 to 1} {dac_a1 puts y[n-1] on phase A, but the network is built with the split s = m1} {capacitor sample loads phase 'c', not a or b} {it sets no `common_mode`}}
 
+test settling-6.7 {a common mode just under 0 V fails} -body {
+    dipsit::settling::design [cases::path dsm_sizes_common_mode_negative.tcl]
+} -returnCodes error -result {settling: common mode -0.001 lies outside 0 to Inf}
+
 test settling-6.5 {dipsit settle with a sizes file that lacks a phase's network exits 2} -body {
     cases::dipsit settle --sizes [cases::path dsm_sizes_shared_no_c2.tcl]
 } -match glob -result {2 {dipsit settle: error: sizes file *dsm_sizes_shared_no_c2.tcl: phase b has 0 integrating capacitors, not one}}

@@ -893,7 +893,7 @@ proc dipsit::closure::describe {point} {
                     [dict get $point unit] [dict get $point cin] [dict get $point k]]
     }
     format "shared%s, FS %g V, unit %g um, Cin %g, C1 %g Cin, C2 %g C1, g %g, c %g, fold %g" \
-        [expr {[dict get $point sets] == 1 ? " with one input and DAC set" : ""}] [dict get $point fs] \
+        [expr {[dict get $point sets] == 1 ? " with one input set" : ""}] [dict get $point fs] \
         [dict get $point unit] [dict get $point cin] [dict get $point k] [dict get $point c2] \
         [dict get $point g] [dict get $point c] [dict get $point fold]
 }
