@@ -599,9 +599,9 @@ and nothing a later step makes flows back into an earlier one.
    capacitance of its input node, which the shared realisation carries from one phase
    into the next unless it is shorted. It gives the SQNR, each state's swing and the
    largest steps, and sweeps the SQNR against capacitor mismatch, the B3 ratio or an
-   error of g, the input level and c (study).
+   error of g, the input level and c, with two input sets or one (study).
 4. Closure. One table at each of the fifteen corner points holds the full scale, the
-   ratios, the capacitors and their area, the feedback factor, gm and current for row 2,
+   ratios, the capacitors as drawn and their area, the feedback factor, gm and current for row 2,
    thermal and flicker noise, the finite-gain error, the SNDR by budget, and which of
    rows 2, 4, 5 and 6 the point meets. It sets the OTA's gain and noise targets
    (section The closure).
