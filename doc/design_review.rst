@@ -164,8 +164,15 @@ Run Z
 Run AA
    ``make closure`` with drawn capacitors and the one-set variant's own loop: run V's
    22 design points again, each corner point with the network and the loop of its
-   capacitor setting, in 69 s on this machine's eight cores. design/dsm.report.md and
-   design/dsm.sizes.tcl are regenerated.
+   capacitor setting, in about a minute on this machine's eight cores.
+   design/dsm.report.md and design/dsm.sizes.tcl are regenerated.
+
+Run AC
+   ``./dipsit settle --transient`` on design/dsm.sizes.tcl with its capacitors as
+   drawn, each corner point with the network and the loop of its capacitor setting,
+   beside the ngspice step of each network, in 51 s. Phase A reads 1.00 to 1.16 times
+   ngspice and phase B 0.86 to 1.12 times; the worst point is ss and 27 C in phase A,
+   124.95 % against 117.14 %.
 
 Probe S2
    ``tclsh doc/probes/s2_leak.tcl``: a behavioural n = 2 loop at c = 0.5 (the reviews'

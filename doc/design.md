@@ -259,6 +259,12 @@ nothing within the scatter (study, section Two realisations). At -6 dBFS and 59.
 OTA gain the behavioural loop swings e to 0.35 V and v to 0.17 V over seeds 1 to 20,
 under the OTA's differential swing of about 0.45 V (study, run O).
 
+The paper's realisation at its first cut is kept in design/dsm.resampled.sizes.tcl as
+the record of the first attempt at row 4: Ci of 8 units, one input unit, B2 in eighths
+of the own m and two B3 sets of 8 units at a full scale of 0.6 V, 19.25 units on the
+summing node beside Ci. Its B2 taps are drawn as below, dac_1 as one unit and a plate
+of 12.615 um, and dac_2 as that plate alone.
+
 ### Drawn capacitors
 
 The loop asks for dac_b = g b |m1| C2 = 0.40625 units, which no count of units gives.
@@ -305,11 +311,6 @@ drawn as V (Cin of 2 units, 1.05 pF at tt, C1 of 16 units) and the template pair
 pair's common mode settles 6.1 mV off vcmi with a time constant of about five clocks.
 The sizes file names the one common mode, 0.6 V, that the benches apply to the input
 and the reference.
-
-The paper's realisation at its first cut is kept in design/dsm.resampled.sizes.tcl as
-the record of the first attempt at row 4: Ci of 8 units, one input unit, B2 in eighths
-of the own m and two B3 sets of 8 units at a full scale of 0.6 V, 19.25 units on the
-summing node beside Ci.
 
 ## Settling of the integrating phases
 
