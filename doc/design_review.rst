@@ -875,8 +875,8 @@ design survives. They are listed here and do not fail CI.
     settling model reads the built split only. The one-set variant (points V0 to V3)
     now runs its own loop, with the input at z^-1 (run AA). V3 meets rows 2, 4 and 6 at
     68.5 uA in runs V and AA, the least current of any point that meets row 4 by
-    budget, but the closure does not choose a one-set point while the brief's two
-    input sets are kept.
+    budget, but the closure does not choose a one-set point while the paper's two
+    alternating input sets are kept (design description, section The closure).
 18. The closure's OTA is a template: each role's gm/ID, 0.3 pF of output capacitance and
     today's 12 uA of overhead. The output capacitance is a target for the OTA sizing,
     not a figure of a sized OTA, and the OTA's swing is 2 (VDD/2 - 4/(gm/ID)) from the

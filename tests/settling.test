@@ -171,7 +171,7 @@ test settling-4.1 {the paper's realisation: 19.25 units beside Ci = 8, ratios 1/
 # Hand: dac_2 is a plate of 14.955 um, 0.875 units, so b = 0.75/8 and m1 = -2.1667.
 test settling-4.2 {drawn taps that put c = 2 + m1 under 0 fail} -body {
     dipsit::settling::design [cases::path dsm_sizes_dac2_off.tcl]
-} -returnCodes error -match glob -result {sizes file *: the drawn taps give m1 = -2.1663, so c = -0.166304, and the loop's poles lie inside the unit circle only for c from 0 to 1}
+} -returnCodes error -match glob -result {sizes file *: the drawn taps give m1 = -2.1663, so c = -0.166304, outside the own m's range of 0 to 1}
 
 test settling-4.3 {a capacitor on the node at a clock neither even nor odd fails} -body {
     dipsit::settling::design [cases::path dsm_sizes_on_third.tcl]
@@ -297,7 +297,7 @@ test settling-6.4 {a garbled realisation, a missing one, a phase without its net
         regsub {^sizes file \S+: } $message {} message
         set message
     }
-} -result {{realisation 'folded' is neither resampled nor shared} {it sets no `realisation`} {phase b has 0 integrating capacitors, not one} {capacitor dac_b: '0.5' units is not a whole count of 1 or more, and a fraction of the unit is drawn as a plate of its own with w and l} {the drawn taps give m1 = -4, so c = -2, and the loop's poles lie inside the unit circle only for c from 0 to 1} {dac_a1 puts y[n-1] on phase A, but the network is built with the split s = m1} {capacitor sample loads phase 'c', not a or b} {it sets no `common_mode`}}
+} -result {{realisation 'folded' is neither resampled nor shared} {it sets no `realisation`} {phase b has 0 integrating capacitors, not one} {capacitor dac_b: '0.5' units is not a whole count of 1 or more, and a fraction of the unit is drawn as a plate of its own with w and l} {the drawn taps give m1 = -4, so c = -2, outside the own m's range of 0 to 1} {dac_a1 puts y[n-1] on phase A, but the network is built with the split s = m1} {capacitor sample loads phase 'c', not a or b} {it sets no `common_mode`}}
 
 test settling-6.7 {a common mode just under 0 V fails} -body {
     dipsit::settling::design [cases::path dsm_sizes_common_mode_negative.tcl]

@@ -571,7 +571,7 @@ proc dipsit::closure::lines {point net loop p ota cases} {
     set fs [dict get $point fs]
     set realisation [dict get $point realisation]
     set caps [caps $net $cunit [dict get $ota cin]]
-    set ktc [dipsit::noise::capacitors $realisation $caps $temp [expr {$realisation eq "shared" ? [dict get $net sets] : 2}]]
+    set ktc [dipsit::noise::capacitors $realisation $caps $temp [dict get $net sets]]
     set white [dipsit::noise::phase_white $realisation $caps [noise_phases $net $ota $cunit] [dict get $ota nf] $temp]
     set thermal [expr {[dipsit::noise::inband $ktc] + [dipsit::noise::inband $white]}]
 

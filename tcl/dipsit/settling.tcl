@@ -518,12 +518,14 @@ proc dipsit::settling::design {file {cap nominal}} {
 }
 
 # loop_weights FILE M1: m and c of the loop with m1 rebuilt from the drawn values and the sum
-# of m at -1, refused unless the poles at radius sqrt(c) lie inside the unit circle
+# of m at -1, refused unless c lies in the own m's range from 0 to 1, where the poles of
+# D = 1 - c z^-1 + c z^-2 are complex with radius sqrt(c) (design description, section
+# Own m)
 proc dipsit::settling::loop_weights {file m1} {
     set c [expr {2 + $m1}]
     if {!($c > 0 && $c < 1)} {
-        error [format "sizes file %s: the drawn taps give m1 = %.6g, so c = %.6g, and the loop's poles lie\
-                       inside the unit circle only for c from 0 to 1" $file $m1 $c]
+        error [format "sizes file %s: the drawn taps give m1 = %.6g, so c = %.6g, outside the own m's range\
+                       of 0 to 1" $file $m1 $c]
     }
     dict create m [list $m1 [expr {-1 - $m1}]] c $c
 }
@@ -549,7 +551,7 @@ proc dipsit::settling::resampled_design {file sizes units} {
     set cs [summing $file $sizes $units ""]
     return [dict merge [dict create phases [dict create integrating [dict create ci $ci cs $cs loads 0.0]] \
                 b1 [expr {double([dict get $units input_0]) / $ci}] b $b \
-                a3 [expr {double([dict get $units shaping_0]) / $ci}]] $weights]
+                a3 [expr {double([dict get $units shaping_0]) / $ci}] sets 2] $weights]
 }
 
 # The shared realisation as built takes the split s = m1: phase A has only the tap

@@ -445,8 +445,8 @@ A point meets row 4 when its SNDR by budget is 85 dB or more at the worst corner
 of row 4, about two of one record's 2.7 dB scatters over the limit (section How SNDR is
 measured). The best point meets the most rows, then
 has the highest SNDR, then the least current. The one-set points are printed but not
-chosen, as the brief's structure, B1 = z^-2 u on two alternating sets, is kept while a
-two-set point can meet the rows. Run AA of the design review gives these figures:
+chosen, as the paper's input branch, B1 = z^-2 u on two alternating sets (section
+Switches, capacitors and phases), is kept while a two-set point can meet the rows. Run AA of the design review gives these figures:
 
 | Point | Network | Tail current | Block current | SNDR by budget, worst point | Rows met |
 |---|---|---|---|---|---|
