@@ -30,14 +30,14 @@ plots:
 	$(TCLSH) ./dipsit dsm --levels --plot doc/figures
 	$(TCLSH) ./dipsit dsm --choices --plot doc/figures
 
-# the closure's report and the sizes file of its chosen point, about a minute
+# the closure's report and the sizes file of its chosen point, about four minutes
 closure:
 	$(TCLSH) ./dipsit closure --report design/dsm.report.md --sizes design/dsm.sizes.tcl
 
-# the model against the ngspice step near row 2's limit, and ngspice's figures for the
-# tests, about a minute and a half; not part of CI
+# the model against the ngspice step near row 2's limit, and the figures that the tests and
+# the closure's tolerance read, about a minute and a half; not part of CI
 probe:
-	$(TCLSH) ./dipsit settle --probe tests/cases/settle_probe.tcl --figures tests/cases/settle_probe_ngspice.tcl
+	$(TCLSH) ./dipsit settle --probe design/probe.tcl --figures design/probe.figures.tcl
 
 # the committed report and sizes file against a fresh closure, their first lines aside
 check-closure:

@@ -168,11 +168,25 @@ Run AA
    design/dsm.report.md and design/dsm.sizes.tcl are regenerated.
 
 Run AC
-   ``./dipsit settle --transient`` on design/dsm.sizes.tcl with its capacitors as
-   drawn, each corner point with the network and the loop of its capacitor setting,
+   ``./dipsit settle --transient`` on design/dsm.sizes.tcl, then the first cut and now
+   tests/cases/dsm_sizes_first_cut.tcl, with its capacitors as drawn, each corner point with the network and the loop of its capacitor setting,
    beside the ngspice step of each network, in 51 s. Phase A reads 1.00 to 1.16 times
    ngspice and phase B 0.86 to 1.12 times; the worst point is ss and 27 C in phase A,
    124.95 % against 117.14 %.
+
+Run AD
+   ``make closure`` with the overhead lines, the OTA's roles as search axes, row 5 at
+   the tails raised by the settling model's tolerance, and the search of both
+   families, each stopping at its count of 60 points, in 4.0 minutes on this
+   machine's eight cores; then ``taskset -c 0,1 make closure``, the same closure on
+   two cores, in 6.4 minutes. design/dsm.report.md and design/dsm.sizes.tcl are
+   regenerated.
+
+Probe CM
+   ``tclsh doc/probes/cm_envelope.tcl``: the chosen point's CM loop of run AD, from its
+   printed loads, divider and tap, with the step error as the closure takes it, the
+   envelope of the modes, beside the response's worst from the phase's end to four
+   times it, sampled 300 times. It has no tests of its own.
 
 Probe S2
    ``tclsh doc/probes/s2_leak.tcl``: a behavioural n = 2 loop at c = 0.5 (the reviews'
@@ -743,19 +757,30 @@ Findings
      - A search that keeps only cheaper changes cannot leave a base that misses row 4,
        so the one-set family wins before any two-set point is tried.
      - serious
-     - Each family starts from its least-current point that meets rows 2, 4 and 6, or
-       first steps along the axis that gains most SNDR per uA, within 60 points.
-     - None yet.
-     - Open: the closure at row 5.
+     - Each family starts from its least-current point that meets rows 2, 4 and 6 among
+       the base and its single changes, or first walks along the change that gains the
+       most SNDR per uA, then the one that saves the most area per dB, and descends one
+       axis at a time within 60 points. The two-set family is chosen first.
+     - closure-4.0 (a base that misses row 4 starts at its only feasible neighbour, which
+       costs more), closure-4.1 (a count of 5 stops at 5 and says so), closure-4.2,
+       closure-4.8 and closure-4.9 (the walks), closure-4.3 (the least current in both
+       orders), closure-4.4 (a value off its axis fails); run AD.
+     - Answered. The S family's base misses rows 4 and 6; its walk starts at S18 and its
+       search reaches 78.8 uA at S59, 85.2 dB by budget. The V family reaches 57.2 uA at
+       V59, 85.8 dB. No S point meets row 5, so V59 is chosen and the design
+       description (section The choice) says why. Both searches stop at their count.
    * - V2
      - The 20 % asked of the closure's current against ngspice allows more current than
        row 5's margin.
      - serious
      - A point is kept only if row 5 holds with each tail raised by the model's
        tolerance near the limit, at least 10 %.
-     - None yet.
-     - Open: the closure at row 5. Run U gives the model within the search's 0.5 % of
-       ngspice's least bias at the probe.
+     - closure-4.5 (50.1 uA of core and 4.95 uA of lines meet 60 uA at the model's tail
+       and miss it raised), closure-4.6 (the tolerance from the probe's figures, 15 %
+       from a made-up file, garbled figures fail); run AD.
+     - Answered for the closure. The probe's least biases agree to the search's 0.5 %,
+       so the tolerance is 10 %. V59 reads 52.6 uA at the model's tail and 57.2 uA
+       raised. Open: the OTA sizing's ngspice tails against the closure's.
    * - V3
      - The closure moves capacitor ratios continuously, and phase B's DAC tap of every
        point in run R is a fraction of a unit, 0.40625 units at S12.
@@ -779,16 +804,27 @@ Findings
      - serious
      - The closure sizes each device's area for its own flicker line, with the pair's
        gate in beta and in the noise gain, and hands the areas on.
-     - None yet.
-     - Open: the closure at row 5.
+     - closure-1.8 (the noise gain with the pair's gate, and the pair's flicker at its
+       area against the kit's card values, by hand), closure-1.9 (the devices' growth in
+       area); run AD.
+     - Answered for the closure. Each role's L is a search axis, so its area follows its
+       current and density, and the flicker target is the template's own at those areas,
+       3.23 uV at V59, with the areas in design/dsm.sizes.tcl. Open: the OTA's .noise
+       flicker against it, and beta from the sized pair.
    * - V5
      - A CMFB amplifier sized to put the sinks' gate pole at the CM loop's bandwidth
        rings and settles in about twice the time.
      - serious
      - The sinks' gate pole at twice the CM crossover or more, with the divider tap's
        pole at the highest sheet resistance, and the phase margin printed.
-     - None yet.
-     - Open: the closure at row 5 and the OTA sizing.
+     - overhead-1.0 (the margin, 65.53 degrees, and the step at twice the crossover by
+       hand), overhead-1.1 (the divider's slow part by hand), overhead-1.2 (the sized
+       loop settles to 1 % with 60 degrees, and 2 % less crossover does not),
+       overhead-1.3 and overhead-1.4 (the amplifier's current by hand, its refusals),
+       overhead-1.5 (the divider by hand); run AD.
+     - Answered for the closure. At V59 the CM loop over 2.80 to 3.65 pF crosses at
+       3.57 MHz with 64.3 degrees and leaves 1.00 % at the phase's end, for 3.83 uA.
+       Open: the CM step bench on the sized OTA.
    * - V6
      - In the one-set variant the input's common mode must equal the reference's, or
        each phase A puts Cin (vref_cm - u_cm) on the summing nodes.
@@ -872,15 +908,34 @@ design survives. They are listed here and do not fail CI.
     line is about 0.5 dB high. The test expects this miss and fails on any other.
 17. The closure does not sweep the split of B2's m1 tap between the phases. Every other
     split puts y[n-1] into phase A, where the comparator is still deciding it, and the
-    settling model reads the built split only. The one-set variant (points V0 to V3)
-    now runs its own loop, with the input at z^-1 (run AA). V3 meets rows 2, 4 and 6 at
-    68.5 uA in runs V and AA, the least current of any point that meets row 4 by
-    budget, but the closure does not choose a one-set point while the paper's two
-    alternating input sets are kept (design description, section The closure).
-18. The closure's OTA is a template: each role's gm/ID, 0.3 pF of output capacitance and
-    today's 12 uA of overhead. The output capacitance is a target for the OTA sizing,
-    not a figure of a sized OTA, and the OTA's swing is 2 (VDD/2 - 4/(gm/ID)) from the
-    cascoded stacks' gm/ID. The second pole comes from the template's own devices at
-    their densities, with today's widths and fingers per role, but the pair's input
-    capacitance is its cgg from the tables, about 10 % under the input admittance that
-    the settling model reads from dipsit_ota (M2).
+    settling model reads the built split only. The one-set family runs its own loop,
+    with the input at z^-1, and its point V59 is chosen because no two-set point of the
+    search meets row 5 (run AD, design description, section The choice).
+18. The closure's OTA is a template: each role's gm/ID and L, 0.3 pF of output
+    capacitance and the overhead lines. The output capacitance is a target for the OTA
+    sizing, not a figure of a sized OTA, and the OTA's swing is 2 (VDD/2 - 4/(gm/ID))
+    from the cascoded stacks' gm/ID. The second pole comes from the template's own
+    devices at their densities, with today's widths and fingers per role at the role's
+    L, but the pair's input capacitance is its cgg from the tables, about 10 % under the
+    input admittance that the settling model reads from dipsit_ota (M2).
+19. Both searches of run AD stop at their count of 60 points, the V family still moving
+    down by 0.4 uA at its last step. A longer search might find less current; the
+    count is the design review's bound (V1).
+20. Run AD refuses five design points whose error rises with the current by more than a
+    tenth of row 2's limit between two currents of the bisection, as at S31, 0.01083 %
+    at 83.84 uA against 0.01152 % at 84.71 uA at tt and 125 C, and V57. Four more, V5,
+    V17, V18 and V44, are refused as their sinks cannot reach the CM loop's crossover.
+    They count toward the search's 60 points and are not moved to.
+21. The switched-node line takes every switch as a transmission gate of the switch
+    table's 5 um devices. No switch is sized against its on-resistance and the settling
+    model yet, and near mid-supply at ss and -40 C such a gate is slow (design
+    description, section Switches, capacitors and phases).
+22. The bias branches and ibias are diodes at the kit's least width of 0.42 um. Their
+    mismatch against the mirrored devices, a few per cent of each mirrored current, is
+    not counted in the closure; the OTA sizing's mismatch samples are to show it.
+23. The CM loop's loads are row 2's networks with their 2 pF, not the modulator's own
+    loads, and its step error is the envelope of the closed loop's modes. At V59's loop
+    the envelope reads 1.00 % at the phase's end at the largest load, where the
+    response's worst from the phase's end on reads 0.25 %, and 0.53 % against 0.51 % at
+    the least load (probe CM). Both make the CMFB line conservative, by up to four times in the
+    crossover's step error.

@@ -66,4 +66,15 @@ test command-1.5 {help, -h and --help as the step print the whole usage} -body {
 } -result [list 0 [lsort -unique $commandtest::steps] {1 1} 1]
 
 namespace delete commandtest
+# A folder that does not exist, and a sizes path that is a folder. The refusal names the
+# path before the closure's run, which would print its table first.
+test command-1.6 {an unwritable --report or --sizes path of the closure is refused before its run} -body {
+    set out {}
+    foreach {key path} [list --report [file join [configure -tmpdir] no_folder report.md] --sizes [configure -tmpdir]] {
+        lassign [cases::dipsit closure $key $path] code text
+        lappend out $code [string map [list $path PATH] $text]
+    }
+    return $out
+} -result {2 {dipsit closure: error: --report PATH cannot be written} 2 {dipsit closure: error: --sizes PATH cannot be written}}
+
 cleanupTests

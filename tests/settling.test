@@ -233,7 +233,7 @@ test settling-5.5 {a step case whose output did not move fails} -body {
 # 2 fF/um2 x 10.115^2 + 0.19 fF/um x 4 x 10.115 = 212.314 fF over the unit's 522.542 fF,
 # 0.406309 units, so m1 = -dac_b/(b sample) = -1.625238 and c = 0.374762.
 test settling-6.0 {the shared sizes file: each phase's network, the ratios, m and c against its drawn values} -body {
-    set net [dipsit::settling::design [file join $settletest::root design dsm.sizes.tcl]]
+    set net [dipsit::settling::design [cases::path dsm_sizes_first_cut.tcl]]
     list [dict get $net realisation] [dict get $net phases a] [dict get $net phases b ci] \
         [format %.6f [dict get $net phases b cs]] {*}[lmap key {b1 b g c2 c} {format %.6f [dict get $net $key]}] \
         [lmap x [dict get $net m] {format %.6f $x}] [dict get $net sets] [dict get $net unit] \
@@ -245,7 +245,7 @@ test settling-6.0 {the shared sizes file: each phase's network, the ratios, m an
 # 2.231 x 15.9295^2 + 0.35 x 4 x 15.9295 = 588.415 fF, 0.408401 units; m1 = -1.633603,
 # c = 0.366397 and the poles' radius sqrt(c) = 0.605308.
 test settling-6.6 {the drawn dac_b at the high setting against the kit's MIM equation by hand, with m, c and the radius} -body {
-    set net [dipsit::settling::design [file join $settletest::root design dsm.sizes.tcl] high]
+    set net [dipsit::settling::design [cases::path dsm_sizes_first_cut.tcl] high]
     set c [dict get $net c]
     list [format %.6f [expr {[dict get $net phases b cs] - 2}]] [format %.6f [lindex [dict get $net m] 0]] \
         [format %.6f $c] [format %.6f [expr {sqrt($c)}]]
@@ -255,7 +255,7 @@ test settling-6.6 {the drawn dac_b at the high setting against the kit's MIM equ
 # beta = 8/(8 + 2 + 0.1) = 0.792079, load 2 + 1 + 0.3 + 8 x 2.1/10.1 = 4.963366 pF; phase B
 # beta = 4/(4 + 1.203155 + 0.1) = 0.754268, load 2 + 0.3 + 4 x 1.303155/5.303155 = 3.282928 pF.
 test settling-6.1 {each phase's feedback factor and load against the hand figures at one point} -body {
-    set net [dipsit::settling::design [file join $settletest::root design dsm.sizes.tcl]]
+    set net [dipsit::settling::design [cases::path dsm_sizes_first_cut.tcl]]
     set loop {step 1 phases {a {swing 2 step 1 held 3 cm 2} b {swing 1 step 0.5 held 1 cm 1}}}
     set ota {gm 100e-6 slew 10e-6 tail 15e-6 cin 0.1e-12 cout 0.3e-12 pole Inf cunit 0.5e-12}
     set cases [dipsit::settling::cases $net $loop $ota]
@@ -270,7 +270,7 @@ test settling-6.1 {each phase's feedback factor and load against the hand figure
 # 0.9 (1 + 1/3.3 x 2 + 0.3/3.3 x (1 + 3)) = 1.772727 V. Phase B's node holds 2.3 pF:
 # 0.9 (0.5 + 0.3/2.3 x 1) = 0.567391 V shorted, 0.9 (0.5 + 0.3/2.3 x 1.5) = 0.626087 V open.
 test settling-6.2 {each phase's step from where its output starts, shorted and open, against the hand figures} -body {
-    set net [dipsit::settling::design [file join $settletest::root design dsm.sizes.tcl]]
+    set net [dipsit::settling::design [cases::path dsm_sizes_first_cut.tcl]]
     set loop {step 1 phases {a {swing 2 step 1 held 3 cm 2} b {swing 1 step 0.5 held 1 cm 1}}}
     set ota {gm 100e-6 slew 10e-6 tail 15e-6 cin 0.1e-12 cout 0.3e-12 pole Inf cunit 0.5e-12}
     set cases [dipsit::settling::cases $net $loop $ota]
@@ -311,8 +311,8 @@ test settling-6.5 {dipsit settle with a sizes file that lacks a phase's network 
 
 namespace eval settletest {
     # the probe and ngspice's figures of it, run U of the design review
-    variable probe [cases::path settle_probe.tcl]
-    variable measured [cases::path settle_probe_ngspice.tcl]
+    variable probe [file join $settletest::root design probe.tcl]
+    variable measured [file join $settletest::root design probe.figures.tcl]
 
     # the model at each bias of the probe, run once
     proc probe_model {} {

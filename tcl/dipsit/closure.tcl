@@ -8,16 +8,24 @@ namespace eval dipsit::closure {
     variable library [file dirname [file dirname [file normalize [info script]]]]
 
     # The OTA that a design point would have: each role at a gm/ID set at tt and 27 C,
-    # its L from today's sizes, and its current density kept at every other point. The
-    # folding sources carry fold times the tail, so the slew current is (2 fold - 1)
-    # times the tail. The cascodes sit at the gm/ID of the device under them.
+    # its L from today's sizes unless the point sets it, and its current density kept at
+    # every other point. The folding sources carry fold times the tail, so the slew current
+    # is (2 fold - 1) times the tail. The cascodes sit at the gm/ID of the device under
+    # them, and the tail's density sets the reference that ibias feeds.
     variable roles {
         pair        {model nfet_01v8_lvt gmid 18 vds 0.3 vsb 0.2}
         fold_source {model pfet_01v8_lvt gmid 14 vds 0.3 vsb 0}
         pcascode    {model pfet_01v8_lvt gmid 14 vds 0.3 vsb 0.3}
         sink        {model nfet_01v8_lvt gmid 14 vds 0.3 vsb 0}
+        tail        {model nfet_01v8_lvt gmid 14 vds 0.2 vsb 0}
     }
     variable fold 1
+
+    # the templates and tables of a run, and the CMFB amplifier's pair's L
+    variable templates [dict create]
+    variable tables [dict create]
+    variable kept [dict create]
+    variable cmfb_l 0.5
 
     # the output's own capacitance, a target for the OTA sizing (design review F4)
     variable cout 0.3e-12
@@ -27,13 +35,33 @@ namespace eval dipsit::closure {
     # summing nodes (design description, section The one-set variant and its common mode).
     variable common_mode 0.6
 
-    # Current outside the OTA's core: today's bias, CMFB and replica branches (design
-    # review F4), the bias current fed in, and about C V f of 3 pF of gates and wires at
-    # 1.2 V and 1 MHz for the comparator, the flip-flops, the phase logic and the switch
-    # drivers.
-    variable overhead 12e-6
-    variable ibias 1e-6
-    variable logic 4e-6
+    # The search of each family: the axes and the values each takes, the axes whose
+    # single changes from the base are tried first, the most design points a family
+    # evaluates, and how many of the next candidates' loops run side by side ahead of
+    # them. At a given gm/ID and current a device's width follows its density, so each
+    # role's area moves with its L.
+    variable axes {
+        fs          {0.6 0.75 0.9 1.05}
+        unit        {10 12 14 16 18 20}
+        cin         {1 2 3 4}
+        k           {4 6 8 10 12}
+        g           {0.125 0.25 0.5}
+        c2          {0.25 0.375 0.5 0.75}
+        c           {0.25 0.3125 0.375 0.4375 0.5}
+        fold        {0.625 0.75 0.875 1}
+        pair_gmid   {14 16 18 20 22}
+        pair_l      {0.5 0.75 1 1.5 2 3 4}
+        source_gmid {10 12 14 16 18}
+        source_l    {0.5 0.75 1 1.5 2 3 4}
+        sink_gmid   {10 12 14 16 18}
+        sink_l      {0.5 0.75 1 1.5 2 3 4}
+    }
+    variable start_axes {fs unit cin k g c2 c fold}
+    variable count 60
+    variable ahead 4
+
+    # the settling model's least tolerance against ngspice on row 5's tails
+    variable least_tolerance 0.10
 
     # Area beside the capacitors: today's dipsit_ota (design review, run A) and as much
     # again for the switches, the comparator, the flip-flops and the wiring. A unit's pitch
@@ -91,11 +119,12 @@ proc dipsit::closure::corner_points {root tables} {
     return $points
 }
 
-# template ROOT TABLES ?OTA_SIZES? ?RUN?: the roles' current densities set at tt and
-# 27 C, and at each corner point their gm/ID and fT at that density, the OTA's
+# template ROOT TABLES ?OTA_SIZES? ?RUN? ?SETTINGS?: the roles' current densities set at
+# tt and 27 C, and at each corner point their gm/ID and fT at that density, the OTA's
 # differential swing, 2 (VDD/2 - 2 * 2/(gm/ID)) of the weaker stack, and the second
-# pole's delays from one operating point of the devices run in the folder RUN
-proc dipsit::closure::template {root tables {ota_sizes ""} {run build/closure}} {
+# pole's delays and the gates' capacitances from one operating point of the devices run
+# in the folder RUN. SETTINGS gives a role's gm/ID and L in place of the defaults.
+proc dipsit::closure::template {root tables {ota_sizes ""} {run build/closure} {settings {}}} {
     variable roles
     if {$ota_sizes eq ""} {
         set ota_sizes [file join $root design ota.sizes.tcl]
@@ -119,6 +148,12 @@ proc dipsit::closure::template {root tables {ota_sizes ""} {run build/closure}} 
             error "closure: $ota_sizes has no device of role $role"
         }
         dict set r l [dict get $devices $role l]
+        if {[dict exists $settings $role]} {
+            set r [dict merge $r [dict get $settings $role]]
+        }
+        foreach key {gmid l} {
+            number "$role $key" [dict get $r $key] 0
+        }
         dict set roles_l $role $r
         dict with r {
             set found [dipsit::tables::lookup [dict get $loaded tt] $model $l $vds $vsb 27 $gmid]
@@ -131,77 +166,190 @@ proc dipsit::closure::template {root tables {ota_sizes ""} {run build/closure}} 
         set temp [dict get $point temp]
         set p [dict create point $point]
         dict for {role r} $roles_l {
-            dict with r {
-                set at [dipsit::tables::at_idw $table $model $l $vds $vsb $temp [dict get $density $role]]
-            }
+            set at [kept [list $tables $name $r [dict get $density $role]] {
+                dict with r {
+                    set at [dipsit::tables::at_idw $table $model $l $vds $vsb $temp [dict get $density $role]]
+                }
+                dict set at n [slope $table [dict get $r model] [dict get $r l] [dict get $r vds] $temp]
+            }]
             dict set p $role [dict create gmid [dict get $at gmid] ft [dict get $at ft] vgs [dict get $at vgs] \
                                    idw [dict get $density $role] model [dict get $r model] l [dict get $r l] \
-                                   vds [dict get $r vds] vsb [dict get $r vsb] \
-                                   n [slope $table [dict get $r model] [dict get $r l] [dict get $r vds] $temp]]
+                                   vds [dict get $r vds] vsb [dict get $r vsb] n [dict get $at n]]
         }
         set vdd [dict get $point vdd]
         set stack [expr {2 * 2.0 / min([dict get $p sink gmid], [dict get $p fold_source gmid])}]
         dict set p swing [expr {2 * ($vdd / 2 - $stack)}]
         dict set result $name $p
     }
-    delays $root $result $devices [file normalize [file join $root $run poles]]
+    delays $root $result $devices [file normalize [file join $root $run poles]] $loaded
 }
 
-# delays ROOT TEMPLATE DEVICES RUN: each corner point of TEMPLATE with the figures per
-# ampere of the devices at the folding node, from one ngspice operating point of the
+# kept KEY SCRIPT: the result of SCRIPT, run in the caller, kept for the run by KEY; the
+# template's lookups in the tables repeat from one design point to the next
+proc dipsit::closure::kept {key script} {
+    variable kept
+    if {![dict exists $kept $key]} {
+        dict set kept $key [uplevel 1 $script]
+    }
+    dict get $kept $key
+}
+
+# template_for ROOT TABLES OTA_SIZES RUN POINT: the template of a design point's roles,
+# kept for the run
+proc dipsit::closure::template_for {root tables ota_sizes run point} {
+    variable templates
+    set settings [role_settings $point [role_devices $ota_sizes]]
+    set key [list $tables $ota_sizes $settings]
+    if {![dict exists $templates $key]} {
+        set name [join [lmap {role r} $settings {string cat $role _ [dict get $r gmid] _ [dict get $r l]}] _]
+        dict set templates $key [template $root $tables $ota_sizes [file join $run $name] $settings]
+    }
+    dict get $templates $key
+}
+
+# role_settings POINT DEVICES: the gm/ID and L of the roles of a design point, each the
+# point's or else the default's and the L of the role's device in DEVICES, the cascodes
+# at the folding sources' gm/ID
+proc dipsit::closure::role_settings {point devices} {
+    variable roles
+    set settings [dict create]
+    foreach {role prefix} {pair pair fold_source source sink sink} {
+        set r [dict create gmid [dict get $roles $role gmid] l [dict get $devices $role l]]
+        if {[dict exists $point ${prefix}_gmid]} {
+            dict set r gmid [dict get $point ${prefix}_gmid]
+        }
+        if {[dict exists $point ${prefix}_l]} {
+            dict set r l [dict get $point ${prefix}_l]
+        }
+        dict set settings $role $r
+    }
+    dict set settings pcascode [dict create gmid [dict get $settings fold_source gmid] l [dict get $devices pcascode l]]
+    return $settings
+}
+
+# delays ROOT TEMPLATE DEVICES RUN TABLES: each corner point of TEMPLATE with the figures
+# per ampere of the devices at the folding node, from one ngspice operating point of the
 # pair, a folding source and a cascode at their densities. Each device takes today's
-# width and fingers of its role in DEVICES, as a capacitance per ampere at a density
-# hardly depends on the width.
-proc dipsit::closure::delays {root template devices run} {
-    set runs {}
-    set names {}
+# width and fingers of its role in DEVICES at the role's L, as a capacitance per ampere
+# at a density hardly depends on the width. The same run gives the gate capacitance per
+# ampere of a sink and of the CMFB amplifier's pair at the sinks' density, and the gates
+# of an on switch of the switch table and of the kit's least inverter.
+proc dipsit::closure::delays {root template devices run tables} {
+    variable cmfb_l
+    set least [dict create]
+    foreach model {nfet_01v8_lvt pfet_01v8_lvt} {
+        set b [dipsit::kit::bins $model]
+        dict set least $model [dict create w [dict get $b wmin_um] l [dict get $b lmin_um]]
+    }
+
+    # the corner points of one corner share a deck, one operating point at each temperature
+    set groups [dict create]
     dict for {name p} $template {
-        set point [dict get $p point]
-        set vdd [dict get $point vdd]
-        set lines [dipsit::spice::header $point]
+        dict lappend groups [lindex [split $name /] 0] $name
+    }
+    set runs {}
+    dict for {corner names} $groups {
+        set first [dict get $template [lindex $names 0] point]
+        set lines [dipsit::spice::header $first]
+        set vdd [dict get $first vdd]
         lappend lines "vdd vdd 0 $vdd"
         set controls {}
-        foreach role {pair fold_source pcascode} {
-            set r [dict get $p $role]
-            dict with r {}
-            set device [dict get $devices $role]
-            set size "w=[dict get $device w] l=[dict get $device l] nf=[dict get $device nf]"
-            if {[string match nfet* $model]} {
-                set source $vsb
-                set gate [expr {$vsb + $vgs}]
-                set drain [expr {$vsb + $vds}]
-                set body 0
-            } else {
-                set source [expr {$vdd - $vsb}]
-                set gate [expr {$source - $vgs}]
-                set drain [expr {$source - $vds}]
-                set body vdd
+        set index 0
+        foreach name $names {
+            set p [dict get $template $name]
+            set point [dict get $p point]
+            foreach key {process vdd res cap} {
+                if {[dict get $point $key] ne [dict get $first $key]} {
+                    error "closure: the corner points of $corner differ in $key"
+                }
             }
-            lappend lines "vs_$role s_$role 0 $source" "vg_$role g_$role 0 $gate" "vd_$role d_$role 0 $drain" \
-                "x_$role d_$role g_$role s_$role $body sky130_fd_pr__$model $size"
-            foreach q {id gm gmbs cdd capbd css capbs cds cdg} {
-                lappend controls "let ${role}_$q = abs(@m.x_$role.msky130_fd_pr__$model\[$q\])" "print ${role}_$q"
+            set biased [biased $p $devices [dict get $tables $corner] $least]
+            lappend controls "option temp=[dict get $point temp]"
+            dict for {role r} $biased {
+                dict with r {}
+                if {[string match nfet* $model]} {
+                    set source $vsb
+                    set gate [expr {$vsb + $vgs}]
+                    set drain [expr {$vsb + $vds}]
+                    set body 0
+                } else {
+                    set source [expr {$vdd - $vsb}]
+                    set gate [expr {$source - $vgs}]
+                    set drain [expr {$source - $vds}]
+                    set body vdd
+                }
+                if {$index == 0} {
+                    lappend lines "vs_$role s_$role 0 $source" "vg_$role g_$role 0 $gate" "vd_$role d_$role 0 $drain" \
+                        "x_$role d_$role g_$role s_$role $body sky130_fd_pr__$model $size"
+                }
+                lappend controls "alter vs_$role dc=$source" "alter vg_$role dc=$gate" "alter vd_$role dc=$drain"
             }
+            lappend controls "op"
+            foreach role [dict keys $biased] {
+                set model [dict get $biased $role model]
+                foreach q {id gm gmbs cdd capbd css capbs cds cdg cgg} {
+                    lappend controls "let ${role}_${q}_$index = abs(@m.x_$role.msky130_fd_pr__$model\[$q\])" \
+                        "print ${role}_${q}_$index"
+                }
+            }
+            incr index
         }
-        lappend lines ".control" "op" {*}$controls ".endc" ".end" ""
-        lappend runs [file join $run [string map {/ _} $name]] [join $lines \n]
-        lappend names $name
+        lappend lines ".control" {*}$controls ".endc" ".end" ""
+        lappend runs [file join $run $corner] [join $lines \n]
     }
     set results [dipsit::spice::batch $runs]
-    foreach name $names figures $results {
-        set per [dict create]
-        foreach role {pair fold_source pcascode} {
-            set id [dict get $figures ${role}_id]
-            if {$id <= 0} {
-                error "closure: the $role carried no current at $name"
+    foreach {corner names} $groups figures $results {
+        set index 0
+        foreach name $names {
+            set per [dict create]
+            foreach role {pair fold_source pcascode sink cmfb_pair} {
+                set id [dict get $figures ${role}_id_$index]
+                if {$id <= 0} {
+                    error "closure: the $role carried no current at $name"
+                }
+                foreach q {gm gmbs cdd capbd css capbs cds cdg cgg} {
+                    dict set per $role $q [expr {[dict get $figures ${role}_${q}_$index] / $id}]
+                }
             }
-            foreach q {gm gmbs cdd capbd css capbs cds cdg} {
-                dict set per $role $q [expr {[dict get $figures ${role}_$q] / $id}]
-            }
+            dict set template $name delays $per
+            dict set template $name gates [dict create \
+                sink [dict get $per sink cgg] cmfb_pair [dict get $per cmfb_pair cgg] \
+                switch [expr {[dict get $figures switch_n_cgg_$index] + [dict get $figures switch_p_cgg_$index]}] \
+                inverter [expr {[dict get $figures least_n_cgg_$index] + [dict get $figures least_p_cgg_$index]}]]
+            incr index
         }
-        dict set template $name delays $per
     }
     return $template
+}
+
+# biased P DEVICES TABLE LEAST: the devices of one corner point's operating point, each
+# with its model, VGS, VDS, VSB and size: the roles at their densities with today's width
+# and fingers in DEVICES at the role's L, the CMFB amplifier's pair at the sinks' gm/ID
+# at its own L, an on switch of each kind from the switch table, and the kit's least
+# devices LEAST of an inverter
+proc dipsit::closure::biased {p devices table least} {
+    variable cmfb_l
+    set vdd [dict get $p point vdd]
+    set biased [dict create]
+    foreach role {pair fold_source pcascode sink} {
+        set r [dict get $p $role]
+        set device [dict get $devices $role]
+        dict set biased $role [dict create model [dict get $r model] vgs [dict get $r vgs] vds [dict get $r vds] \
+                                   vsb [dict get $r vsb] size "w=[dict get $device w] l=[dict get $r l] nf=[dict get $device nf]"]
+    }
+    set sink [dict get $p sink]
+    set cmfb [dipsit::tables::lookup $table nfet_01v8_lvt $cmfb_l [dict get $sink vds] 0.2 [dict get $p point temp] [dict get $sink gmid]]
+    dict set biased cmfb_pair [dict create model nfet_01v8_lvt vgs [dict get $cmfb vgs] vds [dict get $sink vds] \
+                                   vsb 0.2 size "w=4 l=$cmfb_l nf=1"]
+    foreach kind {n p} {
+        set s [dict get $table switch ${kind}fet]
+        dict set biased switch_$kind [dict create model [dict get $s device] vgs $vdd vds 0 vsb 0 \
+                                          size "w=[dict get $s w] l=[dict get $s l] nf=1"]
+        set model [expr {$kind eq "n" ? "nfet_01v8_lvt" : "pfet_01v8_lvt"}]
+        dict set biased least_$kind [dict create model $model vgs $vdd vds 0 vsb 0 \
+                                         size "w=[dict get $least $model w] l=[dict get $least $model l] nf=1"]
+    }
+    return $biased
 }
 
 # pole P FOLD: the second pole in rad/s of the template at a corner point, its folding
@@ -491,27 +639,368 @@ proc dipsit::closure::monotone {tried floor} {
     }
 }
 
-# the design points: one axis changed at a time from each realisation's base, and the
-# variant with one input set, which also gives phase A's DAC tap
-proc dipsit::closure::points {} {
-    set shared {realisation shared fs 0.9 unit 16 cin 2 k 8 g 0.25 c2 0.5 c 0.375 fold 1 sets 2}
+# families: the base of each family of the search, S with the two alternating input
+# sets and V with one, both with today's roles
+proc dipsit::closure::families {} {
+    set base {realisation shared fs 0.9 unit 16 cin 2 k 8 g 0.25 c2 0.5 c 0.375 fold 1 sets 2
+        pair_gmid 18 pair_l 2 source_gmid 14 source_l 3 sink_gmid 14 sink_l 2}
+    list S $base V [dict replace $base sets 1]
+}
+
+# paper_points: the paper's realisation at its base and three changes, the record of
+# row 4's route in that realisation
+proc dipsit::closure::paper_points {} {
     set resampled {realisation resampled fs 0.6 unit 16 cin 1 k 8 g 1 c2 1 c 0.375 fold 1 sets 2}
-    set points [list S0 $shared]
-    set i 0
-    foreach {key values} {fs {0.6 0.75} cin {1 3} k {4} g {0.5} c2 {0.25} c {0.25 0.5} unit {12 20} fold {0.75}} {
-        foreach value $values {
-            lappend points S[incr i] [dict replace $shared $key $value]
-        }
-    }
-    set i -1
-    foreach change {{} {cin 1} {unit 20 cin 1} {unit 12 cin 2}} {
-        lappend points V[incr i] [dict merge $shared {sets 1} $change]
-    }
+    set points {}
     set i -1
     foreach change {{} {cin 2} {cin 4} {fs 0.9 cin 2}} {
         lappend points P[incr i] [dict merge $resampled $change]
     }
     return $points
+}
+
+# step POINT AXIS DIRECTION: the design point one value along an axis, down for -1 and up
+# for 1, or empty at the axis's end; a value off the axis's list fails
+proc dipsit::closure::step {point axis direction} {
+    variable axes
+    if {![dict exists $axes $axis]} {
+        error "closure: no axis '$axis'"
+    }
+    set values [dict get $axes $axis]
+    set value [dict get $point $axis]
+    set index -1
+    foreach v $values {
+        incr index
+        if {[string is double -strict $value] && $v == $value} {
+            set found $index
+            break
+        }
+    }
+    if {![info exists found]} {
+        error "closure: $axis '$value' is none of the axis's values $values"
+    }
+    set next [expr {$found + $direction}]
+    if {$next < 0 || $next >= [llength $values]} {
+        return ""
+    }
+    dict replace $point $axis [lindex $values $next]
+}
+
+# point_key POINT: a design point's axes as one word, the same for the same point
+proc dipsit::closure::point_key {point} {
+    variable axes
+    set key [list [dict get $point realisation] [dict get $point sets]]
+    foreach axis [dict keys $axes] {
+        lappend key [expr {[dict get $point $axis] + 0.0}]
+    }
+    return $key
+}
+
+# change POINT BASE: the axes in which a design point differs from its family's base
+proc dipsit::closure::change {point base} {
+    variable axes
+    set parts {}
+    foreach axis [dict keys $axes] {
+        if {[dict get $point $axis] != [dict get $base $axis]} {
+            lappend parts "$axis [dict get $point $axis]"
+        }
+    }
+    expr {[llength $parts] ? [join $parts ", "] : "base"}
+}
+
+# feasible R: whether a result meets rows 2, 4 and 6
+proc dipsit::closure::feasible {r} {
+    expr {[dict get $r meets 2] && [dict get $r meets 4] && [dict get $r meets 6]}
+}
+
+# least RESULTS: the name of the least raised current among the results that meet rows
+# 2, 4 and 6, in the order given where two are equal; empty if none does
+proc dipsit::closure::least {results} {
+    set best ""
+    dict for {name r} $results {
+        if {[feasible $r] && ($best eq "" || [dict get $r raised] < [dict get $results $best raised])} {
+            set best $name
+        }
+    }
+    return $best
+}
+
+# assess CONTEXT NAME POINT: a design point evaluated with the template of its roles, a
+# point that cannot be drawn, looked up or settled kept as refused
+proc dipsit::closure::assess {context name point} {
+    set point [dict merge $point [dict create name $name]]
+    if {[catch {
+        set template [template_for [dict get $context root] [dict get $context tables] [dict get $context ota] \
+                          [dict get $context run] $point]
+        evaluate $context $template $name $point
+    } result]} {
+        return [dict create point $point per_phase {} tail Inf refused [list $result] meets {2 0 4 0 5 0 6 0}]
+    }
+    return $result
+}
+
+# prepare CONTEXT POINTS: the loops of a list of design points side by side, a point whose
+# network cannot be drawn left to its evaluation
+proc dipsit::closure::prepare {context points} {
+    variable gains
+    set options {}
+    foreach point $points {
+        if {[catch {
+            set template [template_for [dict get $context root] [dict get $context tables] [dict get $context ota] \
+                              [dict get $context run] $point]
+            set nets [networks [dict merge [dict create name point] $point] [concat nominal [settings $template]]]
+        }]} {
+            continue
+        }
+        foreach net [dict values $nets] {
+            lappend options [loop_options $net [lindex $gains 0]]
+        }
+    }
+    prepare_loops $options
+}
+
+# search CONTEXT FAMILY BASE: the bounded search of one family. It starts from the least
+# raised current that meets rows 2, 4 and 6 among the base and its single changes along
+# the start axes; where none does, it walks toward rows 4 and 6 (walk). From there it
+# tries each axis down and up in turn and moves to any change that lowers the raised
+# current while rows 2, 4 and 6 hold, until a whole round moves nowhere or the family
+# has evaluated its count of points. CONTEXT names the
+# count and the commands that evaluate a point and prepare the loops of a list of them.
+proc dipsit::closure::search {context family base} {
+    variable axes
+    variable start_axes
+    variable ahead
+    set count [dict get $context count]
+    set assess [dict get $context assess]
+    set prepare [dict get $context prepare]
+    set results [dict create]
+    set keys [dict create]
+    set stopped 0
+
+    # the base and its single changes
+    set first [list $base]
+    foreach axis $start_axes {
+        foreach direction {-1 1} {
+            set next [step $base $axis $direction]
+            if {$next ne ""} {
+                lappend first $next
+            }
+        }
+    }
+    set stopped [expr {[llength $first] > $count}]
+    set first [lrange $first 0 [expr {$count - 1}]]
+    {*}$prepare $context $first
+    foreach point $first {
+        set name $family[dict size $results]
+        dict set results $name [{*}$assess $context $name $point]
+        dict set keys [point_key $point] $name
+    }
+    set base_name ${family}0
+    set start [least $results]
+    set walk {}
+
+    # No start: first toward row 4 along the change that gains the most SNDR per uA, then,
+    # where row 6 still fails, along the change that saves the most area per dB
+    if {$start eq "" && [dict exists $results $base_name sndr_pick]} {
+        set from $base_name
+        foreach goal {4 6} {
+            set r [dict get $results $from]
+            if {$start ne "" || $stopped || ![dict exists $r sndr_pick] || [dict get $r meets $goal] ||
+                ($goal == 6 && ![all_met $r {2 4}])} {
+                continue
+            }
+            set found [walk $context $family $base $results $keys $from $goal $count \
+                           [lrange [dict keys $results] 1 [expr {[llength $first] - 1}]]]
+            dict with found {}
+            set walk [concat $walk $visited]
+        }
+    }
+    if {$start eq ""} {
+        return [dict create results $results start "" walk $walk path {} least "" stopped $stopped base $base]
+    }
+
+    # one axis at a time
+    set current $start
+    set path [list $start]
+    while {!$stopped} {
+        set moved 0
+        foreach axis [dict keys $axes] {
+            foreach direction {-1 1} {
+                set point [step [dict get $results $current point] $axis $direction]
+                if {$point eq ""} {
+                    continue
+                }
+                if {[dict exists $keys [point_key $point]]} {
+                    set name [dict get $keys [point_key $point]]
+                } else {
+                    if {[dict size $results] >= $count} {
+                        set stopped 1
+                        break
+                    }
+                    {*}$prepare $context [candidates $results $keys [dict get $results $current point] $axis $direction $ahead]
+                    set name $family[dict size $results]
+                    dict set results $name [{*}$assess $context $name [dict remove $point name]]
+                    dict set keys [point_key $point] $name
+                }
+                set r [dict get $results $name]
+                if {[feasible $r] && [dict get $r raised] < [dict get $results $current raised]} {
+                    set current $name
+                    lappend path $name
+                    set moved 1
+                }
+            }
+            if {$stopped} {
+                break
+            }
+        }
+        if {!$moved} {
+            break
+        }
+    }
+    dict create results $results start $start walk $walk path $path least [least $results] stopped $stopped base $base
+}
+
+# walk CONTEXT FAMILY BASE RESULTS KEYS FROM GOAL COUNT CHANGES: a walk of the search
+# toward row GOAL, 4 or 6, from the point FROM. The single changes CHANGES that hold row 2
+# are ranked by the SNDR they gain per uA, or by the area they save per dB of SNDR they
+# lose; a change that gains or saves at no cost comes first, the larger gain first. The
+# walk steps along the first while each step holds row 2, and for row 6 row 4 too, and
+# gains or saves more, and then along the next from the best point reached,
+# until a point meets rows 2, 4 and 6 or the family's count is reached. Returns the
+# results, keys, the points visited, the start found or empty, the point reached and
+# whether the count stopped it.
+proc dipsit::closure::walk {context family base results keys from goal count changes} {
+    variable axes
+    set assess [dict get $context assess]
+    set prepare [dict get $context prepare]
+    set measure [expr {$goal == 4 ? {dict get $r sndr_pick worst_value} : {expr {-[dict get $r area core]}}}]
+    set holds [expr {$goal == 4 ? {2} : {2 4}}]
+    set base_name ${family}0
+    set base_r [dict get $results $base_name]
+    set ranked {}
+    foreach name $changes {
+        set r [dict get $results $name]
+        if {![dict exists $r sndr_pick] || ![dict get $r meets 2]} {
+            continue
+        }
+        if {$goal == 4} {
+            set gain [expr {[dict get $r sndr_pick worst_value] - [dict get $base_r sndr_pick worst_value]}]
+            set cost [expr {1e6 * ([dict get $r raised] - [dict get $base_r raised])}]
+        } else {
+            set gain [expr {[dict get $base_r area core] - [dict get $r area core]}]
+            set cost [expr {[dict get $base_r sndr_pick worst_value] - [dict get $r sndr_pick worst_value]}]
+        }
+        if {$gain > 0} {
+            lappend ranked [list $name [expr {$cost <= 0 ? Inf : $gain / $cost}] $gain]
+        }
+    }
+    set ranked [lsort -real -decreasing -index 1 [lsort -real -decreasing -index 2 $ranked]]
+    set visited {}
+    set start ""
+    set stopped 0
+    foreach entry $ranked {
+        set changed [dict get $results [lindex $entry 0] point]
+        foreach axis [dict keys $axes] {
+            if {[dict get $changed $axis] != [dict get $base $axis]} {
+                set direction [expr {[dict get $changed $axis] > [dict get $base $axis] ? 1 : -1}]
+                break
+            }
+        }
+        set point [step [dict get $results $from point] $axis $direction]
+        while {$point ne ""} {
+            if {[dict exists $keys [point_key $point]]} {
+                set name [dict get $keys [point_key $point]]
+            } else {
+                if {[dict size $results] >= $count} {
+                    set stopped 1
+                    break
+                }
+                set name $family[dict size $results]
+                {*}$prepare $context [list [dict remove $point name]]
+                dict set results $name [{*}$assess $context $name [dict remove $point name]]
+                dict set keys [point_key $point] $name
+            }
+            lappend visited $name
+            set r [dict get $results $name]
+            if {[feasible $r]} {
+                set start $name
+                break
+            }
+            if {![dict exists $r sndr_pick] || ![all_met $r $holds]} {
+                break
+            }
+            set now [eval $measure]
+            set r [dict get $results $from]
+            if {$now <= [eval $measure]} {
+                break
+            }
+            set from $name
+            if {[dict get $results $name meets $goal]} {
+                break
+            }
+            set point [step [dict get $results $name point] $axis $direction]
+        }
+        if {$start ne "" || $stopped || [dict get $results $from meets $goal]} {
+            break
+        }
+    }
+    dict create results $results keys $keys visited $visited start $start from $from stopped $stopped
+}
+
+# all_met R ROWS: whether a result meets each of ROWS
+proc dipsit::closure::all_met {r rows} {
+    foreach row $rows {
+        if {![dict get $r meets $row]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# candidates RESULTS KEYS POINT AXIS DIRECTION N: the next N design points that the search
+# would evaluate from POINT, starting at AXIS and DIRECTION, whose loops can run ahead
+proc dipsit::closure::candidates {results keys point axis direction n} {
+    variable axes
+    set list {}
+    set names [dict keys $axes]
+    set started 0
+    foreach a $names {
+        foreach d {-1 1} {
+            if {!$started && ($a ne $axis || $d != $direction)} {
+                continue
+            }
+            set started 1
+            set next [step $point $a $d]
+            if {$next ne "" && ![dict exists $keys [point_key $next]] && [llength $list] < $n} {
+                lappend list [dict remove $next name]
+            }
+        }
+    }
+    return $list
+}
+
+# tolerance FILE: the settling model's tolerance on row 5's tails, the worst current error
+# of the probe's least biases against ngspice's, and no less than least_tolerance
+proc dipsit::closure::tolerance {file} {
+    variable least_tolerance
+    set measured [dipsit::sizes::read_variable $file least "probe figures"]
+    set model [dipsit::sizes::read_variable $file model_least "probe figures"]
+    if {[catch {dict keys $measured}] || [catch {dict keys $model}] || [dict size $measured] == 0} {
+        error "closure: probe figures $file: least and model_least are not phases with their bias"
+    }
+    set worst 0.0
+    dict for {phase bias} $measured {
+        if {![dict exists $model $phase]} {
+            error "closure: probe figures $file: model_least has no phase $phase"
+        }
+        foreach value [list $bias [dict get $model $phase]] {
+            if {[number "probe figures $file: least bias of phase $phase" $value 0] == 0} {
+                error "closure: probe figures $file: a least bias of phase $phase is 0"
+            }
+        }
+        set worst [expr {max($worst, abs([dict get $model $phase] / $bias - 1))}]
+    }
+    dict create tolerance [expr {max($least_tolerance, $worst)}] worst $worst
 }
 
 # caps NET CUNIT CIN_PAIR: one half's capacitances in F at a corner point, for noise,
@@ -601,9 +1090,9 @@ proc dipsit::closure::lines {point net loop p ota cases} {
         flicker_ota $flicker_ota noise_gain $gain_a devices $plain
 }
 
-# area DRAWN POINT: the MIM area of both halves and the core's estimate in um2, a plate
-# of its own in a cell of its own
-proc dipsit::closure::area {drawn point} {
+# area DRAWN POINT ?GROWTH?: the MIM area of both halves and the core's estimate in um2, a
+# plate of its own in a cell of its own, with GROWTH um2 more for the OTA's devices
+proc dipsit::closure::area {drawn point {growth 0.0}} {
     variable pitch
     variable ota_area
     variable other_area
@@ -618,7 +1107,21 @@ proc dipsit::closure::area {drawn point} {
         }
     }
     set mim [expr {2 * $half}]
-    dict create mim $mim core [expr {$mim + $ota_area + $other_area}]
+    dict create mim $mim growth $growth core [expr {$mim + $ota_area + $growth + $other_area}]
+}
+
+# growth TEMPLATE OTA DEVICES: how much more area in um2 the template's pair, folding
+# sources, cascodes and sinks take than today's devices of those roles in DEVICES, none
+# if less. Each device is taken as W by L plus 1 um for its source and drain.
+proc dipsit::closure::growth {template ota devices} {
+    set now 0.0
+    set then 0.0
+    dict for {role a} [areas $template $ota] {
+        set today [dict get $devices $role]
+        set now [expr {$now + 2 * [dict get $a w] * ([dict get $a l] + 1)}]
+        set then [expr {$then + 2 * [dict get $today w] * ([dict get $today l] + 1)}]
+    }
+    expr {max(0.0, $now - $then)}
 }
 
 # with_unit TEMPLATE SIDE: each corner point with the capacitance of a square MIM unit
@@ -640,13 +1143,13 @@ proc dipsit::closure::row_points {limits row} {
     return $names
 }
 
-# evaluate ROOT TEMPLATE NAME POINT: one design point at every corner point
-proc dipsit::closure::evaluate {root template name point} {
+# evaluate CONTEXT TEMPLATE NAME POINT: one design point at every corner point, with
+# the template of its roles. CONTEXT holds the root, the tables' folder, the OTA's sizes
+# file and the settling model's tolerance.
+proc dipsit::closure::evaluate {context template name point} {
     variable cout
-    variable overhead
-    variable ibias
-    variable logic
     variable gains
+    set root [dict get $context root]
     set point [dict merge [dict create name $name fold $dipsit::closure::fold] $point]
     set fold [dict get $point fold]
     set limits [file join $root signoff dipsit.limits.toml]
@@ -707,8 +1210,17 @@ proc dipsit::closure::evaluate {root template name point} {
                                                   swing_ok [expr {[state_swing $at_loop] * [dict get $point fs] <= [dict get $p swing]}]]]
     }
 
-    set total [expr {2 * $fold * $tail + $overhead + $ibias + $logic}]
-    set area [area [dict get $net drawn] $point]
+    # the lines beside the core, and row 5 with each phase's tail raised by the tolerance
+    set core [expr {2 * $fold * $tail}]
+    if {[catch {overhead $context $template $net $rows} lines]} {
+        lappend refused $lines
+        return [dict merge $result [dict create meets {2 0 4 0 5 0 6 0} refused $refused]]
+    }
+    set currents [currents $core [dict get $lines current] [dict get $context tolerance]]
+    set total [dict get $currents total]
+    set raised [dict get $currents raised]
+    set area [area [dict get $net drawn] $point \
+                  [growth $template [dict get $rows tt/27 ota] [role_devices [dict get $context ota]]]]
     set sndr [lmap pname [row_points $limits sndr] {list $pname [dict get $rows $pname sndr]}]
     set pick [dipsit::worst::pick min [concat {*}$sndr]]
     set errors [concat {*}[lmap {pname row} $rows {list $pname [tcl::mathfunc::max {*}[dict values [dict get $row errors]]]}]]
@@ -717,14 +1229,143 @@ proc dipsit::closure::evaluate {root template name point} {
     set meets [dict create \
         2 [expr {[dict get $settle_pick worst_value] <= $settle_limit && $swing_ok}] \
         4 [expr {[dict get $pick worst_value] >= $dipsit::closure::sndr_floor && $swing_ok}] \
-        5 [expr {$total <= $current_limit * 1e-6}] \
+        5 [expr {$raised <= $current_limit * 1e-6}] \
         6 [expr {[dict get $area core] <= $area_limit}]]
-    dict merge $result [dict create rows $rows total $total area $area sndr_pick $pick settle_pick $settle_pick \
+    dict merge $result [dict create rows $rows total $total raised $raised overhead $lines area $area \
+                            sndr_pick $pick settle_pick $settle_pick \
                             swing_ok $swing_ok meets $meets \
                             margins [dict create 2 [expr {$settle_limit - [dict get $settle_pick worst_value]}] \
                                          4 [expr {[dict get $pick worst_value] - $sndr_limit}] \
-                                         5 [expr {$current_limit - 1e6 * $total}] \
+                                         5 [expr {$current_limit - 1e6 * $raised}] \
                                          6 [expr {$area_limit - [dict get $area core]}]]]
+}
+
+# tables FOLDER: the tables of every corner in a folder, kept for the run
+proc dipsit::closure::tables {folder} {
+    variable tables
+    if {![dict exists $tables $folder]} {
+        set loaded [dict create]
+        foreach file [lsort [glob -nocomplain -directory $folder *.tcl]] {
+            dict set loaded [file rootname [file tail $file]] [dipsit::tables::load $file]
+        }
+        dict set tables $folder $loaded
+    }
+    dict get $tables $folder
+}
+
+# overhead CONTEXT TEMPLATE NET ROWS: the lines beside the OTA's core, each at its worst
+# corner point with its terms there: the bias branches, ibias, the CMFB amplifier with
+# the CM loop and the divider, and the switched nodes, with the sum of their currents
+proc dipsit::closure::overhead {context template net rows} {
+    variable phase_time
+    variable cout
+    set tables [tables [dict get $context tables]]
+    set limits [file join [dict get $context root] signoff dipsit.limits.toml]
+    set widths [dict create]
+    foreach model {nfet_01v8_lvt pfet_01v8_lvt} {
+        dict set widths $model [dict get [dipsit::kit::bins $model] wmin_um]
+    }
+
+    # the divider from the least pair gm, the sheet resistance's range and the body's
+    # capacitance at the highest capacitor setting
+    set resistor [dict get [role_devices [dict get $context ota]] divider]
+    if {[dict get $resistor model] ne "res_xhigh_po_0p35" || [dict get $resistor w] != 0.35} {
+        error "closure: the divider is [dict get $resistor model] of W [dict get $resistor w] um, where the tables give res_xhigh_po_0p35 of W 0.35 um"
+    }
+    set ohms {}
+    set poly 0.0
+    dict for {pname p} $template {
+        set table [dict get $tables [lindex [split $pname /] 0]]
+        lappend ohms [dipsit::tables::rsh $table [dict get $p point temp] r0p35]
+        set dw [dipsit::tables::rsh $table [dict get $p point temp] dw]
+        set poly [expr {max($poly, [dipsit::kit::poly_cap [dict get $p point cap]])}]
+    }
+    set gm [tcl::mathfunc::min {*}[lmap {pname row} $rows {dict get $row ota gm}]]
+    set divider [dipsit::overhead::divider -gm $gm -gain [dict get [dipsit::spec::row $limits ota_gain_corners] min] \
+                     -low [tcl::mathfunc::min {*}$ohms] -high [tcl::mathfunc::max {*}$ohms] -w 0.35 -dw $dw -poly $poly]
+
+    # the CM loop over every corner point and phase, the tap holding the divider's body
+    # and the gate of a CMFB pair device, whose current the loop sets: two passes
+    set loads {}
+    dict for {pname row} $rows {
+        dict for {phase case} [dict get $row cases] {
+            lappend loads [cm_load $case [dict get $row ota]]
+        }
+    }
+    set extremes [list [tcl::mathfunc::min {*}$loads] [tcl::mathfunc::max {*}$loads]]
+    set most [expr {$cout / 2 - [dict get $divider output]}]
+    set pair 0.0
+    for {set pass 0} {$pass < 2} {incr pass} {
+        set tap [expr {[dict get $divider tap] + $pair * [tcl::mathfunc::max {*}[lmap {pname p} $template {dict get $p gates cmfb_pair}]]}]
+        set loop [dipsit::overhead::cm_loop -loads $extremes -r [dict get $divider resistance] -tap $tap -most $most \
+                      -time $phase_time]
+        set pair 0.0
+        dict for {pname row} $rows {
+            set p [dict get $template $pname]
+            set ota [dict get $row ota]
+            set cmfb [dipsit::overhead::cmfb -loop $loop -gm [dict get $ota gms sink] -current [dict get $ota currents sink] \
+                          -gmid [dict get $p sink gmid] -gate [dict get $p gates sink] -load [lindex $extremes 1]]
+            set pair [expr {max($pair, [dict get $cmfb pair])}]
+        }
+    }
+
+    set switches [dipsit::overhead::switch_count [dict get $net drawn]]
+    set by_point {}
+    dict for {pname row} $rows {
+        set p [dict get $template $pname]
+        set table [dict get $tables [lindex [split $pname /] 0]]
+        set ota [dict get $row ota]
+        set found [dict create]
+        dict set found bias [dipsit::overhead::bias $table $p $widths]
+        dict set found ibias [dict create current [dipsit::overhead::ibias $p $widths]]
+        dict set found cmfb [dipsit::overhead::cmfb -loop $loop -gm [dict get $ota gms sink] \
+                                 -current [dict get $ota currents sink] -gmid [dict get $p sink gmid] \
+                                 -gate [dict get $p gates sink] -load [lindex $extremes 1]]
+        dict set found switched [dipsit::overhead::switched -switches $switches -switch [dict get $p gates switch] \
+                                     -nodes $dipsit::overhead::nodes -inverter [dict get $p gates inverter] \
+                                     -vdd [dict get $p point vdd] -fs $dipsit::noise::fs]
+        lappend by_point $pname $found
+    }
+    set worst [worst_lines $by_point]
+    dict set worst cmfb [dict merge [dict get $worst cmfb] [dict create loop $loop loads $extremes tap $tap]]
+    dict set worst divider $divider
+    set sum 0.0
+    dict for {line figures} $worst {
+        set sum [expr {$sum + [dict get $figures current]}]
+    }
+    dict create lines $worst current $sum
+}
+
+# currents CORE LINES TOLERANCE: the block's current with the core's tails as the model
+# gives them and raised by the tolerance, each with the overhead lines' LINES
+proc dipsit::closure::currents {core lines tolerance} {
+    number "core current" $core 0
+    number "overhead" $lines 0
+    number "tolerance" $tolerance 0
+    dict create total [expr {$core + $lines}] raised [expr {$core * (1 + $tolerance) + $lines}]
+}
+
+# worst_lines FOUND: each line's figures at the corner point where its current is the
+# greatest, FOUND a list of corner points and their lines, the first kept where two are
+# equal
+proc dipsit::closure::worst_lines {found} {
+    set worst [dict create]
+    foreach {pname lines} $found {
+        dict for {line figures} $lines {
+            number "$line current at $pname" [dict get $figures current] 0
+            if {![dict exists $worst $line] || [dict get $figures current] > [dict get $worst $line current]} {
+                dict set worst $line [dict merge $figures [dict create point $pname]]
+            }
+        }
+    }
+    return $worst
+}
+
+# cm_load CASE OTA: an output's CM load in one phase, the phase's load as row 2's
+# network gives it with the OTA's input and output capacitance
+proc dipsit::closure::cm_load {case ota} {
+    dict get [dipsit::settling::network -ci [dict get $case ci] -cs [expr {[dict get $case cs] + [dict get $ota cin]}] \
+                  -cload [expr {[dict get $case cload] + [dict get $ota cout]}]] load
 }
 
 # choose RESULTS: the best design point, by the rows it meets, then by its SNDR by budget
@@ -790,40 +1431,52 @@ proc dipsit::closure::allowed_cout {template result limit} {
     return $low
 }
 
-# run ROOT ?-tables DIR? ?-ota FILE?: every design point, the chosen one and its targets.
-# Returns the lines to print and the figures.
+# run ROOT ?-tables DIR? ?-ota FILE?: the search of both families, the paper's points,
+# the chosen point and its targets. Returns the lines to print and the figures.
 proc dipsit::closure::run {root args} {
     variable gains
     variable level
-    variable ibias
-    variable logic
+    variable count
     set o [dict merge [dict create -tables [file join $root tables] -ota [file join $root design ota.sizes.tcl]] $args]
     set limits [file join $root signoff dipsit.limits.toml]
     set settle_limit [dict get [dipsit::spec::row $limits settling] max]
     set current_limit [dict get [dipsit::spec::row $limits total_current] max]
-    set template [template $root [dict get $o -tables] [dict get $o -ota]]
+    set tolerance [tolerance [file join $root design probe.figures.tcl]]
+    set context [dict create root $root tables [dict get $o -tables] ota [dict get $o -ota] run build/closure \
+                     tolerance [dict get $tolerance tolerance] count $count \
+                     assess dipsit::closure::assess prepare dipsit::closure::prepare]
 
-    # the loops side by side, then every point
-    set points [points]
-    set options {}
-    foreach {name point} $points {
-        set nets [networks [dict merge [dict create name $name] $point] [concat nominal [settings $template]]]
-        foreach net [dict values $nets] {
-            lappend options [loop_options $net [lindex $gains 0]]
-        }
+    # each family's search, then the paper's points
+    set searches [dict create]
+    foreach {family base} [families] {
+        dict set searches $family [search $context $family $base]
     }
-    prepare_loops $options
-    set results [dict create]
-    foreach {name point} $points {
-        dict set results $name [evaluate $root $template $name $point]
+    set paper_results [dict create]
+    set papers [paper_points]
+    prepare $context [dict values $papers]
+    foreach {name point} $papers {
+        dict set paper_results $name [assess $context $name $point]
     }
+    set paper [choose $paper_results]
 
-    # the built point among the main ones, the paper's best among its own
-    set main [dict filter $results key S* P*]
-    set chosen [choose $main]
-    set paper [choose [dict filter $results key P*]]
+    # the two-set family first: the one-set family only where no two-set point meets row 5
+    set s_least [dict get $searches S least]
+    set v_least [dict get $searches V least]
+    if {$s_least ne "" && [dict get $searches S results $s_least meets 5]} {
+        set chosen $s_least
+    } elseif {$v_least ne "" && [dict get $searches V results $v_least meets 5]} {
+        set chosen $v_least
+    } elseif {$s_least ne ""} {
+        set chosen $s_least
+    } elseif {$v_least ne ""} {
+        set chosen $v_least
+    } else {
+        error "closure: no design point of either family meets rows 2, 4 and 6"
+    }
+    set results [dict merge [dict get $searches S results] [dict get $searches V results] $paper_results]
     set r [dict get $results $chosen]
     set point [dict get $r point]
+    set template [template_for $root [dict get $context tables] [dict get $context ota] [dict get $context run] $point]
 
     # the chosen point's gain: the least of the gains at which row 4 still holds by budget,
     # its worst point's loop at each
@@ -851,30 +1504,46 @@ proc dipsit::closure::run {root args} {
     }
     lassign [dipsit::settling::worst max $full] full_pick
 
-    # targets at the worst corner point of row 4
+    # targets at the worst corner point of row 4: the flicker the point is closed with,
+    # and the devices' areas that give it
     set row [dict get $r rows $worst]
     set ota [dict get $row ota]
     set temp [dict get $template $worst point temp]
     set white_density [expr {sqrt(8 * [dipsit::noise::kt $temp] * $dipsit::noise::gamma * [dict get $ota nf] / [dict get $ota gm])}]
-    set flicker_budget [dict get $dipsit::noise::lines_budget flicker]
-    set gain_a [tcl::mathfunc::max {*}[lmap {pname row} [dict get $r rows] {dict get $row noise_gain}]]
-    set flicker_target [expr {sqrt(pow(10, $flicker_budget / 10.0) * pow([dict get $point fs], 2) / 2) / $gain_a}]
     set flicker_ota [tcl::mathfunc::max {*}[lmap {pname row} [dict get $r rows] {dict get $row flicker_ota}]]
     set tail [dict get $r tail]
     set core [expr {2 * [dict get $point fold] * $tail}]
     set allowed [allowed_cout $template $r $settle_limit]
     set targets [dict create gain $gain_target white_nv [expr {1e9 * $white_density}] \
-                     flicker_uv [expr {1e6 * $flicker_target}] flicker_now_uv [expr {1e6 * sqrt($flicker_ota)}] \
+                     flicker_uv [expr {1e6 * sqrt($flicker_ota)}] \
                      slew_ua [expr {1e6 * (2 * [dict get $point fold] - 1) * $tail}] tail_ua [expr {1e6 * $tail}] \
+                     raised_ua [expr {1e6 * $tail * (1 + [dict get $context tolerance])}] \
                      core_ua [expr {1e6 * $core}] cout_pf [expr {1e12 * $allowed}] \
-                     overhead_ua [expr {$current_limit - 1e6 * ($core + $ibias + $logic)}]]
+                     overhead_ua [expr {1e6 * [dict get $r overhead current]}]]
     foreach phase [dict keys [dict get $net phases]] {
         dict set targets gm_$phase [expr {1e6 * [least_gm $template [dict get $r per_phase $phase]]}]
     }
+    set areas [areas $template $ota]
 
-    set figures [dict create results $results chosen $chosen paper $paper targets $targets gain_rows $gain_rows \
-                     full_pick $full_pick template $template]
+    set figures [dict create results $results searches $searches chosen $chosen paper $paper targets $targets \
+                     gain_rows $gain_rows full_pick $full_pick template $template areas $areas tolerance $tolerance]
     return [list [report_lines $figures $limits] $figures]
+}
+
+# areas TEMPLATE OTA: each role's device of one side at the chosen tail, its width from
+# its current and density at tt and 27 C, with its L and gate area
+proc dipsit::closure::areas {template ota} {
+    set p [dict get $template tt/27]
+    set currents [dict get $ota currents]
+    dict set currents pcascode [expr {[dict get $currents fold_source] - [dict get $currents pair]}]
+    set areas [dict create]
+    foreach role {pair fold_source pcascode sink} {
+        set r [dict get $p $role]
+        set w [expr {[dict get $currents $role] / [dict get $r idw]}]
+        dict set areas $role [dict create gmid [dict get $r gmid] l [dict get $r l] w $w area [expr {$w * [dict get $r l]}] \
+                                  current [dict get $currents $role]]
+    }
+    return $areas
 }
 
 # least_gm TEMPLATE TAIL: the pair's least gm over the corner points at a tail current
@@ -892,24 +1561,36 @@ proc dipsit::closure::describe {point} {
         return [format "resampled, FS %g V, unit %g um, Cin %g, Ci %g Cin" [dict get $point fs] \
                     [dict get $point unit] [dict get $point cin] [dict get $point k]]
     }
-    format "shared%s, FS %g V, unit %g um, Cin %g, C1 %g Cin, C2 %g C1, g %g, c %g, fold %g" \
-        [expr {[dict get $point sets] == 1 ? " with one input set" : ""}] [dict get $point fs] \
-        [dict get $point unit] [dict get $point cin] [dict get $point k] [dict get $point c2] \
-        [dict get $point g] [dict get $point c] [dict get $point fold]
+    set text [format "shared%s, FS %g V, unit %g um, Cin %g, C1 %g Cin, C2 %g C1, g %g, c %g, fold %g" \
+                  [expr {[dict get $point sets] == 1 ? " with one input set" : ""}] [dict get $point fs] \
+                  [dict get $point unit] [dict get $point cin] [dict get $point k] [dict get $point c2] \
+                  [dict get $point g] [dict get $point c] [dict get $point fold]]
+    foreach {prefix label} {pair pair source sources sink sinks} {
+        if {[dict exists $point ${prefix}_gmid]} {
+            append text [format ", %s at gm/ID %g and L %g um" $label [dict get $point ${prefix}_gmid] [dict get $point ${prefix}_l]]
+        }
+    }
+    return $text
 }
 
-# point_row NAME R: one line of the table of design points
-proc dipsit::closure::point_row {name r} {
+# point_row NAME R BASE: one line of the table of design points, with its change from
+# the family's base
+proc dipsit::closure::point_row {name r base} {
     set point [dict get $r point]
     set met [join [lmap {row ok} [dict get $r meets] {expr {$ok ? $row : "-"}}] " "]
     set per [lmap phase {a b} {
-        expr {[dict exists $r per_phase $phase] ? [format %.1f [expr {1e6 * [dict get $r per_phase $phase]}]] :
-              ($phase eq "a" ? [format %.1f [expr {1e6 * [dict get $r per_phase integrating]}]] : "")}
+        if {[dict exists $r per_phase $phase]} {
+            format %.1f [expr {1e6 * [dict get $r per_phase $phase]}]
+        } elseif {$phase eq "a" && [dict exists $r per_phase integrating]} {
+            format %.1f [expr {1e6 * [dict get $r per_phase integrating]}]
+        } else {
+            string cat -
+        }
     }]
-    if {![dict exists $r rows]} {
-        return [format "  %-3s %-9s %4s %5s %4s %6s %6s %7s %7s %6s %7s %7s %-13s %6s %6s %6s %6s  %s" $name \
-                    [dict get $point realisation] [dict get $point fs] [dict get $point unit] [dict get $point cin] \
-                    - - {*}$per - - - - - - - - $met]
+    set change [expr {$base eq "" ? [describe $point] : [change $point $base]}]
+    if {![dict exists $r sndr_pick]} {
+        return [format "  %-4s %11s %7s %7s %6s %6s %7s %6s %-11s %6s %6s %6s %6s  %-7s  %s" $name - {*}$per - - - - - \
+                    - - - - $met $change]
     }
     set worst [dict get $r sndr_pick worst]
     set row [dict get $r rows $worst]
@@ -919,13 +1600,45 @@ proc dipsit::closure::point_row {name r} {
                    -cload [expr {[dict get $b cload] + [dict get $ss ota cout]}]]
         format %.3f [dict get $n beta]
     }]
-    lassign [concat $betas {""}] beta_a beta_b
-    format "  %-3s %-9s %4s %5s %4s %6.3f %6s %7s %7s %6.1f %7.0f %7.1f %-13s %6.1f %6.1f %6.1f %6.1f  %s" $name \
-        [dict get $point realisation] [dict get $point fs] [dict get $point unit] [dict get $point cin] \
-        [expr {1e12 * [dict get $point cin] * [dipsit::kit::mim [dict get $point unit] [dict get $point unit] nominal]}] \
-        "$beta_a[expr {$beta_b ne "" ? "/$beta_b" : ""}]" {*}$per [expr {1e6 * [dict get $r total]}] \
+    format "  %-4s %11s %7s %7s %6.1f %6.1f %7.0f %6.1f %-11s %6.1f %6.1f %6.1f %6.1f  %-7s  %s" $name [join $betas /] \
+        {*}$per [expr {1e6 * [dict get $r total]}] [expr {1e6 * [dict get $r raised]}] \
         [dict get $r area core] [dict get $r sndr_pick worst_value] $worst \
-        {*}[lmap key {thermal flicker quantisation settling} {expr {max(-999.9, [dict get $row lines $key])}}] $met
+        {*}[lmap key {thermal flicker quantisation settling} {expr {max(-999.9, [dict get $row lines $key])}}] $met $change
+}
+
+# table_head: the two heading lines of the table of design points
+proc dipsit::closure::table_head {} {
+    list [format "  %-4s %11s %7s %7s %6s %6s %7s %6s %-11s %6s %6s %6s %6s  %-7s  %s" point beta "tail A" "tail B" total \
+              raised area SNDR "worst point" thermal flicker quant settle rows change] \
+        [format "  %-4s %11s %7s %7s %6s %6s %7s %6s %-11s %6s %6s %6s %6s  %-7s  %s" "" "ss 125" uA uA uA uA um2 dB \
+             "of row 4" dBFS dBFS dBFS dBFS met ""]
+}
+
+# search_lines FAMILY SEARCH: where a family's search started, its path and its least
+# current
+proc dipsit::closure::search_lines {family search} {
+    set results [dict get $search results]
+    set lines {}
+    set start [dict get $search start]
+    if {[llength [dict get $search walk]]} {
+        lappend lines "  No point of the base's single changes meets rows 2, 4 and 6. The walk along the changes that" \
+            "  gain the most SNDR per uA, then save the most area per dB: [join [dict get $search walk] {, }]."
+    }
+    if {$start eq ""} {
+        lappend lines "  The search found no point that meets rows 2, 4 and 6, after [dict size $results] points."
+        return $lines
+    }
+    set least [dict get $search least]
+    lappend lines [format "  Started at %s, %.1f uA at the raised tail; path %s; least %s, %.1f uA, %.1f dB by budget." $start \
+                       [expr {1e6 * [dict get $results $start raised]}] \
+                       [join [lmap name [dict get $search path] {format "%s (%.1f)" $name [expr {1e6 * [dict get $results $name raised]}]}] " to "] \
+                       $least [expr {1e6 * [dict get $results $least raised]}] [dict get $results $least sndr_pick worst_value]]
+    if {[dict get $search stopped]} {
+        lappend lines "  The search stopped at its count of [dict size $results] design points."
+    } else {
+        lappend lines "  No single change from $least lowers the current with rows 2, 4 and 6 held; [dict size $results] points."
+    }
+    return $lines
 }
 
 # drawn_lines R: a design point's capacitors as drawn, and the loop rebuilt from them at
@@ -960,55 +1673,58 @@ proc dipsit::closure::drawn_lines {r} {
 proc dipsit::closure::report_lines {figures limits} {
     variable roles
     variable cout
-    variable overhead
-    variable ibias
-    variable logic
     variable gains
+    variable count
     set results [dict get $figures results]
     set template [dict get $figures template]
+    set tolerance [dict get $figures tolerance]
     set tt [dict get $template tt/27]
-    set poles {}
-    foreach fold {1 0.75} {
-        set list [lmap p [dict values $template] {expr {[pole $p $fold] / (2e6 * acos(-1))}}]
-        lappend poles [format "%.0f to %.0f MHz at a folding current of %g tail" \
-                           [tcl::mathfunc::min {*}$list] [tcl::mathfunc::max {*}$list] $fold]
-    }
     set lines [list "Closure of dipsit_dsm at the fifteen corner points" "" \
-        [format "OTA of a design point: the pair %s at gm/ID %g and L %g um, the folding sources and cascodes %s and the sinks %s" \
-             [dict get $roles pair model] [dict get $roles pair gmid] [dict get $tt pair l] \
-             [dict get $roles fold_source model] [dict get $roles sink model]] \
-        [format "at gm/ID %g, %g and %g and L %g, %g and %g um, set at tt and 27 C and kept at their densities. The second" \
-             [dict get $roles fold_source gmid] [dict get $roles pcascode gmid] [dict get $roles sink gmid] \
-             [dict get $tt fold_source l] [dict get $tt pcascode l] [dict get $tt sink l]] \
-        "pole comes from one operating point of the pair, a folding source and a cascode at each corner point:" \
-        "[join $poles { and }]. [format %g [expr {1e12 * $cout}]] pF of output capacitance." \
-        [format "Beside the core: %g uA of overhead, %g uA of bias and" [expr {1e6 * $overhead}] [expr {1e6 * $ibias}]] \
-        [format "%g uA for the comparator, the flip-flops and the phase logic. The loop runs at %g dB of OTA gain." \
-             [expr {1e6 * $logic}] [lindex $gains 0]] \
-        "" \
-        [format "  %-3s %-9s %4s %5s %4s %6s %6s %7s %7s %6s %7s %7s %-13s %6s %6s %6s %6s  %s" point real FS unit Cin Cin \
-             beta "tail A" "tail B" total area SNDR "worst point" thermal flicker quant settle rows] \
-        [format "  %-3s %-9s %4s %5s %4s %6s %6s %7s %7s %6s %7s %7s %-13s %6s %6s %6s %6s  %s" "" "" V um units pF \
-             "ss 125" uA uA uA um2 dB "of row 4" dBFS dBFS dBFS dBFS met]]
-    dict for {name r} $results {
-        lappend lines [point_row $name $r]
+        [format "OTA of a design point: the pair %s, the folding sources and cascodes %s and the sinks %s, each at" \
+             [dict get $roles pair model] [dict get $roles fold_source model] [dict get $roles sink model]] \
+        "the gm/ID and L the point sets, at its density of tt and 27 C at every corner point. The second pole" \
+        "comes from one operating point of the pair, a folding source and a cascode at each corner point." \
+        [format "%g pF of output capacitance, the divider's shunts and body included. The loop runs at %g dB of OTA gain." \
+             [expr {1e12 * $cout}] [lindex $gains 0]] \
+        [format "Row 5 counts each phase's tail raised by %.0f %%, the settling model's tolerance: its worst current error" \
+             [expr {100 * [dict get $tolerance tolerance]}]] \
+        [format "against ngspice at the probe is %.1f %%, and no less than %.0f %% is taken." [expr {100 * [dict get $tolerance worst]}] \
+             [expr {100 * $dipsit::closure::least_tolerance}]]]
+
+    foreach {family label} {S "Family S, two alternating input sets" V "Family V, one input set"} {
+        set search [dict get $figures searches $family]
+        lappend lines "" "$label, base [describe [dict get $search base]], at most $count points:" "" {*}[table_head]
+        dict for {name r} [dict get $search results] {
+            lappend lines [point_row $name $r [dict get $search base]]
+        }
+        lappend lines "" {*}[search_lines $family $search]
     }
+    lappend lines "" "The paper's realisation, the record of row 4's route in it, with today's roles:" "" {*}[table_head]
     dict for {name r} $results {
-        foreach message [dict get $r refused] {
-            lappend lines "  $name refused: $message"
+        if {[string match P* $name]} {
+            lappend lines [point_row $name $r ""]
         }
     }
+    set refusals {}
+    dict for {name r} $results {
+        foreach message [dict get $r refused] {
+            lappend refusals "  $name refused: $message"
+        }
+    }
+    if {[llength $refusals]} {
+        lappend lines "" {*}$refusals
+    }
     lappend lines "" \
-        "  Cin is in units and in pF at tt, beta each phase's feedback factor at ss and 125 C with the pair's gate," \
-        "  tail A and tail B the OTA's tail current that row 2 needs in each phase at every corner point, total the" \
-        "  block's current, area the MIM array of both halves with the OTA and as much again for the rest. SNDR is" \
-        "  the budget's at -6 dBFS at the worst corner point of row 4, with its four lines there. rows met lists the" \
-        "  rows of 2, 4, 5 and 6 that the point meets; row 4 counts as met at 85 dB by budget, the closure's floor for" \
-        "  one record's scatter, and rows 2 and 4 ask the loop's swing to fit the OTA's at every point." \
-        "  Each capacitor is drawn as whole units and, for what is left of a unit, one square plate of its" \
-        "  own, valued by the kit's MIM equation at each capacitor setting of the corners. Each corner point" \
-        "  takes the loop rebuilt from the drawn values at its setting, and the chosen point below gives its" \
-        "  m, c, the poles' radius sqrt(c), b, b1, g and the loop's median SQNR over seeds 1 to 20 at each."
+        "  beta is each phase's feedback factor at ss and 125 C with the pair's gate, tail A and tail B the OTA's" \
+        "  tail current that row 2 needs in each phase at every corner point, total the block's current with the" \
+        "  overhead lines, raised the same with each tail raised by the tolerance, which row 5 judges. area is the" \
+        "  MIM array of both halves with today's OTA, the growth of its core devices, W (L + 1 um) over today's, and" \
+        "  today's OTA again for the rest. SNDR is the budget's at -6 dBFS at" \
+        "  the worst corner point of row 4, with its four lines there. rows met lists the rows of 2, 4, 5 and 6" \
+        "  that the point meets; row 4 counts as met at 85 dB by budget, the closure's floor for one record's" \
+        "  scatter, and rows 2 and 4 ask the loop's swing to fit the OTA's at every point. Each capacitor is drawn" \
+        "  as whole units and, for what is left of a unit, one square plate of its own, valued by the kit's MIM" \
+        "  equation at each capacitor setting, and each corner point takes the loop rebuilt at its setting."
 
     foreach {label key} {"Chosen point" chosen "The paper's realisation, best point" paper} {
         set name [dict get $figures $key]
@@ -1018,9 +1734,6 @@ proc dipsit::closure::report_lines {figures limits} {
             format "%s %s (margin %s)" $row [expr {$ok ? "yes" : "no"}] [margin $row [dict get $r margins $row]]
         }] ", "] [expr {[dict get $r swing_ok] ? "" : "; the loop's swing does not fit the OTA's"}]] \
             {*}[drawn_lines $r]
-        if {![dict exists $r rows]} {
-            continue
-        }
         lappend lines [format "  SNDR by budget %.1f dB at %s, at best %.1f dB at %s; row 2's worst error %.4f %% at %s" \
                            [dict get $r sndr_pick worst_value] [dict get $r sndr_pick worst] \
                            [dict get $r sndr_pick best_value] [dict get $r sndr_pick best] \
@@ -1036,24 +1749,71 @@ proc dipsit::closure::report_lines {figures limits} {
         }
     }
 
+    set chosen [dict get $figures chosen]
+    set r [dict get $results $chosen]
+    lappend lines "" "Overhead lines of $chosen, each at its worst corner point:" {*}[overhead_lines $r] \
+        "" "Devices of one side of the OTA at $chosen, widths at tt and 27 C:" \
+        [format "  %-12s %6s %6s %8s %8s %8s" role gm/ID L W area current] \
+        [format "  %-12s %6s %6s %8s %8s %8s" "" "" um um um2 uA]
+    dict for {role a} [dict get $figures areas] {
+        lappend lines [format "  %-12s %6.1f %6g %8.2f %8.1f %8.2f" $role [dict get $a gmid] [dict get $a l] [dict get $a w] \
+                           [dict get $a area] [expr {1e6 * [dict get $a current]}]]
+    }
+
     set t [dict get $figures targets]
-    set r [dict get $results [dict get $figures chosen]]
     set full [dict get $figures full_pick]
-    lappend lines "" "Targets of the OTA sizing at the chosen point [dict get $figures chosen]:" \
+    lappend lines "" "Targets of the OTA sizing and the cells at the chosen point $chosen:" \
         [format "  gain at least %g dB (SNDR by budget at the worst point: %s)" [dict get $t gain] \
              [join [lmap {gain sndr} [dict get $figures gain_rows] {format "%.1f dB at %g dB" $sndr $gain}] ", "]] \
         [format "  white noise at most %.1f nV/rtHz at the input, the template's noise factor at the worst point" [dict get $t white_nv]] \
-        [format "  flicker noise at most %.2f uV rms in bins 2 to 8 at the input, to keep its line at %g dBFS (the template gives %.2f uV)" \
-             [dict get $t flicker_uv] [dict get $dipsit::noise::lines_budget flicker] [dict get $t flicker_now_uv]] \
+        [format "  flicker noise at most %.2f uV rms in bins 2 to 8 at the input, the template's with the areas above" \
+             [dict get $t flicker_uv]] \
         [format "  gm of the pair at least %.0f uS for phase A and %.0f uS for phase B at every corner point" \
              [dict get $t gm_a] [expr {[dict exists $t gm_b] ? [dict get $t gm_b] : 0}]] \
-        [format "  tail %.1f uA, slew current %.1f uA, core current %.1f uA from vdd" \
-             [dict get $t tail_ua] [dict get $t slew_ua] [dict get $t core_ua]] \
-        [format "  output capacitance at most %.2f pF, and at most %.1f uA of overhead in row 5's %s uA" \
-             [dict get $t cout_pf] [dict get $t overhead_ua] [dict get [dipsit::spec::row $limits total_current] max]] \
+        [format "  tail %.1f uA by the model and at most %.1f uA in ngspice, slew current %.1f uA, core current %.1f uA" \
+             [dict get $t tail_ua] [dict get $t raised_ua] [dict get $t slew_ua] [dict get $t core_ua]] \
+        [format "  output capacitance at most %.2f pF, and the overhead lines' %.2f uA" [dict get $t cout_pf] [dict get $t overhead_ua]] \
+        [format "  row 5: %.1f uA at the model's tail and %.1f uA at the raised tail, against %s uA" \
+             [expr {1e6 * [dict get $r total]}] [expr {1e6 * [dict get $r raised]}] \
+             [dict get [dipsit::spec::row $limits total_current] max]] \
         [format "  row 2 with the model's own step count: %.4f %% at %s in phase %s" [dict get $full worst_value] \
              [dict get $full worst] [string toupper [dict get $full phase]]]
     return $lines
+}
+
+# overhead_lines R: the overhead lines of a result with their terms
+proc dipsit::closure::overhead_lines {r} {
+    set l [dict get $r overhead lines]
+    set bias [dict get $l bias]
+    set lines [list [format "  bias branches %.2f uA at %s: %s" [expr {1e6 * [dict get $bias current]}] [dict get $bias point] \
+                         [join [lmap {name b} [dict get $bias branches] {
+                             format "%s %.3f uA (VGS %.3f V, %.3g uA/um)" $name [expr {1e6 * [dict get $b current]}] \
+                                 [dict get $b vgs] [expr {1e6 * [dict get $b idw]}]
+                         }] ", "]]]
+    lappend lines [format "  ibias %.3f uA at %s, a diode at the tail's density and the kit's least width" \
+                       [expr {1e6 * [dict get $l ibias current]}] [dict get $l ibias point]]
+    set c [dict get $l cmfb]
+    set loop [dict get $c loop]
+    lassign [dict get $c loads] low high
+    lappend lines [format "  CMFB amplifier %.3f uA at %s: a diode of %.3f uA and a pair's tail of %.3f uA, the sinks' gate of %.1f fF" \
+                       [expr {1e6 * [dict get $c current]}] [dict get $c point] [expr {1e6 * [dict get $c diode]}] \
+                       [expr {2e6 * [dict get $c pair]}] [expr {1e15 * [dict get $c gate]}]] \
+        [format "    at %.2f MHz, %.2f of the sinks controlled at a gain of %g from the tap to their gate;" \
+             [expr {[dict get $loop pole] / (2e6 * acos(-1))}] [dict get $c controlled] $dipsit::overhead::cmfb_gain] \
+        [format "    the CM loop over %.2f to %.2f pF of load crosses at %.2f MHz with %.1f degrees of" \
+             [expr {1e12 * $low}] [expr {1e12 * $high}] [expr {[dict get $loop crossover] / (2e6 * acos(-1))}] \
+             [dict get $loop margin]] \
+        [format "    margin, its gate pole at %g times the one-pole crossover, and leaves %.2f %% of a step at the phase's end" \
+             [dict get $loop ratio] [expr {100 * [dict get $loop error]}]]
+    set d [dict get $l divider]
+    lappend lines [format "  divider 0 uA: two res_xhigh_po_0p35 of %d um, %.2f to %.2f Mohm, shunts of %.1f fF, %.1f fF of" \
+                       [dict get $d length] [expr {1e-6 * [dict get $d least]}] [expr {1e-6 * [dict get $d resistance]}] \
+                       [expr {1e15 * [dict get $loop shunt]}] [expr {1e15 * [dict get $d output]}]] \
+        [format "    body on each output and %.1f fF on the tap with the CMFB pair's gate" [expr {1e15 * [dict get $c tap]}]]
+    set w [dict get $l switched]
+    lappend lines [format "  switched nodes %.2f uA at %s: %s" [expr {1e6 * [dict get $w current]}] [dict get $w point] \
+                       [join [lmap {name value} [dict get $w parts] {format "%s %.3f uA" [string map {_ " "} $name] [expr {1e6 * $value}]}] ", "]]
+    lappend lines [format "  sum %.2f uA" [expr {1e6 * [dict get $r overhead current]}]]
 }
 
 # margin ROW VALUE: a row's margin with its unit
@@ -1067,7 +1827,7 @@ proc dipsit::closure::margin {row value} {
 }
 
 # sizes_text COMMAND FIGURES: the chosen point as a sizes file, with the input-referred
-# noise of each corner point for the benches
+# noise of each corner point for the benches and the targets of the cells
 proc dipsit::closure::sizes_text {command figures} {
     variable common_mode
     set r [dict get $figures results [dict get $figures chosen]]
@@ -1095,7 +1855,28 @@ proc dipsit::closure::sizes_text {command figures} {
         set rms [expr {[dict get $row rms] / sqrt([dipsit::noise::band 0])}]
         lappend lines [format "    %-7s %.4g" $pname $rms]
     }
-    lappend lines "\}" ""
+    set t [dict get $figures targets]
+    lappend lines "\}" "" \
+        "# the OTA's targets: gain in dB, white noise in nV/rtHz and flicker in uV rms at the input," \
+        "# the pair's gm in uS in each phase, currents in uA and the output's capacitance in pF" "set ota_targets \{"
+    foreach key {gain white_nv flicker_uv gm_a gm_b tail_ua raised_ua slew_ua core_ua cout_pf} {
+        if {[dict exists $t $key]} {
+            lappend lines [format "    %-10s %.4g" $key [dict get $t $key]]
+        }
+    }
+    lappend lines "\}" "" "# one side's device of each role at tt and 27 C, W and L in um and the current in uA" "set ota_devices \{"
+    dict for {role a} [dict get $figures areas] {
+        lappend lines [format "    %-11s {gmid %.4g l %g w %.4g current %.4g}" $role [dict get $a gmid] [dict get $a l] \
+                           [dict get $a w] [expr {1e6 * [dict get $a current]}]]
+    }
+    set l [dict get $r overhead lines]
+    lappend lines "\}" "" "# the overhead lines in uA, targets of the bias, the CMFB amplifier, the comparator and the logic" \
+        "set overhead \{"
+    foreach line {bias ibias cmfb divider switched} {
+        lappend lines [format "    %-8s %.4g" $line [expr {1e6 * [dict get $l $line current]}]]
+    }
+    lappend lines "\}" "" "# the divider's resistors in um and each shunt in fF" \
+        [format "set divider {length %d shunt_ff %.4g}" [dict get $l divider length] [expr {1e15 * [dict get $l cmfb loop shunt]}]] ""
     join $lines \n
 }
 
@@ -1111,21 +1892,32 @@ proc dipsit::closure::report_text {command lines figures} {
     set unmet [lmap {row ok} [dict get $r meets] {expr {$ok ? [continue] : $row}}]
     set text [list "<!-- Written by `$command` (tcl/dipsit/closure.tcl) -->" \
         "# dipsit_dsm: the closure" "" \
-        "The closure sizes the modulator's capacitors and the OTA's current in both realisations at" \
-        "the fifteen corner points (design description, section How the tool sizes the readout)." \
-        "Each design point changes one axis from its realisation's base. The printout below is" \
-        "the tool's own, and the verdict under it is drawn from the same figures." "" \
+        "The closure sizes the modulator's capacitors, the OTA's roles and current and the lines beside it at" \
+        "the fifteen corner points (design description, sections How the tool sizes the readout and The closure" \
+        "at row 5). Each family of the shared realisation is searched from its base, one axis at a time, and the" \
+        "paper's realisation is kept as a record. The printout below is the tool's own, and the verdict under it" \
+        "is drawn from the same figures." "" \
         "## Verdict" ""]
     if {[dict size $all]} {
         lappend text "Points [join [dict keys $all] {, }] meet rows 2, 4, 5 and 6 together."
     } else {
         lappend text "No design point meets rows 2, 4, 5 and 6 together."
     }
-    lappend text "The chosen point $chosen is [describe [dict get $r point]]." \
-        [format "It meets %s and misses %s. Its SNDR by budget is %.1f dB at %s, its block current %.1f uA." \
+    foreach family {S V} {
+        set search [dict get $figures searches $family]
+        set least [dict get $search least]
+        if {$least eq ""} {
+            lappend text "Family $family has no point that meets rows 2, 4 and 6."
+        } else {
+            lappend text [format "Family %s reaches %.1f uA at %s with each tail raised by the tolerance." $family \
+                              [expr {1e6 * [dict get $results $least raised]}] $least]
+        }
+    }
+    lappend text "The chosen point $chosen is [describe [dict get $r point]], [change [dict get $r point] [dict get $figures searches [string index $chosen 0] base]] from its family's base." \
+        [format "It meets %s and misses %s. Its SNDR by budget is %.1f dB at %s, its block current %.1f uA at the raised tail." \
              [join [lmap {row ok} [dict get $r meets] {expr {$ok ? "row $row" : [continue]}}] ", "] \
              [expr {[llength $unmet] ? [join [lmap row $unmet {string cat "row " $row}] ", "] : "no row"}] \
-             [dict get $r sndr_pick worst_value] [dict get $r sndr_pick worst] [expr {1e6 * [dict get $r total]}]] \
+             [dict get $r sndr_pick worst_value] [dict get $r sndr_pick worst] [expr {1e6 * [dict get $r raised]}]] \
         "" [format "The paper's realisation at its best point, %s, reads %.1f dB by budget at %s. This is the" \
                 $paper [dict get $results $paper sndr_pick worst_value] [dict get $results $paper sndr_pick worst]] \
         "second attempt of row 4's route in that realisation, after its first cut's 69.6 dB SQNR alone" \

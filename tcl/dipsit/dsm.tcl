@@ -413,7 +413,9 @@ proc dipsit::dsm::shared {o errors u noise a} {
     foreach phase {a b} {
         set held($phase) 0.0
         set state($phase) 0.0
-        dict set figures $phase [dict create swing 0.0 step 0.0 held 0.0 cm 0.0]
+        foreach name {swing step held cm} {
+            set most($phase,$name) 0.0
+        }
     }
     set capacitor {a c1 b c2}
     set x 0.0
@@ -458,7 +460,19 @@ proc dipsit::dsm::shared {o errors u noise a} {
                          [expr {${-short} ? 0.0 : $x}] $a ${-swing}] out x clip
             incr clipped $clip
             set held($phase) [expr {$cf * ($out - $x)}]
-            set figures [measure $figures $phase $out $state($phase) $level]
+            set step [expr {abs($out - $state($phase))}]
+            set from [expr {abs($out - $level)}]
+            set size [expr {abs($out)}]
+            if {$size > $most($phase,swing)} {
+                set most($phase,swing) $size
+                set most($phase,cm) $size
+            }
+            if {$step > $most($phase,step)} {
+                set most($phase,step) $step
+            }
+            if {$from > $most($phase,held)} {
+                set most($phase,held) $from
+            }
             set state($phase) $out
             set level $out
         }
@@ -479,22 +493,18 @@ proc dipsit::dsm::shared {o errors u noise a} {
 
     # quantizer gain seen by the loop, <y v/g>/<(v/g)^2>
     set gain [expr {$vv > 0 ? $yv / $vv : Inf}]
+    # each phase's figures: its state's swing, its step from the state's last value, and
+    # its step from where the OTA's output starts, the level held by the phase before or
+    # the common mode when shorted
+    set figures [dict create]
+    foreach phase {a b} {
+        foreach name {swing step held cm} {
+            dict set figures $phase $name $most($phase,$name)
+        }
+    }
     set b [dict get $figures b]
     return [dict create bits $bits integrator $integrator first $first swing [dict get $b swing] \
         step [dict get $b step] phases $figures clipped $clipped gain $gain]
-}
-
-# A phase's figures: its state's swing, its step from the state's last value, and its
-# step from where the OTA's output starts, the level held by the phase before or the
-# common mode when shorted
-proc dipsit::dsm::measure {figures phase out last level} {
-    set f [dict get $figures $phase]
-    dict set f swing [expr {max([dict get $f swing], abs($out))}]
-    dict set f step [expr {max([dict get $f step], abs($out - $last))}]
-    dict set f held [expr {max([dict get $f held], abs($out - $level))}]
-    dict set f cm [expr {max([dict get $f cm], abs($out))}]
-    dict set figures $phase $f
-    return $figures
 }
 
 # one run measured: SQNR by the method of row 4

@@ -6,8 +6,9 @@ namespace eval dipsit::kit {
     variable models libs.tech/combined/continuous/models_fet.spice
     # models file -> {stamp {size mtime} subckts mlines cards texts}
     variable parsed {}
-    # models file and device -> bins dict
+    # models file and device -> bins dict, and models file, stamp and model -> its cards
     variable limits {}
+    variable cards_read {}
     # the side of sky130_fd_pr__cap_mim_m3_1 in um that the kit's device generator draws
     variable mim_range {2 30}
 }
@@ -364,20 +365,7 @@ proc dipsit::kit::card_values {device w l keys {kit ""}} {
     # the bins' edges in 5 nm counts, the size rounded onto that grid
     set lc [expr {round($l * 200)}]
     set wc [expr {round($w * 200)}]
-    foreach card [dict keys [dict get $entry cards]] {
-        if {![string match $model.* $card]} {
-            continue
-        }
-        set values [dict create]
-        foreach pair [dict get $entry texts $card] {
-            foreach {-> key value} [regexp -all -nocase -inline {(?:^|[\s+])([a-z0-9_]+)\s*=\s*(\S+)} [lindex $pair 1]] {
-                dict set values [string tolower $key] $value
-            }
-        }
-        set limits {}
-        foreach key {lmin lmax wmin wmax} sign {1 -1 1 -1} {
-            lappend limits [steps [metres [dict get $values $key] "$card $key"] $sign]
-        }
+    foreach {card limits values} [model_cards $file $entry $model] {
         lassign $limits lmin lmax wmin wmax
         if {$lc < $lmin || $lc >= $lmax || $wc < $wmin || $wc >= $wmax} {
             continue
@@ -392,6 +380,36 @@ proc dipsit::kit::card_values {device w l keys {kit ""}} {
         return $result
     }
     error "kit $kit: no bin of $short holds W $w um by L $l um"
+}
+
+# model_cards FILE ENTRY MODEL: each bin's card of MODEL in a parsed models file, with its
+# L and W limits in 5 nm counts and its values by lower-case name, kept while the file
+# is unchanged
+proc dipsit::kit::model_cards {file entry model} {
+    variable cards_read
+    set key [list $file [dict get $entry stamp] $model]
+    if {[dict exists $cards_read $key]} {
+        return [dict get $cards_read $key]
+    }
+    set list {}
+    foreach card [dict keys [dict get $entry cards]] {
+        if {![string match $model.* $card]} {
+            continue
+        }
+        set values [dict create]
+        foreach pair [dict get $entry texts $card] {
+            foreach {-> name value} [regexp -all -nocase -inline {(?:^|[\s+])([a-z0-9_]+)\s*=\s*(\S+)} [lindex $pair 1]] {
+                dict set values [string tolower $name] $value
+            }
+        }
+        set limits {}
+        foreach name {lmin lmax wmin wmax} sign {1 -1 1 -1} {
+            lappend limits [steps [metres [dict get $values $name] "$card $name"] $sign]
+        }
+        lappend list $card $limits $values
+    }
+    dict set cards_read $key $list
+    return $list
 }
 
 # mim_values CAP ?KIT?: the densities camimc in F/um2 and cpmimc in F/um of
@@ -473,4 +491,33 @@ proc dipsit::kit::mim_side {c cap {kit ""}} {
                    [expr {$x - $bias}] $low $high]
     }
     return [string trimright [string trimright $best 0] .]
+}
+
+# poly_cap CAP ?KIT?: the capacitance in F/um2 of a poly resistor's body to the substrate
+# at the kit's capacitor setting CAP, as the kit's resistor model lumps it at its ends
+proc dipsit::kit::poly_cap {cap {kit ""}} {
+    set names {nominal nom high high low low}
+    if {![dict exists $names $cap]} {
+        error "kit: cap '$cap' is none of nominal, high and low"
+    }
+    set folder [file join [root $kit] libs.tech combined continuous]
+    set found [dict create]
+    foreach {file pattern} [list models_capacitors.spice {crpf_precision\s*=\s*([-+0-9.eE]+)} \
+                                parameters_cap_[dict get $names $cap].spice \
+                                {sw_fox_poly_cap\s*=\s*\{1\.0\+corner_factor\*([-+0-9.eE]+)\}}] {
+        set path [file join $folder $file]
+        if {![file readable $path]} {
+            error "kit: $path is missing"
+        }
+        set fh [open $path r]
+        set text [read $fh]
+        close $fh
+        if {![regexp $pattern $text -> value]} {
+            error "kit: $path gives no [lindex [split $pattern \\] 0]"
+        }
+        dict set found $file $value
+    }
+
+    # crpf_precision is in pF/um2, and the benches run at corner_factor 1
+    expr {[lindex [dict values $found] 0] * 1e-12 * (1 + [lindex [dict values $found] 1])}
 }

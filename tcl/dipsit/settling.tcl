@@ -75,29 +75,22 @@ proc dipsit::settling::network {args} {
     return [dict create beta $beta load $load feedthrough $feedthrough]
 }
 
-# current V: the OTA's differential output current at input V. The pair steers its
-# tail by tanh, with the small-signal slope gm, and the folding clips it at the slew
-# current.
-proc dipsit::settling::current {v gm slew tail} {
-    set i [expr {$tail * tanh($gm * $v / $tail)}]
-    expr {$i > $slew ? $slew : ($i < -$slew ? -$slew : $i)}
-}
-
-# rates of the output's error E and the OTA's current I, which lags the pair through the
-# folding node's pole; without that pole the current is the pair's at once
-proc dipsit::settling::rates {e i p} {
-    dict with p {
-        set drive [current [expr {$beta * $e}] $gm $slew $tail]
-        if {$pole == Inf} {
-            return [list [expr {-$drive / $load}] 0.0]
-        }
-        return [list [expr {-$i / $load}] [expr {$pole * ($drive - $i)}]]
+# rates E I BETA GM SLEW TAIL LOAD POLE: rates of the output's error E and the OTA's
+# current I. The pair steers its tail by tanh of its input BETA E, with the small-signal
+# slope GM, and the folding clips it at the slew current. The OTA's current lags the
+# pair through the folding node's pole; without that pole it is the pair's at once.
+proc dipsit::settling::rates {e i beta gm slew tail load pole} {
+    set drive [expr {$tail * tanh($gm * ($beta * $e) / $tail)}]
+    set drive [expr {$drive > $slew ? $slew : ($drive < -$slew ? -$slew : $drive)}]
+    if {$pole == Inf} {
+        return [list [expr {-$drive / $load}] 0.0]
     }
+    list [expr {-$i / $load}] [expr {$pole * ($drive - $i)}]
 }
 
 # phase -gm S -slew A -tail A -beta B -load F -step V -pole RAD ?-feedthrough F? ?-time S? ?-steps N?
 # The OTA's input is beta times the output's error, which starts at the step plus the
-# feedthrough. Its output current follows that input through current and the second
+# feedthrough. Its output current follows that input through rates and the second
 # pole, and charges the effective load. While the input lies above slew/gm the OTA
 # slews; below it, it settles linearly with the bandwidth beta gm/load. The error is
 # integrated by fourth-order Runge-Kutta in a fixed count of steps, on through five
@@ -141,10 +134,10 @@ proc dipsit::settling::phase {args} {
     set slew_time [expr {$slewing ? Inf : 0.0}]
     set error ""
     for {set k 0} {$k < 5 * $count && ($slewing || $error eq "")} {incr k} {
-        lassign [rates $e $i $p] a1 b1
-        lassign [rates [expr {$e + $h / 2 * $a1}] [expr {$i + $h / 2 * $b1}] $p] a2 b2
-        lassign [rates [expr {$e + $h / 2 * $a2}] [expr {$i + $h / 2 * $b2}] $p] a3 b3
-        lassign [rates [expr {$e + $h * $a3}] [expr {$i + $h * $b3}] $p] a4 b4
+        lassign [rates $e $i $beta $gm $slew $tail $load $pole] a1 b1
+        lassign [rates [expr {$e + $h / 2 * $a1}] [expr {$i + $h / 2 * $b1}] $beta $gm $slew $tail $load $pole] a2 b2
+        lassign [rates [expr {$e + $h / 2 * $a2}] [expr {$i + $h / 2 * $b2}] $beta $gm $slew $tail $load $pole] a3 b3
+        lassign [rates [expr {$e + $h * $a3}] [expr {$i + $h * $b3}] $beta $gm $slew $tail $load $pole] a4 b4
         set next [expr {$e + $h / 6 * ($a1 + 2 * $a2 + 2 * $a3 + $a4)}]
         set i [expr {$i + $h / 6 * ($b1 + 2 * $b2 + 2 * $b3 + $b4)}]
 
@@ -1015,6 +1008,8 @@ proc dipsit::settling::probe_text {command biases figures} {
         }] " "]}"
     }
     lappend lines "\}" "" "# ngspice's least bias in A at which each phase meets row 2's limit" \
-        "set least {[join [lmap {phase bias} [dict get $figures ngspice least] {format "%s %.5g" $phase $bias}] " "]}" ""
+        "set least {[join [lmap {phase bias} [dict get $figures ngspice least] {format "%s %.5g" $phase $bias}] " "]}" "" \
+        "# the model's least bias in A for the same, from the OTA's own run at each bias" \
+        "set model_least {[join [lmap {phase bias} [dict get $figures model least] {format "%s %.5g" $phase $bias}] " "]}" ""
     join $lines \n
 }

@@ -12,14 +12,18 @@ namespace eval dipsit::spectrum {
     variable first 2
 }
 
-# periodic Hann window, w(n) = (1 - cos(2 pi n / N)) / 2
+# periodic Hann window, w(n) = (1 - cos(2 pi n / N)) / 2, kept by its length
 proc dipsit::spectrum::window {n} {
+    variable windows
+    if {[info exists windows($n)]} {
+        return $windows($n)
+    }
     set pi [expr {acos(-1)}]
     set w {}
     for {set i 0} {$i < $n} {incr i} {
         lappend w [expr {0.5 * (1 - cos(2 * $pi * $i / $n))}]
     }
-    return $w
+    set windows($n) $w
 }
 
 proc dipsit::spectrum::checked {record} {

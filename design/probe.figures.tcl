@@ -1,4 +1,4 @@
-# Written by `dipsit settle --probe tests/cases/settle_probe.tcl --figures tests/cases/settle_probe_ngspice.tcl` (tcl/dipsit/settling.tcl)
+# Written by `dipsit settle --probe design/probe.tcl --figures design/probe.figures.tcl` (tcl/dipsit/settling.tcl)
 
 # ngspice's error 200 ns into each phase, in percent of the step, at each bias in A
 set errors {
@@ -10,3 +10,6 @@ set errors {
 
 # ngspice's least bias in A at which each phase meets row 2's limit
 set least {a 1.317e-06 b 1.1836e-06}
+
+# the model's least bias in A for the same, from the OTA's own run at each bias
+set model_least {a 1.317e-06 b 1.1836e-06}

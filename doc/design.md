@@ -238,26 +238,30 @@ give about half of its in-band flicker noise. Neither is built.
 ## The capacitor network
 
 The modulator's capacitors are in design/dsm.sizes.tcl, which the closure writes for its
-chosen point (section The closure). The chosen network is the first cut by hand, at a
-full scale Vrefp - Vrefn of 0.9 V. The unit is a 16 um square
-sky130_fd_pr__cap_mim_m3_1 of 0.52 pF at tt, 0.46 pF at ff and 0.59 pF at ss with the
-corners' capacitor settings (design review, run L). Each half of the differential
-circuit holds:
+chosen point (section The closure). The chosen point V59 has one input set and a full
+scale Vrefp - Vrefn of 0.75 V. Its unit is a 14 um square sky130_fd_pr__cap_mim_m3_1 of
+0.40 pF at tt, 0.35 pF at ff and 0.45 pF at ss with the corners' capacitor settings.
+Each half of the differential circuit holds:
 
 | Capacitor | Units | Phase | Job |
 |---|---|---|---|
-| c1 | 16 | A | integrating capacitor of e |
-| input_0, input_1 | 2 each | A | B1, one of the two in turn, each holding u for two clocks |
-| dac_a2 | 2 | A | B2's tap b (m1 + m2) y[n-2] |
-| c2 | 8 | B | integrating capacitor of v |
-| sample | 2 | B | samples e in phase A, loading its output, and gives it in phase B |
-| dac_b | a plate of 10.14 um | B | B2's tap g b m1 y[n-1] |
+| c1 | 12 | A | integrating capacitor of e |
+| input | 2 | A and B | samples u in phase B and gives b1 (u[n-1] - y[n-2]) in phase A |
+| c2 | 6 | B | integrating capacitor of v |
+| sample | a plate of 12.105 um, 0.750 units | B | samples e in phase A, loading its output, and gives it in phase B |
+| dac_b | a plate of 6.345 um, 0.211 units | B | B2's tap g b m1 y[n-1] |
 
-So b1 = b = 1/8, g = 1/4 and C2 = C1/2. The input capacitor of about 1 pF follows the
-kT/C line of the budget (design review, F2). An error of 2 % in dac_b or in g costs
-nothing within the scatter (study, section Two realisations). At -6 dBFS and 59.7 dB of
-OTA gain the behavioural loop swings e to 0.35 V and v to 0.17 V over seeds 1 to 20,
-under the OTA's differential swing of about 0.45 V (study, run O).
+So b1 = b = 1/6, g = 0.125 and C2 = C1/2, with c = 0.312 from the drawn taps (section
+Drawn capacitors).
+
+The shared realisation's first cut, by hand, is kept as a test input
+(tests/cases/dsm_sizes_first_cut.tcl) and in the sections below as the worked example:
+c1 of 16 units, two alternating input sets and dac_a2 of 2 units each, c2 of 8, sample
+of 2 and dac_b a plate of 10.14 um, with 16 um units at a full scale of 0.9 V. So
+b1 = b = 1/8, g = 1/4 and C2 = C1/2. An error of 2 % in dac_b or in g costs nothing
+within the scatter (study, section Two realisations). At -6 dBFS and 59.7 dB of OTA gain
+the behavioural loop swings its e to 0.35 V and v to 0.17 V over seeds 1 to 20, under
+the OTA's differential swing of about 0.45 V (study, run O).
 
 The paper's realisation at its first cut is kept in design/dsm.resampled.sizes.tcl as
 the record of the first attempt at row 4: Ci of 8 units, one input unit, B2 in eighths
@@ -267,7 +271,8 @@ of 12.615 um, and dac_2 as that plate alone.
 
 ### Drawn capacitors
 
-The loop asks for dac_b = g b |m1| C2 = 0.40625 units, which no count of units gives.
+At the first cut the loop asks for dac_b = g b |m1| C2 = 0.40625 units, which no count
+of units gives.
 Rounded to one unit the loop's median falls by about 3 dB (design review, V3). The tool
 therefore draws every capacitor as whole units and what is left of a unit as one square
 plate of its own. The plate's side is the one on the kit's 5 nm grid whose capacitance
@@ -296,8 +301,9 @@ The variant V keeps one input capacitor per half. It samples u in phase B, and i
 A its input plate goes to the reference of y[n-2], so it gives Cin (u[n-1] - Vref y[n-2])
 and is phase A's DAC tap too. D and the NTF are the two-set loop's, the STF is z^-1 in
 place of z^-2, and b1 = b is fixed by the shared capacitor (study, section The one-set
-variant). The closure runs its points V0 to V3 with their own loop, one input set fewer
-in the kT/C line and one Cin less on phase A's summing node.
+variant). The closure searches such points as its family V with their own loop, one
+input set fewer in the kT/C line and one Cin less on phase A's summing node, and its
+chosen point is one of them (section The choice).
 
 The variant needs the input's common mode u_cm equal to the reference's vref_cm.
 Otherwise each phase A puts Cin (vref_cm - u_cm) on each summing node, as the capacitor
@@ -305,10 +311,10 @@ was charged at u_cm and is emptied at vref_cm. This charge is common to both hal
 the bit does not see it, but the pair's input common mode does. With C1 floating between
 its phases and the OTA's inputs reset to vcmi in the non-overlap, the summing nodes
 settle to vcmi + Cin/(Cin + Cgate) (vref_cm - u_cm), and each clock takes away
-Cin + Cgate over C1 + Cin + Cgate of what is left. With the chosen point's capacitors
-drawn as V (Cin of 2 units, 1.05 pF at tt, C1 of 16 units) and the template pair's
-0.66 pF of gate at its 56.9 uA tail, 10 mV of difference is 10.5 fC a clock, and the
-pair's common mode settles 6.1 mV off vcmi with a time constant of about five clocks.
+Cin + Cgate over C1 + Cin + Cgate of what is left. At the chosen point V59 (Cin of 2
+units, 0.80 pF at tt, C1 of 12 units) with the template pair's 0.33 pF of gate at its
+30.4 uA tail, 10 mV of difference is 8.0 fC a clock, and the pair's common mode settles
+7.1 mV off vcmi with a time constant of about 4.7 clocks.
 The sizes file names the one common mode, 0.6 V, that the benches apply to the input
 and the reference.
 
@@ -369,7 +375,7 @@ folding node at 1 MHz is printed as a figure only. It holds the output's load re
 through the cascode and reads 13 MHz there.
 
 As an example, at ss and 125 C today's OTA has 116 uS to its output and a second pole at
-46 MHz. In phase A of the shared network its time constant is 64 ns, but the step of
+46 MHz. In phase A of the shared first cut its time constant is 64 ns, but the step of
 0.334 V with a jump of 127 % through the large C1 slews for 380 ns at 10.1 uA into
 5.85 pF, so the step is still 125 % off at 200 ns, where ngspice reads 108 %. Phase B
 is 2.9 % off, 2.6 % in ngspice. Phase A is the worse at every one of the fifteen points
@@ -380,10 +386,11 @@ slowly, and the OTA sizing from the tables is to settle that with the closure's 
 ### The model near row 2's limit
 
 A probe holds the model to ngspice where row 2 decides, at errors near 0.1 %. It takes
-the chosen point's network at a 6 um unit, so that today's OTA settles near the limit
-at 1 to 2 uA of bias, at tt and 27 C (tests/cases/settle_probe.tcl). `make probe` runs
-the model and the ngspice step at four biases and searches each phase's least bias for
-0.1 % in both. Run U of the design review gives:
+the first cut's network at a 6 um unit, so that today's OTA settles near the limit
+at 1 to 2 uA of bias, at tt and 27 C (design/probe.tcl). `make probe` runs the model
+and the ngspice step at four biases, searches each phase's least bias for 0.1 % in both
+and writes the figures to design/probe.figures.tcl, from which the closure takes its
+tolerance on row 5. Run U of the design review gives:
 
 | Bias | Phase A, model | Phase A, ngspice | Phase B, model | Phase B, ngspice |
 |---|---|---|---|---|
@@ -407,84 +414,174 @@ transient operating point fails.
 
 ## The closure
 
-`dipsit closure` (`make closure`) sizes the modulator before the OTA is resized and
-before the modulator is drawn. It takes design points of both realisations, each with
-one axis changed from its realisation's base, and runs each at the fifteen corner points
-from the committed tables. The axes are the full scale, the input capacitor in units,
-C1 over Cin (which sets b), C2 over C1, g, c, the unit's side and the folding current.
-The one-set variant is printed beside them. Each point's capacitors are drawn as in
-section Drawn capacitors, and each corner point takes the network and the loop rebuilt
-at its capacitor setting.
+`dipsit closure` (`make closure`) sizes the modulator, its OTA and the current beside the
+OTA before any of them is built. It searches two families of the shared realisation
+from one base, the first cut: S with the paper's two alternating input sets, and V with
+one input set (section The one-set variant and its common mode). The paper's
+realisation is run at four points as a record. Each design point is run at the fifteen
+corner points from the committed tables. Its capacitors are drawn as in section Drawn
+capacitors, and each corner point takes the network and the loop rebuilt at its
+capacitor setting.
 
 For a design point the closure does the following at every corner point:
 
-1. It builds the OTA that the point would have. The pair (gm/ID 18 at tt and 27 C),
-   the folding sources, the cascodes and the sinks (gm/ID 14) keep the current
-   densities that give those figures at tt, so their gm/ID at every other point comes
-   from the tables. The pair's gate capacitance, gm/(2 pi fT), sits on the summing
-   node. The second pole comes from one ngspice operating point of a pair device, a
-   folding source and a cascode at their densities at each corner point, as the sum
-   of the three delays of section Settling of the integrating phases. At a fixed
-   density each delay holds whatever the current, so the pole depends on the corner
-   point and the folding current only, 39 to 79 MHz with the folding sources at the
-   tail and 36 to 72 MHz at 0.75 of it.
+1. It builds the OTA that the point would have. The pair, the folding sources and the
+   sinks each take the gm/ID and L that the point sets, and the cascodes sit at the
+   gm/ID of the device under them. Each role keeps the current density that gives its
+   gm/ID at tt and 27 C, so its gm/ID at every other point comes from the tables, and
+   its width follows its current. A role's gate area therefore moves with its L. The
+   pair's gate capacitance, gm/(2 pi fT), sits on the summing node, in the feedback
+   factor and in the noise gain. The second pole is the sum of the three delays of
+   section Settling of the integrating phases, from one ngspice operating point of a
+   pair device, a folding source and a cascode at their densities, one deck a corner
+   with its three temperatures.
 2. It finds the least tail current at which each phase meets row 2 at every corner
    point, by the settling model with the loop's largest steps, and takes the larger.
    The search bisects the current, which holds only while each error falls as the
    current rises. A point and phase whose error rises between two currents tried, to
    a tenth of the limit or more, is refused and named.
 3. It sums the budget's four lines (section Noise and gain budget). Thermal is kT/C and
-   the OTA's white noise, flicker comes from each device of its OTA, quantisation from
-   the behavioural loop at 59.7 dB of OTA gain, and settling is the error left at the
-   end of a 475 ns phase, counted as white noise.
-4. It adds up the block's current (the OTA's core, 12 uA of overhead, 1 uA of bias and
-   4 uA for the comparator and the logic) and the area, the MIM array of both halves
-   with today's OTA and as much again for the rest.
+   the OTA's white noise, flicker comes from each device of its OTA at its area,
+   quantisation from the behavioural loop at 59.7 dB of OTA gain, and settling is the
+   error left at the end of a 475 ns phase, counted as white noise.
+4. It sizes the overhead lines below, adds up the block's current and estimates the
+   area: the MIM array of both halves, today's dipsit_ota, the growth of the OTA's core
+   devices over today's, each taken as W (L + 1 um), and today's dipsit_ota again for the
+   switches, the comparator, the flip-flops and the wiring.
 
 A point meets row 4 when its SNDR by budget is 85 dB or more at the worst corner point
 of row 4, about two of one record's 2.7 dB scatters over the limit (section How SNDR is
-measured). The best point meets the most rows, then
-has the highest SNDR, then the least current. The one-set points are printed but not
-chosen, as the paper's input branch, B1 = z^-2 u on two alternating sets (section
-Switches, capacitors and phases), is kept while a two-set point can meet the rows. Run AA of the design review gives these figures:
+measured). It meets row 5 only with each phase's tail raised by the settling model's
+tolerance (section The tolerance on row 5).
 
-| Point | Network | Tail current | Block current | SNDR by budget, worst point | Rows met |
-|---|---|---|---|---|---|
-| S12, chosen | shared, the first cut, folding current 0.75 of the tail | 56.9 uA | 102.3 uA | 85.1 dB, fs and 125 C | 2, 4, 6 |
-| S0 | the same, folding current equal to the tail | 43.0 uA | 103.0 uA | 84.4 dB | 2, 6 |
-| S3 | one unit of input | 27.6 uA | 72.1 uA | 81.8 dB | 2, 6 |
-| V3 | one input set, 12 um unit | 25.8 uA | 68.5 uA | 85.3 dB | 2, 4, 6 |
-| P0 | resampled, the paper's first cut | 88.3 uA | 193.6 uA | 65.1 dB | 2, 6 |
+### Overhead lines
 
-No point meets rows 2, 4, 5 and 6 together. Phase A needs the most current at every
-point. Its step jumps through the large C1, and the OTA slews for most of the window.
-Against run V, where dac_b was a fraction of the unit and the one-set points borrowed
-the two-set loop's quantisation line, the shared points move by at most 0.1 dB and
-2.5 uA with drawn capacitors and the one-set variant's own loop. The one-set points'
-area falls by the DAC set they no longer have. The paper's realisation moves more. P1
-and P3 lose 0.8 and 1.3 dB at ff, where their loop at the low setting's drawn taps reads
-a quantisation line 1.9 dB over nominal's. P0's swing now fits the OTA's at every
-setting, so it meets row 2. The chosen point's network is the first cut with dac_b
-drawn as a plate, and design/dsm.sizes.tcl also holds the closure's input-referred noise
-of each corner point, for the benches.
+Each line is a short formula at its worst corner point, and the report prints its
+terms. At the chosen point V59 (run AD of the design review) they read:
 
-For the OTA sizing the closure sets these targets at the chosen point. Their gain and
-noise are stretch rows of signoff/dipsit.toml.
+| Line | How it is sized | Current |
+|---|---|---|
+| bias branches | three diodes at the kit's least width, 0.42 um: one at the folding sources' density for their gate, and one for each cascode's gate at the table's longest L, 4 um, whose VGS is the cascode's plus the VDSsat, 2/(gm/ID), of the device under it | 1.45 uA at ss and -40 C |
+| ibias | a diode at the tail's density and the kit's least width | 0.39 uA |
+| CMFB amplifier | the CM loop below | 3.83 uA at ss and 125 C |
+| divider | no current at balance; its shunts and body go into the output's capacitance | 0 |
+| switched nodes | C V fs of each switch's gates, a transmission gate of the switch table's 5 um devices with a quarter more for its driver, and of 56 logic nodes, each two of the kit's least inverters | 1.36 uA at ff and -40 C |
+| sum | | 7.02 uA |
+
+The bias branches are small because their noise and their errors are common to both
+halves. Mismatch of a small diode against its mirror moves each mirrored current by a
+few per cent, which the OTA sizing checks over its mismatch samples.
+
+The CMFB amplifier is a five-transistor amplifier. Its pair senses the divider's tap
+against vcm and its output drives the gate of the controlled sinks, held by a diode at
+the sinks' density. The pair runs at that density too, with a tail of four times the
+diode's current, so the gain from the tap to the gate is two and the amplifier draws
+five times the diode's current. Only a share of each sink need be controlled; the rest
+mirrors the bias. The CM loop is an integrator at the output's CM load, the gate's pole,
+and the divider's doublet in its path back: each resistor's shunt gives a zero, and the
+tap's capacitance, the resistors' body and the pair's gate, gives a pole. The closure
+takes the least and largest CM load over every corner point and phase, row 2's network
+with its 2 pF, and the divider at the highest sheet resistance. It puts the gate's pole
+at twice the one-pole crossover at the least load, or a quarter more at a time until the
+phase margin there is 60 degrees or more. The crossover at the largest load is the least
+at which a CM step at either load leaves no more than 1 % at the end of the 475 ns
+phase, by the closed loop's modes, and the shunt is the one of a list from none up to
+half the output's capacitance that asks the least current. The controlled share and the
+diode's current then follow from the sinks' gm and their gate at each corner point. At
+V59 the loop over 2.80 to 3.65 pF crosses at 3.57 MHz with 64.3 degrees of margin,
+0.63 of the sinks are controlled, and the diode carries 0.77 uA to put the sinks' gate
+of 112 fF at 12.6 MHz.
+
+A step at the outputs reaches the tap at once only as the shunt over the shunt and half
+the tap's capacitance. The loop holds the tap, so the outputs are left off by the tap's
+capacitance over twice the shunt, and that part decays with the resistor times the
+shunt. A shunt that is small against the tap's capacitance or a resistor that is long
+leaves that slow part past the phase. The divider is therefore the shortest resistor
+whose least resistance lets the pair's least gm reach twice row 1's gain on it alone, so
+that it costs the gain at most 6 dB: two res_xhigh_po_0p35 of 711 um, 4.46 to 6.03 Mohm,
+with shunts of 17.1 fF. The kit's model puts half of each resistor's body at each end,
+13.2 fF on each output.
+
+### The tolerance on row 5
+
+The settling model is held to ngspice at the probe of section The model near row 2's
+limit, where both find the same least bias to the search's 0.5 % (design/probe.figures.tcl).
+Row 5 counts each phase's tail raised by the model's worst current error there, and by
+no less than 10 %, so by 10 % today. The OTA sizing then holds its ngspice tails within
+that tolerance.
+
+### The search
+
+Each family starts from the least raised current that meets rows 2, 4 and 6 among its
+base and the base's single changes of the full scale, the unit, Cin, C1 over Cin, g, C2
+over C1, c and the folding current, one value down and up. Where none meets them, it
+first walks along the change that gains the most SNDR per uA until row 4 holds, then,
+where row 6 still fails, along the change that saves the most area per dB of SNDR, each
+time going on with the next change where one ends. From the start it tries each axis
+down and up in turn, the capacitor axes, the folding current, and the pair's, the
+folding sources' and the sinks' gm/ID and L, and moves to any change that lowers the
+raised current while rows 2, 4 and 6 hold, until a whole round moves nowhere. Each
+family evaluates at most 60 design points and the report says when it stops there. The
+loops of the next four candidates run side by side ahead of them, which changes the
+time and not the result.
+
+Run AD gives:
+
+| Family | Start | Least raised current | SNDR by budget, worst point | Rows met |
+|---|---|---|---|---|
+| S, two input sets | S18, after a walk along the folding current and c; the base reads 84.4 dB and 50410 um2 | 78.8 uA at S59 | 85.2 dB | 2, 4, 6 |
+| V, one input set | V3, 12 um unit | 57.2 uA at V59 | 85.8 dB, fs and 125 C | 2, 4, 5, 6 |
+| the paper's, best point P0 | | 198.8 uA | 65.1 dB | 2 |
+
+Both searches stop at their count of 60 points. The S base misses row 6 as well as
+row 4: its folding sources at gm/ID 14 and L 3 um carry the tail and are five times
+today's width.
+
+### The choice
+
+The two-set family comes first, as it keeps the paper's input branch, B1 = z^-2 u on
+the alternating sets PS1_x and PS2_x (section Switches, capacitors and phases). V is
+chosen only if no S point meets rows 2, 4, 5 and 6. In run AD no S point of the 60
+meets row 5, the least at 78.8 uA, so V59 is chosen. It keeps the loop's D and NTF, and
+its input reaches the loop one clock earlier, b1 (u[n-1] - y[n-2]) on the one input set
+(study, section The one-set variant). The equations keep B1 = z^-n u for either delay
+(`dipsit ntf --sets`), and the phase bench still generates and checks the PS phases, so
+that the two-set network can be built again. V59 is FS 0.75 V, a 14 um unit, Cin 2
+units, C1 6 Cin, C2 0.5 C1, g 0.125, c 0.3125 and a folding current of 0.75 of the tail,
+with the pair at gm/ID 20 and L 1.5 um, the folding sources at 14 and 4 um and the sinks
+at 14 and 2 um. It meets row 2 at 0.0922 % at ss and 125 C, row 4 at 85.8 dB by budget at
+fs and 125 C, row 5 at 52.6 uA at the model's tail and 57.2 uA raised, and row 6 at
+38658 um2. Row 5 stays listed until it is measured after extraction.
+
+For the OTA sizing the closure sets these targets at the chosen point, in
+design/dsm.sizes.tcl beside its capacitors:
 
 | Target | Value |
 |---|---|
 | DC gain | 50 dB, the least gain tried at which row 4 still holds by budget |
-| white noise at the input | 13.2 nV/rtHz |
-| flicker noise at the input, bins 2 to 8 | 1.64 uV rms |
-| pair gm | 424 uS for phase A, 173 uS for phase B |
-| tail and slew current | 56.9 uA and 28.4 uA |
-| output capacitance | 0.31 pF |
+| white noise at the input | 16.6 nV/rtHz |
+| flicker noise at the input, bins 2 to 8 | 3.23 uV rms, the template's with the areas below |
+| pair gm | 253 uS for phase A, 112 uS for phase B |
+| tail current | 30.4 uA by the model, at most 33.5 uA in ngspice |
+| slew current | 15.2 uA |
+| output capacitance | 0.31 pF, the divider's shunts and body included |
 
-The stretch rows keep run V's 13.1 nV/rtHz and 1.63 uV, which are tighter.
+| Role, one side | gm/ID | L | W | Gate area | Current |
+|---|---|---|---|---|---|
+| pair | 20 | 1.5 um | 43.7 um | 65.6 um2 | 15.2 uA |
+| folding source | 14 | 4 um | 496.8 um | 1987 um2 | 22.8 uA |
+| p cascode | 13.9 | 2 um | 64.8 um | 129.6 um2 | 7.6 uA |
+| sink | 14 | 2 um | 7.9 um | 15.8 um2 | 7.6 uA |
 
-design/dsm.report.md holds the whole table, the chosen point at every corner point and
-the paper's realisation at its best point. `make check-closure`, which CI runs, writes
-them afresh and compares.
+The flicker target is the line the point is closed with, so the sizing meets it with
+these areas and the pair's gate already counted in beta and the noise gain. The
+stretch rows closure_white and closure_flicker of signoff/dipsit.toml keep run V's
+13.1 nV/rtHz and 1.63 uV, which are tighter, since a limit is not eased.
+
+design/dsm.report.md holds both searches, the paper's points, the chosen point at every
+corner point, its overhead lines and its targets. `make check-closure`, which CI runs,
+writes them afresh and compares. The closure took 4.0 minutes on eight cores and 6.4
+on two (run AD).
 
 ## Cells
 
@@ -549,7 +646,8 @@ about 12 dB (study, section Alternating sets in the paper's scheme).
 The phases follow the paper's section III. P1 and P2 are the non-overlapping clocks, and
 in the shared realisation they are its phases A and B, the OTA serving C1 and then C2.
 PS1_1 with PS2_1 and PS1_2 with PS2_2 form the odd and even sets that make B1's second
-delay. In the non-overlap between the phases the OTA's inputs and outputs are shorted to
+delay. The chosen one-set point does not use them (section The choice), and the phase
+bench still makes and checks them. In the non-overlap between the phases the OTA's inputs and outputs are shorted to
 their common modes, so that neither phase starts from the other's charge. A counter in the bench (XSPICE digital models with
 dac_bridge outputs at the corner's VDD) makes them with their early versions. The
 signed-off block receives the phases at its pins and holds only transistors, MIM
@@ -571,7 +669,7 @@ capacitors of the second-order loop with the own m, in the shared realisation. I
 | y, yb | the bit and its complement |
 | vdd, vss | supply and ground |
 
-Its current and area come from the closure table, aiming at 20 % margin on rows 5 and 6.
+Its current, its area and its cells' targets come from the closure (section The closure).
 The comparator's mean current is small, about 0.24 uA for four nodes of 50 fF switched
 to 1.2 V at 1 MHz.
 
@@ -601,11 +699,12 @@ and nothing a later step makes flows back into an earlier one.
    into the next unless it is shorted. It gives the SQNR, each state's swing and the
    largest steps, and sweeps the SQNR against capacitor mismatch, the B3 ratio or an
    error of g, the input level and c, with two input sets or one (study).
-4. Closure. One table at each of the fifteen corner points holds the full scale, the
-   ratios, the capacitors as drawn and their area, the feedback factor, gm and current for row 2,
-   thermal and flicker noise, the finite-gain error, the SNDR by budget, and which of
-   rows 2, 4, 5 and 6 the point meets. It sets the OTA's gain and noise targets
-   (section The closure).
+4. Closure. A bounded search of each family of design points, each at the fifteen
+   corner points, with the full scale, the ratios, the capacitors as drawn and their
+   area, the OTA's roles, the feedback factor, gm and current for row 2, the overhead
+   lines, thermal and flicker noise, the finite-gain error, the SNDR by budget, and
+   which of rows 2, 4, 5 and 6 the point meets. It sets the targets of the OTA and of
+   the cells beside it (section The closure).
 5. OTA sizing. The tool takes gm/ID and L per role from the tables and the current from
    the settling model at the worst corner point. It finds the widths at each of the
    fifteen points and keeps the largest. Every device's VDS is checked against its VDSsat at each point. The tool
@@ -637,9 +736,9 @@ The budget is a sum of four lines, each as power relative to full scale in the b
 
 At -6 dBFS that is a mean SNDR of 88.6 dB. The closure computes each design point's own
 lines and their sum, and a test holds the sum of these four against -94.6 dBFS. At the
-chosen point's worst corner point, fs and 125 C, the lines read -92.3, -99.4, -102.4 and
-far under -103 dBFS, 85.1 dB by budget (run AA). Only the settling line meets its share.
-kT/C alone reads -94.5 dBFS there.
+chosen point's worst corner point, fs and 125 C, the lines read -92.5, -101.5, -105.0 and
+far under -103 dBFS, 85.8 dB by budget (run AD). The quantisation and settling lines
+meet their shares. kT/C alone reads -94.7 dBFS there.
 
 Each switched capacitor is charged and emptied through switches once each a clock, and
 each time leaves kT/C on it, so in both halves it puts 4 kT C of charge variance a clock
@@ -657,8 +756,9 @@ kT/(beta C_L) (design review, T13), and it does not fall with more gm at a fixed
 and today's OTA comes to about -78 dBFS in the band at ss (design review, C1), 19 dB over
 its line. That is the noise gain that made us change the realisation (design review,
 F1). In the shared realisation the gain is about 2.2 in phase A, and phase B's noise
-enters after the first integrator, so it is shaped. At the chosen point it reads
--96.7 dBFS at ss and 125 C with a noise gain of 2.56, the pair's gate included. Row 4
+enters after the first integrator, so it is shaped. At the chosen point, with one input
+set, it reads -96.9 dBFS at ss and 125 C with a noise gain of 1.35, the pair's gate
+included (run AD). Row 4
 stays listed with its best figure, and the limit is not changed. The study records the
 paper's realisation as the first two attempts, and the closure is the third.
 

@@ -97,9 +97,10 @@ peaking at 2.7446 at 252.5 kHz.
 This is the equations' choice only. In the paper's realisation the B2 capacitors add up
 to (3 - 2c) Cu, so a larger c puts less capacitance on the summing node. In the shared
 realisation phase A's DAC tap is b (m1 + m2) C1 for every c, and c moves only phase B's.
-The closure (design description, section The closure) reads c = 0.25 and 0.5 at 84.4 and
-84.2 dB by budget against 84.4 dB at c = 0.375, so the own m stays (design review,
-runs R and V).
+The closure (design description, section The closure) read c = 0.25 and 0.5 at 84.4 and
+84.2 dB by budget against 84.4 dB at c = 0.375 at the first cut (design review, runs R
+and V). Its search takes c as one of its axes, and its chosen point has c = 0.3125 with
+one input set (design review, run AD).
 
 ## Own m for order 3
 
@@ -211,8 +212,8 @@ run J):
 ![SQNR of each c](figures/dsm_choices.png)
 
 Only c = 0.125 reaches the floor with these seeds, and a median of 20 records moves by
-about 1 dB from one set of seeds to the next. The closure keeps c = 0.375 (section Own m
-for order 2).
+about 1 dB from one set of seeds to the next. The own m keeps c = 0.375 (section Own m
+for order 2), and the closure's search moves c from there.
 
 ### Capacitor mismatch
 
@@ -422,7 +423,7 @@ the two-set loop's bits exactly at infinite gain, over seeds 1 to 20 (test dsm-8
 each capacitor's own error. Each phase is solved by its charge balance with the OTA's
 gain A and the capacitance cp of the OTA's input node. That node keeps its voltage, about
 -v/A, from one phase into the next unless the OTA's input is shorted in the non-overlap,
-which is the plan. The loop also records where each phase's output starts and how far it
+as the design does (design description, section Switches, capacitors and phases). The loop also records where each phase's output starts and how far it
 moves, for the settling model.
 
 On one seeded record at infinite gain and with no mismatch the two realisations give the
