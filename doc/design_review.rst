@@ -765,7 +765,7 @@ Findings
        costs more), closure-4.1 (a count of 5 stops at 5 and says so), closure-4.2,
        closure-4.8 and closure-4.9 (the walks), closure-4.3 (the least current in both
        orders), closure-4.4 (a value off its axis fails); run AD.
-     - Answered. The S family's base misses rows 4 and 6; its walk starts at S18 and its
+     - Answered. The S family's base misses rows 4 and 6. Its walk starts at S18 and its
        search reaches 78.8 uA at S59, 85.2 dB by budget. The V family reaches 57.2 uA at
        V59, 85.8 dB. No S point meets row 5, so V59 is chosen and the design
        description (section The choice) says why. Both searches stop at their count.

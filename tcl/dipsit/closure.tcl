@@ -775,7 +775,6 @@ proc dipsit::closure::search {context family base} {
     set prepare [dict get $context prepare]
     set results [dict create]
     set keys [dict create]
-    set stopped 0
 
     # the base and its single changes
     set first [list $base]

@@ -16,9 +16,10 @@ namespace eval dipsit::overhead {
     # draws five times the diode's current. Each pair device carries twice the diode's.
     variable cmfb_gain 2
 
-    # Switches of one half by the role of their capacitor: a plate switched between two
-    # nodes takes two, a DAC plate three; the two OTAs' inputs and outputs are each shorted
-    # to their common mode in the non-overlap.
+    # Switches of one half by the role of their capacitor, two for each plate switched
+    # between two nodes and three for a DAC's plate that takes either reference, and the
+    # OTA's two inputs and two outputs, each shorted to its common mode in the non-overlap
+
     variable switch_count {integrating 2 input 4 dac 5 sample 4 shaping 4}
     variable shorts 4
 
@@ -50,6 +51,8 @@ proc dipsit::overhead::bias {table p widths} {
         set c [dict get $p $cascode]
         set below [dict get $p $under]
         set vdsat [expr {2.0 / [dict get $below gmid]}]
+
+        # the cascode's VSB and the diode's VDS are held within the table's 0.4 and 1.2 V
         set cascode_vgs [dict get [dipsit::tables::at_idw $table [dict get $c model] [dict get $c l] \
                                        [dict get $c vds] [expr {min($vdsat, 0.4)}] $temp [dict get $c idw]] vgs]
         set vgs [expr {$cascode_vgs + $vdsat}]
@@ -84,8 +87,8 @@ proc dipsit::overhead::ibias {p widths} {
 # corner points -gm, row 1's gain -gain in dB, the least and highest resistance per um
 # of length -low and -high (ohm/um), the width lost -dw (um) and the body's capacitance
 # -poly (F/um2). Each resistor is the shortest whole um whose least resistance lets the
-# pair's gm reach twice row 1's gain on the divider alone, so that the divider costs
-# the gain at most 6 dB; it draws no current at balance. The kit's model lumps half of
+# pair's gm reach twice row 1's gain on the divider alone, so that the divider on its
+# own leaves the gain 6 dB over row 1; it draws no current at balance. The kit's model lumps half of
 # a resistor's body capacitance at each end: two halves meet at the tap, one sits on
 # each output.
 proc dipsit::overhead::divider {args} {

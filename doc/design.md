@@ -464,7 +464,7 @@ terms. At the chosen point V59 (run AD of the design review) they read:
 | bias branches | three diodes at the kit's least width, 0.42 um: one at the folding sources' density for their gate, and one for each cascode's gate at the table's longest L, 4 um, whose VGS is the cascode's plus the VDSsat, 2/(gm/ID), of the device under it | 1.45 uA at ss and -40 C |
 | ibias | a diode at the tail's density and the kit's least width | 0.39 uA |
 | CMFB amplifier | the CM loop below | 3.83 uA at ss and 125 C |
-| divider | no current at balance; its shunts and body go into the output's capacitance | 0 |
+| divider | no current at balance, its shunts and body counted in the output's capacitance | 0 |
 | switched nodes | C V fs of each switch's gates, a transmission gate of the switch table's 5 um devices with a quarter more for its driver, and of 56 logic nodes, each two of the kit's least inverters | 1.36 uA at ff and -40 C |
 | sum | | 7.02 uA |
 
@@ -476,10 +476,10 @@ The CMFB amplifier is a five-transistor amplifier. Its pair senses the divider's
 against vcm and its output drives the gate of the controlled sinks, held by a diode at
 the sinks' density. The pair runs at that density too, with a tail of four times the
 diode's current, so the gain from the tap to the gate is two and the amplifier draws
-five times the diode's current. Only a share of each sink need be controlled; the rest
+five times the diode's current. Only a share of each sink need be controlled. The rest
 mirrors the bias. The CM loop is an integrator at the output's CM load, the gate's pole,
-and the divider's doublet in its path back: each resistor's shunt gives a zero, and the
-tap's capacitance, the resistors' body and the pair's gate, gives a pole. The closure
+and the divider's doublet in its path back. Each resistor's shunt gives the doublet's
+zero, and the tap's capacitance, the resistors' body and the pair's gate, its pole. The closure
 takes the least and largest CM load over every corner point and phase, row 2's network
 with its 2 pF, and the divider at the highest sheet resistance. It puts the gate's pole
 at twice the one-pole crossover at the least load, or a quarter more at a time until the
@@ -498,7 +498,7 @@ capacitance over twice the shunt, and that part decays with the resistor times t
 shunt. A shunt that is small against the tap's capacitance or a resistor that is long
 leaves that slow part past the phase. The divider is therefore the shortest resistor
 whose least resistance lets the pair's least gm reach twice row 1's gain on it alone, so
-that it costs the gain at most 6 dB: two res_xhigh_po_0p35 of 711 um, 4.46 to 6.03 Mohm,
+that on its own it leaves the gain 6 dB over row 1: two res_xhigh_po_0p35 of 711 um, 4.46 to 6.03 Mohm,
 with shunts of 17.1 fF. The kit's model puts half of each resistor's body at each end,
 13.2 fF on each output.
 
@@ -529,7 +529,7 @@ Run AD gives:
 
 | Family | Start | Least raised current | SNDR by budget, worst point | Rows met |
 |---|---|---|---|---|
-| S, two input sets | S18, after a walk along the folding current and c; the base reads 84.4 dB and 50410 um2 | 78.8 uA at S59 | 85.2 dB | 2, 4, 6 |
+| S, two input sets | S18, after a walk along the folding current and then c, as the base reads 84.4 dB and 50410 um2 | 78.8 uA at S59 | 85.2 dB | 2, 4, 6 |
 | V, one input set | V3, 12 um unit | 57.2 uA at V59 | 85.8 dB, fs and 125 C | 2, 4, 5, 6 |
 | the paper's, best point P0 | | 198.8 uA | 65.1 dB | 2 |
 
