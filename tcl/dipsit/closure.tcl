@@ -21,9 +21,8 @@ namespace eval dipsit::closure {
     }
     variable fold 1
 
-    # the templates and tables of a run, and the CMFB amplifier's pair's L
-    variable templates [dict create]
-    variable tables [dict create]
+    # what a run keeps by its key (templates, tables, lookups), and the CMFB amplifier's
+    # pair's L
     variable kept [dict create]
     variable cmfb_l 0.5
 
@@ -130,14 +129,8 @@ proc dipsit::closure::template {root tables {ota_sizes ""} {run build/closure} {
         set ota_sizes [file join $root design ota.sizes.tcl]
     }
     set devices [role_devices $ota_sizes]
-    set loaded [dict create]
     set points [corner_points $root $tables]
-    foreach {name point} $points {
-        set corner [lindex [split $name /] 0]
-        if {![dict exists $loaded $corner]} {
-            dict set loaded $corner [dipsit::tables::load [file join $tables $corner.tcl]]
-        }
-    }
+    set loaded [dipsit::closure::tables $tables]
     if {![dict exists $loaded tt]} {
         error "closure: the roles are set at tt, and there is no table of tt"
     }
@@ -166,7 +159,7 @@ proc dipsit::closure::template {root tables {ota_sizes ""} {run build/closure} {
         set temp [dict get $point temp]
         set p [dict create point $point]
         dict for {role r} $roles_l {
-            set at [kept [list $tables $name $r [dict get $density $role]] {
+            set at [kept [list lookup $tables $name $r [dict get $density $role]] {
                 dict with r {
                     set at [dipsit::tables::at_idw $table $model $l $vds $vsb $temp [dict get $density $role]]
                 }
@@ -184,8 +177,9 @@ proc dipsit::closure::template {root tables {ota_sizes ""} {run build/closure} {
     delays $root $result $devices [file normalize [file join $root $run poles]] $loaded
 }
 
-# kept KEY SCRIPT: the result of SCRIPT, run in the caller, kept for the run by KEY; the
-# template's lookups in the tables repeat from one design point to the next
+# kept KEY SCRIPT: the result of SCRIPT, run in the caller, kept for the run by KEY. The
+# templates, the tables and the template's lookups repeat from one design point to the
+# next.
 proc dipsit::closure::kept {key script} {
     variable kept
     if {![dict exists $kept $key]} {
@@ -197,14 +191,11 @@ proc dipsit::closure::kept {key script} {
 # template_for ROOT TABLES OTA_SIZES RUN POINT: the template of a design point's roles,
 # kept for the run
 proc dipsit::closure::template_for {root tables ota_sizes run point} {
-    variable templates
     set settings [role_settings $point [role_devices $ota_sizes]]
-    set key [list $tables $ota_sizes $settings]
-    if {![dict exists $templates $key]} {
-        set name [join [lmap {role r} $settings {string cat $role _ [dict get $r gmid] _ [dict get $r l]}] _]
-        dict set templates $key [template $root $tables $ota_sizes [file join $run $name] $settings]
+    set name [join [lmap {role r} $settings {string cat $role _ [dict get $r gmid] _ [dict get $r l]}] _]
+    kept [list template $tables $ota_sizes $settings] {
+        template $root $tables $ota_sizes [file join $run $name] $settings
     }
-    dict get $templates $key
 }
 
 # role_settings POINT DEVICES: the gm/ID and L of the roles of a design point, each the
@@ -836,7 +827,7 @@ proc dipsit::closure::search {context family base} {
                         set stopped 1
                         break
                     }
-                    {*}$prepare $context [candidates $results $keys [dict get $results $current point] $axis $direction $ahead]
+                    {*}$prepare $context [candidates $keys [dict get $results $current point] $axis $direction $ahead]
                     set name $family[dict size $results]
                     dict set results $name [{*}$assess $context $name [dict remove $point name]]
                     dict set keys [point_key $point] $name
@@ -956,14 +947,13 @@ proc dipsit::closure::all_met {r rows} {
     return 1
 }
 
-# candidates RESULTS KEYS POINT AXIS DIRECTION N: the next N design points that the search
+# candidates KEYS POINT AXIS DIRECTION N: the next N design points that the search
 # would evaluate from POINT, starting at AXIS and DIRECTION, whose loops can run ahead
-proc dipsit::closure::candidates {results keys point axis direction n} {
+proc dipsit::closure::candidates {keys point axis direction n} {
     variable axes
     set list {}
-    set names [dict keys $axes]
     set started 0
-    foreach a $names {
+    foreach a [dict keys $axes] {
         foreach d {-1 1} {
             if {!$started && ($a ne $axis || $d != $direction)} {
                 continue
@@ -1241,15 +1231,13 @@ proc dipsit::closure::evaluate {context template name point} {
 
 # tables FOLDER: the tables of every corner in a folder, kept for the run
 proc dipsit::closure::tables {folder} {
-    variable tables
-    if {![dict exists $tables $folder]} {
+    kept [list tables $folder] {
         set loaded [dict create]
         foreach file [lsort [glob -nocomplain -directory $folder *.tcl]] {
             dict set loaded [file rootname [file tail $file]] [dipsit::tables::load $file]
         }
-        dict set tables $folder $loaded
+        set loaded
     }
-    dict get $tables $folder
 }
 
 # overhead CONTEXT TEMPLATE NET ROWS: the lines beside the OTA's core, each at its worst
@@ -1272,13 +1260,15 @@ proc dipsit::closure::overhead {context template net rows} {
         error "closure: the divider is [dict get $resistor model] of W [dict get $resistor w] um, where the tables give res_xhigh_po_0p35 of W 0.35 um"
     }
     set ohms {}
+    set widths_lost {}
     set poly 0.0
     dict for {pname p} $template {
         set table [dict get $tables [lindex [split $pname /] 0]]
         lappend ohms [dipsit::tables::rsh $table [dict get $p point temp] r0p35]
-        set dw [dipsit::tables::rsh $table [dict get $p point temp] dw]
+        lappend widths_lost [dipsit::tables::rsh $table [dict get $p point temp] dw]
         set poly [expr {max($poly, [dipsit::kit::poly_cap [dict get $p point cap]])}]
     }
+    set dw [tcl::mathfunc::min {*}$widths_lost]
     set gm [tcl::mathfunc::min {*}[lmap {pname row} $rows {dict get $row ota gm}]]
     set divider [dipsit::overhead::divider -gm $gm -gain [dict get [dipsit::spec::row $limits ota_gain_corners] min] \
                      -low [tcl::mathfunc::min {*}$ohms] -high [tcl::mathfunc::max {*}$ohms] -w 0.35 -dw $dw -poly $poly]
@@ -1299,12 +1289,14 @@ proc dipsit::closure::overhead {context template net rows} {
         set loop [dipsit::overhead::cm_loop -loads $extremes -r [dict get $divider resistance] -tap $tap -most $most \
                       -time $phase_time]
         set pair 0.0
+        set cmfb [dict create]
         dict for {pname row} $rows {
             set p [dict get $template $pname]
             set ota [dict get $row ota]
-            set cmfb [dipsit::overhead::cmfb -loop $loop -gm [dict get $ota gms sink] -current [dict get $ota currents sink] \
-                          -gmid [dict get $p sink gmid] -gate [dict get $p gates sink] -load [lindex $extremes 1]]
-            set pair [expr {max($pair, [dict get $cmfb pair])}]
+            dict set cmfb $pname [dipsit::overhead::cmfb -loop $loop -gm [dict get $ota gms sink] \
+                                      -current [dict get $ota currents sink] -gmid [dict get $p sink gmid] \
+                                      -gate [dict get $p gates sink] -load [lindex $extremes 1]]
+            set pair [expr {max($pair, [dict get $cmfb $pname pair])}]
         }
     }
 
@@ -1313,13 +1305,10 @@ proc dipsit::closure::overhead {context template net rows} {
     dict for {pname row} $rows {
         set p [dict get $template $pname]
         set table [dict get $tables [lindex [split $pname /] 0]]
-        set ota [dict get $row ota]
         set found [dict create]
         dict set found bias [dipsit::overhead::bias $table $p $widths]
         dict set found ibias [dict create current [dipsit::overhead::ibias $p $widths]]
-        dict set found cmfb [dipsit::overhead::cmfb -loop $loop -gm [dict get $ota gms sink] \
-                                 -current [dict get $ota currents sink] -gmid [dict get $p sink gmid] \
-                                 -gate [dict get $p gates sink] -load [lindex $extremes 1]]
+        dict set found cmfb [dict get $cmfb $pname]
         dict set found switched [dipsit::overhead::switched -switches $switches -switch [dict get $p gates switch] \
                                      -nodes $dipsit::overhead::nodes -inverter [dict get $p gates inverter] \
                                      -vdd [dict get $p point vdd] -fs $dipsit::noise::fs]

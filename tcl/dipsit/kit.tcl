@@ -412,6 +412,17 @@ proc dipsit::kit::model_cards {file entry model} {
     return $list
 }
 
+# text FILE: a kit file's text, or an error that names the missing file
+proc dipsit::kit::text {file} {
+    if {![file readable $file]} {
+        error "kit: $file is missing"
+    }
+    set fh [open $file r]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
 # mim_values CAP ?KIT?: the densities camimc in F/um2 and cpmimc in F/um of
 # sky130_fd_pr__cap_mim_m3_1 at the kit's capacitor setting CAP (nominal, high or low),
 # and its edge bias in um, as the kit's files give them
@@ -424,12 +435,7 @@ proc dipsit::kit::mim_values {cap {kit ""}} {
     set resistors [file join [root $kit] libs.tech combined continuous models_resistors.spice]
     set values [dict create]
     foreach {file keys} [list $rescap.spice {tol_m3} ${rescap}__lin.spice {camimc cpmimc} $resistors {m3_dw}] {
-        if {![file readable $file]} {
-            error "kit: $file is missing"
-        }
-        set fh [open $file r]
-        set text [read $fh]
-        close $fh
+        set text [text $file]
         foreach key $keys {
             if {![regexp -line "^\\+\\s*$key\\s*=\\s*(\[-+0-9.eE\]+)(u?)" $text -> value micro]} {
                 error "kit: $file gives no $key"
@@ -506,13 +512,7 @@ proc dipsit::kit::poly_cap {cap {kit ""}} {
                                 parameters_cap_[dict get $names $cap].spice \
                                 {sw_fox_poly_cap\s*=\s*\{1\.0\+corner_factor\*([-+0-9.eE]+)\}}] {
         set path [file join $folder $file]
-        if {![file readable $path]} {
-            error "kit: $path is missing"
-        }
-        set fh [open $path r]
-        set text [read $fh]
-        close $fh
-        if {![regexp $pattern $text -> value]} {
+        if {![regexp $pattern [text $path] -> value]} {
             error "kit: $path gives no [lindex [split $pattern \\] 0]"
         }
         dict set found $file $value
