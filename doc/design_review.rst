@@ -1045,4 +1045,6 @@ design survives. They are listed here and do not fail CI.
     bits follow the behavioural loop for 36 of 64 clocks (run AJ); the loops part at a
     decision near v = 0, and the probe's ideal comparator and common-mode drift are not
     checked further.
-
+29. dipsit_ota's CM loop is stable only with about 2 pF on each output and oscillates with
+    the lighter loads of the closure's phase networks. No bench of the project reads the
+    CM loop's gain or a CM step.

@@ -19,7 +19,7 @@ calculation are in design/ota.report.md.
 | Port | Kind | Function | Normal operation |
 |---|---|---|---|
 | inp, inn | input | differential input | common mode from outside; the benches use 0.75 V |
-| outp, outn | output | differential output | loaded by 2 pF each in the benches |
+| outp, outn | output | differential output | 2 pF or more on each output. The CM loop is stable only with about that load and oscillates with lighter loads. |
 | vcm | input | output common-mode target | VDD/2 in the benches |
 | ibias | current input | bias, into the diode xmb0; every branch mirrors it | 1 uA, drawn from vdd |
 | vdd | supply | positive supply | 1.14 V to 1.26 V |
@@ -47,16 +47,17 @@ Other figures of the same cell, not rows of the specification:
 | Figure | Value | Where | Run |
 |---|---|---|---|
 | unity-gain frequency, 2 pF a side | 6.77 MHz to 9.42 MHz | ss, 125 C to ff, -40 C | B |
-| phase margin | 77.9 to 79.8 degrees | ff, 125 C to ss, -40 C | B |
+| phase margin of the differential loop, 2 pF a side | 77.9 to 79.8 degrees | ff, 125 C to ss, -40 C | B |
 | supply current with the 1 uA bias | 32.89 uA to 38.62 uA | ss, -40 C to fs, 125 C | B |
 | input noise, 488 Hz to 1953 Hz | 2.75 uV to 4.08 uV rms | sf (-40 C) to fs (125 C), at the five corners | C |
 | area | 11885 um2 (108.96 um x 108.75 um) | layout | C |
 | wiring capacitance | 981.2 fF | layout | C |
 
 The OTA's gain and in-band noise do not yet meet what the modulator asks of them (design
-review, cases S1 and S2). The closure sets its targets (design description, section
-The closure), and signoff prints them as stretch rows: 50 dB of gain, which it meets,
-1.63 uV of in-band noise and 13.1 nV/rtHz, which it misses.
+review, cases S1 and S2). Nor does its CM loop, which oscillates in the closure's phase
+networks, whose loads are lighter. The closure sets its targets (design description,
+section The closure), and signoff prints them as stretch rows: 50 dB of gain, which it
+meets, 1.63 uV of in-band noise and 13.1 nV/rtHz, which it misses.
 
 ### Benches
 

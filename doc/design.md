@@ -260,8 +260,10 @@ c1 of 16 units, two alternating input sets and dac_a2 of 2 units each, c2 of 8, 
 of 2 and dac_b a plate of 10.14 um, with 16 um units at a full scale of 0.9 V. So
 b1 = b = 1/8, g = 1/4 and C2 = C1/2. An error of 2 % in dac_b or in g costs nothing
 within the scatter (study, section Two realisations). At -6 dBFS and 59.7 dB of OTA gain
-the behavioural loop swings its e to 0.35 V and v to 0.17 V over seeds 1 to 20, under
-the OTA's differential swing of about 0.45 V (study, run O).
+the behavioural loop swings its e to 0.35 V and v to 0.17 V over seeds 1 to 20 (study,
+run O). The OTA's gain falls as its outputs leave balance, and at 125 C it is well under
+59.7 dB where e reaches 0.35 V, so the loop leaks more there than the behavioural loop
+takes.
 
 The paper's realisation at its first cut is kept in design/dsm.resampled.sizes.tcl as
 the record of the first attempt at row 4: Ci of 8 units, one input unit, B2 in eighths
@@ -720,7 +722,9 @@ eight cores and 6.7 on two (run AH).
 dipsit_ota is a fully differential folded cascode after the paper's Fig. 4. The NMOS lvt
 input pair folds into PMOS sources with PMOS cascodes above and NMOS cascodes and sinks
 N1/N2 below. The output common mode is sensed by a high-resistance xhigh_po divider
-across the outputs, shunted by MIM capacitors for the CM loop's stability.
+across the outputs, shunted by MIM capacitors for the CM loop's stability. The loop is
+stable only with the least output load that the datasheet gives (Dipsit datasheet,
+section Ports).
 
 The paper compares the divider's tap with the target in a PMOS pair. At ss, -40 C and
 1.14 V a single common mode cannot serve an NMOS input pair and a PMOS CMFB pair. The

@@ -481,9 +481,10 @@ scatter. Their swings and largest changes, in units of the reference at b = 1/8 
 | 1/2 | 0.377 | 0.187 | 0.347 | 0.200 |
 | 1 | 0.377 | 0.187 | 0.682 | 0.402 |
 
-At FS 0.9 V and g = 1/4, e swings to 0.35 V and v to 0.17 V, under the OTA's differential
-swing of about 0.45 V. The resampled network's v swings to 0.76 of its 0.6 V, 0.46 V, at
-the same gain.
+At FS 0.9 V and g = 1/4, e swings to 0.35 V and v to 0.17 V. The OTA's gain falls as its
+outputs leave balance, and at 125 C it is well under 59.7 dB where e reaches 0.35 V, so
+the loop's leak there is larger than this study takes. The resampled network's v swings
+to 0.76 of its 0.6 V, 0.46 V, at the same gain.
 
 ### What each realisation asks of the OTA
 
